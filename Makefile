@@ -1,0 +1,38 @@
+# Tomtapline: build, benches and tests. Every target runs from the project root.
+# `make lock` is the main job (the whole loop on transistors at typical, with its plot);
+# `make test` passes the tests. Both install what they need first (`make deps`).
+
+PY      ?= python3
+CONFIG  := signoff/tomtapline.toml
+CORNER  ?= tt
+
+.PHONY: deps sizing lock behavioural bands pi cal signoff test clean
+
+deps:
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# gm/ID and delay tables at the typical corner (generated, committed with their generator)
+sizing: deps
+	$(PY) sizing/build_tables.py
+
+# the main job: the locked loop at typical, its figures and docs/plots/lock_tt.png
+lock: deps
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	cp build/signoff/tomtapline.sim.loop/spec/loop/$(CORNER)/lock_$(CORNER).png docs/plots/lock_$(CORNER).png
+
+# the loop closed on behavioural blocks, then each block swapped for its transistors
+behavioural: deps
+	$(PY) benches/behavioural/swap.py
+
+bands pi cal: deps
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the whole sign-off, as CI runs it
+signoff: deps
+	signoff run $(CONFIG)
+
+test: deps
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

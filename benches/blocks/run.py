@@ -1,0 +1,51 @@
+#!/usr/bin/env python3
+"""Run a hand-written block deck, benches/blocks/NAME_tb.sp, at one corner.
+
+    python3 benches/blocks/run.py NAME [CORNER]
+
+The deck includes `header.spice` (models, temperature, vdd and the scale parameters) and
+`cells.spice` (every leaf block in spice/ and the kit cells named in the deck's
+`* kit:` line), which this script writes into build/blocks/NAME/CORNER/ beside a copy of
+the deck, then runs ngspice there in batch mode and prints its measures. It exits
+non-zero on any ngspice error or failed measure.
+"""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from lib import kit  # noqa: E402
+
+def main():
+    name = sys.argv[1]
+    corner = sys.argv[2] if len(sys.argv) > 2 else "tt"
+    deck = os.path.join(ROOT, "benches/blocks", f"{name}_tb.sp")
+    text = open(deck).read()
+    run = os.path.join(ROOT, "build/blocks", name, corner)
+    os.makedirs(run, exist_ok=True)
+    with open(os.path.join(run, "header.spice"), "w") as f:
+        f.write(kit.header(corner))
+    m = re.search(r"(?m)^\*\s*kit:\s*(.*)$", text)
+    names = m.group(1).split() if m else []
+    with open(os.path.join(run, "cells.spice"), "w") as f:
+        f.write(kit.leaf_netlist(ROOT, names))
+    with open(os.path.join(run, ".spiceinit"), "w") as f:
+        f.write(kit.spiceinit())
+    with open(os.path.join(run, "deck.sp"), "w") as f:
+        f.write(text.replace("$ROOT", ROOT))
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    open(os.path.join(run, "run.log"), "w").write(log)
+    bad = [l for l in log.splitlines() if re.search(r"(?i)\berror\b|failed|aborted|singular", l)]
+    for line in log.splitlines():
+        if re.match(r"^\s*\w+\s*=\s*[-+0-9.eE]+", line):
+            print(line.strip())
+    if p.returncode != 0 or bad:
+        print("\n".join(bad[:20]), file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

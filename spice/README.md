@@ -1,0 +1,63 @@
+# spice/: the analog blocks
+
+One block a file, `spice/NAME.sp`, holding one hand-written `.subckt NAME`. Leaf blocks are
+the sign-off cells (listed as cells in `signoff/tomtapline.toml`); the parents
+`delay_line`, `replica` and `tomtapline` are files that benches `.include` after
+`$SIGNOFF_NETLIST`, never cells themselves.
+
+## Conventions every block keeps
+
+- Ports in the order of the block table below; `vdd vss` always last.
+- Devices are BSIM-CMG through OSDI: instance names start with `N`, models `nmos_rvt`,
+  `pmos_rvt`, `nmos_lvt`, `pmos_lvt`, `nmos_slvt`, `pmos_slvt`; size by `nfin=` and `l=`
+  (minimum `l=21n`, twice minimum `l=42n`). Kit cells (`*_ASAP7_75t_R`) are instantiated
+  by name with their own port order (`VSS VDD ...` first) and are listed as cells too.
+- Each device carries a short comment giving the reason for its size, citing the sizing
+  tables (`sizing/tables/gmid_tt.csv`, `sizing/tables/delay_tt.csv`) where a figure came
+  from them.
+- Wire loads: every net inside a block carries `{0.15f*wire_scale*cap_scale}` to `vss`.
+  A block puts the load of each output net it drives; inputs carry none (their driver
+  has it). Longer nets carry the stated load at their driver: taps `t0..t8` 1.0 fF,
+  `p0..p7` 1.0 fF, `vctrl` 1.0 fF, `clk_out` 20 fF with the clock root.
+  Write them as `{1.0f*wire_scale*cap_scale}`.
+- Resistors and capacitors are ideal (the kit has none): `{R*res_scale}`, `{C*cap_scale}`.
+- The supply is the parameter `vdd` (0.70 V at tt, 0.665 V at ss, 0.735 V at ff).
+  `res_scale`, `cap_scale`, `wire_scale` come from the corner's header.
+- No ideal source, switch, delay or amplifier (no V, I, B, E, F, G, H, S, W, A elements)
+  inside a block or between blocks. Control inputs are full-swing CMOS levels.
+
+## Shared signal facts
+
+- Line: `t0` is the line input (the gated reference from `refbuf`), `t1..t8` the outputs
+  of the eight `dl_stage`s; each stage is non-inverting and delays T/8 in lock.
+- Band code k = b0 + 2 b1 + 4 b2 + 8 b3 (0..15): a higher code adds load and makes the
+  line slower.
+- Control voltage `vctrl`: higher is faster (more starving current). Window 0.20 V (slow
+  rail) to 0.50 V (fast rail); quarter points 0.275 V (slow quarter) and 0.425 V (fast
+  quarter). `bias` presets `vctrl` while `vc_en` is high: `vc_sel1 vc_sel0` = 00 fast rail,
+  01 fast quarter, 10 slow quarter, 11 slow rail.
+- Charge pump: `up` raises `vctrl` (line late: speed up), `dn` lowers it. `upb`, `dnb` are
+  their complements. `icp_n` is the gate voltage of an NMOS current-source unit
+  (`nmos_rvt nfin=2 l=42n`, source at `vss`, drain at or above 0.15 V) that sinks Icp;
+  `icp_p` the gate of a PMOS unit (`pmos_rvt nfin=2 l=42n`, source at `vdd`) that sources
+  Icp. Cloop is inside `cp`.
+- PFD: `ref` is `t0`, `fb` is `t8`; it pairs `t0` edge n+1 with the line edge of `t0`
+  edge n.
+
+## Blocks and ports
+
+| block | ports (before `vdd vss`) | does |
+|---|---|---|
+| refbuf | ref_in gate ref rline | receives the reference (benches drive it through 200 ohm with 15 ps edges); `ref` runs free (to `fl_detect`, `refdiv`), `rline` is the line input `t0`, held low while `gate` is high |
+| dl_stage | in out vbn vbp b0 b1 b2 b3 | two current-starved inverters (non-inverting) and a switched-load band bank |
+| delay_line (parent) | t0 vbn vbp b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 | eight `dl_stage`s; `t8` also drives a dummy stage input so that every stage sees the same load |
+| bias | vctrl vc_sel0 vc_sel1 vc_en b0 b1 b2 b3 vbn vbp icp_n icp_p | degenerated V-to-I, starving biases, charge-pump bias whose ratio follows the band code, `vctrl` presets |
+| pfd | ref fb en clr up upb dn dnb slip | tri-state PFD of kit flip-flops with a delay in the reset; a reference-clocked flop masks the first `ref` edge after `en` rises; `slip` latches any `up` or `dn` pulse longer than its stated threshold until `clr` |
+| cp | up upb dn dnb icp_n icp_p vctrl | current-steering charge pump into Cloop |
+| pi | in vbn vbp c0 c1 c2 c3 c4 c5 c6 c7 out | phase interpolator, 8-bit code c7..c0, three thermometer MSBs and five binary LSBs, span about T/16 |
+| combiner | p0 p1 p2 p3 p4 p5 p6 p7 clk_out | `OR_m (p2m AND NOT p2m+1)`, output buffer and the clock root with its wire |
+| replica (parent) | in cal_en vbn vbp b0 b1 b2 b3 r0 r1 r2 r3 r4 r5 r6 r7 ck d | ck path: buffer, replica stage, pi(r), gate; d path: matched buffer, pi at mid code, same gate |
+| bbpd | d ck win_e win_o en q_e q_o | two flops: ck rising samples d (even), ck falling samples d inverted (odd) |
+| fl_detect | ref t2 t4 t6 t8 en q0 q1 q2 q3 | kit flip-flops sample taps on a delayed `ref` edge: true, harmonic or stuck lock |
+| refdiv | ref rst clk_div4 | kit flip-flops, `ref` / 4 for the logic |
+| tomtapline (parent) | see the file | the whole IP |
