@@ -123,8 +123,9 @@ class Setup:
 
 
 def drive(name, node, v0, v1, t1):
-    """A step from v0 to v1 at t1 through the source impedance."""
-    return (f"V{name} {name}_s 0 pwl(0 {v0} {t1:.4e} {v0} {t1 + EDGE:.4e} {v1})\n"
+    """A step from v0 to v1 at t1 through the source impedance (v0 reached with the
+    supply's 50 ps ramp)."""
+    return (f"V{name} {name}_s 0 pwl(0 0 50p {v0} {t1:.7e} {v0} {t1 + EDGE:.7e} {v1})\n"
             f"R{name} {name}_s {node} {RSRC}\n")
 
 
@@ -134,13 +135,14 @@ def clock_pwl(name, node, vdd, t0, period, n):
     pts = ["0 0"]
     for i in range(n):
         t = t0 + i * period
-        pts += [f"{t:.4e} 0", f"{t + EDGE:.4e} {vdd}", f"{t + period / 2:.4e} {vdd}",
-                f"{t + period / 2 + EDGE:.4e} 0"]
+        pts += [f"{t:.7e} 0", f"{t + EDGE:.7e} {vdd}", f"{t + period / 2:.7e} {vdd}",
+                f"{t + period / 2 + EDGE:.7e} 0"]
     return f"V{name} {name}_s 0 pwl({' '.join(pts)})\nR{name} {name}_s {node} {RSRC}\n"
 
 
 def level(name, node, v):
-    return f"V{name} {name}_s 0 {v}\nR{name} {name}_s {node} {RSRC}\n"
+    """A static level through the source impedance, reached with the supply's ramp."""
+    return f"V{name} {name}_s 0 pwl(0 0 50p {v})\nR{name} {name}_s {node} {RSRC}\n"
 
 
 def crossings(t, v, thr, rising=True):
@@ -176,14 +178,16 @@ def line_delay(setup, band, point, tref):
     body.append(src)
     body.append("Xbias vctrl s0 s1 ven b0 b1 b2 b3 vbn vbp icp_n icp_p vdd vss bias")
     body.append("Xline t0 vbn vbp b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 vdd vss delay_line")
-    # stand-in loads: each tap drives a PI input in the IP
+    # each tap also drives a PI, whose input is one inverter (nfin 2/2, l 21n): that
+    # inverter stands for it here, as in the bands bench
     for k in range(8):
-        body.append(f"Xpl{k} t{k} vbn vbp lo lo lo lo lo lo lo hi pl{k} vdd vss pi")
-    body.append(level("lo", "lo", 0) + level("hi", "hi", vdd))
+        body.append(f"Nlp{k} pl{k} t{k} vdd vdd pmos_rvt nfin=2 l=21n\n"
+                    f"Nln{k} pl{k} t{k} vss vss nmos_rvt nfin=2 l=21n\n"
+                    f"Cl{k} pl{k} vss {{0.15f*wire_scale*cap_scale}}")
     body.append("Cvc vctrl vss {500f*cap_scale}")
     body.append(f".ic v(vctrl)={SEL[point][2]}")
-    body.append(".options method=trap")
-    body.append(f".tran 2p {0.3e-9 + 6 * tref:.4e}")
+    body.append(".options method=trap klu")
+    body.append(f".tran 5p {0.3e-9 + 6 * tref:.7e}")
     body.append(f".meas tran d trig v(t0) val={vdd / 2} rise=4 targ v(t8) val={vdd / 2} rise=4")
     log = setup.run(f"line_b{band}_{point}", "\n".join(body))
     m = re.search(r"^d\s*=\s*([-+0-9.eE]+)", log, re.M)
@@ -248,8 +252,12 @@ def main():
     t_rel = t_first + n_pre * tref + 0.70 * tref  # in the reference's low phase
     t_stop = t_rel + args.cycles * tref
     b = band_bits(band)
-    src = ["vdd vdd 0 {vdd}", "vss vss 0 0"]
+    # Power-up from zero (uic): the kit flops' operating point does not converge with
+    # the whole deck (docs/notes/loop-operating-point.md); the supply ramps in 50 ps and
+    # vctrl starts at its preset, which the bias then holds until the release.
+    src = [f"vdd vdd 0 pwl(0 0 50p {vdd})", "vss vss 0 0"]
     src.append(clock_pwl("ref", "ref_in", vdd, t_first, tref, int(t_stop / tref) + 2))
+    # the controls' sources follow the supply's ramp where they start high
     src.append(drive("gate", "gate", vdd, 0, t_rel))
     src.append(drive("ven", "vc_en", vdd, 0, t_rel))
     src.append(drive("en", "en", 0, vdd, t_rel))
@@ -269,8 +277,11 @@ def main():
             + " clk_out q_e q_o slip q0 q1 q2 q3 clk_div4 vdd vss tomtapline")
     # cal_en win_e win_o bb_en held low: replica and BBPD off
     body = "\n".join(src) + "\n" + inst + "\n"
-    body += ".options method=trap\n"
-    body += f".tran 2p {t_stop:.4e}\n"
+    body += ".options method=trap klu\n"
+    body += f".ic v(xtop.vctrl)={vpre}\n"
+    # largest step 3 ps: with 5 ps the step collapsed at one point of the first run
+    # (docs/notes/loop-timestep.md)
+    body += f".tran 5p {t_stop:.7e} 0 3p uic\n"
     body += (".control\nrun\n"
              "wrdata lock.dat v(xtop.t0) v(xtop.t8) v(xtop.vctrl) v(clk_out)\n"
              "let npts = length(time)\nprint npts\n"

@@ -27,7 +27,7 @@ def main():
     os.makedirs(run, exist_ok=True)
     with open(os.path.join(run, "header.spice"), "w") as f:
         f.write(kit.header(corner))
-    m = re.search(r"(?m)^\*\s*kit:\s*(.*)$", text)
+    m = re.search(r"(?m)^\*[ \t]*kit:[ \t]*(.*)$", text)
     names = m.group(1).split() if m else []
     with open(os.path.join(run, "cells.spice"), "w") as f:
         f.write(kit.leaf_netlist(ROOT, names))

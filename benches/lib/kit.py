@@ -25,7 +25,8 @@ def header(corner="tt", **over):
     c = dict(CORNERS[corner])
     c.update(over)
     model = os.path.join(PDK, "asap7/models/ngspice", MODELS[corner])
-    return (f"* corner {corner}\n.include {model}\n.temp {c['temp']}\n"
+    # rshunt as in the sign-off configuration's [spice] options
+    return (f"* corner {corner}\n.include {model}\n.option rshunt=1e9\n.temp {c['temp']}\n"
             f".param vdd={c['vdd']}\n.param res_scale={c['res_scale']}\n"
             f".param cap_scale={c['cap_scale']}\n.param wire_scale={c['wire_scale']}\n")
 

@@ -1,0 +1,20 @@
+# CP: up/dn current mismatch from the unit devices at 0.7 V
+
+**Failure.** With the prescribed units (nmos_rvt / pmos_rvt nfin=2 l=42n, gates icp_n /
+icp_p from diode-connected units at Icp = 20 uA), the currents steered into vctrl part
+with vctrl: Iup - Idn is +11 % at 0.20 V, -7.8 % at 0.35 V, -32 % at 0.50 V (cp deck,
+tt, schematic). The loop settles where the net charge per cycle is zero, so the static
+phase offset is about the pfd's up/dn overlap (73 ps) times the mismatch: about 6 ps at
+0.35 V and 23 ps at 0.50 V, against the 5 ps lock-error budget.
+
+**Cause.** Channel-length modulation: the diode-connected reference units sit at
+|Vds| = |Vgs| (0.51 V N, 0.56 V P at 20 uA), the cp units at Vds ~ vctrl (N) and
+Vsd ~ vdd - vctrl (P), less the switch drop; the PMOS unit has the larger overdrive and
+loses more (15.3 uA at Vsd 0.2 V against 20.7 uA at 0.7 V). At 0.7 V there is no
+headroom for a cascode over the 0.20-0.50 V window.
+
+**Fix (not in cp).** The cp must use exactly the units gated by icp_n and icp_p, so the
+matching belongs in bias: derive icp_p from a replica (an NMOS unit at icp_n in series
+with a PMOS unit whose gate an OTA drives so that their common drain sits at vctrl; that
+gate is icp_p). Then Iup = Idn at the operating vctrl, to the OTA's offset. Open until
+bias does it; the loop's lock error shows the effect meanwhile.
