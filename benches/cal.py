@@ -18,8 +18,9 @@ transistors at that vctrl: refbuf -> delay_line -> eight pi (codes d0..d7) -> co
 clk_out -> replica (code r) -> bbpd. Codes move by PWL sources (code-ramp transients,
 finding R9), never one run per code.
 
-Pulse check: three reference cycles at mid codes; ck and d must make as many edges as
-clk_out in the last 1.5 cycles, else the bench fails (exit 1).
+Pulse check: four reference cycles at mid codes (the first for power-up); ck and d must
+make as many edges as clk_out in the last 1.5 cycles, else the bench fails (exit 1).
+Each run of (a) and (b) also starts with two power-up cycles whose decisions are not used.
 
 The bbpd's windows are bench sources held open, so it decides on every clk_out edge: each
 reference cycle gives the eight decisions s_k = sign(S_k - T_rep), k = 0..7, read from
@@ -42,10 +43,14 @@ Prints: rep50_pct, rep50_even_code, rep50_odd_code, flips_right, flips_checked,
 sim_time_ns, steps; other lines start with '# '. Exits non-zero when a simulation fails,
 an edge or a decision is missing, or the pulse check fails.
 
-Cost (schematic, tt, one core): the tuning run 9 ns in about 35 s; the chain deck (about
-1,500 BSIM-CMG devices) about 35 s per simulated ns at a 2 ps step, plus about 12 s for
-its operating point. (a) and (b) as written add 20 ns: about 12 minutes, over the 5
-minutes the plan gives this bench (open point).
+Cost (schematic, tt, one core, `signoff sim ... cal --corner tt`, 2026-12-20): the
+tuning run, 9 ns, 40-60 s; the chain deck (about 1,500 BSIM-CMG devices) about 33 s per
+simulated ns at a 2 ps step. The chain decks start from zero (uic, 50 ps supply ramp):
+with the current blocks no operating point converges (docs/notes/loop-operating-point.md).
+The whole run to the pulse check's failure takes 3.2 minutes. (a) and (b) as written add
+24 ns, about 13 minutes, over the 5 minutes the plan gives this bench (open point).
+The tuning run loads the taps with one PI-input inverter each, not the PIs: the chain
+then showed a line delay of 991.8 ps for T = 1000 ps (open point: refine vctrl).
 
 Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR (and SIGNOFF_CORNER, _VDD);
 parent files spice/delay_line.sp and spice/replica.sp are included from the project root
@@ -73,6 +78,7 @@ FREQS = [float(f) for f in os.environ.get("CAL_FREQS_GHZ", "1.0").split(",")]
 MID = 128
 STEP = 4           # d_(k+1) step of finding R2, LSB
 TR = 15e-12        # source edges
+RAMP = 50e-12      # power-up ramp of the chain decks (they start from zero, uic)
 TMAX = 2e-12       # largest time step of the transients
 VCQ = (0.275, 0.35, 0.425)   # vctrl points of the tuning run (quarter points and middle)
 BAND0 = 4          # first band tried; the tuning run moves it if T is out of its span
@@ -153,7 +159,7 @@ def pwl_bits(prefix, node, segs, T, t_first):
         for cyc, code in segs:
             v = VDD * ((code >> b) & 1)
             if last is None:
-                pts.append((0.0, v))
+                pts += [(0.0, 0.0), (RAMP, v)] if v else [(0.0, 0.0)]
             elif v != last:
                 pts += [(t, last), (t + TR, v)]
             last, t = v, t + cyc * T
@@ -269,15 +275,26 @@ print npts
     fail("tuning: no band holds T between the quarter points")
 
 
+def power_up(deck):
+    """Start a deck from zero (uic): supply and every static high level ramp up in
+    RAMP. Decks holding flops and latches have no unique operating point (the loop
+    bench's note docs/notes/loop-operating-point.md); the IP powers up this way too."""
+    deck = re.sub(r"(?m)^(V\w+ \S+ 0) \{vdd\}$", rf"\1 pwl(0 0 {RAMP:.3e} {{vdd}})", deck)
+    deck = re.sub(r"(?m)^(Vb\d b\d 0) ([0-9.]+)$",
+                  lambda m: m.group(0) if float(m.group(2)) == 0
+                  else f"{m.group(1)} pwl(0 0 {RAMP:.3e} {m.group(2)})", deck)
+    return re.sub(r"(?m)^(\.tran .*)$", r"\1 uic", deck)
+
+
 def chain_deck(T, band, vc, segs_r, segs_e, segs_o, name, tstop):
-    """The whole calibration path with code buses from PWL sources."""
+    """The whole calibration path with code buses from PWL sources, from power-up."""
     pis = "\n".join(
         f"Xpi{k} t{k} vbn vbp " + " ".join(f"{'de' if k % 2 == 0 else 'do'}{b}" for b in range(8))
         + f" p{k} vdd 0 pi" for k in range(8))
     # tap codes change at the reference source's rising edges; the replica code 0.35 T
     # later, as it acts on the replica's PI about that long after the clk_out edge
     t_first = 0.1e-9
-    return f"""cal chain: {name}
+    return power_up(f"""cal chain: {name}
 {common(T, band)}
 .include {ROOT}/spice/replica.sp
 Vvc vctrl 0 {vc:.5f}
@@ -305,7 +322,7 @@ let npts = length(time)
 print npts
 .endc
 .end
-"""
+""")
 
 
 COLS = ["t0", "t8", "clk_out", "ck", "d", "q_e", "q_o"] + [f"p{k}" for k in range(8)]
@@ -369,24 +386,38 @@ def segments_valid(dec, t_first, T, seg_cycles, nseg):
     return np.array(out)
 
 
-def threshold(codes, q, m):
+def threshold(codes, q, m, off):
     """50 % point in r of one k: between the last code reading long (q = 1) and the first
-    reading short, placed by the margins m (linear in between). None if no crossing;
-    -1 / 256 if the decision never changes (below / above the range)."""
+    reading short, placed where the measured margin m crosses the flop's offset `off`
+    (linear in between). None if the decisions change more than once; -1 / 256 if they
+    never change (below / above the range)."""
     codes, q, m = np.asarray(codes), np.asarray(q), np.asarray(m)
-    o = np.argsort(codes)
+    o = np.argsort(codes, kind="stable")
     codes, q, m = codes[o], q[o], m[o]
     if np.all(q == 0):
         return -1.0
     if np.all(q == 1):
         return 256.0
-    i = np.where((q[:-1] == 1) & (q[1:] == 0))[0]
-    if len(i) == 0:
+    if np.count_nonzero(np.diff(q)) != 1 or q[0] != 1:
         return None
-    i = i[0]
-    # the flop flips where m crosses its offset: take the offset midway in m
-    m0 = 0.5 * (m[i] + m[i + 1])
-    return float(codes[i] + (codes[i + 1] - codes[i]) * (m[i] - m0) / (m[i] - m[i + 1]))
+    i = int(np.where(np.diff(q) != 0)[0][0])
+    if m[i] == m[i + 1]:
+        return float(0.5 * (codes[i] + codes[i + 1]))
+    f = min(1.0, max(0.0, (m[i] - off) / (m[i] - m[i + 1])))
+    return float(codes[i] + (codes[i + 1] - codes[i]) * f)
+
+
+def offset(q, m):
+    """A flop's decision point in m: midway between the largest m read short and the
+    smallest read long; fails if the two overlap (a decision against its margin)."""
+    q, m = np.asarray(q), np.asarray(m)
+    lo, hi = m[q == 0], m[q == 1]
+    if len(lo) == 0 or len(hi) == 0:
+        return 0.0
+    if lo.max() > hi.min():
+        fail(f"decisions against their margins: short up to m = {lo.max()*1e12:.1f} ps, "
+             f"long from {hi.min()*1e12:.1f} ps")
+    return 0.5 * (lo.max() + hi.min())
 
 
 def run_freq(f_ghz):
@@ -394,12 +425,12 @@ def run_freq(f_ghz):
     band, vc = tune(T)
     print(f"# {f_ghz:.2f} GHz: band {band}, vctrl {vc:.4f} V")
     t_first = 0.1e-9
-    # --- pulse check: does the replica pass clk_out's edges at all? (3 cycles) ------
+    # --- pulse check: does the replica pass clk_out's edges at all? (4 cycles) ------
     name = f"chk_{int(round(f_ghz*1000))}"
-    ngspice(name, chain_deck(T, band, vc, [(3, MID)], [(3, MID)], [(3, MID)], name, 3 * T),
-            3 * T)
+    ngspice(name, chain_deck(T, band, vc, [(4, MID)], [(4, MID)], [(4, MID)], name, 4 * T),
+            4 * T)
     t, V = load(name + ".txt", COLS)
-    late = t > 1.5 * T
+    late = t > 2.5 * T
     n_clk = len(crossings(t[late], V["clk_out"][late], True))
     n_ck = len(crossings(t[late], V["ck"][late], True))
     n_d = len(crossings(t[late], V["d"][late], False))
@@ -414,20 +445,25 @@ def run_freq(f_ghz):
              "(docs/notes/cal-replica-pulse-swallow.md)")
     # --- (a) R1: replica code sweep, tap codes at mid ----------------------------------
     ra = [0, 64, 128, 192, 255]
-    segs = [(2, c) for c in ra]
+    segs = [(2, MID)] + [(2, c) for c in ra]          # two power-up cycles first
     name = f"sweep_{int(round(f_ghz*1000))}"
-    ncyc = 2 * len(ra)
+    ncyc = 2 * len(segs)
     ngspice(name, chain_deck(T, band, vc, segs, [(ncyc, MID)], [(ncyc, MID)], name, (ncyc + 1) * T),
             (ncyc + 1) * T)
     dec, _ = decisions(name, T)
-    seg = segments_valid(dec, t_first, T, 2, len(ra))
+    seg = segments_valid(dec, t_first, T, 2, len(segs))
     thr = {}
+    off = {}
+    for par in (0, 1):
+        sel = (seg >= 1) & (dec[:, 1] % 2 == par)
+        off[par] = offset(dec[sel, 2], dec[sel, 3])
+        print(f"# {'even' if par == 0 else 'odd'} flop: decides at m = {off[par]*1e12:.1f} ps")
     for k in range(8):
-        sel = (seg >= 0) & (dec[:, 1] == k)
+        sel = (seg >= 1) & (dec[:, 1] == k)
         if not np.any(sel):
             fail(f"{name}: no decision for k = {k}")
-        codes = [ra[j] for j in seg[sel]]
-        thr[k] = threshold(codes, dec[sel, 2], dec[sel, 3])
+        codes = [ra[j - 1] for j in seg[sel]]
+        thr[k] = threshold(codes, dec[sel, 2], dec[sel, 3], off[k % 2])
         if thr[k] is None:
             fail(f"{name}: k = {k} decisions not monotonic in r")
         print(f"# k {k}: r50 = {thr[k]:.1f}   (q over r {list(zip(codes, dec[sel, 2].astype(int)))})")
@@ -435,16 +471,17 @@ def run_freq(f_ghz):
     od = float(np.median([thr[k] for k in (1, 3, 5, 7)]))
     # --- (b) R2: per-k flips at each parity's 50 % point --------------------------------
     re_, ro = int(round(min(255, max(0, ev)))), int(round(min(255, max(0, od))))
-    segs_r = [(4, re_), (4, ro)]
-    segs_o = [(2, MID + STEP), (2, MID - STEP), (4, MID)]
-    segs_e = [(4, MID), (2, MID + STEP), (2, MID - STEP)]
+    # 2-cycle segments: 0 power-up, 1 d_odd +4, 2 d_odd -4, 3 d_even +4, 4 d_even -4
+    segs_r = [(6, re_), (4, ro)]
+    segs_o = [(2, MID), (2, MID + STEP), (2, MID - STEP), (4, MID)]
+    segs_e = [(6, MID), (2, MID + STEP), (2, MID - STEP)]
     name = f"flips_{int(round(f_ghz*1000))}"
-    ngspice(name, chain_deck(T, band, vc, segs_r, segs_e, segs_o, name, 9 * T), 9 * T)
+    ngspice(name, chain_deck(T, band, vc, segs_r, segs_e, segs_o, name, 11 * T), 11 * T)
     dec, _ = decisions(name, T)
-    seg = segments_valid(dec, t_first, T, 2, 4)
+    seg = segments_valid(dec, t_first, T, 2, 5)
     right = 0
     for k in range(8):
-        sp, sm = (0, 1) if k % 2 == 0 else (2, 3)
+        sp, sm = (1, 2) if k % 2 == 0 else (3, 4)
         qp = dec[(seg == sp) & (dec[:, 1] == k), 2]
         qm = dec[(seg == sm) & (dec[:, 1] == k), 2]
         if len(qp) == 0 or len(qm) == 0:

@@ -287,7 +287,7 @@ def main():
              "let npts = length(time)\nprint npts\n"
              "print v(q0)[length(time)-1] v(q1)[length(time)-1] v(q2)[length(time)-1]"
              " v(q3)[length(time)-1] v(slip)[length(time)-1]\n"
-             ".endc\n")
+             "quit\n.endc\n")
     log = setup.run("lock", body)
     m = re.search(r"^npts\s*=\s*([0-9.eE+]+)", log, re.M)
     if not m:

@@ -72,22 +72,24 @@ def main():
         fb += [T0 + i * T + f * T for i in range(a, b)]
     t_stop = T0 + n * T + 0.5 * T
     clr_at = T0 + 8 * T + 0.3e-9  # after phase A's last pulse, before phase B's first pair
-    src = ["vdd vdd 0 {vdd}", "vss vss 0 0"]
+    # power-up from zero (uic), as in the loop bench: the flops' operating point is slow
+    # to find (docs/notes/loop-operating-point.md)
+    src = [f"vdd vdd 0 pwl(0 0 50p {vdd})", "vss vss 0 0"]
     src.append(edges_pwl("t0", "t0", vdd, t0, T / 2))
     src.append(edges_pwl("fb", "fb", vdd, fb, T / 2))
     src.append(f"Ven en_s 0 pwl(0 0 {T0 - 0.3e-9:.7e} 0 {T0 - 0.3e-9 + EDGE:.7e} {vdd})\n"
                f"Ren en_s en {RSRC}")
-    src.append(f"Vclr clr_s 0 pwl(0 {vdd} {T0 - 0.3e-9:.7e} {vdd} {T0 - 0.3e-9 + EDGE:.7e} 0 "
+    src.append(f"Vclr clr_s 0 pwl(0 0 50p {vdd} {T0 - 0.3e-9:.7e} {vdd} {T0 - 0.3e-9 + EDGE:.7e} 0 "
                f"{clr_at:.7e} 0 {clr_at + EDGE:.7e} {vdd} {clr_at + 0.3e-9:.7e} {vdd} "
                f"{clr_at + 0.3e-9 + EDGE:.7e} 0)\nRclr clr_s clr {RSRC}")
     # the charge pump's switch gates stand for the PFD's load
     body = "\n".join(src) + "\nXpfd t0 fb en clr up upb dn dnb slip vdd vss pfd\n"
     for net in ("up", "upb", "dn", "dnb"):
         body += f"Nl{net} vss {net} vss vss nmos_rvt nfin=2 l=21n\n"
-    body += ".options method=trap\n"
-    body += f".tran 2p {t_stop:.7e}\n"
+    body += ".options method=trap klu\n"
+    body += f".tran 5p {t_stop:.7e} 0 3p uic\n"
     body += (".control\nrun\nwrdata pfd.dat v(up) v(dn) v(slip)\n"
-             "let npts = length(time)\nprint npts\n.endc\n")
+             "let npts = length(time)\nprint npts\nquit\n.endc\n")
     with open(os.path.join(d, "pfd.sp"), "w") as f:
         f.write(f"pfd bench\n{header}\n.include cells.spice\n{body}.end\n")
     p = subprocess.run(["ngspice", "-b", "pfd.sp"], cwd=d, capture_output=True, text=True)

@@ -21,8 +21,11 @@ the falling ones) leaves the longer time to the next tap edge; a code holds one 
 there and is measured on the next falling and the next rising edge. At tt the change
 comes after the rising output edge, ~160 ps before the falling tap edge. The ramp run
 fails if a measured edge lies within GUARD/2 of a code change (docs/notes/
-pi-code-change-settle.md). A failed simulation, a missing edge or a missing step count
-exits non-zero.
+pi-code-change-settle.md). Where no gap of a cycle is free (ss: the PI's output edges
+overlap the other polarity's tap edge), each code holds two cycles and is measured in the
+second, which doubles the run time. A transient that aborts with "timestep too small" is
+repeated once at RETRY_STEP (ff: docs/notes/pi-ff-timestep.md). A failed simulation, a
+missing edge or a missing step count exits non-zero.
 
 Printed figures (schematic):
   span_ps      delay at code 255 minus code 0, rising output edges

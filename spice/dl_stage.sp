@@ -8,19 +8,21 @@
 *
 * Delay ~ C_k / I(vctrl): the band bank sets C_k = C0 + k Cu on the inner node `mid`, the
 * bias sets I. Cu is sized against the current ratio that bias gives between the quarter
-* points (I(0.425) / I(0.275) ~ 1.4 at tt, line-delay ratio r_D ~ 1.3 to 1.4) so that
+* points (I(0.425) / I(0.275) 1.43-1.67 over corners, line-delay ratio r_D 1.35-1.52) so that
 * adjacent bands overlap by about 50 % or more (Cu <= C0 (r_D - 1) / 2; the bank's
 * added load grows the delay slightly faster than linearly, which spreads the codes
 * more evenly). The bank sits on `mid` only, so `out` (the tap, to the next stage, a PI
 * input and its 1.0 fF wire) keeps the same edge rate in every band, and the line costs
 * half the bank devices of a two-node bank.
 * Measured: benches/bands.py (bands bench; the figures are in docs/notes/line-bands.md,
-* schematic, all corners). The starving devices carry the bias current 1:1, i.e. the
+* schematic, tt/ss/ff x -40/125 C). Stage delay in lock at 1 GHz: 125 ps (tt: band 3-5).
+* Power: 8 stages + dummy draw 72 uA at 1 GHz, band 5 (benches/blocks/delay_line_tb.sp,
+* tt): ~6 uW a stage against 0.4 mW budgeted. The starving devices carry the bias current 1:1, i.e. the
 * stage is starved well below what the switching pair could give (the switching pair
 * has more fins and minimum length): the delay then follows the bias current closely
-* (r_D / r_I ~ 0.9), which the band plan needs; the starving pair runs at vbn ~ 0.47 V
-* (gmid_tt.csv: nmos_rvt nfin=6 l=42n vds=0.35 vgs=0.46, 36 uA, gm/id 10.9), not deep
-* in weak inversion, and at twice the minimum length for flicker noise.
+* (r_D / r_I ~ 0.9), which the band plan needs; the starving pair runs at vbn ~0.44 V at
+* vctrl 0.35 V, tt (gmid_tt.csv: nmos_rvt nfin=6 l=42n vds=0.35 vgs=0.44: 28.6 uA, gm/id 12.4), in
+* moderate inversion, and at twice the minimum length for flicker noise.
 
 .subckt dl_stage in out vbn vbp b0 b1 b2 b3 vdd vss
 
@@ -28,7 +30,7 @@
 Nps1 sp1 vbp vdd vdd pmos_lvt nfin=8 l=42n   $ PMOS starving device, 1:1 copy of bias's vbp diode; l=42n for flicker
 Npi1 mid in  sp1 vdd pmos_lvt nfin=8 l=21n   $ switching PMOS, min length and more fins than the starver so the starver sets the current
 Nni1 mid in  sn1 vss nmos_rvt nfin=8 l=21n   $ switching NMOS, as the PMOS
-Nns1 sn1 vbn vss vss nmos_rvt nfin=6 l=42n   $ NMOS starving device, 1:1 copy of bias's vbn diode (gmid_tt.csv nmos_rvt nfin=6 l=42n vds=0.35 vgs=0.46: 36 uA)
+Nns1 sn1 vbn vss vss nmos_rvt nfin=6 l=42n   $ NMOS starving device, 1:1 copy of bias's vbn diode (gmid_tt.csv nmos_rvt nfin=6 l=42n vds=0.35 vgs=0.44: 28.6 uA, its point at vctrl 0.35 V)
 
 * --- inverter 2: mid -> out -----------------------------------------------------------
 Nps2 sp2 vbp vdd vdd pmos_lvt nfin=8 l=42n   $ as Nps1

@@ -17,19 +17,24 @@
 * topology that failed). A bleed of 16 LSB on each side keeps both diodes on, so a code
 * change settles within a cycle; it costs 11 % of the span (255/287).
 *
-* Schematic figures, benches/blocks/pi_tb.sp at tt (1 GHz; tap t1 from a dl_stage; bias.sp
-* at vctrl 0.35 V, band 7, line stage 125 ps rising; load: the combiner; 1 ps step;
-* run by benches/blocks/run.py, 2026-12-20):
-*   Delta (B - A inside) 75.7 ps rising, 79.0 ps falling
-*   delay t1 -> out, code 0 / 128 / 255: rising 264.8 / 300.3 / 328.6 ps,
-*                                        falling 262.6 / 301.9 / 327.7 ps
-*   span 63.7 ps rising, 65.1 ps falling (T/16 = 62.5 ps); mean LSB 0.25 ps
-*   PI supply 81 uA (57 uW) at 1 GHz; tap load one nfin=2/2 l=21n inverter, 0.155 fC over
+* Schematic figures at tt, 2026-12-20, with spice/bias.sp and spice/dl_stage.sp as of
+* 09:15 (both still changing):
+*  benches/blocks/pi_tb.sp (1 GHz; tap t1 from a dl_stage; bias at vctrl 0.35 V, band 7;
+*  load: the combiner; 1 ps step; run by benches/blocks/run.py):
+*   Delta (B - A inside) 59.1 ps rising, 62.0 ps falling (T/16 = 62.5 ps)
+*   delay t1 -> out, code 0 / 128 / 255: rising 250.3 / 272.2 / 295.3 ps,
+*                                        falling 246.2 / 272.6 / 293.5 ps
+*   span 45.0 ps rising, 47.3 ps falling
+*   PI supply 86 uA (61 uW) at 1 GHz; tap load one nfin=2/2 l=21n inverter, 0.154 fC over
 *   a rising edge (about 0.22 fF)
-* All 256 codes, both edges: the sign-off bench benches/pi.py (one code-ramp transient).
-* The curve bends: local steps about 0.31 ps near code 0, 0.20 ps near 128-192 (tt).
+*  benches/pi.py through signoff (all 256 codes, one code-ramp transient, band 4 found by
+*  the bench): span 43.8 ps, largest step 0.498 ps (falling, at the 31->32 carry: code-
+*  change settling), no wrong-way step, mean step 0.15-0.20 ps rising (1.4:1 over the range).
+* Earlier sizing (Cdel 2 fF, bleed 8 LSB): span 63 ps but a largest step of 0.59 ps, over
+* the 0.5 ps row; the span here still clears the 34 ps row.
 * Delta tracks the line's current but not its band load (no band port here): at a given
-* T a slower band runs the line at more current and so makes Delta shorter.
+* T a slower band runs the line at more current and so makes Delta shorter. With the band
+* searched per corner at vctrl 0.35 V the span was 36 ps at ff (Cdel 2 fF sizing).
 .subckt pi in vbn vbp c0 c1 c2 c3 c4 c5 c6 c7 out vdd vss
 * --- input buffer: the only load on the tap (the brief's limit: one nfin=2/2 l=21n inverter)
 Nnin n1 in vss vss nmos_rvt nfin=2 l=21n  $ tap load limit; drives a1 and the starved stage
@@ -47,7 +52,7 @@ Nnsi s1 n1 sn vss nmos_rvt nfin=4 l=21n  $ switch: as dl_stage (min length, more
 Nnst sn vbn vss vss nmos_rvt nfin=3 l=42n  $ starver at vbn: the line's nmos_rvt nfin=6 l=42n carries I, 3 fins carry I/2
 Npsi s1 n1 sp vdd pmos_lvt nfin=4 l=21n  $ switch: pmos_lvt as dl_stage
 Npst sp vbp vdd vdd pmos_lvt nfin=4 l=42n  $ starver at vbp: the line's pmos_lvt nfin=8 l=42n carries I, 4 fins carry I/2
-Cdel s1 vss {1.5f*cap_scale}  $ sets Delta (with the stage's own ~1 fF)
+Cdel s1 vss {1.5f*cap_scale}  $ sets Delta with the stage's own ~1 fF: 59/62 ps at tt (2 fF gave 76/79 ps and too large a step)
 Nnb eb s1 vss vss nmos_rvt nfin=4 l=21n  $ as Nna2: B driver matched to the A driver
 Npb eb s1 vdd vdd pmos_rvt nfin=4 l=21n  $ as Npa2
 * --- mixing: two starved cells, A and B, share the node mix. Their tail currents I_A and I_B
@@ -80,7 +85,7 @@ Ndpb vpb vpb vdd vdd pmos_rvt nfin=10 l=42n  $ pmos diode for the cell's pmos ta
 * --- code DAC: 255 fins of LSB current at vr, each unit steered at DC to the A or the B diode.
 *     I_B = (code + bleed) LSB, I_A = (255 - code + bleed) LSB. Only static currents carry the
 *     weights, so they are ratioed by fin count; no switch moves charge onto mix at an edge.
-Nfa vna vr vdd vdd pmos_rvt nfin=16 l=42n  $ bleed: keeps the A diode on at code 255 so it settles within a cycle
+Nfa vna vr vdd vdd pmos_rvt nfin=16 l=42n  $ bleed: keeps the A diode on at code 255 so it settles within a cycle; 16 LSB (8 gave 0.59 ps steps)
 Nfb vnb vr vdd vdd pmos_rvt nfin=16 l=42n  $ bleed: same for B at code 0
 *     five binary LSB units, 1..16 fins; a pmos switch passes to A when the bit is 0, an nmos to B when 1
 Nl0 dl0 vr vdd vdd pmos_rvt nfin=1 l=42n  $ LSB unit 1: 1 fin(s) of LSB current

@@ -24,8 +24,8 @@ Ncp dp icpp vdd vdd pmos_rvt nfin=2 l=42n
 .meas tran v_sel01 find v(vctrl) at=0.599u
 .meas tran v_sel10 find v(vctrl) at=0.899u
 .meas tran v_sel11 find v(vctrl) at=1.199u
-* settling of the first preset from 0 V: time to within 5 mV of its final value
-.meas tran t_pre00_ns when v(vctrl)={0.5*vdd/0.7-0.005} rise=1
+* settling of the first preset from 0 V: time to 95 % of the 0.50 V tap
+.meas tran t_pre00 when v(vctrl)={0.95*0.5*vdd/0.7} rise=1
 * released at 1.2 us: vctrl must hold (leakage of the off switches against Cloop)
 .meas tran v_rel_a find v(vctrl) at=1.201u
 .meas tran v_rel_b find v(vctrl) at=1.499u

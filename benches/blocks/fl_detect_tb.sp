@@ -5,7 +5,7 @@ fl_detect block deck: code q3..q0 (t8 t6 t4 t2) for true, harmonic and stuck lin
 * Each case: ref at f, taps t2..t8 as the line would give them with delay D = x T
 * (tap t(2m) rises m x T/4 after each ref edge), 50 % duty, 20 ps ramps, through 200 ohm
 * with the taps' 1.0 fF load. Code printed as a number whose digits are q3 q2 q1 q0,
-* read 4.5 periods in (after three sampling edges with en high). en is low for the first 1.5 periods:
+* (3 ps largest step: 5 ps aborted at ff, as in docs/notes/pi-ff-timestep.md) read 4.5 periods in (after three sampling edges with en high). en is low for the first 1.5 periods:
 * code_en_low is read then. Cases (name, f GHz, D/T; -1/-2: taps stuck low/high):
 *   true_f100 1.0 1.0
 *   true_m10_f100 1.0 0.9
@@ -56,7 +56,7 @@ Xl3 0 vdd ref q3 ln3 DFFHQNx1_ASAP7_75t_R
   alterparam vl = 0
   alterparam vh = 1
   reset
-  tran 5p 5.000n
+  tran 3p 5.000n
   meas tran b0 find v(q0) at=4.5000n
   meas tran b1 find v(q1) at=4.5000n
   meas tran b2 find v(q2) at=4.5000n
@@ -81,7 +81,7 @@ Xl3 0 vdd ref q3 ln3 DFFHQNx1_ASAP7_75t_R
   alterparam vl = 0
   alterparam vh = 1
   reset
-  tran 5p 5.000n
+  tran 3p 5.000n
   meas tran b0 find v(q0) at=4.5000n
   meas tran b1 find v(q1) at=4.5000n
   meas tran b2 find v(q2) at=4.5000n
@@ -94,7 +94,7 @@ Xl3 0 vdd ref q3 ln3 DFFHQNx1_ASAP7_75t_R
   alterparam vl = 0
   alterparam vh = 1
   reset
-  tran 5p 5.000n
+  tran 3p 5.000n
   meas tran b0 find v(q0) at=4.5000n
   meas tran b1 find v(q1) at=4.5000n
   meas tran b2 find v(q2) at=4.5000n
@@ -107,7 +107,7 @@ Xl3 0 vdd ref q3 ln3 DFFHQNx1_ASAP7_75t_R
   alterparam vl = 0
   alterparam vh = 1
   reset
-  tran 5p 7.143n
+  tran 3p 7.143n
   meas tran b0 find v(q0) at=6.4286n
   meas tran b1 find v(q1) at=6.4286n
   meas tran b2 find v(q2) at=6.4286n
@@ -120,7 +120,7 @@ Xl3 0 vdd ref q3 ln3 DFFHQNx1_ASAP7_75t_R
   alterparam vl = 0
   alterparam vh = 1
   reset
-  tran 5p 4.167n
+  tran 3p 4.167n
   meas tran b0 find v(q0) at=3.7500n
   meas tran b1 find v(q1) at=3.7500n
   meas tran b2 find v(q2) at=3.7500n
@@ -133,7 +133,7 @@ Xl3 0 vdd ref q3 ln3 DFFHQNx1_ASAP7_75t_R
   alterparam vl = 0
   alterparam vh = 1
   reset
-  tran 5p 5.000n
+  tran 3p 5.000n
   meas tran b0 find v(q0) at=4.5000n
   meas tran b1 find v(q1) at=4.5000n
   meas tran b2 find v(q2) at=4.5000n
@@ -146,7 +146,7 @@ Xl3 0 vdd ref q3 ln3 DFFHQNx1_ASAP7_75t_R
   alterparam vl = 0
   alterparam vh = 1
   reset
-  tran 5p 7.143n
+  tran 3p 7.143n
   meas tran b0 find v(q0) at=6.4286n
   meas tran b1 find v(q1) at=6.4286n
   meas tran b2 find v(q2) at=6.4286n
@@ -159,7 +159,7 @@ Xl3 0 vdd ref q3 ln3 DFFHQNx1_ASAP7_75t_R
   alterparam vl = 0
   alterparam vh = 1
   reset
-  tran 5p 4.167n
+  tran 3p 4.167n
   meas tran b0 find v(q0) at=3.7500n
   meas tran b1 find v(q1) at=3.7500n
   meas tran b2 find v(q2) at=3.7500n
@@ -172,7 +172,7 @@ Xl3 0 vdd ref q3 ln3 DFFHQNx1_ASAP7_75t_R
   alterparam vl = 0
   alterparam vh = 1
   reset
-  tran 5p 5.000n
+  tran 3p 5.000n
   meas tran b0 find v(q0) at=4.5000n
   meas tran b1 find v(q1) at=4.5000n
   meas tran b2 find v(q2) at=4.5000n
@@ -185,7 +185,7 @@ Xl3 0 vdd ref q3 ln3 DFFHQNx1_ASAP7_75t_R
   alterparam vl = 0
   alterparam vh = 1
   reset
-  tran 5p 5.000n
+  tran 3p 5.000n
   meas tran b0 find v(q0) at=4.5000n
   meas tran b1 find v(q1) at=4.5000n
   meas tran b2 find v(q2) at=4.5000n
@@ -198,7 +198,7 @@ Xl3 0 vdd ref q3 ln3 DFFHQNx1_ASAP7_75t_R
   alterparam vl = 0
   alterparam vh = 1
   reset
-  tran 5p 5.000n
+  tran 3p 5.000n
   meas tran b0 find v(q0) at=4.5000n
   meas tran b1 find v(q1) at=4.5000n
   meas tran b2 find v(q2) at=4.5000n
@@ -211,7 +211,7 @@ Xl3 0 vdd ref q3 ln3 DFFHQNx1_ASAP7_75t_R
   alterparam vl = 0
   alterparam vh = 1
   reset
-  tran 5p 4.167n
+  tran 3p 4.167n
   meas tran b0 find v(q0) at=3.7500n
   meas tran b1 find v(q1) at=3.7500n
   meas tran b2 find v(q2) at=3.7500n
@@ -224,7 +224,7 @@ Xl3 0 vdd ref q3 ln3 DFFHQNx1_ASAP7_75t_R
   alterparam vl = 0
   alterparam vh = 0
   reset
-  tran 5p 5.000n
+  tran 3p 5.000n
   meas tran b0 find v(q0) at=4.5000n
   meas tran b1 find v(q1) at=4.5000n
   meas tran b2 find v(q2) at=4.5000n
@@ -237,7 +237,7 @@ Xl3 0 vdd ref q3 ln3 DFFHQNx1_ASAP7_75t_R
   alterparam vl = 1
   alterparam vh = 1
   reset
-  tran 5p 5.000n
+  tran 3p 5.000n
   meas tran b0 find v(q0) at=4.5000n
   meas tran b1 find v(q1) at=4.5000n
   meas tran b2 find v(q2) at=4.5000n

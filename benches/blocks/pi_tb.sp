@@ -2,8 +2,9 @@ pi block deck: delay tap -> out against code (rising and falling edges), Delta, 
 * kit: BUFx12f_ASAP7_75t_R
 * A 1 GHz reference (15 ps edges, 200 ohm) -> refbuf (gate low) -> t0 -> dl_stage -> t1,
 * the PI's tap; a second dl_stage loads t1 as the next stage of the line does. The bias
-* (spice/bias.sp) runs at vctrl = 0.35 V with its presets off, band 7 (the line's rising
-* delay is about 8 x 125 ps = 1.0 ns there at tt). The PI drives the real combiner
+* (spice/bias.sp) runs at vctrl = 0.35 V with its presets off, band 7 (a stage measured
+* 125 ps rising there at 08:00 and 159 ps with the line of 09:15: the band wants re-choosing
+* as the line settles; benches/pi.py searches it). The PI drives the real combiner
 * (spice/combiner.sp, input p0; its clock root is the kit BUFx12f), so out sees its next
 * stage. Codes: PWL sources through 200 ohm with 15 ps edges; each code holds two cycles,
 * from 0.3 ns into its first cycle, and is measured in its second cycle, so no code

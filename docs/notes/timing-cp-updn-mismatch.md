@@ -13,8 +13,11 @@ Vsd ~ vdd - vctrl (P), less the switch drop; the PMOS unit has the larger overdr
 loses more (15.3 uA at Vsd 0.2 V against 20.7 uA at 0.7 V). At 0.7 V there is no
 headroom for a cascode over the 0.20-0.50 V window.
 
-**Fix (not in cp).** The cp must use exactly the units gated by icp_n and icp_p, so the
-matching belongs in bias: derive icp_p from a replica (an NMOS unit at icp_n in series
-with a PMOS unit whose gate an OTA drives so that their common drain sits at vctrl; that
-gate is icp_p). Then Iup = Idn at the operating vctrl, to the OTA's offset. Open until
-bias does it; the loop's lock error shows the effect meanwhile.
+**Fix.** The replica went into cp itself (the block conventions now let cp drive its
+PMOS source from its own replica amp; `icp_p` sets only the amps' tails): a copy of the up
+path and the dn path meets at `rx`, and an amp of two 5-transistor OTAs (NMOS and PMOS
+pairs, outputs tied) drives the PMOS source's gate until `rx` = vctrl. The PMOS source is
+nfin 4 for headroom at ss. cp block deck at tt, Icp 20 uA (schematic): Iup - Idn = -1.2 %
+at 0.20 V, -0.6 % at 0.35 V, -9.6 % at 0.50 V (the fast rail, where the amp's NMOS half
+runs short of headroom); the net charge per cycle at zero phase error fell from -0.16 to
+-0.025 fC at 0.35 V.
