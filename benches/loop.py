@@ -223,7 +223,7 @@ def main():
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--behavioural", default="")
     ap.add_argument("--fref", type=float, default=1.0, help="GHz")
-    ap.add_argument("--cycles", type=int, default=60)
+    ap.add_argument("--cycles", type=int, default=48)
     ap.add_argument("--band", type=int, default=-1, help="skip the search")
     args = ap.parse_args()
     setup = Setup(args)

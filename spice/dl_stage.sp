@@ -65,15 +65,15 @@ Ntm0 mid bb0 km0 vdd pmos_slvt nfin=1 l=21n  $ bit 0 TG, PMOS half
 Nhm0 km0 bb0 vss vss nmos_rvt nfin=1 l=21n   $ bit 0 keeper (off state), smallest device
 Ckm0 km0 vss {0.85f*cap_scale}               $ bit 0: Cu
 Nsm1 mid b1  km1 vss nmos_slvt nfin=2 l=21n  $ bit 1 TG, 2 fins for 1.7 fF
-Ntm1 mid bb1 km1 vdd pmos_slvt nfin=2 l=21n
+Ntm1 mid bb1 km1 vdd pmos_slvt nfin=2 l=21n  $ bit 1 TG, PMOS half, sized as its NMOS half
 Nhm1 km1 bb1 vss vss nmos_rvt nfin=1 l=21n   $ bit 1 keeper
 Ckm1 km1 vss {1.7f*cap_scale}                $ bit 1: 2 Cu
 Nsm2 mid b2  km2 vss nmos_slvt nfin=4 l=21n  $ bit 2 TG, 4 fins for 3.4 fF
-Ntm2 mid bb2 km2 vdd pmos_slvt nfin=4 l=21n
+Ntm2 mid bb2 km2 vdd pmos_slvt nfin=4 l=21n  $ bit 2 TG, PMOS half, sized as its NMOS half
 Nhm2 km2 bb2 vss vss nmos_rvt nfin=1 l=21n   $ bit 2 keeper
 Ckm2 km2 vss {3.4f*cap_scale}                $ bit 2: 4 Cu
 Nsm3 mid b3  km3 vss nmos_slvt nfin=8 l=21n  $ bit 3 TG, 8 fins for 6.8 fF
-Ntm3 mid bb3 km3 vdd pmos_slvt nfin=8 l=21n
+Ntm3 mid bb3 km3 vdd pmos_slvt nfin=8 l=21n  $ bit 3 TG, PMOS half, sized as its NMOS half
 Nhm3 km3 bb3 vss vss nmos_rvt nfin=1 l=21n   $ bit 3 keeper
 Ckm3 km3 vss {6.8f*cap_scale}                $ bit 3: 8 Cu
 

@@ -59,8 +59,8 @@ Nca   clrn ui ca  vss nmos_rvt nfin=4 l=21n   $ series pair pulls clrn low when 
 Ncb   ca   di vss vss nmos_rvt nfin=4 l=21n   $ nfin 4: fast fall into two SETN pins
 Ncc   clrn enb vss vss nmos_rvt nfin=2 l=21n  $ en low holds clrn low (static)
 Npc   cp1 enb vdd vdd pmos_rvt nfin=3 l=21n   $ pull-up: enb low and (ui or di) low
-Npa   clrn ui cp1 vdd pmos_rvt nfin=3 l=21n
-Npb   clrn di cp1 vdd pmos_rvt nfin=3 l=21n
+Npa   clrn ui cp1 vdd pmos_rvt nfin=3 l=21n   $ parallel pull-ups of the AOI, as Npc
+Npb   clrn di cp1 vdd pmos_rvt nfin=3 l=21n   $ as Npa
 
 * --- outputs: true and complement with matched timing ----------------------------------
 * The switch that steers Icp into vctrl is driven by an INVx2 on both sides (upb for the
@@ -77,7 +77,7 @@ Nutp  wu vss up vdd pmos_rvt nfin=3 l=21n     $ about one inverter delay (INVx1'
 Xdz   vss vdd di zd INVx1_ASAP7_75t_R         $ zd = not dn
 Xdo   vss vdd zd dn INVx2_ASAP7_75t_R         $ dn drives the NMOS switch out of vctrl
 Ndtn  zd vdd dnb vss nmos_rvt nfin=3 l=21n    $ transmission gate zd -> dnb (dump switch)
-Ndtp  zd vss dnb vdd pmos_rvt nfin=3 l=21n
+Ndtp  zd vss dnb vdd pmos_rvt nfin=3 l=21n    $ PMOS half of the dnb transmission gate, as Ndtn
 
 * --- slip detector ---------------------------------------------------------------------
 * 12 INVx1 stages (even: same polarity) delay ui and di by the slip threshold.

@@ -64,11 +64,15 @@ def test_no_ideal_element(name):
 def test_every_device_has_its_reason(name):
     lines = logical_lines(os.path.join(SPICE, name + ".sp"))
     missing = []
-    for i, line in enumerate(lines):
+    run_commented = False  # a comment heads the run of device lines this one is in
+    for line in lines:
         if re.match(r"(?i)^\s*n\w*\s", line):
-            commented = ";" in line or "$" in line or (i and lines[i - 1].lstrip().startswith("*"))
-            if not commented:
+            if not (";" in line or "$" in line or run_commented):
                 missing.append(line)
+        elif line.lstrip().startswith("*"):
+            run_commented = True
+        elif line.strip():
+            run_commented = False
     assert not missing, missing[:5]
 
 

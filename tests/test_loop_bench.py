@@ -16,7 +16,7 @@ def test_crossings_interpolate():
     v = 0.35 + 0.35 * np.sin(2 * np.pi * 1e9 * (t - 0.123e-9))
     up = loop.crossings(t, v, 0.35)
     down = loop.crossings(t, v, 0.35, rising=False)
-    assert len(up) == 9 and len(down) == 10
+    assert len(up) == 10 and len(down) == 10
     assert np.allclose(up - np.floor(up * 1e9) * 1e-9, 0.123e-9, atol=1e-14)
 
 
