@@ -140,8 +140,12 @@ def clock_pwl(name, node, vdd, t0, period, n):
     return f"V{name} {name}_s 0 pwl({' '.join(pts)})\nR{name} {name}_s {node} {RSRC}\n"
 
 
-def level(name, node, v):
-    """A static level through the source impedance, reached with the supply's ramp."""
+def level(name, node, v, ramp=True):
+    """A static level through the source impedance; with `ramp`, reached with the
+    supply's 50 ps ramp (the lock run powers up from zero), else there from the start
+    (the line runs start from an operating point)."""
+    if not ramp:
+        return f"V{name} {name}_s 0 {v}\nR{name} {name}_s {node} {RSRC}\n"
     return f"V{name} {name}_s 0 pwl(0 0 50p {v})\nR{name} {name}_s {node} {RSRC}\n"
 
 
@@ -173,8 +177,9 @@ def line_delay(setup, band, point, tref):
     b = band_bits(band)
     src = ""
     for i in range(4):
-        src += level(f"b{i}", f"b{i}", vdd * b[i])
-    src += level("s0", "s0", vdd * s0) + level("s1", "s1", vdd * s1) + level("ven", "ven", vdd)
+        src += level(f"b{i}", f"b{i}", vdd * b[i], ramp=False)
+    src += (level("s0", "s0", vdd * s0, ramp=False) + level("s1", "s1", vdd * s1, ramp=False)
+            + level("ven", "ven", vdd, ramp=False))
     body.append(src)
     body.append("Xbias vctrl s0 s1 ven b0 b1 b2 b3 vbn vbp icp_n icp_p vdd vss bias")
     body.append("Xline t0 vbn vbp b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 vdd vss delay_line")
