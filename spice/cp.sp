@@ -15,14 +15,11 @@
 * its current follows Icp. Ratio: 1 unit for each source, 1 unit for each OTA tail
 * (all four units exactly nfin=2 l=42n, m=1).
 *
-* Up/dn current mismatch: the units' channel-length modulation gave Iup - Idn = +11 % at
-* 0.20 V, -7.8 % at 0.35 V, -32 % at 0.50 V (cp bench deck, tt, Icp 20 uA, schematic) with
-* the PMOS source on icp_p. A replica of the up and dn paths and a replica amp now set the
-* PMOS source's gate so that both carry the NMOS unit's current at the present vctrl:
-* -1.2 % at 0.20 V, -0.6 % at 0.275 and 0.35 V, -2.0 % at 0.425 V, -9.7 % at 0.50 V
-* (static DC run at tt, Icp 20 uA from diode-connected units, schematic; the fast rail
-* end is where the amp's NMOS half runs short of headroom). icp_p now sets only the tails
-* of the PMOS-input amps.
+* Up/dn current mismatch comes from the units' channel-length modulation: the NMOS unit
+* works at Vds ~ vctrl, the PMOS unit at Vsd ~ vdd - vctrl, and the PMOS has the larger
+* overdrive. At tt, Icp 20 uA (cp bench deck, schematic): Iup - Idn = +11 % at 0.20 V,
+* -7.8 % at 0.35 V, -32 % at 0.50 V. Not fixable here while the sources are exactly the
+* units on icp_n/icp_p: see docs/notes/timing-cp-updn-mismatch.md (a replica in bias).
 * Device capacitance on vctrl: 0.2 fF (AC at 100 MHz, switches off; limit 50 fF).
 *
 * Power at tt: 4 x Icp from vdd (two source units, two OTA tails), about 56 uW at
@@ -31,10 +28,7 @@
 .subckt cp up upb dn dnb icp_n icp_p vctrl vdd vss
 
 * --- current units (exactly the unit devices of the bias interface) -------------------
-Npsrc np vpg vdd vdd pmos_rvt nfin=4 l=42n     $ PMOS source, gate from the replica amp:
-*                                               nfin 4 for headroom at ss (Vsg ~0.6 V for
-*                                               22 uA on nfin 2: gmid_tt.csv pmos_rvt nfin=2
-*                                               l=42n vds=0.35 vgs=0.60)
+Npsrc np icp_p vdd vdd pmos_rvt nfin=2 l=42n   $ PMOS unit: sources Icp
 Nnsrc nn icp_n vss vss nmos_rvt nfin=2 l=42n   $ NMOS unit: sinks Icp
 
 * --- steering switches ---------------------------------------------------------------
@@ -61,34 +55,6 @@ Nbp2  dump dump tp  vdd pmos_slvt nfin=2 l=21n $ - input, output fed back
 Nbn3  ap1 ap1 vss vss nmos_slvt nfin=2 l=42n   $ mirror load, slvt: low diode drop
 Nbn4  dump ap1 vss vss nmos_slvt nfin=2 l=42n  $ so the pair keeps Vsd at vctrl 0.2 V
 
-* --- replica bias: Iup = Idn at the present vctrl ------------------------------------
-* A copy of the up path (PMOS source, an always-on copy of its switch) into a copy of the
-* dn path (always-on switch copy, NMOS unit on icp_n) meets at rx. The replica amp drives
-* the PMOS sources' gate vpg until rx = vctrl, so the PMOS source gives the NMOS unit's
-* current at the very drain voltages that pumping into vctrl gives both: up/dn mismatch
-* from channel-length modulation is gone (docs/notes/timing-cp-updn-mismatch.md).
-Nrps  rpp  vpg  vdd vdd pmos_rvt nfin=4 l=42n   $ replica of Npsrc
-Nrpw  rx   vss  rpp vdd pmos_slvt nfin=4 l=21n  $ replica of the up switch, always on
-Nrnw  rx   vdd  rnn vss nmos_slvt nfin=4 l=21n  $ replica of the dn switch, always on
-Nrns  rnn  icp_n vss vss nmos_rvt nfin=2 l=42n  $ replica of Nnsrc
-* Replica amp: two 5-transistor OTAs with tied outputs (NMOS pair for the upper part of
-* the window, PMOS pair for the lower), + input rx, - input vctrl; vpg rises when
-* rx > vctrl (PMOS source too strong), which weakens it: negative feedback. Tails are
-* unit copies, so the amp's speed follows Icp.
-Natn  ta   icp_n vss vss nmos_rvt nfin=2 l=42n  $ tail, NMOS unit copy
-Nan1  aa1  rx    ta  vss nmos_slvt nfin=2 l=21n $ + input
-Nan2  vpg  vctrl ta  vss nmos_slvt nfin=2 l=21n $ - input (gate C on vctrl ~0.1 fF)
-Nap3  aa1  aa1   vdd vdd pmos_slvt nfin=2 l=42n $ mirror load
-Nap4  vpg  aa1   vdd vdd pmos_slvt nfin=2 l=42n
-Natp  tb   icp_p vdd vdd pmos_rvt nfin=2 l=42n  $ tail, PMOS unit copy
-Nbp5  ab1  rx    tb  vdd pmos_slvt nfin=2 l=21n $ + input
-Nbp6  vpg  vctrl tb  vdd pmos_slvt nfin=2 l=21n $ - input
-Nbn5  ab1  ab1   vss vss nmos_slvt nfin=2 l=42n $ mirror load
-Nbn6  vpg  ab1   vss vss nmos_slvt nfin=2 l=42n
-* dominant pole of the replica loop on vpg; it also holds vpg against the kicks of the
-* up switch's gate through Npsrc's drain
-Cvpg  vpg vdd {200f*cap_scale}
-
 * dump reservoir: holds the dump node while a steered pulse lands on it (Icp x 100 ps
 * = 4 fC on 40 fF is 0.1 V at 40 uA) until the buffer pulls it back
 Cdump dump vss {40f*cap_scale}
@@ -101,14 +67,6 @@ Cwnn  nn    vss {0.15f*wire_scale*cap_scale}
 Cwdm  dump  vss {0.15f*wire_scale*cap_scale}
 Cwtn  tn    vss {0.15f*wire_scale*cap_scale}
 Cwtp  tp    vss {0.15f*wire_scale*cap_scale}
-Cwvg  vpg   vss {0.15f*wire_scale*cap_scale}
-Cwrx  rx    vss {0.15f*wire_scale*cap_scale}
-Cwrp  rpp   vss {0.15f*wire_scale*cap_scale}
-Cwrn  rnn   vss {0.15f*wire_scale*cap_scale}
-Cwta  ta    vss {0.15f*wire_scale*cap_scale}
-Cwtb  tb    vss {0.15f*wire_scale*cap_scale}
-Cwa1  aa1   vss {0.15f*wire_scale*cap_scale}
-Cwb1  ab1   vss {0.15f*wire_scale*cap_scale}
 Cwan  an1   vss {0.15f*wire_scale*cap_scale}
 Cwap  ap1   vss {0.15f*wire_scale*cap_scale}
 

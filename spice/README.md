@@ -40,9 +40,7 @@ the sign-off cells (listed as cells in `signoff/tomtapline.toml`); the parents
   their complements. `icp_n` is the gate voltage of an NMOS current-source unit
   (`nmos_rvt nfin=2 l=42n`, source at `vss`, drain at or above 0.15 V) that sinks Icp;
   `icp_p` the gate of a PMOS unit (`pmos_rvt nfin=2 l=42n`, source at `vdd`) that sources
-  Icp. Cloop is inside `cp`. `cp` sinks through exactly that NMOS unit; its PMOS
-  source (nfin 4) is set by its own replica amp so that it matches the NMOS unit's current
-  at the present `vctrl`, and `icp_p` biases the amps' tails.
+  Icp. Cloop is inside `cp`.
 - PFD: `ref` is `t0`, `fb` is `t8`; it pairs `t0` edge n+1 with the line edge of `t0`
   edge n.
 

@@ -23,9 +23,11 @@ What was run, in order, with `benches/loop.py` at tt and a 1 GHz reference (hand
    with a behavioural PI alone, it still stopped. So the swap that broke the run was the
    combiner's, in the loop; its own block deck runs clean (docs/notes/loop-timestep.md).
    Fix: a 3 ps largest step.
-5. **The charge pump** was swapped to its replica-biased form before the final lock runs,
-   after its block deck showed up/dn mismatch that would have put a static phase error of
-   6 ps or more on the lock (docs/notes/timing-cp-updn-mismatch.md).
+5. **The whole deck locks** (band 5, from the fast rail, 3 ps largest step, 45 cycles):
+   -142.9 ps at the first pair, -2.4 ps at cycle 44, output 3.9996 GHz. With the charge
+   pump's replica-biased form swapped in instead, the same run settled at -13.3 ps: that
+   swap broke the lock limit, and the first-cut cp stays
+   (docs/notes/timing-cp-updn-mismatch.md).
 
 Step by step swaps with a full lock run at each (`make behavioural`, the script
 `benches/behavioural/swap.py`) were not all run: a transistor lock run costs about half

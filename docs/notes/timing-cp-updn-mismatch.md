@@ -13,11 +13,19 @@ Vsd ~ vdd - vctrl (P), less the switch drop; the PMOS unit has the larger overdr
 loses more (15.3 uA at Vsd 0.2 V against 20.7 uA at 0.7 V). At 0.7 V there is no
 headroom for a cascode over the 0.20-0.50 V window.
 
-**Fix.** The replica went into cp itself (the block conventions now let cp drive its
-PMOS source from its own replica amp; `icp_p` sets only the amps' tails): a copy of the up
-path and the dn path meets at `rx`, and an amp of two 5-transistor OTAs (NMOS and PMOS
-pairs, outputs tied) drives the PMOS source's gate until `rx` = vctrl. The PMOS source is
-nfin 4 for headroom at ss. cp block deck at tt, Icp 20 uA (schematic): Iup - Idn = -1.2 %
-at 0.20 V, -0.6 % at 0.35 V, -9.6 % at 0.50 V (the fast rail, where the amp's NMOS half
-runs short of headroom); the net charge per cycle at zero phase error fell from -0.16 to
--0.025 fC at 0.35 V.
+**Tried: a replica in cp** (`docs/attempts/cp-replica-bias.sp`, not in use). A copy of
+the up path and the dn path meets at `rx`, and an amp of two 5-transistor OTAs drives the
+PMOS source's gate until `rx` = vctrl; PMOS source nfin 4. cp block deck at tt, Icp 20 uA
+(schematic): Iup - Idn = -1.2 % at 0.20 V, -0.6 % at 0.35 V, -9.6 % at 0.50 V, and the net
+charge per cycle at zero phase error fell from -0.16 to -0.025 fC at 0.35 V. But in the
+whole loop (bench loop's deck by hand, tt, band 5, 44 cycles) the line settled 13 ps early
+(-13.3 ps at cycle 44, still moving by 0.1 ps a cycle), where the first-cut cp settled at
+-2.4 ps: with the DC currents equal, a pulse-level imbalance of the PFD and cp together
+(about 18 % more charge per up pulse than per dn pulse at the 73 ps overlap) shows. The
+first-cut cp stays in use, and its lock at tt meets the limit by that imbalance and its
+DC mismatch partly cancelling at that lock point; at other lock points and corners they
+need not.
+
+**Open.** The pulse-level imbalance of pfd and cp is to be measured on its own (pfd
+driving cp, phase error swept through zero) and removed at its cause; then the replica
+bias goes back in, and the overlap comes down where the kit flops allow.
