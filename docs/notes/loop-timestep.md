@@ -18,3 +18,7 @@ nodes behind 200 ohm) says nothing about where.
 
 **Fix:** a largest step of 3 ps (`.tran 5p TSTOP 0 3p uic`) runs through. The cause is
 left open: a Newton failure at one instant, that a smaller step avoids.
+
+**At ff** (bench loop's deck by hand, band 12 from the fast rail, 2026-12-20) the 3 ps
+largest step did not help: `Timestep too small; time = 5.7045e-09, timestep = 3.75e-24`,
+again 1.8 ns after the release. Open; the lock rows at ff stay pending.
