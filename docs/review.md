@@ -16,9 +16,9 @@ signoff/tomtapline.toml BENCH --corner tt` while working.
 | R4 6-bit PI lacks resolution and range | bench `pi`: span, largest step and monotonicity over all 256 codes, rows `pi_span`, `pi_step`, `pi_monotonic` | met at tt (`signoff sim ... pi --corner tt`, schematic): span 43.8 ps, largest step 0.498 ps, 0 wrong-way steps over 256 codes in one code-ramp transient. Not yet run: ss and ff in the sign-off rows (hand runs gave span 68.5 ps and step 0.829 ps at ss), the ten mismatch seeds |
 | R5 integer sign-sign steps leave a limit cycle | model case with decision noise from `.noise` and the RTL's latency | not built yet (model, logic) |
 | R6 trim and spur benches with ideal signs | bench `spur` with a forced 5 ps charge-pump offset | not built yet (benches trim, spur) |
-| R7 bandwidth moves with the lock point | bench `loop` at each corner, also with the bands that put vctrl at the two quarter points | partly: bench `loop` prints bw_mhz at each corner for the band its search picks; the runs with the bands that put vctrl at the two quarter points are not built yet |
+| R7 bandwidth moves with the lock point | bench `loop` at each corner, also with the bands that put vctrl at the two quarter points | partly: bench `loop` prints bw_mhz at each corner for the band its search picks (19.8 MHz at tt, 11.9 MHz at ss, none at ff where the run stops: CI run of f47fd9d); the runs with the bands that put vctrl at the two quarter points are not built yet |
 | R8 a linear model can't judge false lock | the model's edge-level start-up sweep; a pytest case with the PFD's start control removed | not built yet (model) |
-| R9 the mismatch run and the loop decks overrun CI | every bench prints `sim_time_ns` and `steps`; `.ci/run` prints the time of the whole sign-off run | printed: every bench prints `sim_time_ns` and `steps`; `.ci/run` prints the sign-off run's time. The whole-deck lock run costs about 40 s of CPU per simulated ns (bench `loop`, tt): about half an hour a corner, so the sign-off run (benches in parallel) takes about 45 minutes, over the 30 the finding asks: missed |
+| R9 the mismatch run and the loop decks overrun CI | every bench prints `sim_time_ns` and `steps`; `.ci/run` prints the time of the whole sign-off run | printed: every bench prints `sim_time_ns` and `steps`; `.ci/run` prints the sign-off run's time. The whole-deck lock run at tt simulated 51.9 ns in 32 minutes, about 36 s per ns with other benches sharing the machine (bench `loop`, CI run of commit f47fd9d); that sign-off run's spec check took 1969 s and its fault 107 s: over the 30 minutes the finding asks, so missed |
 
 ## Second review of the plan (cases read from the plan; each run as the shortest simulation that shows it)
 
