@@ -22,7 +22,8 @@ Printed figures (all from the schematic):
                  bw = -ln(1-beta) f_ref / 2 pi, beta fitted where 0.1 < |e/e0| < 0.8
   fout_ghz       output frequency over the last ten reference cycles
   period_err_ps  largest |output period - T/4| over the last ten cycles, before trim
-  band, preset_mv, sim_time_ns, steps (finding R9: simulated time, accepted steps)
+  band, preset_mv, sim_time_ns, steps (finding R9: simulated time of all the runs,
+                 and the accepted time points of the lock run)
 
 Hand runs: `python3 benches/loop.py --corner tt` builds its own header and netlist;
 `--behavioural dl_stage,bias,...` (or `all`) swaps those blocks for benches/behavioural/,
