@@ -30,7 +30,8 @@ multiplier).
 Figures of the sign-off run that `.ci/run` made on a clean clone of commit f47fd9d
 (2026-12-20), all from the schematic: transistors with their stated wire loads and
 junction areas (on ASAP7 no analog block is drawn), ngspice 45 with the kit's BSIM-CMG
-models. The first loop on transistors is the milestone; the rest of the specification
+models. The same run on commit c65a89e ended `SIGNOFF OPEN` (every failure on the pending
+list) in 2201 s, with the same figures. The first loop on transistors is the milestone; the rest of the specification
 is on the pending list.
 
 | figure | limit | result | bench, corner |
