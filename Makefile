@@ -15,10 +15,10 @@ deps:
 sizing: deps
 	$(PY) sizing/build_tables.py
 
-# the main job: the locked loop at typical, its figures and docs/plots/lock_tt.png
+# the main job: the locked loop at typical, its figures and doc/plots/lock_tt.png
 lock: deps
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	cp build/signoff/tomtapline.sim.loop/spec/loop/$(CORNER)/lock_$(CORNER).png docs/plots/lock_$(CORNER).png
+	cp build/signoff/tomtapline.sim.loop/spec/loop/$(CORNER)/lock_$(CORNER).png doc/plots/lock_$(CORNER).png
 
 # the loop closed on behavioural blocks, then each block swapped for its transistors
 behavioural: deps

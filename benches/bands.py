@@ -21,7 +21,7 @@ fout = 4 / D (the x4 output when the line locks to one reference period). Figure
   bands            band codes measured
   sim_time_ns, steps  simulated time and accepted time points summed over all runs
 The other voltages, the charge-pump current Icp that bias gives each band (cp's unit
-devices nmos_rvt / pmos_rvt nfin=2 l=42n on icp_n / icp_p, drains held at 0.35 V) and
+devices nmos_rvt / pmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n on icp_n / icp_p, drains held at 0.35 V) and
 vbn/vbp are printed as `# ` comments; $SIGNOFF_DIR/tuning.png plots fout against vctrl.
 Exits non-zero on any failed simulation or missing edge.
 """
@@ -43,7 +43,7 @@ FIRST_GUESS = {0.50: 0.7e-9, 0.425: 0.8e-9, 0.35: 0.95e-9, 0.275: 1.15e-9, 0.20:
 # Convergence routes (largest step, noopiter, nodeset, rshunt), tried in turn when a run
 # does not converge: with this BSIM-CMG model an operating point sometimes fails at one
 # bias point and not the next, and steps of 10 ps or more sometimes lose Newton at the
-# bias node pa (docs/notes/line-op-convergence.md). rshunt puts 1 Tohm on every node
+# bias node pa (doc/notes/line-op-convergence.md). rshunt puts 1 Tohm on every node
 # (1 pA per volt, far below any current here).
 ROUTE_SET = [("5p", False, True, "1e12"), ("5p", True, True, "1e12"),
              ("5p", False, True, None), ("2p", True, False, "1e9"),
@@ -106,17 +106,17 @@ def deck(k, vs, lens, header, netlist, vdd, route):
         "Xbias vctrl 0 0 0 b0 b1 b2 b3 vbn vbp icp_n icp_p vdd 0 bias",
         # the charge pump's current-source units, drains held at mid-rail
         "Vmn dn 0 0.35",
-        "Ncpn dn icp_n 0 0 nmos_rvt nfin=2 l=42n",
+        "Ncpn dn icp_n 0 0 nmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n",
         "Vmp dp 0 0.35",
-        "Ncpp dp icp_p vdd vdd pmos_rvt nfin=2 l=42n",
+        "Ncpp dp icp_p vdd vdd pmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n",
         # reference edges through 200 ohm, 15 ps edges
         "Vin src 0 PWL(" + " ".join(pwl_in) + ")",
         "Rin src t0 {200*res_scale}",
         "Xline t0 vbn vbp b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 delay_line",
     ]
     for i in range(1, 9):  # one PI input inverter on each tap
-        lines += [f"Npi{i} q{i} t{i} vdd vdd pmos_rvt nfin=2 l=21n",
-                  f"Nni{i} q{i} t{i} 0 0 nmos_rvt nfin=2 l=21n",
+        lines += [f"Npi{i} q{i} t{i} vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n",
+                  f"Nni{i} q{i} t{i} 0 0 nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n",
                   f"Cq{i} q{i} 0 {{0.15f*wire_scale*cap_scale}}"]
     tmax, noop, nodeset, rshunt = ROUTE_SET[route]
     lines.append(".options method=trap" + (f" rshunt={rshunt}" if rshunt else "")

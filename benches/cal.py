@@ -5,7 +5,7 @@ architecture, "Calibration" and "Verification"; design review, findings R1 and R
 STATUS (first cut, 2026-12-20): the bench stops at its pulse check and exits 1. The
 replica as planned takes clk_out (4 GHz, T/8-wide pulses) through starved stages and PIs
 that can't pass pulses that short, so ck and d make no edges after start-up
-(docs/notes/cal-replica-pulse-swallow.md). Stages (a) and (b) below are written for the
+(doc/notes/cal-replica-pulse-swallow.md). Stages (a) and (b) below are written for the
 planned replica and bbpd but have not run yet: they run once the replica passes edges,
 and will need their edge pairing revised with the fix that note proposes (one selected,
 widened edge per reference cycle).
@@ -46,7 +46,7 @@ an edge or a decision is missing, or the pulse check fails.
 Cost (schematic, tt, one core, `signoff sim ... cal --corner tt`, 2026-12-20): the
 tuning run, 9 ns, 40-60 s; the chain deck (about 1,500 BSIM-CMG devices) about 33 s per
 simulated ns at a 2 ps step. The chain decks start from zero (uic, 50 ps supply ramp):
-with the current blocks no operating point converges (docs/notes/loop-operating-point.md).
+with the current blocks no operating point converges (doc/notes/loop-operating-point.md).
 The whole run to the pulse check's failure takes 3.2 minutes. (a) and (b) as written add
 24 ns, about 13 minutes, over the 5 minutes the plan gives this bench (open point).
 The tuning run loads the taps with one PI-input inverter each, not the PIs: the chain
@@ -192,8 +192,8 @@ Vsel1 vcs1 0 0
 Vven vcen 0 0
 Xbias vctrl vcs0 vcs1 vcen b0 b1 b2 b3 vbn vbp icp_n icp_p vdd 0 bias
 * charge-pump bias loads: one nmos and one pmos unit of the cp
-Nicn icpnd icp_n 0 0 nmos_rvt nfin=2 l=42n
-Nicp icppd icp_p vdd vdd pmos_rvt nfin=2 l=42n
+Nicn icpnd icp_n 0 0 nmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n
+Nicp icppd icp_p vdd vdd pmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n
 Ricn icpnd vdd 20k
 Ricp icppd 0 20k
 Xline t0 vbn vbp b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 delay_line
@@ -214,8 +214,8 @@ def tune(T):
             pts += [(t, v), (t + seg - 20e-12, v)]
             t += seg
         pwl = " ".join(f"{a:.5e} {c}" for a, c in pts)
-        taps = "\n".join(f"Nlpn{k} lq{k} t{k} 0 0 nmos_rvt nfin=2 l=21n\n"
-                         f"Nlpp{k} lq{k} t{k} vdd vdd pmos_rvt nfin=2 l=21n" for k in range(8))
+        taps = "\n".join(f"Nlpn{k} lq{k} t{k} 0 0 nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n\n"
+                         f"Nlpp{k} lq{k} t{k} vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n" for k in range(8))
         tstop = len(VCQ) * seg
         deck = f"""cal tuning: line delay against vctrl, band {band}
 {common(T, band)}
@@ -278,7 +278,7 @@ print npts
 def power_up(deck):
     """Start a deck from zero (uic): supply and every static high level ramp up in
     RAMP. Decks holding flops and latches have no unique operating point (the loop
-    bench's note docs/notes/loop-operating-point.md); the IP powers up this way too."""
+    bench's note doc/notes/loop-operating-point.md); the IP powers up this way too."""
     deck = re.sub(r"(?m)^(V\w+ \S+ 0) \{vdd\}$", rf"\1 pwl(0 0 {RAMP:.3e} {{vdd}})", deck)
     deck = re.sub(r"(?m)^(Vb\d b\d 0) ([0-9.]+)$",
                   lambda m: m.group(0) if float(m.group(2)) == 0
@@ -442,7 +442,7 @@ def run_freq(f_ghz):
     if n_ck < n_clk or n_d < n_clk:
         fail(f"the replica swallows clk_out's pulses ({n_ck} ck and {n_d} d edges for {n_clk} "
              "clk_out edges): its starved stages and PIs can't pass T/8-wide pulses "
-             "(docs/notes/cal-replica-pulse-swallow.md)")
+             "(doc/notes/cal-replica-pulse-swallow.md)")
     # --- (a) R1: replica code sweep, tap codes at mid ----------------------------------
     ra = [0, 64, 128, 192, 255]
     segs = [(2, MID)] + [(2, c) for c in ra]          # two power-up cycles first

@@ -132,7 +132,7 @@ def drive(name, node, v0, v1, t1):
 
 def clock_pwl(name, node, vdd, t0, period, n):
     """A clock of n periods from t0 as an explicit PWL through the source impedance (a
-    long PULSE source aborted ngspice on a breakpoint rounding: docs/notes)."""
+    long PULSE source aborted ngspice on a breakpoint rounding: doc/notes)."""
     pts = ["0 0"]
     for i in range(n):
         t = t0 + i * period
@@ -187,8 +187,8 @@ def line_delay(setup, band, point, tref):
     # each tap also drives a PI, whose input is one inverter (nfin 2/2, l 21n): that
     # inverter stands for it here, as in the bands bench
     for k in range(8):
-        body.append(f"Nlp{k} pl{k} t{k} vdd vdd pmos_rvt nfin=2 l=21n\n"
-                    f"Nln{k} pl{k} t{k} vss vss nmos_rvt nfin=2 l=21n\n"
+        body.append(f"Nlp{k} pl{k} t{k} vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n\n"
+                    f"Nln{k} pl{k} t{k} vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n\n"
                     f"Cl{k} pl{k} vss {{0.15f*wire_scale*cap_scale}}")
     body.append("Cvc vctrl vss {500f*cap_scale}")
     body.append(f".ic v(vctrl)={SEL[point][2]}")
@@ -259,7 +259,7 @@ def main():
     t_stop = t_rel + args.cycles * tref
     b = band_bits(band)
     # Power-up from zero (uic): the kit flops' operating point does not converge with
-    # the whole deck (docs/notes/loop-operating-point.md); the supply ramps in 50 ps and
+    # the whole deck (doc/notes/loop-operating-point.md); the supply ramps in 50 ps and
     # vctrl starts at its preset, which the bias then holds until the release.
     src = [f"vdd vdd 0 pwl(0 0 50p {vdd})", "vss vss 0 0"]
     src.append(clock_pwl("ref", "ref_in", vdd, t_first, tref, int(t_stop / tref) + 2))
@@ -286,7 +286,7 @@ def main():
     body += ".options method=trap klu\n"
     body += f".ic v(xtop.vctrl)={vpre}\n"
     # largest step 3 ps: with 5 ps the step collapsed at one point of the first run
-    # (docs/notes/loop-timestep.md)
+    # (doc/notes/loop-timestep.md)
     body += f".tran 5p {t_stop:.7e} 0 3p uic\n"
     body += (".control\nrun\n"
              "wrdata lock.dat v(xtop.t0) v(xtop.t8) v(xtop.vctrl) v(clk_out)\n"

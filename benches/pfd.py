@@ -73,7 +73,7 @@ def main():
     t_stop = T0 + n * T + 0.5 * T
     clr_at = T0 + 8 * T + 0.3e-9  # after phase A's last pulse, before phase B's first pair
     # power-up from zero (uic), as in the loop bench: the flops' operating point is slow
-    # to find (docs/notes/loop-operating-point.md)
+    # to find (doc/notes/loop-operating-point.md)
     src = [f"vdd vdd 0 pwl(0 0 50p {vdd})", "vss vss 0 0"]
     src.append(edges_pwl("t0", "t0", vdd, t0, T / 2))
     src.append(edges_pwl("fb", "fb", vdd, fb, T / 2))
@@ -85,7 +85,7 @@ def main():
     # the charge pump's switch gates stand for the PFD's load
     body = "\n".join(src) + "\nXpfd t0 fb en clr up upb dn dnb slip vdd vss pfd\n"
     for net in ("up", "upb", "dn", "dnb"):
-        body += f"Nl{net} vss {net} vss vss nmos_rvt nfin=2 l=21n\n"
+        body += f"Nl{net} vss {net} vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n\n"
     body += ".options method=trap klu\n"
     body += f".tran 5p {t_stop:.7e} 0 3p uic\n"
     body += (".control\nrun\nwrdata pfd.dat v(up) v(dn) v(slip)\n"

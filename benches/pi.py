@@ -20,11 +20,11 @@ one polarity, in whichever of the two windows (after the rising output edges, or
 the falling ones) leaves the longer time to the next tap edge; a code holds one cycle from
 there and is measured on the next falling and the next rising edge. At tt the change
 comes after the rising output edge, ~160 ps before the falling tap edge. The ramp run
-fails if a measured edge lies within GUARD/2 of a code change (docs/notes/
+fails if a measured edge lies within GUARD/2 of a code change (doc/notes/
 pi-code-change-settle.md). Where no gap of a cycle is free (ss: the PI's output edges
 overlap the other polarity's tap edge), each code holds two cycles and is measured in the
 second, which doubles the run time. A transient that aborts with "timestep too small" is
-repeated once at RETRY_STEP (ff: docs/notes/pi-ff-timestep.md). A failed simulation, a
+repeated once at RETRY_STEP (ff: doc/notes/pi-ff-timestep.md). A failed simulation, a
 missing edge or a missing step count exits non-zero.
 
 Printed figures (schematic):
@@ -118,7 +118,7 @@ class Setup:
 
 def clock_pwl(vdd, n):
     """n reference periods as an explicit PWL through the source impedance (a long PULSE
-    source aborted ngspice on a breakpoint rounding: docs/notes)."""
+    source aborted ngspice on a breakpoint rounding: doc/notes)."""
     pts = ["0 0"]
     for i in range(n):
         t = T0 + i * T
@@ -159,23 +159,23 @@ def circuit(args, vdd):
         s.append("Cwvc vctrl vss {1.0f*wire_scale*cap_scale}")
         s.append("Xbias vctrl vsel vsel ven b0 b1 b2 b3 vbn vbp icp_n icp_p vdd vss bias")
         s.append("* the line stage whose output t1 is the PI's tap; t1 also drives the next stage,")
-        s.append("* here its input pair alone (dl_stage's Npi1/Nni1: pmos_lvt / nmos_rvt nfin=8 l=21n)")
+        s.append("* here its input pair alone (dl_stage's Npi1/Nni1: pmos_lvt / nmos_rvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n)")
         s.append("Xs1 ref_in t1 vbn vbp b0 b1 b2 b3 vdd vss dl_stage")
-        s.append("Nnx t2 t1 vss vss nmos_rvt nfin=8 l=21n\nNpx t2 t1 vdd vdd pmos_lvt nfin=8 l=21n")
+        s.append("Nnx t2 t1 vss vss nmos_rvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n\nNpx t2 t1 vdd vdd pmos_lvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n")
         s.append("Cwt2 t2 vss {0.15f*wire_scale*cap_scale}")
     else:
         s.append("* STAND-IN bias and tap (hand runs only, --standin)")
-        s.append("ibn vdd vbn 30u\nNbn vbn vbn vss vss nmos_rvt nfin=2 l=42n")
-        s.append("ibp vbp vss 30u\nNbp vbp vbp vdd vdd pmos_rvt nfin=2 l=42n")
-        s.append("Ntn1 tb ref_in vss vss nmos_rvt nfin=2 l=21n\nNtp1 tb ref_in vdd vdd pmos_rvt nfin=2 l=21n")
-        s.append("Ntn2 t1 tb tsn vss nmos_rvt nfin=2 l=42n\nNtn3 tsn vbn vss vss nmos_rvt nfin=2 l=42n")
-        s.append("Ntp2 t1 tb tsp vdd pmos_rvt nfin=2 l=42n\nNtp3 tsp vbp vdd vdd pmos_rvt nfin=2 l=42n")
+        s.append("ibn vdd vbn 30u\nNbn vbn vbn vss vss nmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n")
+        s.append("ibp vbp vss 30u\nNbp vbp vbp vdd vdd pmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n")
+        s.append("Ntn1 tb ref_in vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n\nNtp1 tb ref_in vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n")
+        s.append("Ntn2 t1 tb tsn vss nmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n\nNtn3 tsn vbn vss vss nmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n")
+        s.append("Ntp2 t1 tb tsp vdd pmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n\nNtp3 tsp vbp vdd vdd pmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n")
         for n in ("tb", "tsn", "tsp"):
             s.append(f"Cw{n} {n} vss {{0.15f*wire_scale*cap_scale}}")
         s.append("Ctap t1 vss {1.0f*wire_scale*cap_scale}")
     s.append("Xpi t1 vbn vbp c0 c1 c2 c3 c4 c5 c6 c7 out vdp vss pi")
     s.append("* load: the combiner's input inverter (spice/combiner.sp), its output wire")
-    s.append("Nln ld out vss vss nmos_rvt nfin=4 l=21n\nNlp ld out vdd vdd pmos_rvt nfin=4 l=21n")
+    s.append("Nln ld out vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n\nNlp ld out vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n")
     s.append("Cwld ld vss {0.15f*wire_scale*cap_scale}")
     return "\n".join(s) + "\n"
 
@@ -193,12 +193,12 @@ def transient(setup, name, codes, tchg, ncyc):
     vdd = setup.vdd
     t_stop = T0 + ncyc * T + 0.6e-9  # the last falling output edge lands after the cycle
     base = circuit(setup.args, vdd) + clock_pwl(vdd, ncyc + 1) + code_pwl(vdd, codes, tchg)
-    # rshunt: the ff operating point fails without it (floating stack nodes, docs/notes)
+    # rshunt: the ff operating point fails without it (floating stack nodes, doc/notes)
     base += ".options method=trap rshunt=1e9\n"
     base += f".meas tran ipi avg i(vdp) from={T0 + SETTLE * T:.7e} to={T0 + ncyc * T:.7e}\n"
     base += (".control\nrun\nwrdata " + name + ".dat v(t1) v(out) v(ref_in)\n"
              "let npts = length(time)\nprint npts\nquit\n.endc\n")
-    # at ff the 5 ps step aborted ("timestep too small", docs/notes/pi-ff-timestep.md):
+    # at ff the 5 ps step aborted ("timestep too small", doc/notes/pi-ff-timestep.md):
     # such a run is repeated once at RETRY_STEP
     log = setup.run(name, base + f".tran {TSTEP} {t_stop:.7e}\n", retry=True)
     if log is None:

@@ -53,7 +53,7 @@
 *
 * The offset depends on d's edge: the even flop against a RISING d decided at about
 * +9 ps (between +7.1 and +10.8 ps; a prototype deck of a windowed replica, schematic tt,
-* see docs/notes/cal-replica-pulse-swallow.md).
+* see doc/notes/cal-replica-pulse-swallow.md).
 *
 * OPEN: decks holding this block stopped three times on "timestep too small" with a
 * 2 ps or 5 ps largest step (twice the solver named the source on en / the windows);
@@ -69,95 +69,95 @@
 * goes through the same NOR2 stack (for d, the NOR2's second input tied to vss), so the
 * latch inputs and the latch clocks leave the same kind of gate at the same time; what
 * is left of the offset is the StrongARM's aperture (figures below).
-Nndi  dbi d vss vss nmos_rvt nfin=1 l=21n      $ inverter branch of d; 1 fin: slower than the ck branch by about the latch aperture (offset trim, see header)
-Npdi  dbi d vdd vdd pmos_rvt nfin=1 l=21n      $ as Nndi
-Nndt  d vdd dti vss nmos_rvt nfin=1 l=21n      $ always-on TG branch of d (n half); 1 fin as Nndi
-Npdt  d vss dti vdd pmos_rvt nfin=1 l=21n      $ p half, 1 fin like Nndt
+Nndi  dbi d vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n      $ inverter branch of d; 1 fin: slower than the ck branch by about the latch aperture (offset trim, see header)
+Npdi  dbi d vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n      $ as Nndi
+Nndt  d vdd dti vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n      $ always-on TG branch of d (n half); 1 fin as Nndi
+Npdt  d vss dti vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n      $ p half, 1 fin like Nndt
 * dp = NOR(dbi, 0) = d (positive), dn = NOR(dti, 0) = /d: same stack as the clock NOR2s
-Npp1  npp vss vdd vdd pmos_rvt nfin=4 l=21n    $ tied-on top PMOS: copies the window PMOS of the clock NOR2
-Npp2  dp dbi npp vdd pmos_rvt nfin=4 l=21n     $ as Npne2
-Nnp1  dp dbi vss vss nmos_rvt nfin=2 l=21n     $ as Nnne1
-Nnp2  dp vss vss vss nmos_rvt nfin=1 l=21n     $ tied-off, copies the window NMOS's drain load
-Npn1  npn vss vdd vdd pmos_rvt nfin=4 l=21n    $ as Npp1
-Npn2  dn dti npn vdd pmos_rvt nfin=4 l=21n     $ as Npne2
-Nnn1  dn dti vss vss nmos_rvt nfin=2 l=21n     $ as Nnne1
-Nnn2  dn vss vss vss nmos_rvt nfin=1 l=21n     $ as Nnp2
+Npp1  npp vss vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n    $ tied-on top PMOS: copies the window PMOS of the clock NOR2
+Npp2  dp dbi npp vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n     $ as Npne2
+Nnp1  dp dbi vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n     $ as Nnne1
+Nnp2  dp vss vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n     $ tied-off, copies the window NMOS's drain load
+Npn1  npn vss vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n    $ as Npp1
+Npn2  dn dti npn vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n     $ as Npne2
+Nnn1  dn dti vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n     $ as Nnne1
+Nnn2  dn vss vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n     $ as Nnp2
 * ck -> ckb (inverter, even polarity: clk_e rises as ck rises) and ckd (TG, odd polarity)
-Nnci  ckb ck vss vss nmos_rvt nfin=2 l=21n     $ inverter; drives one NOR2 input
-Npci  ckb ck vdd vdd pmos_rvt nfin=2 l=21n     $ as Nnci
-Nnct  ck vdd ckd vss nmos_rvt nfin=2 l=21n     $ always-on TG: ckd follows ck with about the inverter's delay
-Npct  ck vss ckd vdd pmos_rvt nfin=2 l=21n     $ p half of the TG
+Nnci  ckb ck vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n     $ inverter; drives one NOR2 input
+Npci  ckb ck vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n     $ as Nnci
+Nnct  ck vdd ckd vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n     $ always-on TG: ckd follows ck with about the inverter's delay
+Npct  ck vss ckd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n     $ p half of the TG
 * window enables: wen_b = NAND(win_e, en), won_b = NAND(win_o, en); static, not timing
-Nnwe1 wen_b win_e nwe vss nmos_rvt nfin=1 l=21n  $ minimum: static path
-Nnwe2 nwe en vss vss nmos_rvt nfin=1 l=21n       $ minimum
-Npwe1 wen_b win_e vdd vdd pmos_rvt nfin=1 l=21n  $ minimum
-Npwe2 wen_b en vdd vdd pmos_rvt nfin=1 l=21n     $ minimum
-Nnwo1 won_b win_o nwo vss nmos_rvt nfin=1 l=21n  $ minimum
-Nnwo2 nwo en vss vss nmos_rvt nfin=1 l=21n       $ minimum
-Npwo1 won_b win_o vdd vdd pmos_rvt nfin=1 l=21n  $ minimum
-Npwo2 won_b en vdd vdd pmos_rvt nfin=1 l=21n     $ minimum
+Nnwe1 wen_b win_e nwe vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ minimum: static path
+Nnwe2 nwe en vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n       $ minimum
+Npwe1 wen_b win_e vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ minimum
+Npwe2 wen_b en vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n     $ minimum
+Nnwo1 won_b win_o nwo vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ minimum
+Nnwo2 nwo en vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n       $ minimum
+Npwo1 won_b win_o vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ minimum
+Npwo2 won_b en vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n     $ minimum
 * latch clocks: clk_e = NOR(ckb, wen_b) = ck.win_e.en ; clk_o = NOR(ckd, won_b) = /ck.win_o.en
 * static window PMOS on top, clock PMOS at the output; 4 fins each so the stack drives
 * the tail and four precharge gates (~0.6 fF) with an edge near 10 ps.
-Npne1 nne wen_b vdd vdd pmos_rvt nfin=4 l=21n    $ static input on top of the stack
-Npne2 clk_e ckb nne vdd pmos_rvt nfin=4 l=21n    $ clock input next to the output (timing edge)
-Nnne1 clk_e ckb vss vss nmos_rvt nfin=2 l=21n    $ pulls clk_e down when ck falls (precharge)
-Nnne2 clk_e wen_b vss vss nmos_rvt nfin=1 l=21n  $ holds clk_e low while the window is shut
-Npno1 nno won_b vdd vdd pmos_rvt nfin=4 l=21n    $ as Npne1
-Npno2 clk_o ckd nno vdd pmos_rvt nfin=4 l=21n    $ as Npne2
-Nnno1 clk_o ckd vss vss nmos_rvt nfin=2 l=21n    $ as Nnne1
-Nnno2 clk_o won_b vss vss nmos_rvt nfin=1 l=21n  $ as Nnne2
+Npne1 nne wen_b vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n    $ static input on top of the stack
+Npne2 clk_e ckb nne vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n    $ clock input next to the output (timing edge)
+Nnne1 clk_e ckb vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n    $ pulls clk_e down when ck falls (precharge)
+Nnne2 clk_e wen_b vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ holds clk_e low while the window is shut
+Npno1 nno won_b vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n    $ as Npne1
+Npno2 clk_o ckd nno vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n    $ as Npne2
+Nnno1 clk_o ckd vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n    $ as Nnne1
+Nnno2 clk_o won_b vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ as Nnne2
 
 * --- even flop: StrongARM on clk_e, + input dp, - input dn ----------------------------
-Nnte  se clk_e vss vss nmos_rvt nfin=4 l=21n     $ tail: 4 fins for a fast first integration (regeneration starts in ~10 ps)
-Nn1e  xpe dp se vss nmos_rvt nfin=4 l=21n        $ input pair: 4 fins for gm and lower offset
-Nn2e  xne dn se vss nmos_rvt nfin=4 l=21n        $ input pair, matched to Nn1e
-Nn3e  one ope xpe vss nmos_rvt nfin=2 l=21n      $ cross-coupled n: one falls when dt > db
-Nn4e  ope one xne vss nmos_rvt nfin=2 l=21n      $ cross-coupled n
-Np3e  one ope vdd vdd pmos_rvt nfin=2 l=21n      $ cross-coupled p: restores the winning side to vdd
-Np4e  ope one vdd vdd pmos_rvt nfin=2 l=21n      $ cross-coupled p
-Np1e  one clk_e vdd vdd pmos_rvt nfin=1 l=21n    $ precharge out nodes; 1 fin is enough in half a 250 ps phase
-Np2e  ope clk_e vdd vdd pmos_rvt nfin=1 l=21n    $ precharge
-Np5e  xpe clk_e vdd vdd pmos_rvt nfin=1 l=21n    $ precharge inner nodes, so no memory of the last decision
-Np6e  xne clk_e vdd vdd pmos_rvt nfin=1 l=21n    $ precharge
+Nnte  se clk_e vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n     $ tail: 4 fins for a fast first integration (regeneration starts in ~10 ps)
+Nn1e  xpe dp se vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n        $ input pair: 4 fins for gm and lower offset
+Nn2e  xne dn se vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n        $ input pair, matched to Nn1e
+Nn3e  one ope xpe vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n      $ cross-coupled n: one falls when dt > db
+Nn4e  ope one xne vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n      $ cross-coupled n
+Np3e  one ope vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n      $ cross-coupled p: restores the winning side to vdd
+Np4e  ope one vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n      $ cross-coupled p
+Np1e  one clk_e vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n    $ precharge out nodes; 1 fin is enough in half a 250 ps phase
+Np2e  ope clk_e vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n    $ precharge
+Np5e  xpe clk_e vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n    $ precharge inner nodes, so no memory of the last decision
+Np6e  xne clk_e vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n    $ precharge
 * SR latch (NAND): set_b = one, reset_b = ope; en low forces qbe high (q_e low)
-Nnse1 qe one nse vss nmos_rvt nfin=1 l=21n       $ NAND2 qe = /(one.qbe); minimum, holds state only
-Nnse2 nse qbe vss vss nmos_rvt nfin=1 l=21n      $ minimum
-Npse1 qe one vdd vdd pmos_rvt nfin=1 l=21n       $ minimum
-Npse2 qe qbe vdd vdd pmos_rvt nfin=1 l=21n       $ minimum
-Nnre1 qbe ope nre1 vss nmos_rvt nfin=1 l=21n     $ NAND3 qbe = /(ope.qe.en); minimum
-Nnre2 nre1 qe nre2 vss nmos_rvt nfin=1 l=21n     $ minimum
-Nnre3 nre2 en vss vss nmos_rvt nfin=1 l=21n      $ minimum; en low breaks the pull-down: qbe = 1
-Npre1 qbe ope vdd vdd pmos_rvt nfin=1 l=21n      $ minimum
-Npre2 qbe qe vdd vdd pmos_rvt nfin=1 l=21n       $ minimum
-Npre3 qbe en vdd vdd pmos_rvt nfin=1 l=21n       $ minimum; en low pulls qbe high
-Nnqe  q_e qbe vss vss nmos_rvt nfin=1 l=21n      $ output inverter q_e = /qbe; drives the logic input only
-Npqe  q_e qbe vdd vdd pmos_rvt nfin=1 l=21n      $ as Nnqe
+Nnse1 qe one nse vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n       $ NAND2 qe = /(one.qbe); minimum, holds state only
+Nnse2 nse qbe vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n      $ minimum
+Npse1 qe one vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n       $ minimum
+Npse2 qe qbe vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n       $ minimum
+Nnre1 qbe ope nre1 vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n     $ NAND3 qbe = /(ope.qe.en); minimum
+Nnre2 nre1 qe nre2 vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n     $ minimum
+Nnre3 nre2 en vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n      $ minimum; en low breaks the pull-down: qbe = 1
+Npre1 qbe ope vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n      $ minimum
+Npre2 qbe qe vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n       $ minimum
+Npre3 qbe en vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n       $ minimum; en low pulls qbe high
+Nnqe  q_e qbe vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n      $ output inverter q_e = /qbe; drives the logic input only
+Npqe  q_e qbe vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n      $ as Nnqe
 
 * --- odd flop: StrongARM on clk_o, + input dn (d inverted), - input dp ---------------
-Nnto  so clk_o vss vss nmos_rvt nfin=4 l=21n     $ as Nnte
-Nn1o  xpo dn so vss nmos_rvt nfin=4 l=21n        $ as Nn1e, inputs swapped: samples d inverted
-Nn2o  xno dp so vss nmos_rvt nfin=4 l=21n        $ as Nn2e
-Nn3o  ono opo xpo vss nmos_rvt nfin=2 l=21n      $ as Nn3e
-Nn4o  opo ono xno vss nmos_rvt nfin=2 l=21n      $ as Nn4e
-Np3o  ono opo vdd vdd pmos_rvt nfin=2 l=21n      $ as Np3e
-Np4o  opo ono vdd vdd pmos_rvt nfin=2 l=21n      $ as Np4e
-Np1o  ono clk_o vdd vdd pmos_rvt nfin=1 l=21n    $ as Np1e
-Np2o  opo clk_o vdd vdd pmos_rvt nfin=1 l=21n    $ as Np2e
-Np5o  xpo clk_o vdd vdd pmos_rvt nfin=1 l=21n    $ as Np5e
-Np6o  xno clk_o vdd vdd pmos_rvt nfin=1 l=21n    $ as Np6e
-Nnso1 qo ono nso vss nmos_rvt nfin=1 l=21n       $ as Nnse1
-Nnso2 nso qbo vss vss nmos_rvt nfin=1 l=21n      $ as Nnse2
-Npso1 qo ono vdd vdd pmos_rvt nfin=1 l=21n       $ as Npse1
-Npso2 qo qbo vdd vdd pmos_rvt nfin=1 l=21n       $ as Npse2
-Nnro1 qbo opo nro1 vss nmos_rvt nfin=1 l=21n     $ as Nnre1
-Nnro2 nro1 qo nro2 vss nmos_rvt nfin=1 l=21n     $ as Nnre2
-Nnro3 nro2 en vss vss nmos_rvt nfin=1 l=21n      $ as Nnre3
-Npro1 qbo opo vdd vdd pmos_rvt nfin=1 l=21n      $ as Npre1
-Npro2 qbo qo vdd vdd pmos_rvt nfin=1 l=21n       $ as Npre2
-Npro3 qbo en vdd vdd pmos_rvt nfin=1 l=21n       $ as Npre3
-Nnqo  q_o qbo vss vss nmos_rvt nfin=1 l=21n      $ as Nnqe
-Npqo  q_o qbo vdd vdd pmos_rvt nfin=1 l=21n      $ as Npqe
+Nnto  so clk_o vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n     $ as Nnte
+Nn1o  xpo dn so vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n        $ as Nn1e, inputs swapped: samples d inverted
+Nn2o  xno dp so vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n        $ as Nn2e
+Nn3o  ono opo xpo vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n      $ as Nn3e
+Nn4o  opo ono xno vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n      $ as Nn4e
+Np3o  ono opo vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n      $ as Np3e
+Np4o  opo ono vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n      $ as Np4e
+Np1o  ono clk_o vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n    $ as Np1e
+Np2o  opo clk_o vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n    $ as Np2e
+Np5o  xpo clk_o vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n    $ as Np5e
+Np6o  xno clk_o vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n    $ as Np6e
+Nnso1 qo ono nso vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n       $ as Nnse1
+Nnso2 nso qbo vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n      $ as Nnse2
+Npso1 qo ono vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n       $ as Npse1
+Npso2 qo qbo vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n       $ as Npse2
+Nnro1 qbo opo nro1 vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n     $ as Nnre1
+Nnro2 nro1 qo nro2 vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n     $ as Nnre2
+Nnro3 nro2 en vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n      $ as Nnre3
+Npro1 qbo opo vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n      $ as Npre1
+Npro2 qbo qo vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n       $ as Npre2
+Npro3 qbo en vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n       $ as Npre3
+Nnqo  q_o qbo vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n      $ as Nnqe
+Npqo  q_o qbo vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n      $ as Npqe
 
 * --- wire loads: 0.15 fF on every net this block drives -----------------------------
 Cw1  dbi vss {0.15f*wire_scale*cap_scale}

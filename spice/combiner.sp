@@ -35,80 +35,80 @@
 * input inverters, one per tap, identical (about 0.45 fF each on the PI output). nfin=4,
 * not 2: the windows' delay mismatch is 0.87 ps sigma against 1.37 ps with every window
 * device at half these sizes (10 fixed seeds, delvtrand, hand runs /tmp/work_comb/mc)
-Nna0 q0 p0 vss vss nmos_rvt nfin=4 l=21n
-Npa0 q0 p0 vdd vdd pmos_rvt nfin=4 l=21n
-Nna1 q1 p1 vss vss nmos_rvt nfin=4 l=21n
-Npa1 q1 p1 vdd vdd pmos_rvt nfin=4 l=21n
-Nna2 q2 p2 vss vss nmos_rvt nfin=4 l=21n
-Npa2 q2 p2 vdd vdd pmos_rvt nfin=4 l=21n
-Nna3 q3 p3 vss vss nmos_rvt nfin=4 l=21n
-Npa3 q3 p3 vdd vdd pmos_rvt nfin=4 l=21n
-Nna4 q4 p4 vss vss nmos_rvt nfin=4 l=21n
-Npa4 q4 p4 vdd vdd pmos_rvt nfin=4 l=21n
-Nna5 q5 p5 vss vss nmos_rvt nfin=4 l=21n
-Npa5 q5 p5 vdd vdd pmos_rvt nfin=4 l=21n
-Nna6 q6 p6 vss vss nmos_rvt nfin=4 l=21n
-Npa6 q6 p6 vdd vdd pmos_rvt nfin=4 l=21n
-Nna7 q7 p7 vss vss nmos_rvt nfin=4 l=21n
-Npa7 q7 p7 vdd vdd pmos_rvt nfin=4 l=21n
+Nna0 q0 p0 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Npa0 q0 p0 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Nna1 q1 p1 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Npa1 q1 p1 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Nna2 q2 p2 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Npa2 q2 p2 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Nna3 q3 p3 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Npa3 q3 p3 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Nna4 q4 p4 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Npa4 q4 p4 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Nna5 q5 p5 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Npa5 q5 p5 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Nna6 q6 p6 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Npa6 q6 p6 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Nna7 q7 p7 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Npa7 q7 p7 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 * odd taps: second inverter restores the true tap (its delay is balanced by the window
 * NOR2's series pull-up on the even side)
-Nnb1 r1 q1 vss vss nmos_rvt nfin=4 l=21n
-Npb1 r1 q1 vdd vdd pmos_rvt nfin=4 l=21n
-Nnb3 r3 q3 vss vss nmos_rvt nfin=4 l=21n
-Npb3 r3 q3 vdd vdd pmos_rvt nfin=4 l=21n
-Nnb5 r5 q5 vss vss nmos_rvt nfin=4 l=21n
-Npb5 r5 q5 vdd vdd pmos_rvt nfin=4 l=21n
-Nnb7 r7 q7 vss vss nmos_rvt nfin=4 l=21n
-Npb7 r7 q7 vdd vdd pmos_rvt nfin=4 l=21n
+Nnb1 r1 q1 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Npb1 r1 q1 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Nnb3 r3 q3 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Npb3 r3 q3 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Nnb5 r5 q5 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Npb5 r5 q5 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Nnb7 r7 q7 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Npb7 r7 q7 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 * windows w_m = NOR2(q_2m, r_2m+1). The even input's PMOS sits at the output so its
 * (last-arriving) turn-on finds the stack node already at vdd. PMOS nfin=14 sets the even
 * rise equal to the odd path (at half sizes, PMOS 4, 6, 8 gave even - odd +6.3, +2.1,
 * -0.9 ps at tt; the note "Combiner: even edges later than odd edges").
-Npw0a s0 r1 vdd vdd pmos_rvt nfin=14 l=21n
-Npw0b w0 q0 s0 vdd pmos_rvt nfin=14 l=21n
-Nnw0a w0 q0 vss vss nmos_rvt nfin=4 l=21n
-Nnw0b w0 r1 vss vss nmos_rvt nfin=4 l=21n
-Npw1a s1 r3 vdd vdd pmos_rvt nfin=14 l=21n
-Npw1b w1 q2 s1 vdd pmos_rvt nfin=14 l=21n
-Nnw1a w1 q2 vss vss nmos_rvt nfin=4 l=21n
-Nnw1b w1 r3 vss vss nmos_rvt nfin=4 l=21n
-Npw2a s2 r5 vdd vdd pmos_rvt nfin=14 l=21n
-Npw2b w2 q4 s2 vdd pmos_rvt nfin=14 l=21n
-Nnw2a w2 q4 vss vss nmos_rvt nfin=4 l=21n
-Nnw2b w2 r5 vss vss nmos_rvt nfin=4 l=21n
-Npw3a s3 r7 vdd vdd pmos_rvt nfin=14 l=21n
-Npw3b w3 q6 s3 vdd pmos_rvt nfin=14 l=21n
-Nnw3a w3 q6 vss vss nmos_rvt nfin=4 l=21n
-Nnw3b w3 r7 vss vss nmos_rvt nfin=4 l=21n
+Npw0a s0 r1 vdd vdd pmos_rvt nfin=14 l=21n asej=12852a adej=12852a psej=1330n pdej=1330n
+Npw0b w0 q0 s0 vdd pmos_rvt nfin=14 l=21n asej=12852a adej=12852a psej=1330n pdej=1330n
+Nnw0a w0 q0 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Nnw0b w0 r1 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Npw1a s1 r3 vdd vdd pmos_rvt nfin=14 l=21n asej=12852a adej=12852a psej=1330n pdej=1330n
+Npw1b w1 q2 s1 vdd pmos_rvt nfin=14 l=21n asej=12852a adej=12852a psej=1330n pdej=1330n
+Nnw1a w1 q2 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Nnw1b w1 r3 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Npw2a s2 r5 vdd vdd pmos_rvt nfin=14 l=21n asej=12852a adej=12852a psej=1330n pdej=1330n
+Npw2b w2 q4 s2 vdd pmos_rvt nfin=14 l=21n asej=12852a adej=12852a psej=1330n pdej=1330n
+Nnw2a w2 q4 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Nnw2b w2 r5 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Npw3a s3 r7 vdd vdd pmos_rvt nfin=14 l=21n asej=12852a adej=12852a psej=1330n pdej=1330n
+Npw3b w3 q6 s3 vdd pmos_rvt nfin=14 l=21n asej=12852a adej=12852a psej=1330n pdej=1330n
+Nnw3a w3 q6 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Nnw3b w3 r7 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 * x01 = NOR2(w0,w1), x23 = NOR2(w2,w3): input-symmetric, two series PMOS stacks of
 * nfin=8 with the inputs swapped (their pull-up about matches one NMOS nfin=4)
-Npo0a so0 w0 vdd vdd pmos_rvt nfin=8 l=21n
-Npo0b x01 w1 so0 vdd pmos_rvt nfin=8 l=21n
-Npo1a so1 w1 vdd vdd pmos_rvt nfin=8 l=21n
-Npo1b x01 w0 so1 vdd pmos_rvt nfin=8 l=21n
-Nno0 x01 w0 vss vss nmos_rvt nfin=4 l=21n
-Nno1 x01 w1 vss vss nmos_rvt nfin=4 l=21n
-Npo2a so2 w2 vdd vdd pmos_rvt nfin=8 l=21n
-Npo2b x23 w3 so2 vdd pmos_rvt nfin=8 l=21n
-Npo3a so3 w3 vdd vdd pmos_rvt nfin=8 l=21n
-Npo3b x23 w2 so3 vdd pmos_rvt nfin=8 l=21n
-Nno2 x23 w2 vss vss nmos_rvt nfin=4 l=21n
-Nno3 x23 w3 vss vss nmos_rvt nfin=4 l=21n
+Npo0a so0 w0 vdd vdd pmos_rvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
+Npo0b x01 w1 so0 vdd pmos_rvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
+Npo1a so1 w1 vdd vdd pmos_rvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
+Npo1b x01 w0 so1 vdd pmos_rvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
+Nno0 x01 w0 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Nno1 x01 w1 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Npo2a so2 w2 vdd vdd pmos_rvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
+Npo2b x23 w3 so2 vdd pmos_rvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
+Npo3a so3 w3 vdd vdd pmos_rvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
+Npo3b x23 w2 so3 vdd pmos_rvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
+Nno2 x23 w2 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Nno3 x23 w3 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 * y = NAND2(x01,x23) = OR of the four windows: input-symmetric, two series NMOS stacks
 * of nfin=8, PMOS nfin=4 each
-Nny0a sy0 x01 vss vss nmos_rvt nfin=8 l=21n
-Nny0b y x23 sy0 vss nmos_rvt nfin=8 l=21n
-Nny1a sy1 x23 vss vss nmos_rvt nfin=8 l=21n
-Nny1b y x01 sy1 vss nmos_rvt nfin=8 l=21n
-Npya y x01 vdd vdd pmos_rvt nfin=4 l=21n
-Npyb y x23 vdd vdd pmos_rvt nfin=4 l=21n
+Nny0a sy0 x01 vss vss nmos_rvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
+Nny0b y x23 sy0 vss nmos_rvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
+Nny1a sy1 x23 vss vss nmos_rvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
+Nny1b y x01 sy1 vss nmos_rvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
+Npya y x01 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Npyb y x23 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 * output buffer: two inverters (nfin=4, then 10) into the clock root's 2.3 fF input
 * (kit BUFx12f input charge 1.61 fC at 0.7 V, hand run /tmp/work_comb/cin.sp, tt)
-Nn1 z1 y vss vss nmos_rvt nfin=4 l=21n
-Np1 z1 y vdd vdd pmos_rvt nfin=4 l=21n
-Nn2 z2 z1 vss vss nmos_rvt nfin=10 l=21n
-Np2 z2 z1 vdd vdd pmos_rvt nfin=10 l=21n
+Nn1 z1 y vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Np1 z1 y vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Nn2 z2 z1 vss vss nmos_rvt nfin=10 l=21n asej=9180a adej=9180a psej=950n pdej=950n
+Np2 z2 z1 vdd vdd pmos_rvt nfin=10 l=21n asej=9180a adej=9180a psej=950n pdej=950n
 * clock root (kit cell) driving the clock wire
 Xroot vss vdd z2 clk_out BUFx12f_ASAP7_75t_R
 * wire loads: 0.15 fF on every local net, 20 fF on clk_out with the clock root

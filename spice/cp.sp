@@ -19,7 +19,7 @@
 * works at Vds ~ vctrl, the PMOS unit at Vsd ~ vdd - vctrl, and the PMOS has the larger
 * overdrive. At tt, Icp 20 uA (cp bench deck, schematic): Iup - Idn = +11 % at 0.20 V,
 * -7.8 % at 0.35 V, -32 % at 0.50 V. Not fixable here while the sources are exactly the
-* units on icp_n/icp_p: see docs/notes/timing-cp-updn-mismatch.md (a replica in bias).
+* units on icp_n/icp_p: see doc/notes/timing-cp-updn-mismatch.md (a replica in bias).
 * Device capacitance on vctrl: 0.2 fF (AC at 100 MHz, switches off; limit 50 fF).
 *
 * Power at tt: 4 x Icp from vdd (two source units, two OTA tails), about 56 uW at
@@ -28,32 +28,32 @@
 .subckt cp up upb dn dnb icp_n icp_p vctrl vdd vss
 
 * --- current units (exactly the unit devices of the bias interface) -------------------
-Npsrc np icp_p vdd vdd pmos_rvt nfin=2 l=42n   $ PMOS unit: sources Icp
-Nnsrc nn icp_n vss vss nmos_rvt nfin=2 l=42n   $ NMOS unit: sinks Icp
+Npsrc np icp_p vdd vdd pmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n   $ PMOS unit: sources Icp
+Nnsrc nn icp_n vss vss nmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n   $ NMOS unit: sinks Icp
 
 * --- steering switches ---------------------------------------------------------------
 * slvt, minimum length: low drop where the unit has the least headroom (PMOS side at
 * vctrl 0.5 V has Vsg = vctrl + drop on the switch, NMOS side likewise at 0.2 V);
 * nfin=4 keeps the drop under ~50 mV at 40 uA while the drain capacitance on vctrl stays
 * a few tenths of a fF. Matched pairs so the dump path looks like the vctrl path.
-Npup vctrl upb np vdd pmos_slvt nfin=4 l=21n   $ up: PMOS current into vctrl
-Npdm dump  up  np vdd pmos_slvt nfin=4 l=21n   $ not up: PMOS current to the dump
-Nndn vctrl dn  nn vss nmos_slvt nfin=4 l=21n   $ dn: NMOS current out of vctrl
-Nndm dump  dnb nn vss nmos_slvt nfin=4 l=21n   $ not dn: NMOS current from the dump
+Npup vctrl upb np vdd pmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n   $ up: PMOS current into vctrl
+Npdm dump  up  np vdd pmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n   $ not up: PMOS current to the dump
+Nndn vctrl dn  nn vss nmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n   $ dn: NMOS current out of vctrl
+Nndm dump  dnb nn vss nmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n   $ not dn: NMOS current from the dump
 
 * --- dump buffer: unity gain, rail-to-rail input --------------------------------------
 * NMOS-input OTA (works for vctrl above ~0.3 V): tail from an NMOS unit copy (Icp).
-Nbtn  tn  icp_n vss vss nmos_rvt nfin=2 l=42n  $ tail, a copy of the NMOS unit
-Nbn1  an1 vctrl tn  vss nmos_slvt nfin=2 l=21n $ + input (gate C on vctrl ~0.1 fF)
-Nbn2  dump dump tn  vss nmos_slvt nfin=2 l=21n $ - input, output fed back
-Nbp3  an1 an1 vdd vdd pmos_slvt nfin=2 l=42n   $ mirror load; slvt for a low diode drop
-Nbp4  dump an1 vdd vdd pmos_slvt nfin=2 l=42n  $ so the pair keeps Vds at vctrl 0.5 V
+Nbtn  tn  icp_n vss vss nmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n  $ tail, a copy of the NMOS unit
+Nbn1  an1 vctrl tn  vss nmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n $ + input (gate C on vctrl ~0.1 fF)
+Nbn2  dump dump tn  vss nmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n $ - input, output fed back
+Nbp3  an1 an1 vdd vdd pmos_slvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n   $ mirror load; slvt for a low diode drop
+Nbp4  dump an1 vdd vdd pmos_slvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n  $ so the pair keeps Vds at vctrl 0.5 V
 * PMOS-input OTA (works for vctrl below ~0.4 V): tail from a PMOS unit copy (Icp).
-Nbtp  tp  icp_p vdd vdd pmos_rvt nfin=2 l=42n  $ tail, a copy of the PMOS unit
-Nbp1  ap1 vctrl tp  vdd pmos_slvt nfin=2 l=21n $ + input
-Nbp2  dump dump tp  vdd pmos_slvt nfin=2 l=21n $ - input, output fed back
-Nbn3  ap1 ap1 vss vss nmos_slvt nfin=2 l=42n   $ mirror load, slvt: low diode drop
-Nbn4  dump ap1 vss vss nmos_slvt nfin=2 l=42n  $ so the pair keeps Vsd at vctrl 0.2 V
+Nbtp  tp  icp_p vdd vdd pmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n  $ tail, a copy of the PMOS unit
+Nbp1  ap1 vctrl tp  vdd pmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n $ + input
+Nbp2  dump dump tp  vdd pmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n $ - input, output fed back
+Nbn3  ap1 ap1 vss vss nmos_slvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n   $ mirror load, slvt: low diode drop
+Nbn4  dump ap1 vss vss nmos_slvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n  $ so the pair keeps Vsd at vctrl 0.2 V
 
 * dump reservoir: holds the dump node while a steered pulse lands on it (Icp x 100 ps
 * = 4 fC on 40 fF is 0.1 V at 40 uA) until the buffer pulls it back

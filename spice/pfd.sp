@@ -55,12 +55,12 @@ Xfdn  vss vdd fb  armn vdd clrn di DFFASRHQNx1_ASAP7_75t_R $ DN: set by fb,  di 
 * phase error still gives both pulses (no dead zone). No further delay element: each ps
 * of the pulse is up/dn overlap that turns cp up/dn mismatch into phase offset.
 Xenb  vss vdd en enb INVx1_ASAP7_75t_R        $ static: en changes only at start-up
-Nca   clrn ui ca  vss nmos_rvt nfin=4 l=21n   $ series pair pulls clrn low when both set;
-Ncb   ca   di vss vss nmos_rvt nfin=4 l=21n   $ nfin 4: fast fall into two SETN pins
-Ncc   clrn enb vss vss nmos_rvt nfin=2 l=21n  $ en low holds clrn low (static)
-Npc   cp1 enb vdd vdd pmos_rvt nfin=3 l=21n   $ pull-up: enb low and (ui or di) low
-Npa   clrn ui cp1 vdd pmos_rvt nfin=3 l=21n   $ parallel pull-ups of the AOI, as Npc
-Npb   clrn di cp1 vdd pmos_rvt nfin=3 l=21n   $ as Npa
+Nca   clrn ui ca  vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n   $ series pair pulls clrn low when both set;
+Ncb   ca   di vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n   $ nfin 4: fast fall into two SETN pins
+Ncc   clrn enb vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ en low holds clrn low (static)
+Npc   cp1 enb vdd vdd pmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n   $ pull-up: enb low and (ui or di) low
+Npa   clrn ui cp1 vdd pmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n   $ parallel pull-ups of the AOI, as Npc
+Npb   clrn di cp1 vdd pmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n   $ as Npa
 
 * --- outputs: true and complement with matched timing ----------------------------------
 * The switch that steers Icp into vctrl is driven by an INVx2 on both sides (upb for the
@@ -72,12 +72,12 @@ Npb   clrn di cp1 vdd pmos_rvt nfin=3 l=21n   $ as Npa
 Xuz   vss vdd ui zu INVx1_ASAP7_75t_R         $ zu = not up, isolates the flop from the cp
 Xuw   vss vdd zu wu INVx1_ASAP7_75t_R         $ wu = up polarity
 Xuo   vss vdd wu upb INVx2_ASAP7_75t_R        $ upb drives the PMOS switch into vctrl
-Nutn  wu vdd up vss nmos_rvt nfin=3 l=21n     $ transmission gate wu -> up (dump switch):
-Nutp  wu vss up vdd pmos_rvt nfin=3 l=21n     $ about one inverter delay (INVx1's devices)
+Nutn  wu vdd up vss nmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n     $ transmission gate wu -> up (dump switch):
+Nutp  wu vss up vdd pmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n     $ about one inverter delay (INVx1's devices)
 Xdz   vss vdd di zd INVx1_ASAP7_75t_R         $ zd = not dn
 Xdo   vss vdd zd dn INVx2_ASAP7_75t_R         $ dn drives the NMOS switch out of vctrl
-Ndtn  zd vdd dnb vss nmos_rvt nfin=3 l=21n    $ transmission gate zd -> dnb (dump switch)
-Ndtp  zd vss dnb vdd pmos_rvt nfin=3 l=21n    $ PMOS half of the dnb transmission gate, as Ndtn
+Ndtn  zd vdd dnb vss nmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n    $ transmission gate zd -> dnb (dump switch)
+Ndtp  zd vss dnb vdd pmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n    $ PMOS half of the dnb transmission gate, as Ndtn
 
 * --- slip detector ---------------------------------------------------------------------
 * 12 INVx1 stages (even: same polarity) delay ui and di by the slip threshold.

@@ -29,42 +29,42 @@
 * no clipped pulse).
 .subckt refbuf ref_in gate ref rline vdd vss
 * receiver: nfin=3 loads the reference's 200 ohm with about 0.35 fF (0.1 ps RC)
-Nnrx n1 ref_in vss vss nmos_rvt nfin=3 l=21n
-Nprx n1 ref_in vdd vdd pmos_rvt nfin=3 l=21n
+Nnrx n1 ref_in vss vss nmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n
+Nprx n1 ref_in vdd vdd pmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n
 * second inverter drives both NAND2s and the latch clock devices (about 1 fF)
-Nn2 n2 n1 vss vss nmos_rvt nfin=3 l=21n
-Np2 n2 n1 vdd vdd pmos_rvt nfin=3 l=21n
+Nn2 n2 n1 vss vss nmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n
+Np2 n2 n1 vdd vdd pmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n
 * gate latch: clocked inverter gate -> en, enabled while ref_in is low (n1 high, n2 low)
-Nnl1 ln1 gate vss vss nmos_rvt nfin=1 l=21n
-Nnl2 en n1 ln1 vss nmos_rvt nfin=1 l=21n
-Npl1 lp1 gate vdd vdd pmos_rvt nfin=1 l=21n
-Npl2 en n2 lp1 vdd pmos_rvt nfin=1 l=21n
+Nnl1 ln1 gate vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nnl2 en n1 ln1 vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Npl1 lp1 gate vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Npl2 en n2 lp1 vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
 * keeper: enb = not en, fed back through a clocked inverter enabled while ref_in is high
-Nnk0 enb en vss vss nmos_rvt nfin=1 l=21n
-Npk0 enb en vdd vdd pmos_rvt nfin=1 l=21n
-Nnk1 kn1 enb vss vss nmos_rvt nfin=1 l=21n
-Nnk2 en n2 kn1 vss nmos_rvt nfin=1 l=21n
-Npk1 kp1 enb vdd vdd pmos_rvt nfin=1 l=21n
-Npk2 en n1 kp1 vdd pmos_rvt nfin=1 l=21n
+Nnk0 enb en vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Npk0 enb en vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nnk1 kn1 enb vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nnk2 en n2 kn1 vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Npk1 kp1 enb vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Npk2 en n1 kp1 vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
 * rline path: NAND2(n2, en), series NMOS nfin=4, PMOS nfin=3 (rise and fall about equal).
 * The clock n2 is at the output end of the stack and en at the vss end, so while en is
 * high the stack node sits at vss and every edge starts from the same state (with en at
 * the output end, the first edge after a release was 1.1 ps slower than the next ones,
 * hand runs /tmp/work_comb/r/win).
-Nnla lb n2 sl vss nmos_rvt nfin=4 l=21n
-Nnlb sl en vss vss nmos_rvt nfin=4 l=21n
-Npla lb n2 vdd vdd pmos_rvt nfin=3 l=21n
-Nplb lb en vdd vdd pmos_rvt nfin=3 l=21n
+Nnla lb n2 sl vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Nnlb sl en vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Npla lb n2 vdd vdd pmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n
+Nplb lb en vdd vdd pmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n
 * ref path: the same NAND2 with its en input tied high (matched delay to rline)
-Nnra rb n2 sr vss nmos_rvt nfin=4 l=21n
-Nnrb sr vdd vss vss nmos_rvt nfin=4 l=21n
-Npra rb n2 vdd vdd pmos_rvt nfin=3 l=21n
-Nprb rb vdd vdd vdd pmos_rvt nfin=3 l=21n
+Nnra rb n2 sr vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Nnrb sr vdd vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Npra rb n2 vdd vdd pmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n
+Nprb rb vdd vdd vdd pmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n
 * output inverters, nfin=6: about 15 ps edges into 2-3 fF (tap wire and the next stages)
-Nnlo rline lb vss vss nmos_rvt nfin=6 l=21n
-Nplo rline lb vdd vdd pmos_rvt nfin=6 l=21n
-Nnro ref rb vss vss nmos_rvt nfin=6 l=21n
-Npro ref rb vdd vdd pmos_rvt nfin=6 l=21n
+Nnlo rline lb vss vss nmos_rvt nfin=6 l=21n asej=5508a adej=5508a psej=570n pdej=570n
+Nplo rline lb vdd vdd pmos_rvt nfin=6 l=21n asej=5508a adej=5508a psej=570n pdej=570n
+Nnro ref rb vss vss nmos_rvt nfin=6 l=21n asej=5508a adej=5508a psej=570n pdej=570n
+Npro ref rb vdd vdd pmos_rvt nfin=6 l=21n asej=5508a adej=5508a psej=570n pdej=570n
 * wire loads: 0.15 fF on local nets; rline is tap t0 (1.0 fF); ref runs to fl_detect and
 * refdiv, also taken as a 1.0 fF longer net
 Cn1 n1 vss {0.15f*wire_scale*cap_scale}

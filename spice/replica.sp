@@ -39,7 +39,7 @@
 * (rising) is 79.3 / 98.4 / 119.0 / 139.3 / 160.0 ps at r = 0 / 64 / 128 / 192 / 255:
 * two-sided about T/8 as finding R1 asks. The fix needs one clk_out edge per reference
 * cycle selected and widened before this file's paths (a window block; new ports):
-* docs/notes/cal-replica-pulse-swallow.md.
+* doc/notes/cal-replica-pulse-swallow.md.
 *
 * PI mid code 128 = c7 high, c6..c0 low, from a tie-high / tie-low pair (no supply
 * net on a gate directly).
@@ -52,28 +52,28 @@
 
 * --- input gates: a = NAND2(in, cal_en), then an inverter into the buffer stage -------
 * in (clk_out) sees two NAND2 inputs of 2 fins: about 0.3 fF on top of its 20 fF.
-Nnia1 ac in nac vss nmos_rvt nfin=2 l=21n       $ ck-path NAND2: clock input next to the output (faster edge)
-Nnia2 nac cal_en vss vss nmos_rvt nfin=2 l=21n  $ static enable at the bottom
-Npia1 ac in vdd vdd pmos_rvt nfin=2 l=21n       $ 2 fins: drives one inverter of 2/2
-Npia2 ac cal_en vdd vdd pmos_rvt nfin=2 l=21n   $ holds ac high while cal_en is low
-Nnib ic ac vss vss nmos_rvt nfin=2 l=21n        $ inverter into the buffer dl_stage; 2 fins: sharp edge into a starved stage
-Npib ic ac vdd vdd pmos_rvt nfin=2 l=21n        $ as Nnib
-Nnja1 ad in nad vss nmos_rvt nfin=2 l=21n       $ d-path NAND2, a copy of the ck-path one
-Nnja2 nad cal_en vss vss nmos_rvt nfin=2 l=21n  $ copy
-Npja1 ad in vdd vdd pmos_rvt nfin=2 l=21n       $ copy
-Npja2 ad cal_en vdd vdd pmos_rvt nfin=2 l=21n   $ copy
-Nnjb id ad vss vss nmos_rvt nfin=2 l=21n        $ copy
-Npjb id ad vdd vdd pmos_rvt nfin=2 l=21n        $ copy
+Nnia1 ac in nac vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n       $ ck-path NAND2: clock input next to the output (faster edge)
+Nnia2 nac cal_en vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ static enable at the bottom
+Npia1 ac in vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n       $ 2 fins: drives one inverter of 2/2
+Npia2 ac cal_en vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n   $ holds ac high while cal_en is low
+Nnib ic ac vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n        $ inverter into the buffer dl_stage; 2 fins: sharp edge into a starved stage
+Npib ic ac vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n        $ as Nnib
+Nnja1 ad in nad vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n       $ d-path NAND2, a copy of the ck-path one
+Nnja2 nad cal_en vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ copy
+Npja1 ad in vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n       $ copy
+Npja2 ad cal_en vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n   $ copy
+Nnjb id ad vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n        $ copy
+Npjb id ad vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n        $ copy
 
 * --- local bias nets, gated by cal_en -------------------------------------------------
-Nncb caleb cal_en vss vss nmos_rvt nfin=1 l=21n   $ cal_en inverter: static control, minimum
-Npcb caleb cal_en vdd vdd pmos_rvt nfin=1 l=21n   $ as Nncb
-Nntn vbn cal_en vbn_r vss nmos_rvt nfin=2 l=21n   $ TG vbn -> vbn_r (n half): passes the ~0.47 V level
-Nptn vbn caleb vbn_r vdd pmos_rvt nfin=2 l=21n    $ TG (p half): keeps the on-resistance low at mid-rail
-Nnpd vbn_r caleb vss vss nmos_rvt nfin=1 l=21n    $ off: vbn_r to vss, every starving nmos and the PI DACs off
-Nntp vbp cal_en vbp_r vss nmos_rvt nfin=2 l=21n   $ TG vbp -> vbp_r (n half)
-Nptp vbp caleb vbp_r vdd pmos_rvt nfin=2 l=21n    $ TG (p half)
-Nppu vbp_r cal_en vdd vdd pmos_rvt nfin=1 l=21n   $ off: vbp_r to vdd, every starving pmos off
+Nncb caleb cal_en vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n   $ cal_en inverter: static control, minimum
+Npcb caleb cal_en vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n   $ as Nncb
+Nntn vbn cal_en vbn_r vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n   $ TG vbn -> vbn_r (n half): passes the ~0.47 V level
+Nptn vbn caleb vbn_r vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n    $ TG (p half): keeps the on-resistance low at mid-rail
+Nnpd vbn_r caleb vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n    $ off: vbn_r to vss, every starving nmos and the PI DACs off
+Nntp vbp cal_en vbp_r vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n   $ TG vbp -> vbp_r (n half)
+Nptp vbp caleb vbp_r vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n    $ TG (p half)
+Nppu vbp_r cal_en vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n   $ off: vbp_r to vdd, every starving pmos off
 Cdbn vbn_r vss {2f*cap_scale}                     $ local hold for the stages' kicks (the main decap is in bias)
 Cdbp vbp_r vdd {2f*cap_scale}                     $ as Cdbn
 
@@ -82,8 +82,8 @@ Xbc ic bc vbn_r vbp_r b0 b1 b2 b3 vdd vss dl_stage                 $ buffer stag
 Xrs bc rs vbn_r vbp_r b0 b1 b2 b3 vdd vss dl_stage                 $ the replica stage (T_rep ~ T/8)
 Xpc rs vbn_r vbp_r r0 r1 r2 r3 r4 r5 r6 r7 pc vdd vss pi           $ replica trim, code r
 * dummy loads so that bc and rs each see a dl_stage input and a PI input, as a line tap
-Nndpc xbc bc vss vss nmos_rvt nfin=2 l=21n      $ PI-input dummy on bc (the PI's input is one 2/2 inverter)
-Npdpc xbc bc vdd vdd pmos_rvt nfin=2 l=21n      $ as Nndpc
+Nndpc xbc bc vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n      $ PI-input dummy on bc (the PI's input is one 2/2 inverter)
+Npdpc xbc bc vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n      $ as Nndpc
 Xddr rs xrs vbn_r vbp_r b0 b1 b2 b3 vdd vss dl_stage               $ next-stage dummy on rs
 
 * --- d path: matched buffer stage, pi at mid code -----------------------------------
@@ -92,23 +92,23 @@ Xpd bd vbn_r vbp_r tlo tlo tlo tlo tlo tlo tlo thi pd vdd vss pi   $ dummy PI at
 Xddb bd xbd vbn_r vbp_r b0 b1 b2 b3 vdd vss dl_stage               $ next-stage dummy on bd (bc drives Xrs)
 
 * --- tie cells for code 128 ---------------------------------------------------------
-Nntd ttl ttl vss vss nmos_rvt nfin=1 l=21n      $ diode: ttl sits at vss, gate of the tie-high
-Npth thi ttl vdd vdd pmos_rvt nfin=1 l=21n      $ tie-high: thi = vdd through a channel
-Nntl tlo thi vss vss nmos_rvt nfin=1 l=21n      $ tie-low: tlo = vss through a channel
+Nntd ttl ttl vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n      $ diode: ttl sits at vss, gate of the tie-high
+Npth thi ttl vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n      $ tie-high: thi = vdd through a channel
+Nntl tlo thi vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n      $ tie-low: tlo = vss through a channel
 
 * --- output gates: NAND2(pi out, cal_en) -> inverter -> ck / d -----------------------
-Nnoc1 oc pc noc vss nmos_rvt nfin=2 l=21n       $ ck gate NAND2, PI output at the output side
-Nnoc2 noc cal_en vss vss nmos_rvt nfin=2 l=21n  $ static enable at the bottom
-Npoc1 oc pc vdd vdd pmos_rvt nfin=2 l=21n       $ 2 fins: drives one 2/2 inverter
-Npoc2 oc cal_en vdd vdd pmos_rvt nfin=2 l=21n   $ holds oc high (ck low) while cal_en is low
-Nnoi ck oc vss vss nmos_rvt nfin=2 l=21n        $ drives bbpd's ck (inverter + TG of 2 fins, ~0.4 fF)
-Npoi ck oc vdd vdd pmos_rvt nfin=2 l=21n        $ as Nnoi
-Nnod1 od pd nod vss nmos_rvt nfin=2 l=21n       $ d gate, a copy of the ck gate
-Nnod2 nod cal_en vss vss nmos_rvt nfin=2 l=21n  $ copy
-Npod1 od pd vdd vdd pmos_rvt nfin=2 l=21n       $ copy
-Npod2 od cal_en vdd vdd pmos_rvt nfin=2 l=21n   $ copy
-Nndi d od vss vss nmos_rvt nfin=2 l=21n         $ drives bbpd's d (inverter + TG of 1 fin)
-Npdi d od vdd vdd pmos_rvt nfin=2 l=21n         $ as Nndi
+Nnoc1 oc pc noc vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n       $ ck gate NAND2, PI output at the output side
+Nnoc2 noc cal_en vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ static enable at the bottom
+Npoc1 oc pc vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n       $ 2 fins: drives one 2/2 inverter
+Npoc2 oc cal_en vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n   $ holds oc high (ck low) while cal_en is low
+Nnoi ck oc vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n        $ drives bbpd's ck (inverter + TG of 2 fins, ~0.4 fF)
+Npoi ck oc vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n        $ as Nnoi
+Nnod1 od pd nod vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n       $ d gate, a copy of the ck gate
+Nnod2 nod cal_en vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ copy
+Npod1 od pd vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n       $ copy
+Npod2 od cal_en vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n   $ copy
+Nndi d od vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n         $ drives bbpd's d (inverter + TG of 1 fin)
+Npdi d od vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n         $ as Nndi
 
 * --- wire loads: 0.15 fF on every net this file drives (the stages' and PIs' outputs
 * carry their own tap / p-wire loads inside dl_stage and pi) -------------------------

@@ -1,5 +1,5 @@
 * pfd, behavioural: analog state nodes instead of flip-flops (an XSPICE d_dff version
-* stalled ngspice's time step: docs/notes/behavioural-xspice-pfd.md). A rising edge of
+* stalled ngspice's time step: doc/notes/behavioural-xspice-pfd.md). A rising edge of
 * ref (fb) makes a ~7 ps pulse; the pulse sets up (dn) when the start flop m, which
 * samples en on ref edges, was already set; up AND dn, delayed by 30 ps, resets both.
 * So the first ref edge after en rises sets no up. slip is not modelled (held low).

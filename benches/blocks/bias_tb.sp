@@ -15,9 +15,9 @@ Vs1 s1 0 PWL(0 0 0.6u 0 0.6001u {vdd})
 Xb vctrl s0 s1 en 0 0 0 0 vbn vbp icpn icpp vdd 0 bias
 * the charge pump's current units, drains at mid-rail
 Vmn dn 0 0.35
-Ncn dn icpn 0 0 nmos_rvt nfin=2 l=42n
+Ncn dn icpn 0 0 nmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n
 Vmp dp 0 0.35
-Ncp dp icpp vdd vdd pmos_rvt nfin=2 l=42n
+Ncp dp icpp vdd vdd pmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n
 .options method=trap rshunt=1e12
 .tran 100p 1.5u uic
 .meas tran v_sel00 find v(vctrl) at=0.299u

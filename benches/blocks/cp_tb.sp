@@ -5,8 +5,8 @@ cp block deck: charge per pulse vs width, charge at zero phase offset, up/dn cur
 .param icp=20u vc=0.35
 vdd vdd 0 {vdd}
 * Icp units biased from diode-connected copies of the unit fed by the deck's current
-Nbn icpn icpn 0 0 nmos_rvt nfin=2 l=42n
-Nbp icpp icpp vdd vdd pmos_rvt nfin=2 l=42n
+Nbn icpn icpn 0 0 nmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n
+Nbp icpp icpp vdd vdd pmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n
 ibn vdd icpn {icp}
 ibp icpp 0 {icp}
 * up/upb/dn/dnb: PWL through 200 ohm into two kit inverters each, as the pfd drives them

@@ -15,23 +15,23 @@ Vin src 0 PULSE(0 {vdd} 50p 15p 15p 485p 1n)
 Rin src t0 {200*res_scale}
 Xl t0 vbn vbp hi 0 hi 0 t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 delay_line
 * each tap drives one PI input inverter
-Np1 q1 t1 vddp vddp pmos_rvt nfin=2 l=21n
-Nn1 q1 t1 0 0 nmos_rvt nfin=2 l=21n
-Np2 q2 t2 vddp vddp pmos_rvt nfin=2 l=21n
-Nn2 q2 t2 0 0 nmos_rvt nfin=2 l=21n
-Np3 q3 t3 vddp vddp pmos_rvt nfin=2 l=21n
-Nn3 q3 t3 0 0 nmos_rvt nfin=2 l=21n
-Np4 q4 t4 vddp vddp pmos_rvt nfin=2 l=21n
-Nn4 q4 t4 0 0 nmos_rvt nfin=2 l=21n
-Np5 q5 t5 vddp vddp pmos_rvt nfin=2 l=21n
-Nn5 q5 t5 0 0 nmos_rvt nfin=2 l=21n
-Np6 q6 t6 vddp vddp pmos_rvt nfin=2 l=21n
-Nn6 q6 t6 0 0 nmos_rvt nfin=2 l=21n
-Np7 q7 t7 vddp vddp pmos_rvt nfin=2 l=21n
-Nn7 q7 t7 0 0 nmos_rvt nfin=2 l=21n
-Np8 q8 t8 vddp vddp pmos_rvt nfin=2 l=21n
-Nn8 q8 t8 0 0 nmos_rvt nfin=2 l=21n
-.options method=trap rshunt=1e12  $ see docs/notes/line-op-convergence.md
+Np1 q1 t1 vddp vddp pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nn1 q1 t1 0 0 nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Np2 q2 t2 vddp vddp pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nn2 q2 t2 0 0 nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Np3 q3 t3 vddp vddp pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nn3 q3 t3 0 0 nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Np4 q4 t4 vddp vddp pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nn4 q4 t4 0 0 nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Np5 q5 t5 vddp vddp pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nn5 q5 t5 0 0 nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Np6 q6 t6 vddp vddp pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nn6 q6 t6 0 0 nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Np7 q7 t7 vddp vddp pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nn7 q7 t7 0 0 nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Np8 q8 t8 vddp vddp pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nn8 q8 t8 0 0 nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+.options method=trap rshunt=1e12  $ see doc/notes/line-op-convergence.md
 .nodeset v(xb.pa)=0.38 v(vbn)=0.46 v(vbp)=0.30
 .tran 1p 4.4n 0 5p
 * first edge from rest (as the bands bench and the band search see it) and the third

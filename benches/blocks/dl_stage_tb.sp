@@ -13,13 +13,13 @@ Rin src in {200*res_scale}
 * band 0: DUT, then the next stage as its load, which drives one PI-like inverter
 X0 in a0 vbn vbp 0 0 0 0 vdd 0 dl_stage
 X0l a0 a0l vbn vbp 0 0 0 0 vdd 0 dl_stage
-Np0 q0 a0 vdd vdd pmos_rvt nfin=2 l=21n
-Nn0 q0 a0 0 0 nmos_rvt nfin=2 l=21n
+Np0 q0 a0 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nn0 q0 a0 0 0 nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
 * band 15
 X1 in a1 vbn vbp hi hi hi hi vdd 0 dl_stage
 X1l a1 a1l vbn vbp hi hi hi hi vdd 0 dl_stage
-Np1 q1 a1 vdd vdd pmos_rvt nfin=2 l=21n
-Nn1 q1 a1 0 0 nmos_rvt nfin=2 l=21n
+Np1 q1 a1 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nn1 q1 a1 0 0 nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
 .options method=trap rshunt=1e12
 .nodeset v(xb0.pa)=0.38 v(vbn)=0.46 v(vbp)=0.30
 .tran 1p 2n 0 5p

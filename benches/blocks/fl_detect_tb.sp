@@ -5,7 +5,7 @@ fl_detect block deck: code q3..q0 (t8 t6 t4 t2) for true, harmonic and stuck lin
 * Each case: ref at f, taps t2..t8 as the line would give them with delay D = x T
 * (tap t(2m) rises m x T/4 after each ref edge), 50 % duty, 20 ps ramps, through 200 ohm
 * with the taps' 1.0 fF load. Code printed as a number whose digits are q3 q2 q1 q0,
-* (3 ps largest step: 5 ps aborted at ff, as in docs/notes/pi-ff-timestep.md) read 4.5 periods in (after three sampling edges with en high). en is low for the first 1.5 periods:
+* (3 ps largest step: 5 ps aborted at ff, as in doc/notes/pi-ff-timestep.md) read 4.5 periods in (after three sampling edges with en high). en is low for the first 1.5 periods:
 * code_en_low is read then. Cases (name, f GHz, D/T; -1/-2: taps stuck low/high):
 *   true_f100 1.0 1.0
 *   true_m10_f100 1.0 0.9

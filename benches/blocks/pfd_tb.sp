@@ -21,8 +21,8 @@ rclr clrs clr {200*res_scale}
 vddp vddp 0 {vdd}
 Xpfd ref fb en clr up upb dn dnb slip vddp 0 pfd
 * next stage: the charge pump, its units biased from diode-connected copies at 20 uA
-Nbn icpn icpn 0 0 nmos_rvt nfin=2 l=42n
-Nbp icpp icpp vdd vdd pmos_rvt nfin=2 l=42n
+Nbn icpn icpn 0 0 nmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n
+Nbp icpp icpp vdd vdd pmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n
 ibn vdd icpn 20u
 ibp icpp 0 20u
 Xcp up upb dn dnb icpn icpp vctrl vdd 0 cp

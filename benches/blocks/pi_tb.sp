@@ -19,7 +19,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 * the PI's own supply, so its power excludes the line, bias and loads
 vdp vdp 0 {vdd}
-* reference as an explicit PWL (a long PULSE source can abort ngspice: docs/notes)
+* reference as an explicit PWL (a long PULSE source can abort ngspice: doc/notes)
 vref sref 0 pwl(0 0 0.2000n 0 0.2150n {vdd} 0.7000n {vdd} 0.7150n 0 1.2000n 0 1.2150n {vdd} 1.7000n {vdd} 1.7150n 0 2.2000n 0 2.2150n {vdd} 2.7000n {vdd} 2.7150n 0 3.2000n 0 3.2150n {vdd} 3.7000n {vdd} 3.7150n 0 4.2000n 0 4.2150n {vdd} 4.7000n {vdd} 4.7150n 0 5.2000n 0 5.2150n {vdd} 5.7000n {vdd} 5.7150n 0 6.2000n 0 6.2150n {vdd} 6.7000n {vdd} 6.7150n 0 7.2000n 0 7.2150n {vdd} 7.7000n {vdd} 7.7150n 0 8.2000n 0 8.2150n {vdd} 8.7000n {vdd} 8.7150n 0 9.2000n 0 9.2150n {vdd} 9.7000n {vdd} 9.7150n 0 10.2000n 0 10.2150n {vdd} 10.7000n {vdd} 10.7150n 0 11.2000n 0 11.2150n {vdd} 11.7000n {vdd} 11.7150n 0 12.2000n 0 12.2150n {vdd} 12.7000n {vdd} 12.7150n 0 13.2000n 0 13.2150n {vdd} 13.7000n {vdd} 13.7150n 0 14.2000n 0 14.2150n {vdd} 14.7000n {vdd} 14.7150n 0 15.2000n 0 15.2150n {vdd} 15.7000n {vdd} 15.7150n 0 16.2000n 0 16.2150n {vdd} 16.7000n {vdd} 16.7150n 0 17.2000n 0 17.2150n {vdd} 17.7000n {vdd} 17.7150n 0 18.2000n 0 18.2150n {vdd} 18.7000n {vdd} 18.7150n 0 19.2000n 0 19.2150n {vdd} 19.7000n {vdd} 19.7150n 0 20.2000n 0 20.2150n {vdd} 20.7000n {vdd} 20.7150n 0 21.2000n 0 21.2150n {vdd} 21.7000n {vdd} 21.7150n 0 22.2000n 0 22.2150n {vdd} 22.7000n {vdd} 22.7150n 0 23.2000n 0 23.2150n {vdd} 23.7000n {vdd} 23.7150n 0 24.2000n 0 24.2150n {vdd} 24.7000n {vdd} 24.7150n 0 25.2000n 0 25.2150n {vdd} 25.7000n {vdd} 25.7150n 0 26.2000n 0 26.2150n {vdd} 26.7000n {vdd} 26.7150n 0 27.2000n 0 27.2150n {vdd} 27.7000n {vdd} 27.7150n 0 28.2000n 0 28.2150n {vdd} 28.7000n {vdd} 28.7150n 0 29.2000n 0 29.2150n {vdd} 29.7000n {vdd} 29.7150n 0 30.2000n 0 30.2150n {vdd} 30.7000n {vdd} 30.7150n 0 31.2000n 0 31.2150n {vdd} 31.7000n {vdd} 31.7150n 0 32.2000n 0 32.2150n {vdd} 32.7000n {vdd} 32.7150n 0 33.2000n 0 33.2150n {vdd} 33.7000n {vdd} 33.7150n 0)
 rref sref ref_in {200*res_scale}
 Xrb ref_in vss ref t0 vdd vss refbuf
@@ -61,7 +61,7 @@ Xpi in vbn vbp c0 c1 c2 c3 c4 c5 c6 c7 out vdp vss pi
 * the next stage: the combiner, out on p0
 Xcomb out vss vss vss vss vss vss vss clk vdd vss combiner
 * rshunt: 1 Gohm from every node to ground; without it the ff (-40 C) operating point fails
-* (floating stack nodes, docs/notes); 0.7 nA is under 1 % of one LSB current
+* (floating stack nodes, doc/notes); 0.7 nA is under 1 % of one LSB current
 .options method=trap rshunt=1e9
 .tran 1p 33.70n
 .meas tran dr_000 trig v(in) val={vdd/2} rise=5 targ v(out) val={vdd/2} rise=5

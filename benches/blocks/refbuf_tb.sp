@@ -27,10 +27,10 @@ vgate sgate 0 pwl(0 {vdd} 3.85n {vdd} 3.865n 0 5.4n 0 5.415n {vdd} 7.4n {vdd} 7.
 rgate sgate gate {200*res_scale}
 X1 ref_in gate ref rline vdb 0 refbuf
 * rline loads
-Nln1 dlo rline 0 0 nmos_rvt nfin=4 l=42n
-Nlp1 dlo rline vdd vdd pmos_rvt nfin=4 l=42n
-Nln2 pio rline 0 0 nmos_rvt nfin=2 l=21n
-Nlp2 pio rline vdd vdd pmos_rvt nfin=2 l=21n
+Nln1 dlo rline 0 0 nmos_rvt nfin=4 l=42n asej=3672a adej=3672a psej=380n pdej=380n
+Nlp1 dlo rline vdd vdd pmos_rvt nfin=4 l=42n asej=3672a adej=3672a psej=380n pdej=380n
+Nln2 pio rline 0 0 nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nlp2 pio rline vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
 Xpfd 0 vdd rline pfdqn pfdqn DFFHQNx1_ASAP7_75t_R
 * ref loads
 Xdiv 0 vdd ref divqn divqn DFFHQNx1_ASAP7_75t_R

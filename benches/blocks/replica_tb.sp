@@ -18,10 +18,10 @@ Xbias vctrl z z z b0 b1 b2 b3 vbn vbp icp_n icp_p vdd 0 bias
 Vln lng 0 pulse(0 {vdd} 0.1n 15p 15p 485p 1n)
 Rln lng t0 200
 Xline t0 vbn vbp b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 delay_line
-Nlp1 lq1 t1 0 0 nmos_rvt nfin=2 l=21n
-Nlpp1 lq1 t1 vdd vdd pmos_rvt nfin=2 l=21n
-Nlp8 lq8 t8 0 0 nmos_rvt nfin=2 l=21n
-Nlpp8 lq8 t8 vdd vdd pmos_rvt nfin=2 l=21n
+Nlp1 lq1 t1 0 0 nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nlpp1 lq1 t1 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nlp8 lq8 t8 0 0 nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nlpp8 lq8 t8 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
 * replica input: run 1 at clk_out's rate (4 GHz, 125 ps pulses), run 2 at 1 GHz (500 ps
 * pulses, the rate a one-edge-per-cycle selection would give); 200 ohm, 15 ps edges
 Vin ing 0 pulse(0 {vdd} 0.1n 15p 15p 110p 250p)

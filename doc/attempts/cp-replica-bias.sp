@@ -1,5 +1,5 @@
 * ATTEMPT, not the product: the charge pump with a replica-biased PMOS source, kept for the
-* record of docs/notes/timing-cp-updn-mismatch.md. spice/cp.sp is the block in use.
+* record of doc/notes/timing-cp-updn-mismatch.md. spice/cp.sp is the block in use.
 * cp: current-steering charge pump into the loop capacitor (Tomtapline).
 *
 * Ports: up upb dn dnb icp_n icp_p vctrl vdd vss
@@ -68,7 +68,7 @@ Nbn4  dump ap1 vss vss nmos_slvt nfin=2 l=42n  $ so the pair keeps Vsd at vctrl 
 * dn path (always-on switch copy, NMOS unit on icp_n) meets at rx. The replica amp drives
 * the PMOS sources' gate vpg until rx = vctrl, so the PMOS source gives the NMOS unit's
 * current at the very drain voltages that pumping into vctrl gives both: up/dn mismatch
-* from channel-length modulation is gone (docs/notes/timing-cp-updn-mismatch.md).
+* from channel-length modulation is gone (doc/notes/timing-cp-updn-mismatch.md).
 Nrps  rpp  vpg  vdd vdd pmos_rvt nfin=4 l=42n   $ replica of Npsrc
 Nrpw  rx   vss  rpp vdd pmos_slvt nfin=4 l=21n  $ replica of the up switch, always on
 Nrnw  rx   vdd  rnn vss nmos_slvt nfin=4 l=21n  $ replica of the dn switch, always on

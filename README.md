@@ -61,8 +61,8 @@ no dead zone, 32 uW; cp 56 uW at 20 uA with up/dn mismatch of -7.8 % at 0.35 V; 
 bias 0.33 to 0.39 mW; the line 6 uW a stage at 1 GHz. They are figures of those decks,
 not the power row, whose bench is not built yet.
 
-![lock at typical](docs/plots/lock_tt.png)
-![tuning curves at typical, -40 C](docs/plots/tuning_tt_m40c.png)
+![lock at typical](doc/plots/lock_tt.png)
+![tuning curves at typical, -40 C](doc/plots/tuning_tt_m40c.png)
 
 Plots: the lock run of bench loop at tt and the tuning curves of bench bands at tt, -40 C,
 both from the sign-off run above (schematic).
@@ -77,7 +77,7 @@ On a fresh machine of this project's kind (ngspice 45 with the OSDI BSIM-CMG mod
 ASAP7 kit in `$PDK_ROOT`, Python 3 with pip):
 
     make lock     # the main job: the whole loop on transistors at typical, from a preset
-                  # error to lock; prints its figures and draws docs/plots/lock_tt.png
+                  # error to lock; prints its figures and draws doc/plots/lock_tt.png
     make test     # the tests (pytest)
 
 Both install the Python packages they import first (`requirements.txt`).
@@ -98,4 +98,4 @@ failed is on the pending list.
 - `sizing/`: device-sweep decks and the script that builds the gm/ID and delay tables
   the blocks cite (`make sizing`).
 - `signoff/`: the configuration, the locked limits' copy and the pending list.
-- `tests/`: pytest; `docs/`: the review table, design notes and plots.
+- `tests/`: pytest; `doc/`: the review table, design notes and plots.

@@ -15,6 +15,14 @@ the sign-off cells (listed as cells in `signoff/tomtapline.toml`); the parents
 - Each device carries a short comment giving the reason for its size, citing the sizing
   tables (`sizing/tables/gmid_tt.csv`, `sizing/tables/delay_tt.csv`) where a figure came
   from them.
+- Junctions: every own device carries `asej adej psej pdej` from one per-fin rule, because
+  BSIM-CMG leaves them at zero. Each fin's source and drain is a diffusion one fin pitch
+  wide (27 nm, FIN.S.1 of the kit's design rule manual) and one gate space long (gate
+  pitch 54 nm less gate width 20 nm, GATE.S.1 and GATE.W.1): 918 nm² of area and 95 nm
+  of perimeter (the two 34 nm sides and the 27 nm end; the gate edge carries none). A
+  device of n fins has `asej=adej=n*918a`, `psej=pdej=n*95n`, for example
+  `nfin=2 ... asej=1836a adej=1836a psej=190n pdej=190n`. Kit cells are simulated as the
+  kit gives them, without.
 - Wire loads: every net inside a block carries `{0.15f*wire_scale*cap_scale}` to `vss`.
   A block puts the load of each output net it drives; inputs carry none (their driver
   has it). Longer nets carry the stated load at their driver: taps `t0..t8` 1.0 fF,

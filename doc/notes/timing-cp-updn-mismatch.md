@@ -13,7 +13,7 @@ Vsd ~ vdd - vctrl (P), less the switch drop; the PMOS unit has the larger overdr
 loses more (15.3 uA at Vsd 0.2 V against 20.7 uA at 0.7 V). At 0.7 V there is no
 headroom for a cascode over the 0.20-0.50 V window.
 
-**Tried: a replica in cp** (`docs/attempts/cp-replica-bias.sp`, not in use). A copy of
+**Tried: a replica in cp** (`doc/attempts/cp-replica-bias.sp`, not in use). A copy of
 the up path and the dn path meets at `rx`, and an amp of two 5-transistor OTAs drives the
 PMOS source's gate until `rx` = vctrl; PMOS source nfin 4. cp block deck at tt, Icp 20 uA
 (schematic): Iup - Idn = -1.2 % at 0.20 V, -0.6 % at 0.35 V, -9.6 % at 0.50 V, and the net

@@ -5,7 +5,7 @@ What was run, in order, with `benches/loop.py` at tt and a 1 GHz reference (hand
 
 1. **All behavioural** (`--behavioural all`, band 10, from the fast rail): the first try
    did not finish, because the XSPICE flip-flops of the behavioural PFD stalled the time
-   step (docs/notes/behavioural-xspice-pfd.md). With the PFD rewritten as analog state
+   step (doc/notes/behavioural-xspice-pfd.md). With the PFD rewritten as analog state
    nodes the loop locked: 262 ps early at the start, 6.3 ps after 60 cycles and -3.5 ps
    (one cycle at +20.5 ps, a missed pulse of the behavioural PFD) after 90, output
    3.995 GHz. `tests/test_loop_bench.py` runs this case.
@@ -15,19 +15,19 @@ What was run, in order, with `benches/loop.py` at tt and a 1 GHz reference (hand
    from 215 s to 25 s) and the PI loads of the band search's line runs (eight 102-device
    PIs where one inverter each stands for their input).
 3. **All transistors, from zero** (band 5, 5 ps step): the operating point failed
-   (docs/notes/loop-operating-point.md); the run now powers up from zero with `uic`.
+   (doc/notes/loop-operating-point.md); the run now powers up from zero with `uic`.
    It then stopped at 4.5875 ns on a collapsed time step.
 4. **Swapping back to find the block**, each run to 3 cycles after the release: with
    behavioural PI and combiner, or a behavioural combiner alone, the deck ran through;
    with stand-ins for the replica and BBPD, for the detector and divider, for the PFD, or
    with a behavioural PI alone, it still stopped. So the swap that broke the run was the
-   combiner's, in the loop; its own block deck runs clean (docs/notes/loop-timestep.md).
+   combiner's, in the loop; its own block deck runs clean (doc/notes/loop-timestep.md).
    Fix: a 3 ps largest step.
 5. **The whole deck locks** (band 5, from the fast rail, 3 ps largest step, 45 cycles):
    -142.9 ps at the first pair, -2.4 ps at cycle 44, output 3.9996 GHz. With the charge
    pump's replica-biased form swapped in instead, the same run settled at -13.3 ps: that
    swap broke the lock limit, and the first-cut cp stays
-   (docs/notes/timing-cp-updn-mismatch.md).
+   (doc/notes/timing-cp-updn-mismatch.md).
 
 Step by step swaps with a full lock run at each (`make behavioural`, the script
 `benches/behavioural/swap.py`) were not all run: a transistor lock run costs about half

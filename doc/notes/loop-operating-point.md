@@ -6,7 +6,7 @@ tt`, band 5), 2026-12-20.
 **Symptom:** `Transient op failed, timestep too small ... trouble with node "ref_in"`;
 dynamic gmin, true gmin and source stepping all failed, with singular-matrix warnings on
 inner nodes of the PFD's kit flip-flops (`xtop.xpfd.xarm.n_13_9`, `xtop.xpfd.xfdn.n_qn_7`)
-and of a PI. The same flops alone converge with the 1 Gohm shunt (docs/notes on the ff
+and of a PI. The same flops alone converge with the 1 Gohm shunt (doc/notes on the ff
 operating point).
 
 **Cause:** a latch's stored state is not fixed by DC: a flop's two stable states and the

@@ -10,7 +10,7 @@ signoff/tomtapline.toml BENCH --corner tt` while working.
 
 | finding | what shows it | state |
 |---|---|---|
-| R1 replica longer than T/8, one-sided trim | bench `cal`: replica code sweep, the BBPD's 50 % point (`rep50_pct`), rows `cal_rep50_low`, `cal_rep50_high` | missed, not measured: the replica, as planned, swallows clk_out's 125 ps pulses, so the bench stops before the sweep (docs/notes/cal-replica-pulse-swallow.md). On 1 GHz pulses from a bench source the replica's ck - d runs 79.3 to 160.0 ps over codes 0 to 255 about a 120.6 ps stage (block deck `replica_tb`, tt, schematic): two-sided, as R1 asks; pending until the replica gets its edge select |
+| R1 replica longer than T/8, one-sided trim | bench `cal`: replica code sweep, the BBPD's 50 % point (`rep50_pct`), rows `cal_rep50_low`, `cal_rep50_high` | missed, not measured: the replica, as planned, swallows clk_out's 125 ps pulses, so the bench stops before the sweep (doc/notes/cal-replica-pulse-swallow.md). On 1 GHz pulses from a bench source the replica's ck - d runs 79.3 to 160.0 ps over codes 0 to 255 about a 120.6 ps stage (block deck `replica_tb`, tt, schematic): two-sided, as R1 asks; pending until the replica gets its edge select |
 | R2 BBPD measures even half-periods only | bench `cal`: each of the eight k, d_k+1 stepped by +-4 LSB, decision flips with the right sign (`flips_right`), row `cal_flips` | missed, not measured: as R1. The BBPD has the two flops (rising edges into one, falling into the other); their offsets are +4.0 ps (even) and +6.5 ps (odd) at tt (block deck `bbpd_tb`, schematic) |
 | R3 band search wraps, strands lock points, mis-pairs the PFD | model cold start at every corner over 0.70-1.20 GHz from every band and both rails; logic cases past a band's reach and with the reference stopped | not built yet (model, logic). Parts in place: the bias presets of the quarter points, the bands bench over the quarter-point span, the PFD's start control (bench `pfd`) |
 | R4 6-bit PI lacks resolution and range | bench `pi`: span, largest step and monotonicity over all 256 codes, rows `pi_span`, `pi_step`, `pi_monotonic` | met at tt (`signoff sim ... pi --corner tt`, schematic): span 43.8 ps, largest step 0.498 ps, 0 wrong-way steps over 256 codes in one code-ramp transient. Not yet run: ss and ff in the sign-off rows (hand runs gave span 68.5 ps and step 0.829 ps at ss), the ten mismatch seeds |
