@@ -32,7 +32,7 @@ points would sit near r = 120 (even) and 113 (odd), 47 % and 44 % of the range (
 between the measured codes). That is a block-level estimate with a bench source in place
 of clk_out, not the `cal` bench's figure.
 
-**Fix (proposed, for the lead: it changes ports).** Select one clk_out edge per reference
+**Fix (proposed; it changes ports).** Select one clk_out edge per reference
 cycle before the replica, and turn it into a wide pulse whose rising edge is that
 clk_out edge: a flop on each path, clocked by clk_out (rising for even k, falling for odd
 k; matched clocking as in bbpd), D = a window that opens for one edge. The ck path then
@@ -67,7 +67,7 @@ edge's pulse). A 4 GHz clk_out source (200 ohm, 15 ps) with its high time steppe
   and the gaps long and equal (e.g. a fixed pulse width, well under T/2, at 1.2 GHz too),
   and the bench must show T_rep independent of the previous k.
 
-**Simulation cost** (for the lead's budget): the whole cal chain (about 1,500 BSIM-CMG
+**Simulation cost:** the whole cal chain (about 1,500 BSIM-CMG
 devices) runs at about 27 s per simulated ns with a 2 ps step on one core, plus about
 12 s for the operating point (source stepping; gmin stepping fails on these decks and
 costs 35 s more unless `gminsteps=-1`). One decision per reference cycle leaves room for
