@@ -6,7 +6,7 @@ PY      ?= python3
 CONFIG  := signoff/tomtapline.toml
 CORNER  ?= tt
 
-.PHONY: deps sizing lock behavioural bands pi cal signoff test clean
+.PHONY: deps sizing lock behavioural bands pi cal signoff test clean crossings
 
 deps:
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -36,3 +36,8 @@ test: deps
 
 clean:
 	rm -rf build
+
+# each block's shortest bench at the crossings of the specification's ranges (outside CI;
+# writes doc/crossings.md)
+crossings: deps
+	$(PY) benches/crossings.py
