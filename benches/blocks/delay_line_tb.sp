@@ -1,4 +1,4 @@
-delay_line: tap delays of the 8-stage line, band 5, vctrl 0.35 V, 1 GHz reference
+delay_line: tap delays of the 8-stage line, band 4, vctrl 0.35 V, 1 GHz reference
 * kit:
 .include header.spice
 .include cells.spice
@@ -6,14 +6,14 @@ delay_line: tap delays of the 8-stage line, band 5, vctrl 0.35 V, 1 GHz referenc
 Vdd vdd 0 {vdd}
 Vc vctrl 0 0.35
 Vhi hi 0 {vdd}
-* band 5 = b0 + 4 b2
+* band 4 = 4 b2: D ~ 1 ns at tt
 Vdb vddb 0 {vdd}
 Vdp vddp 0 {vdd}  $ the PI-input stand-ins have their own supply
-Xb vctrl 0 0 0 hi 0 hi 0 vbn vbp icpn icpp vddb 0 bias
+Xb vctrl 0 0 0 0 0 hi 0 vbn vbp icpn icpp vddb 0 bias
 * 1 GHz reference through 200 ohm, 15 ps edges
 Vin src 0 PULSE(0 {vdd} 50p 15p 15p 485p 1n)
 Rin src t0 {200*res_scale}
-Xl t0 vbn vbp hi 0 hi 0 t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 delay_line
+Xl t0 vbn vbp 0 0 hi 0 t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 delay_line
 * each tap drives one PI input inverter
 Np1 q1 t1 vddp vddp pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
 Nn1 q1 t1 0 0 nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
@@ -43,6 +43,6 @@ Nn8 q8 t8 0 0 nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
 .meas tran s8_ps trig v(t7) val={vdd/2} rise=3 targ v(t8) val={vdd/2} rise=3
 .meas tran d_fall_ns trig v(t0) val={vdd/2} fall=3 targ v(t8) val={vdd/2} fall=3
 * supply current over whole reference periods 2..4: bias alone (its own source) and line
-.meas tran i_line_ua avg par('-i(Vdd)*1e6') from=1.05n to=4.05n  $ 8 stages + dummy, 1 GHz, band 5
+.meas tran i_line_ua avg par('-i(Vdd)*1e6') from=1.05n to=4.05n  $ 8 stages + dummy, 1 GHz, band 4
 .meas tran i_bias_ua avg par('-i(Vdb)*1e6') from=1.05n to=4.05n
 .end

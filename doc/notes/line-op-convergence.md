@@ -21,10 +21,9 @@ overshoot; the failures move with unrelated changes, which is the mark of that.
 **Fix.** (1) a keeper on each band capacitor's far plate (a one-fin device that holds it
 at a rail while its bit is off); no node of dl_stage or bias floats, the ladder of the
 presets included (its enable switch is at the top only, so the ladder pulls its taps to
-vss when off). For (2)-(4), `benches/bands.py` runs one transient per band (one
-operating point per band, vctrl stepped by a PWL source) with `rshunt=1e12` (1 pA per
-volt on every node) and a `.nodeset` near the bias's operating point, and retries a
-failed run by another route: 10 ps largest step, then 5 ps with `noopiter`, then 2 ps
-without the nodeset. Each route and retry counts in `sim_time_ns` and `steps`. Other
-decks that hold `bias` (the loop) may need the same options; the fix in the circuit is
-the decoupling capacitor on `pa` and no floating node.
+vss when off). For (2)-(4), `benches/bands.py` now computes no operating
+point at all: each of its three transients starts from rest (`uic`) with `.ic` values on
+the line and the bias's main nodes, and a run that fails at the 10 ps largest step is
+re-run at 5 ps (`line-bands-runtime.md`); the block decks `dl_stage_tb` and
+`delay_line_tb` start the same way or from a `.nodeset`. The fix in the circuit is the
+decoupling capacitor on `pa` and no floating node.
