@@ -1,0 +1,1 @@
+"""Tomtapline phase-domain model"""
