@@ -6,7 +6,7 @@ PY      ?= python3
 CONFIG  := signoff/tomtapline.toml
 CORNER  ?= tt
 
-.PHONY: deps sizing lock behavioural bands pi cal signoff test clean crossings
+.PHONY: deps sizing lock behavioural bands pi cal signoff test clean crossings r3-sweep
 
 deps:
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -41,3 +41,7 @@ clean:
 # writes doc/crossings.md)
 crossings: deps
 	$(PY) benches/crossings.py
+
+# the start-up sweep over the reference range at every corner (outside CI; doc/r3-sweep.md)
+r3-sweep: deps
+	for c in tt ss ff; do $(PY) benches/model.py --sweep --corner $$c || exit 1; done
