@@ -1,0 +1,110 @@
+"""The jitter bench's measurement pieces (benches/jitter.py) on known waveforms and files."""
+import re
+
+import numpy as np
+import pytest
+
+import jitter
+
+VDD = 0.7
+
+
+def ramp_wave(t, t_mid, width, rising=True):
+    """A linear edge through vdd/2 at t_mid, 0 to vdd in `width` (10-90 % in 0.8 width)."""
+    v = np.clip((t - t_mid) / width + 0.5, 0, 1) * VDD
+    return v if rising else VDD - v
+
+
+def test_crossings_both_ways():
+    t = np.linspace(0, 4e-9, 40001)
+    v = 0.35 + 0.35 * np.sin(2 * np.pi * 1e9 * (t - 0.123e-9))
+    up = jitter.crossings(t, v, 0.35)
+    down = jitter.crossings(t, v, 0.35, rising=False)
+    assert np.allclose(up, 0.123e-9 + np.arange(len(up)) * 1e-9, atol=1e-15)
+    assert np.allclose(down - up[:len(down)], 0.5e-9, atol=1e-15)
+
+
+def test_per_cycle_takes_one_crossing_a_cycle_and_fails_otherwise():
+    times = jitter.T0 + np.arange(4) * jitter.T + 0.3e-9
+    assert np.allclose(jitter.per_cycle(times, 4), times)
+    with pytest.raises(SystemExit):
+        jitter.per_cycle(times[[0, 1, 3]], 4)          # cycle 2 has none
+    with pytest.raises(SystemExit):
+        jitter.per_cycle(np.sort(np.append(times, times[1] + 1e-12)), 4)   # two in cycle 1
+
+
+def test_edge_in_finds_time_direction_and_width():
+    t = np.linspace(0, 1e-9, 100001)
+    v = ramp_wave(t, 0.4e-9, 50e-12, rising=False)
+    c, rising, width = jitter.edge_in(t, v, VDD, 0.3e-9, 0.5e-9)
+    assert c == pytest.approx(0.4e-9, abs=1e-15) and not rising
+    assert width == pytest.approx(40e-12, rel=1e-3, abs=0)
+    assert jitter.edge_in(t, v, VDD, 0.45e-9, 0.5e-9) is None
+    # falls, then rises again for the next event: the later edge is this event's
+    two = np.clip(v + ramp_wave(t, 0.45e-9, 10e-12), 0, VDD)
+    c, rising, width = jitter.edge_in(t, two, VDD, 0.3e-9, 0.5e-9)
+    assert c == pytest.approx(0.45e-9, abs=1e-15) and rising
+    assert width == pytest.approx(8e-12, rel=1e-3, abs=0)
+
+
+def test_shifts_against_the_reference_cycle():
+    edges = 0.4e-9 + np.arange(6) * jitter.T + np.array([0.3, 0, 0.5, -0.25, 0, 0]) * 1e-12
+    assert np.allclose(jitter.shifts(edges, [2, 3, 4]), np.array([0.5, -0.25, 0]) * 1e-12,
+                       atol=1e-18)
+
+
+def test_kick_carries_its_charge():
+    """The Gaussian kick integrates to q (its peak factor 1/(sqrt(2 pi) sigma))."""
+    line = jitter.kick_source("k0", "n", 2e-9, 0.05e-15)
+    a, tk, sigma = (float(x) for x in
+                    re.match(r"Bk0 0 n I = (\S+)\*exp\(-0\.5\*\(\(time-(\S+)\)/(\S+)\)\^2\)",
+                             line).groups())
+    t = np.linspace(tk - 10 * sigma, tk + 10 * sigma, 4001)
+    q = np.trapezoid(a * np.exp(-0.5 * ((t - tk) / sigma) ** 2), t)
+    assert q == pytest.approx(0.05e-15, rel=1e-4, abs=0)
+    assert tk == pytest.approx(2e-9, abs=1e-16)
+
+
+def test_kick_window_reaches_the_next_node():
+    own = jitter.kick_offsets(10e-12, 3, None, 1e-9)
+    assert own[0] == pytest.approx(jitter.KICK_SPAN[0] * 10e-12, abs=1e-18)
+    assert own[1] == pytest.approx(0, abs=1e-18)
+    assert own[-1] == pytest.approx(jitter.KICK_SPAN[1] * 10e-12, abs=1e-18)
+    five = jitter.kick_offsets(100e-12, 5, None, 1e-9)
+    assert np.all(np.diff(five) > 0)
+    assert five[3] == pytest.approx(five[4] * 0.5 ** 1.5, abs=1e-18)   # closer near the crossing
+    longer = jitter.kick_offsets(10e-12, 3, (1e-9 + 40e-12, 20e-12), 1e-9)
+    assert longer[-1] == pytest.approx(50e-12, abs=1e-18)
+
+
+def test_combiner_paths():
+    assert [jitter.comb_node("r0", k) for k in ("q", "w", "x", "root")] == \
+        ["q0", "w0", "x01", "xroot.n_m0_d"]
+    assert [jitter.comb_node("f1", k) for k in ("q", "r", "w", "x")] == ["q3", "r3", "w1", "x01"]
+    assert [jitter.comb_node("f3", k) for k in ("q", "r", "w", "x", "y")] == \
+        ["q7", "r7", "w3", "x23", "y"]
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "w.dat"
+    t = np.linspace(0, 1e-9, 5)
+    np.savetxt(path, np.column_stack([t, t * 2, t, t * 3]))
+    (tmp_path / "w.dat.names").write_text("v(a) v(b)\n")
+    d = jitter.read_wrdata(str(path))
+    assert np.allclose(d["v(b)"], 3 * t)
+    np.savetxt(path, np.column_stack([t, t * 2, t]))               # a column short
+    with pytest.raises(SystemExit):
+        jitter.read_wrdata(str(path))
+    path.write_text("0 1 0 2\n1e-9 nan 1e-9 3\n")                   # garbled number
+    with pytest.raises(SystemExit):
+        jitter.read_wrdata(str(path))
+    with pytest.raises(SystemExit):
+        jitter.read_wrdata(str(tmp_path / "missing.dat"))
+
+
+def test_log_errors_catch_failed_runs():
+    ok = "Circuit: x\nDoing analysis at TEMP = 25\nNo. of Data Rows : 33\n"
+    assert jitter.log_errors(ok) == []
+    for bad in ("Error: no such vector v(xb.mix)", "doAnalyses: TRAN:  Timestep too small",
+                "run simulation(s) aborted", "Error on line 42"):
+        assert jitter.log_errors(ok + bad + "\n")
