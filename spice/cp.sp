@@ -1,73 +1,77 @@
-* cp: current-steering charge pump into the loop capacitor (Tomtapline).
-*
-* Ports: up upb dn dnb icp_n icp_p vctrl vdd vss
-*   up/upb, dn/dnb  complementary full-swing pulses from pfd (up raises vctrl: line late)
-*   icp_n, icp_p    gates of the charge-pump current units, from bias: the NMOS unit
-*                   (nmos_rvt nfin=2 l=42n, source at vss) sinks Icp, the PMOS unit
-*                   (pmos_rvt nfin=2 l=42n, source at vdd) sources Icp; Icp 10-40 uA
-*   vctrl           control voltage, window 0.20-0.50 V; Cloop and the wire load are here
-*
-* Each source unit runs all the time; a pair of switches steers its current either into
-* vctrl or into the dump node. The dump node is held near vctrl by a unity-gain buffer,
-* so the unit's drain does not move when it is steered and little charge is shared.
-* The buffer is two 5-transistor OTAs in parallel (NMOS pair for the upper half of the
-* window, PMOS pair for the lower half), tails from copies of the same current units, so
-* its current follows Icp. Ratio: 1 unit for each source, 1 unit for each OTA tail
-* (all four units exactly nfin=2 l=42n, m=1).
-*
-* Up/dn current mismatch comes from the units' channel-length modulation: the NMOS unit
-* works at Vds ~ vctrl, the PMOS unit at Vsd ~ vdd - vctrl, and the PMOS has the larger
-* overdrive. At tt, Icp 20 uA (cp bench deck, schematic): Iup - Idn = +11 % at 0.20 V,
-* -7.8 % at 0.35 V, -32 % at 0.50 V. Not fixable here while the sources are exactly the
-* units on icp_n/icp_p: see doc/notes/timing-cp-updn-mismatch.md (a replica in bias).
-* Device capacitance on vctrl: 0.2 fF (AC at 100 MHz, switches off; limit 50 fF).
-*
-* Power at tt: 4 x Icp from vdd (two source units, two OTA tails), about 56 uW at
-* Icp = 20 uA (deck 58-61 uW with its drivers), about 112 uW at 40 uA (budget 0.2 mW).
+* Charge pump
 
 .subckt cp up upb dn dnb icp_n icp_p vctrl vdd vss
 
-* --- current units (exactly the unit devices of the bias interface) -------------------
-Npsrc np icp_p vdd vdd pmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n   $ PMOS unit: sources Icp
-Nnsrc nn icp_n vss vss nmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n   $ NMOS unit: sinks Icp
+* current sources
+Npsrc np  vpg   vdd vdd pmos_lvt nfin=12 l=42n asej=11016a adej=11016a psej=1140n pdej=1140n $ up source, gate from the replica amp; lvt, 12 fins: Vsg ~0.4 V at 36 uA keeps vpg above the amp's output floor (4 rvt fins left Iup 10-20 % short at 0.425 V)
+Nnsrc nn  icp_n vss vss nmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n      $ dn source: the NMOS unit of bias, sinks Icp
 
-* --- steering switches ---------------------------------------------------------------
-* slvt, minimum length: low drop where the unit has the least headroom (PMOS side at
-* vctrl 0.5 V has Vsg = vctrl + drop on the switch, NMOS side likewise at 0.2 V);
-* nfin=4 keeps the drop under ~50 mV at 40 uA while the drain capacitance on vctrl stays
-* a few tenths of a fF. Matched pairs so the dump path looks like the vctrl path.
-Npup vctrl upb np vdd pmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n   $ up: PMOS current into vctrl
-Npdm dump  up  np vdd pmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n   $ not up: PMOS current to the dump
-Nndn vctrl dn  nn vss nmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n   $ dn: NMOS current out of vctrl
-Nndm dump  dnb nn vss nmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n   $ not dn: NMOS current from the dump
+* steering switches
+Npup vctrl upb np vdd pmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ up into vctrl; slvt, 4 fins: under 50 mV drop at 40 uA
+Npdm dump  up  np vdd pmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ as Npup, to the dump
+Nndn vctrl dn  nn vss nmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ dn out of vctrl, as Npup
+Nndm dump  dnb nn vss nmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ as Nndn, from the dump
 
-* --- dump buffer: unity gain, rail-to-rail input --------------------------------------
-* NMOS-input OTA (works for vctrl above ~0.3 V): tail from an NMOS unit copy (Icp).
-Nbtn  tn  icp_n vss vss nmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n  $ tail, a copy of the NMOS unit
-Nbn1  an1 vctrl tn  vss nmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n $ + input (gate C on vctrl ~0.1 fF)
-Nbn2  dump dump tn  vss nmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n $ - input, output fed back
-Nbp3  an1 an1 vdd vdd pmos_slvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n   $ mirror load; slvt for a low diode drop
-Nbp4  dump an1 vdd vdd pmos_slvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n  $ so the pair keeps Vds at vctrl 0.5 V
-* PMOS-input OTA (works for vctrl below ~0.4 V): tail from a PMOS unit copy (Icp).
-Nbtp  tp  icp_p vdd vdd pmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n  $ tail, a copy of the PMOS unit
-Nbp1  ap1 vctrl tp  vdd pmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n $ + input
-Nbp2  dump dump tp  vdd pmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n $ - input, output fed back
-Nbn3  ap1 ap1 vss vss nmos_slvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n   $ mirror load, slvt: low diode drop
-Nbn4  dump ap1 vss vss nmos_slvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n  $ so the pair keeps Vsd at vctrl 0.2 V
+* replica of the pumping paths
+* Both switches on, so rx sits where vctrl would if up and dn pumped together; the amp
+* moves vpg until rx equals vctrl, and the up source then gives the dn source's current
+* at the very drain voltages of pumping, whatever icp_p does.
+Nrps rp  vpg   vdd vdd pmos_lvt nfin=12 l=42n asej=11016a adej=11016a psej=1140n pdej=1140n $ copy of Npsrc
+Nrpw rx  vss   rp  vdd pmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ copy of Npup, on
+Nrnw rx  vdd   rn  vss nmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ copy of Nndn, on
+Nrns rn  icp_n vss vss nmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n      $ copy of Nnsrc
 
-* dump reservoir: holds the dump node while a steered pulse lands on it (Icp x 100 ps
-* = 4 fC on 40 fF is 0.1 V at 40 uA) until the buffer pulls it back
-Cdump dump vss {40f*cap_scale}
+* replica amp: + rx, - vctrl, out vpg
+* Two five-transistor halves with one output: the NMOS pair works above about 0.3 V, the
+* PMOS pair below about 0.4 V. Tails are unit copies, so the amp's speed follows Icp.
+Natn ta  icp_n vss vss nmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n    $ tail, NMOS unit copy
+Nan1 aa1 rx    ta  vss nmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n   $ + input; slvt for headroom at low vctrl
+Nan2 vpg vctrl ta  vss nmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n   $ - input
+Nap3 aa1 aa1   vdd vdd pmos_slvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n   $ mirror diode
+Nap4 vpg aa1   vdd vdd pmos_slvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n   $ mirror output
+Natp tb  icp_p vdd vdd pmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n    $ tail, PMOS unit copy
+Nbp5 ab1 rx    tb  vdd pmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n   $ + input
+Nbp6 vpg vctrl tb  vdd pmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n   $ - input
+Nbn5 ab1 ab1   vss vss nmos_slvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n   $ mirror diode
+Nbn6 vpg ab1   vss vss nmos_slvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n   $ mirror output
+* Dominant pole of the replica loop, and a reservoir against the up switch's kicks
+* through Npsrc's gate-drain capacitance.
+Cvpg vpg vdd {200f*cap_scale}
 
-* --- loop capacitor and wire loads ----------------------------------------------------
-Cloop vctrl vss {500f*cap_scale}              $ Cloop (architecture: ideal, cap_scale)
-Cwvc  vctrl vss {1.0f*wire_scale*cap_scale}   $ vctrl: stated long-net load
-Cwnp  np    vss {0.15f*wire_scale*cap_scale}
-Cwnn  nn    vss {0.15f*wire_scale*cap_scale}
-Cwdm  dump  vss {0.15f*wire_scale*cap_scale}
-Cwtn  tn    vss {0.15f*wire_scale*cap_scale}
-Cwtp  tp    vss {0.15f*wire_scale*cap_scale}
-Cwan  an1   vss {0.15f*wire_scale*cap_scale}
-Cwap  ap1   vss {0.15f*wire_scale*cap_scale}
+* dump buffer: unity gain, rail-to-rail input
+Nbtn tn  icp_n vss vss nmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n    $ tail, NMOS unit copy
+Nbn1 an1 vctrl tn  vss nmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n   $ + input
+Nbn2 dump dump tn  vss nmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n   $ - input, output fed back
+Nbp3 an1 an1   vdd vdd pmos_slvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n   $ mirror diode; slvt for a low drop
+Nbp4 dump an1  vdd vdd pmos_slvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n   $ mirror output
+Nbtp tp  icp_p vdd vdd pmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n    $ tail, PMOS unit copy
+Nbp1 ap1 vctrl tp  vdd pmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n   $ + input
+Nbp2 dump dump tp  vdd pmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n   $ - input, output fed back
+Nbn3 ap1 ap1   vss vss nmos_slvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n   $ mirror diode
+Nbn4 dump ap1  vss vss nmos_slvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n   $ mirror output
+* Holds dump while only one source feeds it (outside the overlap): 36 uA for 30 ps
+* moves it 11 mV, and np or nn carries that step into vctrl when it switches back.
+Cdump dump vss {100f*cap_scale}
+
+* loop capacitor
+Cloop vctrl vss {500f*cap_scale}
+
+* wire loads
+Cwvc vctrl vss {1.0f*wire_scale*cap_scale}
+Cwnp np    vss {0.15f*wire_scale*cap_scale}
+Cwnn nn    vss {0.15f*wire_scale*cap_scale}
+Cwvg vpg   vss {0.15f*wire_scale*cap_scale}
+Cwrx rx    vss {0.15f*wire_scale*cap_scale}
+Cwrp rp    vss {0.15f*wire_scale*cap_scale}
+Cwrn rn    vss {0.15f*wire_scale*cap_scale}
+Cwta ta    vss {0.15f*wire_scale*cap_scale}
+Cwtb tb    vss {0.15f*wire_scale*cap_scale}
+Cwa1 aa1   vss {0.15f*wire_scale*cap_scale}
+Cwb1 ab1   vss {0.15f*wire_scale*cap_scale}
+Cwdm dump  vss {0.15f*wire_scale*cap_scale}
+Cwtn tn    vss {0.15f*wire_scale*cap_scale}
+Cwtp tp    vss {0.15f*wire_scale*cap_scale}
+Cwan an1   vss {0.15f*wire_scale*cap_scale}
+Cwap ap1   vss {0.15f*wire_scale*cap_scale}
 
 .ends cp

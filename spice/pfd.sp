@@ -1,161 +1,243 @@
-* pfd: tri-state phase-frequency detector of kit flip-flops (Tomtapline).
-*
-* Ports: ref fb en clr up upb dn dnb slip vdd vss
-*   ref   line input t0 (rising edges used)        fb   line end t8
-*   en    start control, full-swing; low holds up and dn reset
-*   clr   high clears the slip flag
-*   up    high from a ref edge to the paired fb edge (line late: raise vctrl)
-*   dn    high from an fb edge to the paired ref edge (line early: lower vctrl)
-*   upb, dnb  complements with matched timing, for the current-steering cp
-*   slip  latches high when an up or dn pulse outlasts the slip threshold; cleared by clr
-*
-* Structure
-* - Xarm, a ref-clocked flop, samples en (held reset while en is low); armn, its QN, is
-*   the D input of the UP and DN flops, so the first ref edge after en rises sets no UP:
-*   that edge enters the empty line, and its line edge (fb) pairs with the next ref edge.
-* - UP (clocked by ref) and DN (clocked by fb) are DFFASRHQNx1; set = clocked with D low,
-*   so QN is the true up/dn; both set -> an AOI21 pulls their SETN low (clear).
-*   The clear's delay is the AOI + the flop's SETN->QN: its low pulse is long enough
-*   that the later flop has fully set, so a small phase error still gives both pulses (no
-*   dead zone). At zero phase error up and dn overlap by this loop delay, 73 ps at tt
-*   (pfd bench deck, schematic); every 10 % of cp up/dn mismatch turns 10 % of it into
-*   static phase offset, so no extra delay is added. With the cp as load (Icp 20 uA,
-*   vctrl 0.335 V) the net charge per cycle at zero phase error is -0.11 fC (tt).
-* - Outputs: the vctrl-side switch inputs (upb, dn) come from INVx2s, their complements
-*   (up, dnb) from transmission gates on the same nodes (one inverter delay), so the
-*   complements cross within 4.5 ps of each other (tt) and both vctrl switches see
-*   the same fast edges.
-* - Slip: up AND up delayed by a 12-inverter chain (likewise dn), ORed, clocks a flop
-*   with D high. Threshold: an up or dn pulse of 131 ps did not set it, 152 ps did (tt,
-*   hand run of the pfd deck), i.e. a phase error of about 60-80 ps beyond the 73 ps
-*   overlap. It is a gate delay, so it moves with the corner as the overlap it must
-*   stay above does. RESETN of the slip flop = NOT clr.
-*
-* Kit cells: DFFASRHQNx1, INVx1, INVx2, NAND2xp5 (_ASAP7_75t_R).
-* Power at tt, 1 GHz, zero phase error: 32 uW (pfd bench deck; budget 0.4 mW).
+* Phase-frequency detector
 
 .subckt pfd ref fb en clr up upb dn dnb slip vdd vss
 
-* --- start control ---------------------------------------------------------------------
-Xarm  vss vdd ref en en vdd armn DFFASRHQNx1_ASAP7_75t_R  $ samples en on ref; reset while en low
-*                                                          armn low = armed
+* input squarers, the same on ref and fb
+* ref (t0) comes from refbuf with a fast edge, fb (t8) from a starved stage with a slow
+* one. A low first threshold sees the slow edge about as early, from its 50 % point, as
+* the fast one, so both flops get equal, fast clocks at equal delays.
+Nran  ra    ref   vss   vss nmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ low threshold: slvt NMOS
+Nrap  ra    ref   vdd   vdd pmos_rvt  nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n  $ against rvt PMOS, 3:2
+Nrcn  rck   ra    vss   vss nmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ restores the edge for the UP clock
+Nrcp  rck   ra    vdd   vdd pmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ as Nrcn
+Nsan  sa    ref   vss   vss nmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as Nran, for the start flop
+Nsap  sa    ref   vdd   vdd pmos_rvt  nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n  $ as Nrap
+Nscn  ack   sa    vss   vss nmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ as Nrcn
+Nscp  ack   sa    vdd   vdd pmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ as Nrcp
+Nfan  fa    fb    vss   vss nmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as Nran
+Nfap  fa    fb    vdd   vdd pmos_rvt  nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n  $ as Nrap
+Nfcn  fck   fa    vss   vss nmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ as Nrcn, for the DN clock
+Nfcp  fck   fa    vdd   vdd pmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ as Nrcp
+Nxan  xa    fb    vss   vss nmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ dummy: fb carries ref's second squarer
+Nxap  xa    fb    vdd   vdd pmos_rvt  nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n  $ as Nrap
+Nxcn  xck   xa    vss   vss nmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ as Nrcn
+Nxcp  xck   xa    vdd   vdd pmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ as Nrcp
 
-* --- UP and DN flops -------------------------------------------------------------------
-* Set = clocked with D = armn = 0 (Q low, QN high): QN is the true up/dn. Clear = SETN
-* low (QN low): the kit flop's SETN->QN is 39 ps at tt, against 66 ps for RESETN->QN, so
-* the clear goes through SETN. While en is low, SETN is held low (both cleared) and D=1.
-Xfup  vss vdd ref armn vdd clrn ui DFFASRHQNx1_ASAP7_75t_R $ UP: set by ref, ui = up
-Xfdn  vss vdd fb  armn vdd clrn di DFFASRHQNx1_ASAP7_75t_R $ DN: set by fb,  di = dn
+* start flop
+* Samples en on ref and is reset while en is low. armn, its QN, is the D of the UP and DN
+* flops, so the first ref edge after en sets no up: that edge enters the empty line and
+* its line edge pairs with the next ref edge.
+Xarm vss vdd ack en en vdd armn DFFASRHQNx1_ASAP7_75t_R
 
-* --- clear path: the reset delay ------------------------------------------------------
-* clrn = not(ui and di or not en): one AOI21 stage of hand-sized transistors (no AOI
-* among the sign-off cells). Its low pulse lasts SETN->QN + AOI (the up/dn overlap,
-* 73 ps at tt, less one AOI delay): long enough that the later flop has fully set
-* before it is cleared, so a small
-* phase error still gives both pulses (no dead zone). No further delay element: each ps
-* of the pulse is up/dn overlap that turns cp up/dn mismatch into phase offset.
-Xenb  vss vdd en enb INVx1_ASAP7_75t_R        $ static: en changes only at start-up
-Nca   clrn ui ca  vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n   $ series pair pulls clrn low when both set;
-Ncb   ca   di vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n   $ nfin 4: fast fall into two SETN pins
-Ncc   clrn enb vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ en low holds clrn low (static)
-Npc   cp1 enb vdd vdd pmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n   $ pull-up: enb low and (ui or di) low
-Npa   clrn ui cp1 vdd pmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n   $ parallel pull-ups of the AOI, as Npc
-Npb   clrn di cp1 vdd pmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n   $ as Npa
+* UP and DN flops
+* Set = clocked with D = armn low, so QN is the true up (dn); clear = SETN low.
+Xfup vss vdd rck armn vdd clrn ui DFFASRHQNx1_ASAP7_75t_R
+Xfdn vss vdd fck armn vdd clrn di DFFASRHQNx1_ASAP7_75t_R
 
-* --- outputs: true and complement with matched timing ----------------------------------
-* The switch that steers Icp into vctrl is driven by an INVx2 on both sides (upb for the
-* PMOS switch, dn for the NMOS one), its dump-side partner by a transmission gate from
-* the same node (about one inverter delay), so both vctrl switches see the same fast
-* edges and the up and dn current pulses are as wide as their logic pulses. The up side
-* has one inverter more than the dn side: that shifts the whole up pulse by one gate
-* delay and leaves its width alone.
-Xuz   vss vdd ui zu INVx1_ASAP7_75t_R         $ zu = not up, isolates the flop from the cp
-Xuw   vss vdd zu wu INVx1_ASAP7_75t_R         $ wu = up polarity
-Xuo   vss vdd wu upb INVx2_ASAP7_75t_R        $ upb drives the PMOS switch into vctrl
-Nutn  wu vdd up vss nmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n     $ transmission gate wu -> up (dump switch):
-Nutp  wu vss up vdd pmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n     $ about one inverter delay (INVx1's devices)
-Xdz   vss vdd di zd INVx1_ASAP7_75t_R         $ zd = not dn
-Xdo   vss vdd zd dn INVx2_ASAP7_75t_R         $ dn drives the NMOS switch out of vctrl
-Ndtn  zd vdd dnb vss nmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n    $ transmission gate zd -> dnb (dump switch)
-Ndtp  zd vss dnb vdd pmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n    $ PMOS half of the dnb transmission gate, as Ndtn
+* clear: clrn = not(ui and di or not en)
+Xenb vss vdd en enb INVx1_ASAP7_75t_R
+Nca   clrn  ui    ca    vss nmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ series pair: fast fall into two SETN pins
+Ncb   ca    di    vss   vss nmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ as Nca
+Ncc   clrn  enb   vss   vss nmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ en low holds clrn low (static)
+Npc   cp1   enb   vdd   vdd pmos_rvt  nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n  $ pull-up, in series with the pair below
+Npa   clrn  ui    cp1   vdd pmos_rvt  nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n  $ parallel pull-ups, as Npc
+Npb   clrn  di    cp1   vdd pmos_rvt  nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n  $ as Npa
 
-* --- slip detector ---------------------------------------------------------------------
-* 12 INVx1 stages (even: same polarity) delay ui and di by the slip threshold.
-Xsu1  vss vdd ui  su1 INVx1_ASAP7_75t_R
-Xsu2  vss vdd su1 su2 INVx1_ASAP7_75t_R
-Xsu3  vss vdd su2 su3 INVx1_ASAP7_75t_R
-Xsu4  vss vdd su3 su4 INVx1_ASAP7_75t_R
-Xsu5  vss vdd su4 su5 INVx1_ASAP7_75t_R
-Xsu6  vss vdd su5 su6 INVx1_ASAP7_75t_R
-Xsu7  vss vdd su6 su7 INVx1_ASAP7_75t_R
-Xsu8  vss vdd su7 su8 INVx1_ASAP7_75t_R
-Xsu9  vss vdd su8 su9 INVx1_ASAP7_75t_R
-Xsu10 vss vdd su9 su10 INVx1_ASAP7_75t_R
-Xsu11 vss vdd su10 su11 INVx1_ASAP7_75t_R
-Xsu12 vss vdd su11 su12 INVx1_ASAP7_75t_R
-Xsd1  vss vdd di  sd1 INVx1_ASAP7_75t_R
-Xsd2  vss vdd sd1 sd2 INVx1_ASAP7_75t_R
-Xsd3  vss vdd sd2 sd3 INVx1_ASAP7_75t_R
-Xsd4  vss vdd sd3 sd4 INVx1_ASAP7_75t_R
-Xsd5  vss vdd sd4 sd5 INVx1_ASAP7_75t_R
-Xsd6  vss vdd sd5 sd6 INVx1_ASAP7_75t_R
-Xsd7  vss vdd sd6 sd7 INVx1_ASAP7_75t_R
-Xsd8  vss vdd sd7 sd8 INVx1_ASAP7_75t_R
-Xsd9  vss vdd sd8 sd9 INVx1_ASAP7_75t_R
-Xsd10 vss vdd sd9 sd10 INVx1_ASAP7_75t_R
-Xsd11 vss vdd sd10 sd11 INVx1_ASAP7_75t_R
-Xsd12 vss vdd sd11 sd12 INVx1_ASAP7_75t_R
-Xsau  vss vdd ui su12 sau NAND2xp5_ASAP7_75t_R  $ low while up outlasts the chain
-Xsad  vss vdd di sd12 sad NAND2xp5_ASAP7_75t_R  $ low while dn outlasts the chain
-Xsor  vss vdd sau sad sck NAND2xp5_ASAP7_75t_R  $ OR of the two: slip clock
-Xclr  vss vdd clr sclrn INVx1_ASAP7_75t_R
-Xslf  vss vdd sck vdd sclrn vdd slipn DFFASRHQNx1_ASAP7_75t_R $ D high: latches a slip
-Xslo  vss vdd slipn slip INVx1_ASAP7_75t_R
+* output gate
+* The flops take about 40 ps from SETN to QN; up and dn are cut sooner, by g (not(ui
+* and di), twice inverted) in the output NANDs, which sets the up/dn overlap. ui and di
+* fall together, on one SETN net, before g rises again.
+Ngan  gn    ui    gna   vss nmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ two stacks of opposite order: whichever input comes
+Ngbn  gna   di    vss   vss nmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ last finds one middle node already low, so g falls the
+Ngcn  gn    di    gnb   vss nmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ same time after it whatever the spacing of ui and di
+Ngdn  gnb   ui    vss   vss nmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as Ngcn
+Ngap  gn    ui    vdd   vdd pmos_rvt  nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ pull-ups: their rise only re-enables the NANDs
+Ngbp  gn    di    vdd   vdd pmos_rvt  nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ as Ngap
+Ng1n  g1    gn    vss   vss nmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ two inverters: the overlap, 25 ps at tt
+Ng1p  g1    gn    vdd   vdd pmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as Ng1n
+Ng2n  g     g1    vss   vss nmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ drives both output NANDs
+Ng2p  g     g1    vdd   vdd pmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ as Ng2n
 
-* --- wire loads: every net driven here ---------------------------------------------------
-Cw1  armn vss {0.15f*wire_scale*cap_scale}
-Cw5  ui   vss {0.15f*wire_scale*cap_scale}
-Cw6  di   vss {0.15f*wire_scale*cap_scale}
-Cw7  enb  vss {0.15f*wire_scale*cap_scale}
-Cw47 ca   vss {0.15f*wire_scale*cap_scale}
-Cw48 cp1  vss {0.15f*wire_scale*cap_scale}
-Cw10 clrn vss {0.15f*wire_scale*cap_scale}
-Cw11 zu   vss {0.15f*wire_scale*cap_scale}
-Cw12 zd   vss {0.15f*wire_scale*cap_scale}
-Cw49 wu   vss {0.15f*wire_scale*cap_scale}
-Cw13 up   vss {0.15f*wire_scale*cap_scale}
-Cw14 upb  vss {0.15f*wire_scale*cap_scale}
-Cw15 dn   vss {0.15f*wire_scale*cap_scale}
-Cw16 dnb  vss {0.15f*wire_scale*cap_scale}
-Cw17 su1  vss {0.15f*wire_scale*cap_scale}
-Cw18 su2  vss {0.15f*wire_scale*cap_scale}
-Cw19 su3  vss {0.15f*wire_scale*cap_scale}
-Cw20 su4  vss {0.15f*wire_scale*cap_scale}
-Cw21 su5  vss {0.15f*wire_scale*cap_scale}
-Cw22 su6  vss {0.15f*wire_scale*cap_scale}
-Cw23 su7  vss {0.15f*wire_scale*cap_scale}
-Cw24 su8  vss {0.15f*wire_scale*cap_scale}
-Cw25 su9  vss {0.15f*wire_scale*cap_scale}
-Cw26 su10 vss {0.15f*wire_scale*cap_scale}
-Cw27 su11 vss {0.15f*wire_scale*cap_scale}
-Cw28 su12 vss {0.15f*wire_scale*cap_scale}
-Cw29 sd1  vss {0.15f*wire_scale*cap_scale}
-Cw30 sd2  vss {0.15f*wire_scale*cap_scale}
-Cw31 sd3  vss {0.15f*wire_scale*cap_scale}
-Cw32 sd4  vss {0.15f*wire_scale*cap_scale}
-Cw33 sd5  vss {0.15f*wire_scale*cap_scale}
-Cw34 sd6  vss {0.15f*wire_scale*cap_scale}
-Cw35 sd7  vss {0.15f*wire_scale*cap_scale}
-Cw36 sd8  vss {0.15f*wire_scale*cap_scale}
-Cw37 sd9  vss {0.15f*wire_scale*cap_scale}
-Cw38 sd10 vss {0.15f*wire_scale*cap_scale}
-Cw39 sd11 vss {0.15f*wire_scale*cap_scale}
-Cw40 sd12 vss {0.15f*wire_scale*cap_scale}
-Cw41 sau  vss {0.15f*wire_scale*cap_scale}
-Cw42 sad  vss {0.15f*wire_scale*cap_scale}
-Cw43 sck  vss {0.15f*wire_scale*cap_scale}
-Cw44 sclrn vss {0.15f*wire_scale*cap_scale}
-Cw45 slipn vss {0.15f*wire_scale*cap_scale}
-Cw46 slip vss {0.15f*wire_scale*cap_scale}
+* switch drives
+* Each cp switch pair must make before it breaks: its common source sits about 0.1 V
+* from vctrl, and with drives crossing at mid-rail both slvt switches of a pair are nearly
+* off for a moment, the source node runs away and its charge lands in vctrl. So the
+* PMOS pair's drives fall fast and rise slowly (they cross low), the NMOS pair's the
+* other way. A TG stands for an inverter's delay where one drive of a pair needs one
+* inversion less than the other.
+
+* up: nu = nand(ui, g), then wu = not nu and upb = not wu (PMOS switch into vctrl),
+* nt = nu through a TG and up = not nt (PMOS dump switch)
+Nuan  nu    ui    nua   vss nmos_rvt  nfin=6 l=21n asej=5508a adej=5508a psej=570n pdej=570n  $ NAND2: fast, so a short pulse settles
+Nubn  nua   g     vss   vss nmos_rvt  nfin=6 l=21n asej=5508a adej=5508a psej=570n pdej=570n  $ g at the vss end
+Nuap  nu    ui    vdd   vdd pmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ parallel pull-ups
+Nubp  nu    g     vdd   vdd pmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ as Nuap
+Nuwn  wu    nu    vss   vss nmos_rvt  nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n  $ split: inverter
+Nuwp  wu    nu    vdd   vdd pmos_rvt  nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n  $ as Nuwn
+Nutn  nu    vdd   nt    vss nmos_rvt  nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ split: TG, one fin for about the inverter's delay
+Nutp  nu    vss   nt    vdd pmos_rvt  nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ as Nutn
+Nuon  upb   wu    vss   vss nmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ PMOS pair drive: fast fall,
+Nuop  upb   wu    vdd   vdd pmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ half-strength rise
+Nudn  up    nt    vss   vss nmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ as Nuon
+Nudp  up    nt    vdd   vdd pmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as Nuop
+
+* dn: nd = nand(di, g), inverted to xd, which splits as nu does: wd = not xd and dn =
+* not wd (NMOS switch out of vctrl), xt = xd through a TG and dnb = not xt (NMOS dump)
+Ndan  nd    di    nda   vss nmos_rvt  nfin=6 l=21n asej=5508a adej=5508a psej=570n pdej=570n  $ as Nuan
+Ndbn  nda   g     vss   vss nmos_rvt  nfin=6 l=21n asej=5508a adej=5508a psej=570n pdej=570n  $ as Nubn
+Ndap  nd    di    vdd   vdd pmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ as Nuap
+Ndbp  nd    g     vdd   vdd pmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ as Nubp
+Ndxn  xd    nd    vss   vss nmos_rvt  nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n  $ the inversion the dn side needs more
+Ndxp  xd    nd    vdd   vdd pmos_rvt  nfin=6 l=21n asej=5508a adej=5508a psej=570n pdej=570n  $ its rise starts the dn pulse: at 3 fins it cut it by 9 ps
+Ndmn  nd    vdd   nm    vss nmos_rvt  nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ dummy TG and its load: nd carries nu's load
+Ndmp  nd    vss   nm    vdd pmos_rvt  nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ as Ndmn
+Ndqn  nq    nm    vss   vss nmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ as Nudn
+Ndqp  nq    nm    vdd   vdd pmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as Nudp
+Ndwn  wd    xd    vss   vss nmos_rvt  nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n  $ split: inverter, as Nuwn
+Ndwp  wd    xd    vdd   vdd pmos_rvt  nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n  $ as Nuwp
+Ndtn  xd    vdd   xt    vss nmos_rvt  nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ split: TG, as Nutn
+Ndtp  xd    vss   xt    vdd pmos_rvt  nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ as Nutp
+Ndon  dn    wd    vss   vss nmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ NMOS pair drive: half-strength fall,
+Ndop  dn    wd    vdd   vdd pmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ fast rise
+Ndsn  dnb   xt    vss   vss nmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as Ndon
+Ndsp  dnb   xt    vdd   vdd pmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ as Ndop
+
+* slip detector
+* ui or di still high at the end of a ten-inverter chain sets the slip latch. The
+* chain's delay, 130 ps at tt, lies well above the flops' 71 ps pulse in lock and well
+* below the 221 ps of a 150 ps error, and moves with the corner as the pulse does (an RC
+* threshold did not: it missed the 150 ps error at ss).
+Nsu1n su1   ui    vss   vss nmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ chain: one fin, twice minimum length: slow stages
+Nsu1p su1   ui    vdd   vdd pmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsu2n su2   su1   vss   vss nmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsu2p su2   su1   vdd   vdd pmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsu3n su3   su2   vss   vss nmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsu3p su3   su2   vdd   vdd pmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsu4n su4   su3   vss   vss nmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsu4p su4   su3   vdd   vdd pmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsu5n su5   su4   vss   vss nmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsu5p su5   su4   vdd   vdd pmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsu6n su6   su5   vss   vss nmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsu6p su6   su5   vdd   vdd pmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsu7n su7   su6   vss   vss nmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsu7p su7   su6   vdd   vdd pmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsu8n su8   su7   vss   vss nmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsu8p su8   su7   vdd   vdd pmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsu9n su9   su8   vss   vss nmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsu9p su9   su8   vdd   vdd pmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsu10n su10  su9   vss   vss nmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsu10p su10  su9   vdd   vdd pmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsd1n sd1   di    vss   vss nmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsd1p sd1   di    vdd   vdd pmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsd2n sd2   sd1   vss   vss nmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsd2p sd2   sd1   vdd   vdd pmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsd3n sd3   sd2   vss   vss nmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsd3p sd3   sd2   vdd   vdd pmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsd4n sd4   sd3   vss   vss nmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsd4p sd4   sd3   vdd   vdd pmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsd5n sd5   sd4   vss   vss nmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsd5p sd5   sd4   vdd   vdd pmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsd6n sd6   sd5   vss   vss nmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsd6p sd6   sd5   vdd   vdd pmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsd7n sd7   sd6   vss   vss nmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsd7p sd7   sd6   vdd   vdd pmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsd8n sd8   sd7   vss   vss nmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsd8p sd8   sd7   vdd   vdd pmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsd9n sd9   sd8   vss   vss nmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsd9p sd9   sd8   vdd   vdd pmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsd10n sd10  sd9   vss   vss nmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsd10p sd10  sd9   vdd   vdd pmos_rvt  nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ as Nsu1n
+Nsa1  sau   ui    sa1   vss nmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ NAND(ui, su10): 2 fins, so a 30 ps overlap still sets the latch at ss
+Nsa2  sa1   su10  vss   vss nmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as Nsa1
+Nsa3  sau   ui    vdd   vdd pmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as Nsa1
+Nsa4  sau   su10  vdd   vdd pmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as Nsa1
+Nsb1  sad   di    sb1   vss nmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ NAND(di, sd10), as Nsa1
+Nsb2  sb1   sd10  vss   vss nmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as Nsa1
+Nsb3  sad   di    vdd   vdd pmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as Nsa1
+Nsb4  sad   sd10  vdd   vdd pmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as Nsa1
+
+* slip latch: slq = nand(sau, sad, slipn) is set by either detector, slipn = nand(slq,
+* sclrn) clears it; a latch, because a detector's low pulse can be shorter than a
+* flop's clock needs
+Nsl1  slq   sau   sl1   vss nmos_rvt  nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n  $ NAND3, series pull-downs
+Nsl2  sl1   sad   sl2   vss nmos_rvt  nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n  $ as Nsl1
+Nsl3  sl2   slipn vss   vss nmos_rvt  nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n  $ as Nsl1
+Nsl4  slq   sau   vdd   vdd pmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ parallel pull-ups: a detector flips the latch within a gate delay
+Nsl5  slq   sad   vdd   vdd pmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as Nsl4
+Nsl6  slq   slipn vdd   vdd pmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as Nsl4
+Nsl7  slipn slq   sl7   vss nmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ NAND2 with the clear
+Nsl8  sl7   sclrn vss   vss nmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as Nsl7
+Nsl9  slipn slq   vdd   vdd pmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as Nsl7
+Nsla  slipn sclrn vdd   vdd pmos_rvt  nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as Nsl7
+Xclr vss vdd clr sclrn INVx1_ASAP7_75t_R
+Xslo vss vdd slipn slip INVx1_ASAP7_75t_R
+
+* wire loads
+Cwra    ra    vss {0.15f*wire_scale*cap_scale}
+Cwrck   rck   vss {0.15f*wire_scale*cap_scale}
+Cwsa    sa    vss {0.15f*wire_scale*cap_scale}
+Cwack   ack   vss {0.15f*wire_scale*cap_scale}
+Cwfa    fa    vss {0.15f*wire_scale*cap_scale}
+Cwfck   fck   vss {0.15f*wire_scale*cap_scale}
+Cwxa    xa    vss {0.15f*wire_scale*cap_scale}
+Cwxck   xck   vss {0.15f*wire_scale*cap_scale}
+Cwarmn  armn  vss {0.15f*wire_scale*cap_scale}
+Cwui    ui    vss {0.15f*wire_scale*cap_scale}
+Cwdi    di    vss {0.15f*wire_scale*cap_scale}
+Cwenb   enb   vss {0.15f*wire_scale*cap_scale}
+Cwclrn  clrn  vss {0.15f*wire_scale*cap_scale}
+Cwca    ca    vss {0.15f*wire_scale*cap_scale}
+Cwcp1   cp1   vss {0.15f*wire_scale*cap_scale}
+Cwgn    gn    vss {0.15f*wire_scale*cap_scale}
+Cwgna   gna   vss {0.15f*wire_scale*cap_scale}
+Cwgnb   gnb   vss {0.15f*wire_scale*cap_scale}
+Cwg1    g1    vss {0.15f*wire_scale*cap_scale}
+Cwg     g     vss {0.15f*wire_scale*cap_scale}
+Cwnu    nu    vss {0.15f*wire_scale*cap_scale}
+Cwnua   nua   vss {0.15f*wire_scale*cap_scale}
+Cwwu    wu    vss {0.15f*wire_scale*cap_scale}
+Cwnt    nt    vss {0.15f*wire_scale*cap_scale}
+Cwupb   upb   vss {0.15f*wire_scale*cap_scale}
+Cwup    up    vss {0.15f*wire_scale*cap_scale}
+Cwnd    nd    vss {0.15f*wire_scale*cap_scale}
+Cwnda   nda   vss {0.15f*wire_scale*cap_scale}
+Cwxd    xd    vss {0.15f*wire_scale*cap_scale}
+Cwnm    nm    vss {0.15f*wire_scale*cap_scale}
+Cwnq    nq    vss {0.15f*wire_scale*cap_scale}
+Cwwd    wd    vss {0.15f*wire_scale*cap_scale}
+Cwxt    xt    vss {0.15f*wire_scale*cap_scale}
+Cwdn    dn    vss {0.15f*wire_scale*cap_scale}
+Cwdnb   dnb   vss {0.15f*wire_scale*cap_scale}
+Cwsu1   su1   vss {0.15f*wire_scale*cap_scale}
+Cwsu2   su2   vss {0.15f*wire_scale*cap_scale}
+Cwsu3   su3   vss {0.15f*wire_scale*cap_scale}
+Cwsu4   su4   vss {0.15f*wire_scale*cap_scale}
+Cwsu5   su5   vss {0.15f*wire_scale*cap_scale}
+Cwsu6   su6   vss {0.15f*wire_scale*cap_scale}
+Cwsu7   su7   vss {0.15f*wire_scale*cap_scale}
+Cwsu8   su8   vss {0.15f*wire_scale*cap_scale}
+Cwsu9   su9   vss {0.15f*wire_scale*cap_scale}
+Cwsu10  su10  vss {0.15f*wire_scale*cap_scale}
+Cwsd1   sd1   vss {0.15f*wire_scale*cap_scale}
+Cwsd2   sd2   vss {0.15f*wire_scale*cap_scale}
+Cwsd3   sd3   vss {0.15f*wire_scale*cap_scale}
+Cwsd4   sd4   vss {0.15f*wire_scale*cap_scale}
+Cwsd5   sd5   vss {0.15f*wire_scale*cap_scale}
+Cwsd6   sd6   vss {0.15f*wire_scale*cap_scale}
+Cwsd7   sd7   vss {0.15f*wire_scale*cap_scale}
+Cwsd8   sd8   vss {0.15f*wire_scale*cap_scale}
+Cwsd9   sd9   vss {0.15f*wire_scale*cap_scale}
+Cwsd10  sd10  vss {0.15f*wire_scale*cap_scale}
+Cwsau   sau   vss {0.15f*wire_scale*cap_scale}
+Cwsa1   sa1   vss {0.15f*wire_scale*cap_scale}
+Cwsad   sad   vss {0.15f*wire_scale*cap_scale}
+Cwsb1   sb1   vss {0.15f*wire_scale*cap_scale}
+Cwslq   slq   vss {0.15f*wire_scale*cap_scale}
+Cwsl1   sl1   vss {0.15f*wire_scale*cap_scale}
+Cwsl2   sl2   vss {0.15f*wire_scale*cap_scale}
+Cwslipn slipn vss {0.15f*wire_scale*cap_scale}
+Cwsl7   sl7   vss {0.15f*wire_scale*cap_scale}
+Cwsclrn sclrn vss {0.15f*wire_scale*cap_scale}
+Cwslip  slip  vss {0.15f*wire_scale*cap_scale}
 
 .ends pfd

@@ -15,8 +15,9 @@ cfb fb 0 {1.0f*wire_scale*cap_scale}
 * en rises at 0.3 ns on an empty line (the first fb edge comes from ref edge 1)
 ven ens 0 pwl(0 0 300p 0 320p {vdd})
 ren ens en {200*res_scale}
-* clr pulses high 450-550 ps after each ref edge, after that cycle's pulses
-vclr clrs 0 pwl(0 0 1450.0p 0 1470.0p {vdd} 1550.0p {vdd} 1570.0p 0 2450.0p 0 2470.0p {vdd} 2550.0p {vdd} 2570.0p 0 3450.0p 0 3470.0p {vdd} 3550.0p {vdd} 3570.0p 0 4450.0p 0 4470.0p {vdd} 4550.0p {vdd} 4570.0p 0 5450.0p 0 5470.0p {vdd} 5550.0p {vdd} 5570.0p 0 6450.0p 0 6470.0p {vdd} 6550.0p {vdd} 6570.0p 0 7450.0p 0 7470.0p {vdd} 7550.0p {vdd} 7570.0p 0 8450.0p 0 8470.0p {vdd} 8550.0p {vdd} 8570.0p 0 9450.0p 0 9470.0p {vdd} 9550.0p {vdd} 9570.0p 0 10450.0p 0 10470.0p {vdd} 10550.0p {vdd} 10570.0p 0 11450.0p 0 11470.0p {vdd} 11550.0p {vdd} 11570.0p 0 12450.0p 0 12470.0p {vdd} 12550.0p {vdd} 12570.0p 0 13450.0p 0 13470.0p {vdd} 13550.0p {vdd} 13570.0p 0 14450.0p 0 14470.0p {vdd} 14550.0p {vdd} 14570.0p 0 15450.0p 0 15470.0p {vdd} 15550.0p {vdd} 15570.0p 0 16450.0p 0 16470.0p {vdd} 16550.0p {vdd} 16570.0p 0 17450.0p 0 17470.0p {vdd} 17550.0p {vdd} 17570.0p 0 18450.0p 0 18470.0p {vdd} 18550.0p {vdd} 18570.0p 0 19450.0p 0 19470.0p {vdd} 19550.0p {vdd} 19570.0p 0)
+* clr high until 0.2 ns (the slip latch starts cleared), then pulses high 450-550 ps
+* after each ref edge, after that cycle's pulses
+vclr clrs 0 pwl(0 {vdd} 200p {vdd} 220p 0 1450.0p 0 1470.0p {vdd} 1550.0p {vdd} 1570.0p 0 2450.0p 0 2470.0p {vdd} 2550.0p {vdd} 2570.0p 0 3450.0p 0 3470.0p {vdd} 3550.0p {vdd} 3570.0p 0 4450.0p 0 4470.0p {vdd} 4550.0p {vdd} 4570.0p 0 5450.0p 0 5470.0p {vdd} 5550.0p {vdd} 5570.0p 0 6450.0p 0 6470.0p {vdd} 6550.0p {vdd} 6570.0p 0 7450.0p 0 7470.0p {vdd} 7550.0p {vdd} 7570.0p 0 8450.0p 0 8470.0p {vdd} 8550.0p {vdd} 8570.0p 0 9450.0p 0 9470.0p {vdd} 9550.0p {vdd} 9570.0p 0 10450.0p 0 10470.0p {vdd} 10550.0p {vdd} 10570.0p 0 11450.0p 0 11470.0p {vdd} 11550.0p {vdd} 11570.0p 0 12450.0p 0 12470.0p {vdd} 12550.0p {vdd} 12570.0p 0 13450.0p 0 13470.0p {vdd} 13550.0p {vdd} 13570.0p 0 14450.0p 0 14470.0p {vdd} 14550.0p {vdd} 14570.0p 0 15450.0p 0 15470.0p {vdd} 15550.0p {vdd} 15570.0p 0 16450.0p 0 16470.0p {vdd} 16550.0p {vdd} 16570.0p 0 17450.0p 0 17470.0p {vdd} 17550.0p {vdd} 17570.0p 0 18450.0p 0 18470.0p {vdd} 18550.0p {vdd} 18570.0p 0 19450.0p 0 19470.0p {vdd} 19550.0p {vdd} 19570.0p 0)
 rclr clrs clr {200*res_scale}
 vddp vddp 0 {vdd}
 Xpfd ref fb en clr up upb dn dnb slip vddp 0 pfd
@@ -29,7 +30,8 @@ Xcp up upb dn dnb icpn icpp vctrl vdd 0 cp
 .ic v(vctrl)=0.35
 * slip flag read by a kit inverter (the logic's input)
 Xsl 0 vdd slip slipb INVx1_ASAP7_75t_R
-.options method=trap rshunt=1e9
+* gmin stepping fails on the kit flops' latches; source stepping finds the point
+.options method=trap rshunt=1e9 gminsteps=0
 .tran 2p 20500p
 * clear (reset) pulse: clrn, the UP/DN flops' SETN, low at the first zero-error pairing
 .meas tran clr_width trig v(xpfd.clrn) val=0.35 fall=1 targ v(xpfd.clrn) val=0.35 rise=2

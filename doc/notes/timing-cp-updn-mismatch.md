@@ -26,6 +26,8 @@ first-cut cp stays in use, and its lock at tt meets the limit by that imbalance 
 DC mismatch partly cancelling at that lock point; at other lock points and corners they
 need not.
 
-**Open.** The pulse-level imbalance of pfd and cp is to be measured on its own (pfd
-driving cp, phase error swept through zero) and removed at its cause; then the replica
-bias goes back in, and the overlap comes down where the kit flops allow.
+**Resolved.** The pulse-level imbalance came from the PFD's inputs: t8's slow edge set
+the DN flop late (`timing-pfd-input-edges.md`). With the input squarers, the gated
+outputs (`timing-pfd-overlap-gate.md`) and the make-before-break switch drives
+(`timing-cp-switch-crossing.md`), the replica-biased cp is back in use with a larger
+source (`cp-replica-source.md`); bench `offset` measures the whole.

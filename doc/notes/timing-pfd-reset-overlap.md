@@ -17,3 +17,6 @@ needs no inverter), and make the clear one AOI21 stage of hand-sized transistors
 (clrn = not(up and dn or not en)); no extra delay. Overlap 73 ps at tt, no dead zone
 (3 ps of phase error gives 3.4-3.5 ps of net pulse): pfd deck, tt, schematic.
 A kit AOI21x1 would do the same if it were added to the sign-off cell list.
+
+**Later.** The 40 ps overlap limit ruled this clear path out as the end of the pulses: up
+and dn are now cut by a gate ahead of the flops' clear (`timing-pfd-overlap-gate.md`).
