@@ -1,33 +1,11 @@
 #!/usr/bin/env python3
-"""Bench `loop`: the whole Tomtapline deck on transistors, locking from a preset error.
+"""Loop bench
 
-The deck is spice/tomtapline.sp with every analog block as transistors (the leaf cells
-from $SIGNOFF_NETLIST, the parents delay_line and replica from spice/), driven by a
-1 GHz reference through 200 ohm with 15 ps edges. The start follows the plan's start-up
-(architecture, "The loop"):
-
-1. Band: a line-only run per candidate band (bias preset to the fast quarter point) and
-   a binary search for the slowest band still early there; then that band is checked
-   late at the slow quarter point.
-2. Lock run: vctrl preset (fast quarter point, or the fast rail when the quarter point
-   is under 100 ps early), `gate` holding the line empty and the PFD off; then, in the
-   reference's low phase, `gate` and the preset release and `en` rises: the PFD's start
-   flop masks the first t0 edge, so t0 edge n+1 pairs with the line edge of t0 edge n.
-   PIs at mid code (128), replica and BBPD off, detector and divider running.
-
-Printed figures (all from the schematic):
-  start_err_ps   |t8 edge 0 - t0 edge 1| of the first pair
-  lock_err_ps    largest |t8 edge n - t0 edge n+1| over the last ten reference cycles
-  bw_mhz         closed-loop bandwidth from the settling: per cycle e[n+1] = (1-beta) e[n],
-                 bw = -ln(1-beta) f_ref / 2 pi, beta fitted where 0.1 < |e/e0| < 0.8
-  fout_ghz       output frequency over the last ten reference cycles
-  period_err_ps  largest |output period - T/4| over the last ten cycles, before trim
-  band, preset_mv, sim_time_ns, steps (finding R9: simulated time of all the runs,
-                 and the accepted time points of the lock run)
-
-Hand runs: `python3 benches/loop.py --corner tt` builds its own header and netlist;
-`--behavioural dl_stage,bias,...` (or `all`) swaps those blocks for benches/behavioural/,
-used to close the loop before the transistors and to swap blocks in one at a time.
+The period step has to follow a settled loop, yet an ngspice source is fixed when the run
+starts. So ngspice runs in pipe mode: the bench stops the run in the reference's low phase
+after every cycle, reads the line error and resumes; once the settling test passes, it
+alters the reference source's points ahead of the stop, so the very next period is the
+stepped one. No cycle waits on a count fixed in advance, and a cycle count bounds the run.
 """
 import argparse
 import math
@@ -40,39 +18,262 @@ import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
 from lib import kit  # noqa: E402
+from lib.cpu import cpu_seconds  # noqa: E402
 
 KIT_CELLS = ["DFFASRHQNx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R",
              "INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R",
              "BUFx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R", "AND2x2_ASAP7_75t_R"]
 BEHAVIOURAL = ["refbuf", "dl_stage", "bias", "pfd", "cp", "pi", "combiner"]
 STUBBED = ["fl_detect", "refdiv", "bbpd", "replica"]
-SEL = {"fast_rail": (0, 0, 0.50), "fast_quarter": (1, 0, 0.425),
-       "slow_quarter": (0, 1, 0.275), "slow_rail": (1, 1, 0.20)}
-RSRC = 200  # source impedance of every bench drive, ohm
-EDGE = 15e-12  # edges of every bench drive
+
+# bias presets: vc_sel0, vc_sel1 and the ladder tap as a share of vdd
+POINTS = {"fast_rail": (0, 0, 5 / 7), "fast_quarter": (1, 0, 8.5 / 14),
+          "slow_quarter": (0, 1, 5.5 / 14), "slow_rail": (1, 1, 2 / 7)}
+SOURCE = "{200*res_scale}"
+EDGE = 15e-12
+T_FIRST = 0.2e-9            # first reference edge
+CYCLES_BEFORE = 1           # reference cycles with the line held empty
+MORE_BEFORE = 3             # held cycles added when the line has not settled from power-up
+START_MIN = 105e-12         # least start error asked of a probe: 100 ps and a margin
+FIRST_CHECK = 12            # pairs before the first settling test
+MAX_CYCLES = 110            # bound on the cycles to settle
+WINDOW = 5                  # settling test: mean of the last five against the five before
+SETTLE_TOL = 0.5e-12
+STEP = 20e-12               # reference period step
+STEP_CYCLES = 10            # pairs recorded after the step
+TMAX = "5p"                 # largest time step; 8-10 ps lose Newton (doc/notes/loop-timestep.md)
+TMAX_BEHAVIOURAL = "2p"     # the behavioural PFD's edge pulses are a few ps wide
+
+
+class BenchError(RuntimeError):
+    pass
 
 
 def die(msg):
-    print(f"# loop: {msg}", file=sys.stderr)
+    print(f"# loop: {msg}", file=sys.stderr, flush=True)
     sys.exit(1)
+
+
+def say(msg):
+    print(f"# {msg}", flush=True)
+
+
+# --- figure arithmetic -----------------------------------------------------------------
+
+def crossings(t, v, thr, rising=True):
+    s = v - thr
+    if rising:
+        idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        idx = np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+
+
+def read_data(path, ncol):
+    """Columns of a wrdata file: time and ncol vectors."""
+    if not os.path.exists(path) or os.path.getsize(path) == 0:
+        raise BenchError(f"no data in {path}")
+    try:
+        raw = np.loadtxt(path, ndmin=2)
+    except ValueError as e:
+        raise BenchError(f"garbled data file {path}: {e}")
+    if raw.shape[0] < 2 or raw.shape[1] != 2 * ncol or not np.all(np.isfinite(raw)):
+        raise BenchError(f"data file {path}: {raw.shape} values, expected {2 * ncol} columns")
+    t = raw[:, 0]
+    if np.any(np.diff(t) <= 0):
+        raise BenchError(f"data file {path}: time does not increase")
+    return t, [raw[:, 2 * i + 1] for i in range(ncol)]
+
+
+def pair_errors(e0, e8, rises, tref):
+    """Line error of each PFD pair: t8 edge n (launched by t0 edge n) less t0 edge n+1,
+    positive when the line is late. e0 are the t0 edges from the first released one,
+    e8 the t8 edges after it, rises the source's rising edges they follow."""
+    e0 = np.asarray(e0, dtype=float)
+    e8 = np.asarray(e8, dtype=float)
+    if len(e0) < 2 or len(e8) < 1:
+        raise BenchError(f"{len(e0)} line input edges and {len(e8)} line end edges: no pair")
+    lag = e0 - np.asarray(rises[:len(e0)])
+    if len(rises) < len(e0) or np.any(lag <= 0) or np.any(lag > tref / 4):
+        raise BenchError("t0 edges do not follow the reference source's edges")
+    n = min(len(e8), len(e0) - 1)
+    err = e8[:n] - e0[1:n + 1]
+    if np.any(np.abs(err) > tref / 2):
+        raise BenchError("a line error above half a period: the edges are not paired")
+    return err
+
+
+def settle_figure(err, window=WINDOW):
+    """The mean of the last `window` errors less the mean of the `window` before."""
+    e = np.asarray(err, dtype=float)
+    if len(e) < 2 * window:
+        raise BenchError(f"{len(e)} errors: the settling test needs {2 * window}")
+    return float(abs(e[-window:].mean() - e[-2 * window:-window].mean()))
+
+
+def settled(err, window=WINDOW, tol=SETTLE_TOL):
+    return len(err) >= 2 * window and settle_figure(err, window) <= tol
+
+
+def lock_error(err, count=10):
+    """Largest |error| over the last `count` cycles."""
+    e = np.asarray(err, dtype=float)
+    if len(e) < count:
+        raise BenchError(f"{len(e)} errors: the lock error needs {count}")
+    return float(np.max(np.abs(e[-count:])))
+
+
+def fit_beta(response, step):
+    """beta of e[n] = -step (1 - beta)^n, by least squares on the response itself (the
+    lock error before the step taken off); the first sample must be -step within 20 %."""
+    e = np.asarray(response, dtype=float)
+    if len(e) < 4 or not np.all(np.isfinite(e)) or step <= 0:
+        raise BenchError("a step response needs four finite samples and a positive step")
+    if abs(e[0] + step) > 0.2 * step:
+        raise BenchError(f"the response starts at {e[0] * 1e12:.2f} ps, not at "
+                         f"{-step * 1e12:.2f} ps: wrong sign or size")
+    n = np.arange(len(e))
+    lo, hi = 1e-4, 0.9999
+    golden = (math.sqrt(5) - 1) / 2
+
+    def cost(b):
+        return float(np.sum((e + step * (1 - b) ** n) ** 2))
+
+    a, b = lo, hi
+    c, d = b - golden * (b - a), a + golden * (b - a)
+    for _ in range(80):
+        if cost(c) < cost(d):
+            b = d
+        else:
+            a = c
+        c, d = b - golden * (b - a), a + golden * (b - a)
+    beta = (a + b) / 2
+    if beta < 2 * lo or beta > hi - lo:
+        raise BenchError(f"beta {beta:.4f} at the end of its range: no first-order response")
+    rms = math.sqrt(cost(beta) / len(e))
+    if rms > 0.15 * step:
+        raise BenchError(f"residual {rms * 1e12:.2f} ps rms: the response is not first-order")
+    return beta, rms
+
+
+def bandwidth_mhz(beta, fref):
+    """-ln(1 - beta) f_ref / 2 pi."""
+    if not 0 < beta < 1:
+        raise BenchError(f"beta {beta}")
+    return -math.log(1 - beta) * fref / (2 * math.pi) / 1e6
+
+
+def output_periods(eo, tref):
+    """Mean output frequency and the largest |period - T/4| of output edges."""
+    per = np.diff(np.asarray(eo, dtype=float))
+    if len(per) < 8:
+        raise BenchError(f"{len(per) + 1} output edges")
+    return float(1 / np.mean(per)), float(np.max(np.abs(per - tref / 4)))
+
+
+def choose_start(delay, tref, start_min=START_MIN, bands=16):
+    """Band and preset of the lock run, from delay(band, point), the first line edge's
+    delay with vctrl at that preset. The slowest band early at the fast quarter point,
+    which must be late at the slow quarter point; its fast quarter point, else its fast
+    rail, else the next faster band, the first that starts start_min early."""
+    lo, hi, found = 0, bands - 1, None
+    while lo <= hi:
+        k = (lo + hi) // 2
+        if delay(k, "fast_quarter") < tref:
+            found, lo = k, k + 1
+        else:
+            hi = k - 1
+    if found is None:
+        raise BenchError("no band is early at the fast quarter point")
+    for k in range(found, -1, -1):
+        for point in ("fast_quarter", "fast_rail"):
+            if tref - delay(k, point) >= start_min:
+                if delay(k, "slow_quarter") <= tref:
+                    raise BenchError(f"band {k} is not late at the slow quarter point: "
+                                     "the reference lies outside its reach")
+                return k, point
+    raise BenchError(f"no band starts {start_min * 1e12:.0f} ps early")
+
+
+def quarter_bands(delay, tref, bands=16):
+    """The bands whose lock points lie nearest the fast and the slow quarter point: the
+    slowest band early at the fast quarter point, the fastest band late at the slow one
+    (delays grow with the band code)."""
+    def last_true(test):
+        lo, hi, found = 0, bands - 1, None
+        while lo <= hi:
+            k = (lo + hi) // 2
+            if test(k):
+                found, lo = k, k + 1
+            else:
+                hi = k - 1
+        return found
+
+    fast = last_true(lambda k: delay(k, "fast_quarter") < tref)
+    slow = last_true(lambda k: delay(k, "slow_quarter") <= tref)
+    slow = 0 if slow is None else slow + 1
+    if fast is None or slow >= bands:
+        raise BenchError("no band reaches the reference at a quarter point")
+    return fast, slow
+
+
+# --- decks -----------------------------------------------------------------------------
+
+def level(name, node, v):
+    return f"V{name} {name}_s 0 {v}\nR{name} {name}_s {node} {SOURCE}\n"
+
+
+def step_source(name, node, v0, v1, t1):
+    return (f"V{name} {name}_s 0 pwl(0 {v0} {t1:.7e} {v0} {t1 + EDGE:.7e} {v1})\n"
+            f"R{name} {name}_s {node} {SOURCE}\n")
+
+
+def reference_rises(n, tref, step_at=None, step=0.0):
+    """Rising edges of the reference: period tref, and tref + step from edge step_at on."""
+    rises = T_FIRST + tref * np.arange(n)
+    if step_at is not None:
+        k = np.arange(n) - step_at
+        rises = rises + step * np.clip(k, 0, None)
+    return rises
+
+
+def clock_points(rises, vdd, after=0.0):
+    """PWL points of a 50 % clock on the given rising edges; with `after`, only the edges
+    that follow it, from a low level held since `after`."""
+    pts = [(0.0, 0.0)]
+    if after:
+        pts.append((after, 0.0))
+    for i, r in enumerate(rises):
+        per = rises[i + 1] - r if i + 1 < len(rises) else rises[-1] - rises[-2]
+        if r <= after:
+            continue
+        pts += [(r, 0.0), (r + EDGE, vdd), (r + per / 2, vdd), (r + per / 2 + EDGE, 0.0)]
+    return pts
+
+
+def pwl_text(pts):
+    return " ".join(f"{t:.9e} {v:.6g}" for t, v in pts)
+
+
+def bits(band):
+    return [(band >> i) & 1 for i in range(4)]
 
 
 class Setup:
     def __init__(self, args):
-        self.args = args
-        self.dir = os.environ.get("SIGNOFF_DIR") or os.path.join(
-            ROOT, "build/loop", args.corner + ("-beh" if args.behavioural else ""))
+        self.dir = os.path.abspath(os.environ.get("SIGNOFF_DIR") or os.path.join(
+            ROOT, "build/loop", args.corner + ("-beh" if args.behavioural else "")))
         os.makedirs(self.dir, exist_ok=True)
         self.corner = os.environ.get("SIGNOFF_CORNER", args.corner)
         if os.environ.get("SIGNOFF_HEADER"):
             self.header = open(os.environ["SIGNOFF_HEADER"]).read()
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
         else:
             self.header = kit.header(args.corner)
-            self.vdd = kit.CORNERS[args.corner]["vdd"]
             with open(os.path.join(self.dir, ".spiceinit"), "w") as f:
                 f.write(kit.spiceinit())
+        self.vdd = supply(self.header)
         if os.environ.get("SIGNOFF_NETLIST"):
             net = open(os.environ["SIGNOFF_NETLIST"]).read()
         else:
@@ -94,134 +295,377 @@ class Setup:
                 if n not in stubs:
                     text = kit.drop_subckt(text, n)
             parts.append(text)
-        self.cells = "\n".join(parts)
+        with open(os.path.join(self.dir, "cells.spice"), "w") as f:
+            f.write("\n".join(parts))
         self.parents = [os.path.join(ROOT, "spice/delay_line.sp")]
         if "replica" not in beh:
             self.parents.append(os.path.join(ROOT, "spice/replica.sp"))
         self.parents.append(os.path.join(ROOT, "spice/tomtapline.sp"))
+        self.tmax = TMAX_BEHAVIOURAL if beh else TMAX
+        self.sim_time = 0.0
+        self.delays = {}
+        self.holds = {}
 
-    def deck(self, name, body):
+    def deck(self, name, body, parents=None):
         path = os.path.join(self.dir, name + ".sp")
-        inc = "".join(f".include {p}\n" for p in self.parents)
-        with open(os.path.join(self.dir, name + ".cells.spice"), "w") as f:
-            f.write(self.cells)
+        inc = "".join(f".include {p}\n" for p in (self.parents if parents is None else parents))
         with open(path, "w") as f:
             f.write(f"tomtapline loop bench: {name}\n{self.header}\n"
-                    f".include {name}.cells.spice\n{inc}\n{body}\n.end\n")
+                    f".include cells.spice\n{inc}\n{body}\n.end\n")
         return path
 
-    def run(self, name, body):
-        path = self.deck(name, body)
+    def run(self, name, body, parents=None):
+        path = self.deck(name, body, parents)
         p = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=self.dir,
                            capture_output=True, text=True)
         log = p.stdout + p.stderr
         open(os.path.join(self.dir, name + ".log"), "w").write(log)
-        bad = [l for l in log.splitlines()
-               if re.search(r"(?i)^\s*error|fatal|aborted|timestep too small", l)]
+        bad = failures(log)
         if p.returncode != 0 or bad:
-            die(f"ngspice failed in {name}: " + "; ".join(bad[:5]))
+            raise BenchError(f"ngspice failed in {name}: " + "; ".join(bad[:5]))
         return log
 
 
-def drive(name, node, v0, v1, t1):
-    """A step from v0 to v1 at t1 through the source impedance (v0 reached with the
-    supply's 50 ps ramp)."""
-    return (f"V{name} {name}_s 0 pwl(0 0 50p {v0} {t1:.7e} {v0} {t1 + EDGE:.7e} {v1})\n"
-            f"R{name} {name}_s {node} {RSRC}\n")
+def supply(header):
+    m = re.search(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header)
+    if m:
+        return float(m.group(1))
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    raise BenchError("no supply: the corner header has no vdd and SIGNOFF_VDD is unset")
 
 
-def clock_pwl(name, node, vdd, t0, period, n):
-    """A clock of n periods from t0 as an explicit PWL through the source impedance (a
-    long PULSE source aborted ngspice on a breakpoint rounding: doc/notes)."""
-    pts = ["0 0"]
-    for i in range(n):
-        t = t0 + i * period
-        pts += [f"{t:.7e} 0", f"{t + EDGE:.7e} {vdd}", f"{t + period / 2:.7e} {vdd}",
-                f"{t + period / 2 + EDGE:.7e} 0"]
-    return f"V{name} {name}_s 0 pwl({' '.join(pts)})\nR{name} {name}_s {node} {RSRC}\n"
+def failures(log):
+    return [line for line in log.splitlines()
+            if re.search(r"(?i)^\s*error|fatal|aborted|timestep too small", line)]
 
 
-def level(name, node, v, ramp=True):
-    """A static level through the source impedance; with `ramp`, reached with the
-    supply's 50 ps ramp (the lock run powers up from zero), else there from the start
-    (the line runs start from an operating point)."""
-    if not ramp:
-        return f"V{name} {name}_s 0 {v}\nR{name} {name}_s {node} {RSRC}\n"
-    return f"V{name} {name}_s 0 pwl(0 0 50p {v})\nR{name} {name}_s {node} {RSRC}\n"
+def controls(vdd, band, point, t_rel):
+    """Sources of the lock run's controls: every control reaches its level with the
+    supply's 50 ps ramp, and gate, the preset and en change at the release."""
+    s0, s1, _ = POINTS[point]
+    src = [f"vdd vdd 0 pwl(0 0 50p {vdd})", "vss vss 0 0"]
+
+    def ramp(name, node, v):
+        return f"V{name} {name}_s 0 pwl(0 0 50p {v})\nR{name} {name}_s {node} {SOURCE}\n"
+
+    def switch(name, node, v0, v1):
+        return (f"V{name} {name}_s 0 pwl(0 0 50p {v0} {t_rel:.7e} {v0} {t_rel + EDGE:.7e} {v1})\n"
+                f"R{name} {name}_s {node} {SOURCE}\n")
+
+    src.append(switch("gate", "gate", vdd, 0))
+    src.append(switch("ven", "vc_en", vdd, 0))
+    src.append(switch("en", "en", 0, vdd))
+    src.append(switch("clr", "clr", vdd, 0))
+    src.append(switch("rst", "rst", vdd, 0))
+    src.append(ramp("s0", "vc_sel0", vdd * s0) + ramp("s1", "vc_sel1", vdd * s1))
+    for i, b in enumerate(bits(band)):
+        src.append(ramp(f"b{i}", f"b{i}", vdd * b))
+    src.append(ramp("hi", "hi", vdd) + ramp("lo", "lo", 0))
+    src.append(ramp("flen", "fl_en", vdd))
+    return src
 
 
-def crossings(t, v, thr, rising=True):
-    s = v - thr
-    if rising:
-        idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        idx = np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+def release_time(tref, hold=CYCLES_BEFORE):
+    """In the reference's low phase, one cycle before the first released edge."""
+    return T_FIRST + (hold - 1) * tref + 0.7 * tref
 
 
-def read_data(path, ncol):
-    raw = np.loadtxt(path)
-    # wrdata writes (time, value) pairs for each vector
-    return raw[:, 0], [raw[:, 2 * i + 1] for i in range(ncol)]
+def settled_at_release(t, v8, t_rel, e0_first, tref, vdd, biases=(), single=False):
+    """The power-up transient is over: the line end does not rise between the release and
+    0.2 T after the released edge enters the line (no line is that fast), nor, with
+    `single`, more than once after the release; and each bias voltage given moved under
+    3 mV over the 0.1 T before that edge. A power-up pulse that rose before the release
+    is harmless: the PFD's flops take rising edges only."""
+    rises = crossings(t, v8, vdd / 2)
+    rises = rises[rises > t_rel]
+    if np.any(rises < e0_first + 0.2 * tref) or (single and len(rises) > 1):
+        return False
+    k, j = np.searchsorted(t, e0_first), np.searchsorted(t, e0_first - 0.1 * tref)
+    return k < len(t) and all(abs(b[k] - b[j]) < 3e-3 for b in biases)
 
 
-def band_bits(k):
-    return [(k >> i) & 1 for i in range(4)]
-
-
-def line_delay(setup, band, point, tref):
-    """Line delay t0 -> t8 (rising) with vctrl held at a preset point, line only."""
+def line_probe(setup, band, point, tref, hold=CYCLES_BEFORE):
+    """First line edge's delay t0 -> t8 with vctrl from a preset: the line on the bias
+    and Cloop, with the PFD and the detector on its taps, started as the lock run starts
+    (gate and the preset released in the reference's low phase); each tap also drives an
+    inverter of the PI's input size. Without the PFD and detector loads the probe ran
+    19-27 ps faster than the lock run's first edge (tt, ff). A slow line that has not
+    settled from power-up at the release is probed again with a longer hold, which its
+    lock run then keeps."""
+    if (band, point) in setup.delays:
+        return setup.delays[(band, point)]
     vdd = setup.vdd
-    s0, s1, _ = SEL[point]
-    body = ["vdd vdd 0 {vdd}", "vss vss 0 0"]
-    body.append(clock_pwl("in", "t0", vdd, 0.3e-9, tref, 7))
-    b = band_bits(band)
-    src = ""
-    for i in range(4):
-        src += level(f"b{i}", f"b{i}", vdd * b[i], ramp=False)
-    src += (level("s0", "s0", vdd * s0, ramp=False) + level("s1", "s1", vdd * s1, ramp=False)
-            + level("ven", "ven", vdd, ramp=False))
-    body.append(src)
-    body.append("Xbias vctrl s0 s1 ven b0 b1 b2 b3 vbn vbp icp_n icp_p vdd vss bias")
+    t_rel = release_time(tref, hold)
+    rises = reference_rises(hold + 1, tref)
+    t_stop = rises[hold] + 1.7 * tref
+    share = POINTS[point][2]
+    body = controls(vdd, band, point, t_rel)
+    body += [f"Vin in_s 0 pwl({pwl_text(clock_points(rises, vdd))})",
+             f"Rin in_s ref_in {SOURCE}",
+             "Xrefbuf ref_in gate ref t0 vdd vss refbuf",
+             "Xbias vctrl vc_sel0 vc_sel1 vc_en b0 b1 b2 b3 vbn vbp icp_n icp_p vdd vss bias",
+             "Xpfd t0 t8 en clr up upb dn dnb slip vdd vss pfd",
+             "Xfl ref t2 t4 t6 t8 fl_en q0 q1 q2 q3 vdd vss fl_detect"]
     body.append("Xline t0 vbn vbp b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 vdd vss delay_line")
-    # each tap also drives a PI, whose input is one inverter (nfin 2/2, l 21n): that
-    # inverter stands for it here, as in the bands bench
+    j = "asej=1836a adej=1836a psej=190n pdej=190n"
     for k in range(8):
-        body.append(f"Nlp{k} pl{k} t{k} vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n\n"
-                    f"Nln{k} pl{k} t{k} vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n\n"
+        body.append(f"Nlp{k} pl{k} t{k} vdd vdd pmos_rvt nfin=2 l=21n {j}\n"
+                    f"Nln{k} pl{k} t{k} vss vss nmos_rvt nfin=2 l=21n {j}\n"
                     f"Cl{k} pl{k} vss {{0.15f*wire_scale*cap_scale}}")
-    body.append("Cvc vctrl vss {500f*cap_scale}")
-    body.append(f".ic v(vctrl)={SEL[point][2]}")
+    body.append("Cvc vctrl vss {500f*cap_scale+1.0f*wire_scale*cap_scale}")
+    body.append(f".ic v(vctrl)={share * vdd:.4f}")
     body.append(".options method=trap klu")
-    body.append(f".tran 5p {0.3e-9 + 6 * tref:.7e}")
-    body.append(f".meas tran d trig v(t0) val={vdd / 2} rise=4 targ v(t8) val={vdd / 2} rise=4")
-    log = setup.run(f"line_b{band}_{point}", "\n".join(body))
-    m = re.search(r"^d\s*=\s*([-+0-9.eE]+)", log, re.M)
-    if not m:
-        die(f"no line delay for band {band} at {point}")
-    return float(m.group(1))
+    body.append(f".tran 5p {t_stop:.7e} 0 {setup.tmax} uic")
+    body.append(".control\nrun\nwrdata probe.dat v(t0) v(t8) v(vbn) v(vbp)\nquit\n.endc")
+    name = f"line_b{band}_{point}" + (f"_hold{hold}" if hold != CYCLES_BEFORE else "")
+    setup.run(name, "\n".join(body), parents=setup.parents[:1])
+    setup.sim_time += t_stop
+    t, (v0, v8, vbn, vbp) = read_data(os.path.join(setup.dir, "probe.dat"), 4)
+    if t[-1] < t_stop * 0.999:
+        raise BenchError(f"{name} stopped at {t[-1] * 1e9:.3f} ns")
+    e0 = crossings(t, v0, vdd / 2)
+    e0 = e0[e0 > t_rel]
+    if len(e0) != 1:
+        raise BenchError(f"{name}: {len(e0)} released line edges, expected one")
+    if not settled_at_release(t, v8, t_rel, e0[0], tref, vdd, (vbn, vbp), single=True):
+        if hold > CYCLES_BEFORE:
+            raise BenchError(f"{name}: the line or its bias still moves at the release")
+        say(f"line probe: band {band} at the {point.replace('_', ' ')} point has not settled "
+            f"from power-up at the release; {MORE_BEFORE} more held cycles")
+        setup.holds[(band, point)] = hold + MORE_BEFORE
+        d = line_probe(setup, band, point, tref, hold + MORE_BEFORE)
+        setup.delays[(band, point)] = d
+        return d
+    e8 = crossings(t, v8, vdd / 2)
+    e8 = e8[e8 > e0[0]]
+    d = e8[0] - e0[0] if len(e8) else t_stop - e0[0]
+    say(f"line probe: band {band} at the {point.replace('_', ' ')} point, "
+        f"{'' if len(e8) else 'over '}{d * 1e12:.1f} ps")
+    setup.delays[(band, point)] = d
+    return d
 
 
-def choose_band(setup, tref):
-    """The plan's search: slowest band still early at the fast quarter point."""
-    lo, hi = 0, 15  # band codes: higher is slower
-    found = None
-    probes = []
-    while lo <= hi:
-        k = (lo + hi) // 2
-        d = line_delay(setup, k, "fast_quarter", tref)
-        probes.append((k, d))
-        if d < tref:
-            found = (k, d)
-            lo = k + 1
+# --- the lock run ------------------------------------------------------------------------
+
+class Pipe:
+    """ngspice in pipe mode: commands in, the log out, every line kept."""
+
+    MARK = "@@done"
+
+    def __init__(self, folder, deck, logname):
+        self.log = open(os.path.join(folder, logname), "w")
+        self.proc = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.command("")
+
+    def command(self, text):
+        self.proc.stdin.write(f"{text}\necho {self.MARK}\n")
+        self.proc.stdin.flush()
+        out = []
+        for line in self.proc.stdout:
+            self.log.write(line)
+            if line.rstrip().endswith(self.MARK) and "echo" not in line:
+                break
+            out.append(line)
         else:
-            hi = k - 1
-    if found is None:
-        die("no band is early at the fast quarter point")
-    k, d_fq = found
-    d_sq = line_delay(setup, k, "slow_quarter", tref)
-    probes.append((k, d_sq))
-    return k, d_fq, d_sq, probes
+            self.log.flush()
+            raise BenchError(f"ngspice ended during '{text}'")
+        out = "".join(out)
+        bad = failures(out)
+        if bad:
+            self.log.flush()
+            raise BenchError("; ".join(bad[:5]))
+        return out
+
+    def close(self):
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.flush()
+        except BrokenPipeError:
+            pass
+        self.proc.wait()
+        self.log.close()
+
+
+def lock_run(setup, band, point, tref, tag=""):
+    """Release, settle, step: the figures of one lock run (all from the schematic)."""
+    vdd = setup.vdd
+    first = setup.holds.get((band, point), CYCLES_BEFORE)  # index of the first released edge
+    t_rel = release_time(tref, first)
+    n_src = first + MAX_CYCLES + STEP_CYCLES + 4
+    rises = reference_rises(n_src, tref)
+    t_end = rises[-1] + 0.5 * tref
+    src = controls(vdd, band, point, t_rel)
+    src.append(f"Vref ref_s 0 pwl({pwl_text(clock_points(rises, vdd))})\n"
+               f"Rref ref_s ref_in {SOURCE}")
+    codes = []
+    for _ in range(8):
+        codes += ["lo"] * 7 + ["hi"]  # mid code 128
+    inst = ("Xtop ref_in gate en clr vc_sel0 vc_sel1 vc_en b0 b1 b2 b3 " + " ".join(codes)
+            + " " + " ".join(["lo"] * 7 + ["hi"]) + " lo lo lo lo rst fl_en"
+            + " clk_out q_e q_o slip q0 q1 q2 q3 clk_div4 vdd vss tomtapline")
+    body = "\n".join(src) + "\n" + inst + "\n"
+    body += ".options method=trap klu\n"
+    body += f".ic v(xtop.vctrl)={POINTS[point][2] * vdd:.4f}\n"
+    body += f".tran 5p {t_end:.7e} 0 {setup.tmax} uic\n"
+    name = "lock" + tag
+    setup.deck(name, body)
+    data = os.path.join(setup.dir, name + ".dat")
+    vectors = "v(xtop.t0) v(xtop.t8) v(xtop.vctrl) v(clk_out)"
+    pipe = Pipe(setup.dir, name + ".sp", name + ".log")
+
+    def advance(t_stop, resume=True):
+        pipe.command("delete all")
+        pipe.command(f"stop when time > {t_stop:.7e}")
+        pipe.command("resume" if resume else "run")
+        pipe.command(f"wrdata {name}.dat {vectors}")
+        t, v = read_data(data, 4)
+        if t[-1] < t_stop:
+            raise BenchError(f"the lock run stopped at {t[-1] * 1e9:.3f} ns, before "
+                             f"{t_stop * 1e9:.3f} ns")
+        return t, v
+
+    def errors(t, v):
+        e0 = crossings(t, v[0], vdd / 2)
+        e0 = e0[e0 > t_rel]
+        e8 = crossings(t, v[1], vdd / 2)
+        e8 = e8[e8 > e0[0]] if len(e0) else e8
+        return pair_errors(e0, e8, rises[first:], tref), e0
+
+    try:
+        # settle: stop in the low phase after each pair's line edge
+        n = FIRST_CHECK
+        t, v = advance(rises[first + n] + 0.75 * tref, resume=False)
+        while True:
+            err, _ = errors(t, v)
+            err = err[:n]
+            if len(err) < n:
+                raise BenchError(f"{len(err)} pairs where {n} were due")
+            if settled(err):
+                break
+            if n >= MAX_CYCLES:
+                raise BenchError(f"not settled in {MAX_CYCLES} cycles: "
+                                 f"settling figure {settle_figure(err) * 1e12:.2f} ps")
+            if n % 10 == 0:
+                say(f"pair {n}: error {err[-1] * 1e12:.2f} ps, settling figure "
+                    f"{settle_figure(err) * 1e12:.2f} ps")
+            n += 1
+            t, v = advance(rises[first + n] + 0.75 * tref)
+        say(f"settled after {n} pairs: error {err[-1] * 1e12:.2f} ps, figure "
+            f"{settle_figure(err) * 1e12:.3f} ps; period step of {STEP * 1e12:.0f} ps")
+
+        # step: the period that starts with reference edge first + n is the stepped one
+        step_at = first + n
+        rises = reference_rises(n_src, tref, step_at, STEP)
+        now = rises[first + n] + 0.75 * tref
+        pipe.command(f"alter @vref[pwl] = [ {pwl_text(clock_points(rises, vdd, now))} ]")
+        t, v = advance(rises[first + n + STEP_CYCLES] + 0.75 * (tref + STEP))
+        steps = len(t)
+    finally:
+        pipe.close()
+
+    sim_end = t[-1]
+    setup.sim_time += sim_end
+    err, e0 = errors(t, v)
+    if len(err) < n + STEP_CYCLES:
+        raise BenchError(f"{len(err)} pairs after the step, {n + STEP_CYCLES} due")
+    if not settled_at_release(t, v[1], t_rel, e0[0], tref, vdd):
+        raise BenchError("the line end still moves at the release: the first pair is not clean")
+    before = err[:n]
+    after = err[n:n + STEP_CYCLES]
+    step_seen = (e0[n + 1] - e0[n]) - (e0[n] - e0[n - 1])
+    if abs(step_seen - STEP) > 1e-12:
+        raise BenchError(f"the line input's period stepped by {step_seen * 1e12:.2f} ps")
+    e_lock = float(np.mean(before[-WINDOW:]))
+    beta, rms = fit_beta(after - e_lock, STEP)
+    fref = 1 / (tref + STEP)
+
+    vc = v[2]
+    i_rel = np.searchsorted(t, t_rel) - 1
+    lock_window = (t > e0[n - 10]) & (t <= e0[n])
+    eo = crossings(t, v[3], vdd / 2)
+    eo = eo[(eo > e0[n - 10]) & (eo <= e0[n])]
+    fout, perr = output_periods(eo, tref)
+    fig = dict(band=band, start_err_ps=abs(err[0]) * 1e12, first_err_ps=err[0] * 1e12,
+               vctrl_release_mv=vc[i_rel] * 1e3, settled_cycle=n,
+               settle_ps=settle_figure(before) * 1e12, lock_err_ps=lock_error(before) * 1e12,
+               lock_mean_ps=e_lock * 1e12, vctrl_lock_mv=float(np.mean(vc[lock_window])) * 1e3,
+               step_ps=step_seen * 1e12, beta=beta, fit_rms_ps=rms * 1e12,
+               bw_mhz=bandwidth_mhz(beta, fref), fout_ghz=fout / 1e9, period_err_ps=perr * 1e12,
+               lock_sim_ns=sim_end * 1e9, steps=steps)
+    fig["_err"], fig["_response"], fig["_t"], fig["_vctrl"], fig["_t_rel"] = (
+        err, after - e_lock, t, vc, t_rel)
+    return fig
+
+
+def model_error(setup, band, fig, tref):
+    """The model's step response, beta from block simulations at this corner, against the
+    transistors'; None while the model or the block figures are not there."""
+    try:
+        from lib import blockfig
+        from model import dll
+    except ImportError as e:
+        say(f"model comparison left out: {e}")
+        return None
+
+    def run(name, body):
+        try:
+            return setup.run(name, body, parents=[])
+        except BenchError as e:
+            raise blockfig.BlockError(str(e))
+
+    try:
+        blocks = blockfig.measure_beta(run, band, fig["vctrl_lock_mv"] / 1e3, tref + STEP)
+    except blockfig.BlockError as e:
+        raise BenchError(f"block figures for the model: {e}")
+    setup.sim_time += blocks.get("sim_time_s", 0.0)
+    return blocks["beta"], dll.model_error_pct(fig["_response"], blocks["beta"], STEP)
+
+
+def plot(setup, fig, tag=""):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    err, t, vc, t_rel = fig["_err"], fig["_t"], fig["_vctrl"], fig["_t_rel"]
+    f, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100)
+    a1.plot(np.arange(len(err)), err * 1e12, ".-", ms=3)
+    a1.axhline(0, color="k", lw=0.5)
+    a1.axvline(fig["settled_cycle"] - 0.5, color="grey", lw=0.5, ls="--")
+    a1.set_ylabel("line error (ps)")
+    a1.set_xlabel("reference cycle after release")
+    a1.set_title(f"Tomtapline lock at {setup.corner}, band {fig['band']}, then a "
+                 f"{STEP * 1e12:.0f} ps period step (schematic, bench loop)", fontsize=8)
+    a2.plot((t - t_rel) * 1e9, vc * 1e3, lw=0.8)
+    a2.set_ylabel("vctrl (mV)")
+    a2.set_xlabel("time after release (ns)")
+    f.tight_layout()
+    f.savefig(os.path.join(setup.dir, f"lock_{setup.corner}{tag}.png"))
+    plt.close(f)
+
+
+def quarter_summary(runs):
+    """Lowest and highest bandwidth and the worst lock error over the quarter-point runs."""
+    if not runs:
+        raise BenchError("no quarter-point run")
+    bw = [f["bw_mhz"] for f in runs]
+    return dict(bw_mhz_low=min(bw), bw_mhz_high=max(bw),
+                lock_err_ps_worst=max(f["lock_err_ps"] for f in runs))
+
+
+ORDER = ["band", "start_err_ps", "first_err_ps", "vctrl_release_mv", "settled_cycle",
+         "settle_ps", "lock_err_ps", "lock_mean_ps", "vctrl_lock_mv", "step_ps", "beta",
+         "fit_rms_ps", "bw_mhz", "beta_model", "model_err_pct", "fout_ghz",
+         "period_err_ps", "lock_sim_ns", "steps", "bw_mhz_low", "bw_mhz_high",
+         "lock_err_ps_worst"]
+
+
+def report(fig, suffix=""):
+    for k in ORDER:
+        if k in fig:
+            v = fig[k]
+            text = f"{v:d}" if isinstance(v, (int, np.integer)) else f"{v:.4g}"
+            print(f"{k}{suffix} = {text}", flush=True)
 
 
 def main():
@@ -229,144 +673,55 @@ def main():
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--behavioural", default="")
     ap.add_argument("--fref", type=float, default=1.0, help="GHz")
-    ap.add_argument("--cycles", type=int, default=48)
     ap.add_argument("--band", type=int, default=-1, help="skip the search")
+    ap.add_argument("--point", default="", help="preset, with --band")
+    ap.add_argument("--quarters", nargs="?", const="both", choices=["both", "fast", "slow"],
+                    help="the bands whose lock points lie nearest the quarter points")
+    ap.add_argument("--no-model", action="store_true")
     args = ap.parse_args()
-    setup = Setup(args)
-    vdd = setup.vdd
     tref = 1e-9 / args.fref
-    sim_ns, steps = 0.0, 0
+    try:
+        setup = Setup(args)
+        say(f"corner {setup.corner}: vdd {setup.vdd} V, reference {args.fref:.3f} GHz")
 
-    if args.band >= 0:
-        band = args.band
-        d_fq = line_delay(setup, band, "fast_quarter", tref)
-        d_sq = float("nan")
-        probes = [(band, d_fq)]
-    else:
-        band, d_fq, d_sq, probes = choose_band(setup, tref)
-    for k, d in probes:
-        print(f"# line delay, band {k}: {d * 1e12:.1f} ps")
-    sim_ns += len(probes) * (0.3 + 6 * tref * 1e9)
-    point = "fast_quarter" if tref - d_fq >= 110e-12 else "fast_rail"
-    s0, s1, vpre = SEL[point]
-    print(f"# band {band}: {d_fq * 1e12:.1f} ps at the fast quarter point, "
-          f"{d_sq * 1e12:.1f} ps at the slow quarter point; preset {point}")
+        def delay(k, point):
+            return line_probe(setup, k, point, tref)
 
-    # ---- the lock run ----
-    t_first = 0.2e-9
-    n_pre = 3
-    t_rel = t_first + n_pre * tref + 0.70 * tref  # in the reference's low phase
-    t_stop = t_rel + args.cycles * tref
-    b = band_bits(band)
-    # Power-up from zero (uic): the kit flops' operating point does not converge with
-    # the whole deck (doc/notes/loop-operating-point.md); the supply ramps in 50 ps and
-    # vctrl starts at its preset, which the bias then holds until the release.
-    src = [f"vdd vdd 0 pwl(0 0 50p {vdd})", "vss vss 0 0"]
-    src.append(clock_pwl("ref", "ref_in", vdd, t_first, tref, int(t_stop / tref) + 2))
-    # the controls' sources follow the supply's ramp where they start high
-    src.append(drive("gate", "gate", vdd, 0, t_rel))
-    src.append(drive("ven", "vc_en", vdd, 0, t_rel))
-    src.append(drive("en", "en", 0, vdd, t_rel))
-    src.append(drive("clr", "clr", vdd, 0, t_rel))
-    src.append(drive("rst", "rst", vdd, 0, t_first + 1.5 * tref))
-    src.append(level("s0", "vc_sel0", vdd * s0) + level("s1", "vc_sel1", vdd * s1))
-    for i in range(4):
-        src.append(level(f"b{i}", f"b{i}", vdd * b[i]))
-    src.append(level("hi", "hi", vdd) + level("lo", "lo", 0))
-    src.append(level("flen", "fl_en", vdd))
-    codes = []
-    for k in range(8):
-        codes += ["lo"] * 7 + ["hi"]  # mid code 128: bit 7 high
-    rcode = ["lo"] * 7 + ["hi"]
-    inst = ("Xtop ref_in gate en clr vc_sel0 vc_sel1 vc_en b0 b1 b2 b3 " + " ".join(codes)
-            + " " + " ".join(rcode) + " lo lo lo lo rst fl_en"
-            + " clk_out q_e q_o slip q0 q1 q2 q3 clk_div4 vdd vss tomtapline")
-    # cal_en win_e win_o bb_en held low: replica and BBPD off
-    body = "\n".join(src) + "\n" + inst + "\n"
-    body += ".options method=trap klu\n"
-    body += f".ic v(xtop.vctrl)={vpre}\n"
-    # largest step 3 ps: with 5 ps the step collapsed at one point of the first run
-    # (doc/notes/loop-timestep.md)
-    body += f".tran 5p {t_stop:.7e} 0 3p uic\n"
-    body += (".control\nrun\n"
-             "wrdata lock.dat v(xtop.t0) v(xtop.t8) v(xtop.vctrl) v(clk_out)\n"
-             "let npts = length(time)\nprint npts\n"
-             "print v(q0)[length(time)-1] v(q1)[length(time)-1] v(q2)[length(time)-1]"
-             " v(q3)[length(time)-1] v(slip)[length(time)-1]\n"
-             "quit\n.endc\n")
-    log = setup.run("lock", body)
-    m = re.search(r"^npts\s*=\s*([0-9.eE+]+)", log, re.M)
-    if not m:
-        die("no step count in the lock run")
-    steps += int(float(m.group(1)))
-    sim_ns += t_stop * 1e9
-    t, (v0, v8, vc, vo) = read_data(os.path.join(setup.dir, "lock.dat"), 4)
-    if t[-1] < t_stop * 0.999:
-        die(f"the lock run stopped at {t[-1] * 1e9:.2f} ns of {t_stop * 1e9:.2f} ns")
-    e0 = crossings(t, v0, vdd / 2)
-    e8 = crossings(t, v8, vdd / 2)
-    e0 = e0[e0 > t_rel]
-    e8 = e8[e8 > t_rel]
-    n = min(len(e8), len(e0) - 1)
-    if n < 20:
-        die(f"only {n} paired line edges")
-    err = e8[:n] - e0[1:n + 1]  # positive: line late
-    start_err = abs(err[0])
-    last = err[-10:]
-    lock_err = float(np.max(np.abs(last)))
-    # bandwidth from the settling of |err|
-    a = np.abs(err - np.mean(last))
-    sel = np.where((a < 0.8 * a[0]) & (a > 0.1 * a[0]))[0]
-    first_small = np.where(a <= 0.1 * a[0])[0]
-    if len(first_small):
-        sel = sel[sel < first_small[0]]
-    if len(sel) < 3:
-        die("too few settling points to fit the bandwidth")
-    slope = np.polyfit(sel, np.log(a[sel]), 1)[0]
-    beta = 1 - math.exp(slope)
-    bw = -slope * (1 / tref) / (2 * math.pi)
-    # output over the last ten reference cycles
-    eo = crossings(t, vo, vdd / 2)
-    eo = eo[eo > t_stop - 10 * tref]
-    if len(eo) < 30:
-        die(f"only {len(eo)} output edges in the last ten cycles")
-    per = np.diff(eo)
-    fout = 1 / np.mean(per)
-    perr = float(np.max(np.abs(per - tref / 4)))
-    for i in range(0, n, 5):
-        print(f"# cycle {i:3d}: error {err[i] * 1e12:8.2f} ps")
-    print(f"# beta {beta:.4f} per cycle; first error {err[0] * 1e12:.1f} ps "
-          f"({'late' if err[0] > 0 else 'early'})")
-    flags = re.findall(r"^v\((q[0-3]|slip)\)\[[^\]]*\]\s*=\s*([-+0-9.eE]+)", log, re.M)
-    print("# end state: " + ", ".join(f"{k} {float(v):.2f} V" for k, v in flags))
-    print(f"start_err_ps = {start_err * 1e12:.2f}")
-    print(f"lock_err_ps = {lock_err * 1e12:.3f}")
-    print(f"bw_mhz = {bw / 1e6:.2f}")
-    print(f"fout_ghz = {fout / 1e9:.4f}")
-    print(f"period_err_ps = {perr * 1e12:.2f}")
-    print(f"band = {band}")
-    print(f"preset_mv = {vpre * 1000:.0f}")
-    print(f"sim_time_ns = {sim_ns:.1f}")
-    print(f"steps = {steps}")
-    plot(setup, t, vc, err, tref, t_rel)
-
-
-def plot(setup, t, vc, err, tref, t_rel):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=False)
-    a1.plot(np.arange(len(err)), err * 1e12, ".-", ms=3)
-    a1.axhline(0, color="k", lw=0.5)
-    a1.set_ylabel("line error (ps)")
-    a1.set_xlabel("reference cycle after release")
-    a1.set_title(f"Tomtapline lock at {setup.corner}, 1 GHz reference (schematic, bench loop)",
-                 fontsize=9)
-    a2.plot((t - t_rel) * 1e9, vc * 1e3, lw=0.8)
-    a2.set_ylabel("vctrl (mV)")
-    a2.set_xlabel("time after release (ns)")
-    fig.tight_layout()
-    fig.savefig(os.path.join(setup.dir, f"lock_{setup.corner}.png"))
+        if args.quarters:
+            runs = []
+            for which, band in zip(("fast", "slow"), quarter_bands(delay, tref)):
+                if args.quarters not in ("both", which):
+                    continue
+                point = "fast_quarter" if tref - delay(band, "fast_quarter") >= START_MIN \
+                    else "fast_rail"
+                say(f"{which} quarter: band {band} from the {point.replace('_', ' ')} point")
+                fig = lock_run(setup, band, point, tref, tag="_" + which)
+                plot(setup, fig, tag="_" + which)
+                report({k: fig[k] for k in ("band", "vctrl_lock_mv", "lock_err_ps", "beta",
+                                            "bw_mhz", "start_err_ps", "settled_cycle")},
+                       suffix="_" + which)
+                runs.append(fig)
+            report(quarter_summary(runs))
+        else:
+            if args.band >= 0:
+                band = args.band
+                point = args.point or "fast_quarter"
+                delay(band, point)
+            else:
+                band, point = choose_start(delay, tref)
+            say(f"band {band} from the {point.replace('_', ' ')} point, "
+                f"{(tref - delay(band, point)) * 1e12:.1f} ps early by its probe")
+            fig = lock_run(setup, band, point, tref)
+            if not args.no_model and not setup.behavioural:
+                got = model_error(setup, band, fig, tref)
+                if got:
+                    fig["beta_model"], fig["model_err_pct"] = got
+            plot(setup, fig)
+            report(fig)
+    except BenchError as e:
+        die(str(e))
+    print(f"sim_time_ns = {setup.sim_time * 1e9:.1f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

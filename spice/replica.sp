@@ -80,7 +80,7 @@ Cdbp vbp_r vdd {2f*cap_scale}                     $ as Cdbn
 * --- ck path: buffer stage, replica stage, pi(r) ------------------------------------
 Xbc ic bc vbn_r vbp_r b0 b1 b2 b3 vdd vss dl_stage                 $ buffer stage: gives the replica stage a line-like input edge
 Xrs bc rs vbn_r vbp_r b0 b1 b2 b3 vdd vss dl_stage                 $ the replica stage (T_rep ~ T/8)
-Xpc rs vbn_r vbp_r r0 r1 r2 r3 r4 r5 r6 r7 pc vdd vss pi           $ replica trim, code r
+Xpc rs vbn_r vbp_r b0 b1 b2 b3 r0 r1 r2 r3 r4 r5 r6 r7 pc vdd vss pi           $ replica trim, code r
 * dummy loads so that bc and rs each see a dl_stage input and a PI input, as a line tap
 Nndpc xbc bc vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n      $ PI-input dummy on bc (the PI's input is one 2/2 inverter)
 Npdpc xbc bc vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n      $ as Nndpc
@@ -88,7 +88,7 @@ Xddr rs xrs vbn_r vbp_r b0 b1 b2 b3 vdd vss dl_stage               $ next-stage 
 
 * --- d path: matched buffer stage, pi at mid code -----------------------------------
 Xbd id bd vbn_r vbp_r b0 b1 b2 b3 vdd vss dl_stage                 $ matched buffer stage
-Xpd bd vbn_r vbp_r tlo tlo tlo tlo tlo tlo tlo thi pd vdd vss pi   $ dummy PI at code 128 (c7 = 1)
+Xpd bd vbn_r vbp_r b0 b1 b2 b3 tlo tlo tlo tlo tlo tlo tlo thi pd vdd vss pi   $ dummy PI at code 128 (c7 = 1)
 Xddb bd xbd vbn_r vbp_r b0 b1 b2 b3 vdd vss dl_stage               $ next-stage dummy on bd (bc drives Xrs)
 
 * --- tie cells for code 128 ---------------------------------------------------------

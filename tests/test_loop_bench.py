@@ -1,15 +1,20 @@
-"""The loop bench's measurement (benches/loop.py) on known waveforms, and the loop closed
-on the behavioural blocks."""
+"""Loop bench figures"""
+import math
 import os
 import re
 import subprocess
 import sys
 
 import numpy as np
+import pytest
 
 import loop
 from conftest import ROOT
 
+T = 1e-9
+
+
+# --- crossings and data files ---------------------------------------------------------------
 
 def test_crossings_interpolate():
     t = np.linspace(0, 10e-9, 10001)
@@ -18,26 +23,288 @@ def test_crossings_interpolate():
     down = loop.crossings(t, v, 0.35, rising=False)
     assert len(up) == 10 and len(down) == 10
     assert np.allclose(up - np.floor(up * 1e9) * 1e-9, 0.123e-9, atol=1e-14)
+    assert np.allclose(down - up, 0.5e-9, atol=1e-14)
 
 
-def test_clock_pwl_times_are_exact():
-    text = loop.clock_pwl("ref", "ref_in", 0.7, 0.2e-9, 1e-9, 200)
-    pts = text.split("pwl(")[1].split(")")[0].split()
-    times = np.array([float(x) for x in pts[0::2]])
-    rises = times[2::4]
-    assert np.allclose(np.diff(rises), 1e-9, rtol=0, atol=1e-16)
+def test_read_data(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text("".join(f"{i}e-12 {i * 0.1} {i}e-12 {i * 0.2}\n" for i in range(5)))
+    t, (a, b) = loop.read_data(str(good), 2)
+    assert t[-1] == 4e-12 and b[-1] == pytest.approx(0.8)
 
 
-def test_behavioural_loop_locks(tmp_path):
-    """The loop on behavioural blocks, from the fast rail in band 10, settles to a few ps."""
+@pytest.mark.parametrize("text", ["", "1e-12 0.1 1e-12\n2e-12 0.2 2e-12\n",
+                                  "1e-12 0.1 1e-12 0.2\n2e-12 x 2e-12 0.3\n",
+                                  "2e-12 0.1 2e-12 0.2\n1e-12 0.2 1e-12 0.3\n"])
+def test_read_data_garbled_fails(tmp_path, text):
+    bad = tmp_path / "bad.dat"
+    bad.write_text(text)
+    with pytest.raises(loop.BenchError):
+        loop.read_data(str(bad), 2)
+
+
+def test_read_data_missing_fails(tmp_path):
+    with pytest.raises(loop.BenchError):
+        loop.read_data(str(tmp_path / "none.dat"), 2)
+
+
+# --- reference schedule -------------------------------------------------------------------
+
+def test_reference_step_moves_only_later_edges():
+    plain = loop.reference_rises(10, T)
+    step = loop.reference_rises(10, T, step_at=4, step=20e-12)
+    assert np.allclose(step[:5], plain[:5], rtol=0, atol=1e-18)
+    assert np.allclose(np.diff(step)[:4], T, rtol=0, atol=1e-18)
+    assert np.allclose(np.diff(step)[4:], T + 20e-12, rtol=0, atol=1e-18)
+
+
+def test_clock_points_after_a_stop():
+    rises = loop.reference_rises(6, T, step_at=3, step=20e-12)
+    pts = loop.clock_points(rises, 0.7, after=rises[3] + 0.75 * T)
+    times = [t for t, v in pts]
+    assert times[:2] == [0.0, rises[3] + 0.75 * T]
+    assert np.all(np.diff(times) > 0)
+    # next rise, then high for half the stepped period
+    assert pts[2] == (rises[4], 0.0)
+    assert pts[4][0] - pts[2][0] == pytest.approx((T + 20e-12) / 2, abs=1e-18)
+
+
+# --- pairing ----------------------------------------------------------------------------------
+
+def test_pair_errors_sign_and_order():
+    rises = 1e-9 + T * np.arange(6)
+    e0 = rises + 25e-12
+    err_true = np.array([-100e-12, -60e-12, 30e-12, 5e-12, 0.0])
+    e8 = e0[1:] + err_true
+    assert np.allclose(loop.pair_errors(e0, e8, rises, T), err_true, rtol=0, atol=1e-18)
+
+
+def test_pair_errors_extra_edge_fails():
+    rises = 1e-9 + T * np.arange(6)
+    e0 = rises + 25e-12
+    e8 = np.sort(np.append(e0[1:] - 10e-12, e0[2] + 400e-12))  # a runt on t8
+    with pytest.raises(loop.BenchError):
+        loop.pair_errors(e0, e8, rises, T)
+
+
+def test_pair_errors_t0_off_the_reference_fails():
+    rises = 1e-9 + T * np.arange(6)
+    e0 = rises - 5e-12
+    with pytest.raises(loop.BenchError):
+        loop.pair_errors(e0, e0[1:], rises, T)
+
+
+# --- settling test and lock error ---------------------------------------------------------
+
+def test_settling_test():
+    err = 105e-12 * 0.89 ** np.arange(80)
+    figs = [loop.settle_figure(err[:n]) for n in range(10, 80)]
+    first = 10 + next(i for i, f in enumerate(figs) if f <= 0.5e-12)
+    # the mean of five falls 0.5 ps below the five before once e is near 0.8 ps
+    assert 44 <= first <= 48
+    assert not loop.settled(err[:first - 1]) and loop.settled(err[:first])
+    # a settled offset is settled; a slow ramp is not
+    assert loop.settled(np.full(12, 3e-12))
+    assert not loop.settled(np.arange(12) * 0.2e-12)
+
+
+def test_settling_test_needs_ten_cycles():
+    with pytest.raises(loop.BenchError):
+        loop.settle_figure(np.zeros(9))
+    assert not loop.settled(np.zeros(9))
+
+
+@pytest.mark.parametrize("last", [[3e-12, -4e-12], [-4e-12, 3e-12]])
+def test_lock_error_takes_the_largest_magnitude(last):
+    err = np.concatenate([[50e-12], np.zeros(8), last])
+    assert loop.lock_error(err) == pytest.approx(4e-12)
+
+
+# --- bandwidth ---------------------------------------------------------------------------------
+
+def test_bandwidth_from_the_step_response():
+    resp = -20e-12 * (1 - 0.11) ** np.arange(12)
+    beta, rms = loop.fit_beta(resp, 20e-12)
+    bw = loop.bandwidth_mhz(beta, 1e9)
+    assert bw == pytest.approx(18.55, rel=0.01)
+    assert rms < 1e-15
+
+
+def test_bandwidth_with_a_lock_offset_and_noise():
+    rng = np.random.default_rng(1)
+    resp = -20e-12 * (1 - 0.2) ** np.arange(12) + rng.normal(0, 0.1e-12, 12)
+    beta, _ = loop.fit_beta(resp, 20e-12)
+    assert beta == pytest.approx(0.2, rel=0.05)
+
+
+def test_bandwidth_catches_a_factor_of_two():
+    # the same decay seen every second cycle is twice the bandwidth
+    resp = -20e-12 * (1 - 0.11) ** (2 * np.arange(12))
+    beta, _ = loop.fit_beta(resp, 20e-12)
+    assert loop.bandwidth_mhz(beta, 1e9) == pytest.approx(2 * 18.55, rel=0.01)
+    # and a half-size step does not fit as a full one
+    with pytest.raises(loop.BenchError):
+        loop.fit_beta(resp / 2, 20e-12)
+
+
+def test_bandwidth_swapped_sign_fails():
+    with pytest.raises(loop.BenchError):
+        loop.fit_beta(20e-12 * (1 - 0.11) ** np.arange(12), 20e-12)
+
+
+def test_bandwidth_not_first_order_fails():
+    n = np.arange(12)
+    ringing = -20e-12 * (0.9 ** n) * np.cos(0.8 * n)
+    with pytest.raises(loop.BenchError):
+        loop.fit_beta(ringing, 20e-12)
+
+
+def test_bandwidth_needs_samples():
+    with pytest.raises(loop.BenchError):
+        loop.fit_beta([-20e-12, -18e-12], 20e-12)
+
+
+# --- output ------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_output_periods_worst_either_way(sign):
+    per = np.full(40, T / 4)
+    per[7] += sign * 1.5e-12
+    per[20] -= sign * 1.0e-12
+    f, worst = loop.output_periods(np.concatenate([[0], np.cumsum(per)]), T)
+    assert worst == pytest.approx(1.5e-12, abs=1e-16)
+    assert f == pytest.approx(4e9, rel=1e-3)
+
+
+# --- band and preset ---------------------------------------------------------------------------
+
+def table(base_fq, rail=1.12, growth=1.08):
+    """Delays of a made-up line: each band `growth` times slower, the fast rail `rail`
+    times faster than the fast quarter point and the slow quarter point 40 % slower."""
+    scale = {"fast_rail": 1 / rail, "fast_quarter": 1.0, "slow_quarter": 1.4}
+    calls = []
+
+    def delay(band, point):
+        calls.append((band, point))
+        return base_fq * growth ** band * scale[point]
+    return delay, calls
+
+
+def test_choose_start_fast_quarter():
+    # band 5 at 0.88 ns: 120 ps early at the fast quarter point, band 6 late
+    delay, _ = table(0.88e-9 / 1.15 ** 5, growth=1.15)
+    assert loop.choose_start(delay, T) == (5, "fast_quarter")
+
+
+def test_choose_start_fast_rail():
+    # band 5 only 40 ps early at the fast quarter point (band 6 late): its fast rail
+    # gives 143 ps
+    delay, _ = table(0.96e-9 / 1.08 ** 5)
+    assert loop.choose_start(delay, T) == (5, "fast_rail")
+
+
+def test_choose_start_next_faster_band():
+    # band 5 at 0.99 ns, its fast rail only 57 ps early; band 4: 83 ps at the fast
+    # quarter point, 127 ps at the fast rail
+    delay, _ = table(0.99e-9 / 1.08 ** 5, rail=1.05)
+    assert loop.choose_start(delay, T) == (4, "fast_rail")
+
+
+def test_choose_start_enforces_the_late_check():
+    def delay(band, point):
+        # every band early even at the slow quarter point
+        return {"fast_rail": 0.5e-9, "fast_quarter": 0.6e-9, "slow_quarter": 0.9e-9}[point] \
+            + band * 1e-12
+    with pytest.raises(loop.BenchError):
+        loop.choose_start(delay, T)
+
+
+def test_choose_start_no_early_band_fails():
+    delay, _ = table(1.2e-9)
+    with pytest.raises(loop.BenchError):
+        loop.choose_start(delay, T)
+
+
+def test_quarter_bands():
+    delay, _ = table(0.6e-9)
+    fast, slow = loop.quarter_bands(delay, T)
+    assert delay(fast, "fast_quarter") < T <= delay(fast + 1, "fast_quarter")
+    assert delay(slow, "slow_quarter") > T >= delay(slow - 1, "slow_quarter")
+    assert slow < fast
+
+
+# --- supply ------------------------------------------------------------------------------------
+
+def test_supply_from_the_header(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert loop.supply("* corner\n.param vdd=0.665\n") == 0.665
+    with pytest.raises(loop.BenchError):
+        loop.supply("* corner without a supply\n")
+
+
+# --- the loop closed on behavioural blocks ------------------------------------------------
+
+def test_behavioural_loop_settles(tmp_path):
+    """The loop on behavioural blocks, band 10 from the fast rail: it settles and the
+    bench places the period step after it."""
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
     env["SIGNOFF_DIR"] = str(tmp_path)
     p = subprocess.run([sys.executable, "benches/loop.py", "--corner", "tt", "--behavioural",
-                        "all", "--band", "10", "--cycles", "90"], cwd=ROOT, env=env,
-                       capture_output=True, text=True, timeout=600)
-    assert p.returncode == 0, p.stderr[-2000:]
-    figs = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", p.stdout, re.M))
-    errs = [float(x) for x in re.findall(r"^# cycle\s+\d+: error\s+([-0-9.]+) ps", p.stdout, re.M)]
-    assert float(figs["start_err_ps"]) > 100
-    assert abs(errs[-1]) < 5
-    assert 4.0 * 0.99 < float(figs["fout_ghz"]) < 4.0 * 1.01
+                        "all", "--band", "10", "--point", "fast_rail"], cwd=ROOT, env=env,
+                       capture_output=True, text=True, timeout=1200)
+    out = p.stdout + p.stderr
+    m = re.search(r"# settled after (\d+) pairs: error ([-0-9.]+) ps", out)
+    assert m, out[-2000:]
+    assert abs(float(m.group(2))) < 5
+    assert re.search(r"line probe: band 10 at the fast rail point, ([0-9.]+) ps", out)
+
+
+# --- kit access ------------------------------------------------------------------------------
+
+def test_kit_needs_pdk_root(monkeypatch):
+    from lib import kit
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.KitError):
+        kit.header("tt")
+    with pytest.raises(kit.KitError):
+        kit.spiceinit()
+    with pytest.raises(kit.KitError):
+        kit.PDK
+
+
+def test_kit_corners_are_the_locked_ones():
+    from lib import kit
+    assert kit.CORNERS["ss"]["vdd"] == 0.665 and kit.CORNERS["ff"]["temp"] == -40
+    assert kit.CORNERS["ff"]["res_scale"] == 0.8
+
+
+# --- the line at the release ---------------------------------------------------------------
+
+def test_settled_at_release():
+    t = np.linspace(0, 3e-9, 3001)
+    e0 = 1.225e-9
+    v8 = np.where((t > e0 + 0.8e-9) & (t < e0 + 1.3e-9), 0.7, 0.0)
+    assert loop.settled_at_release(t, v8, 0.9e-9, e0, T, 0.7, single=True)
+    # a power-up pulse that rose before the release is harmless, wherever it falls
+    early = v8 + np.where((t > 0.5e-9) & (t < 1.3e-9), 0.7, 0.0)
+    assert loop.settled_at_release(t, early, 0.9e-9, e0, T, 0.7, single=True)
+    # one that rises after the release is not, before the released edge or after it
+    late = v8 + np.where((t > 1.0e-9) & (t < 1.15e-9), 0.7, 0.0)
+    assert not loop.settled_at_release(t, late, 0.9e-9, e0, T, 0.7)
+    trailing = v8 + np.where((t > 1.6e-9) & (t < 1.7e-9), 0.7, 0.0)
+    assert loop.settled_at_release(t, trailing, 0.9e-9, e0, T, 0.7)
+    assert not loop.settled_at_release(t, trailing, 0.9e-9, e0, T, 0.7, single=True)
+    # a bias still settling when the released edge enters (5 mV over 0.1 T), or a still one
+    moving = 0.34 + 0.5 * np.exp(-t / 0.4e-9)
+    still = np.full_like(t, 0.34)
+    assert not loop.settled_at_release(t, v8, 0.9e-9, e0, T, 0.7, (still, moving))
+    assert loop.settled_at_release(t, v8, 0.9e-9, e0, T, 0.7, (still, still))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_quarter_summary_picks_both_ends(order):
+    runs = [dict(bw_mhz=14.0, lock_err_ps=4.0), dict(bw_mhz=26.0, lock_err_ps=1.5)][::order]
+    s = loop.quarter_summary(runs)
+    assert (s["bw_mhz_low"], s["bw_mhz_high"], s["lock_err_ps_worst"]) == (14.0, 26.0, 4.0)
+    with pytest.raises(loop.BenchError):
+        loop.quarter_summary([])

@@ -1,30 +1,62 @@
-"""Kit facts shared by the bench scripts: model paths, the corner header, and the kit's
-standard cells converted for ngspice's OSDI BSIM-CMG (device names must start with N, and
-the OSDI model takes nfin and l, not W).
-
-Used by hand-run block decks (benches/blocks/run.py). Sign-off benches get the same
-things from $SIGNOFF_HEADER and $SIGNOFF_NETLIST instead.
-"""
+"""Kit access for hand runs"""
 import os
 import re
+import tomllib
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+LIMITS = os.path.join(ROOT, "signoff/tomtapline.limits.toml")
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
-OSDI = os.path.join(PDK, "asap7/models/osdi/bsimcmg.osdi")
-CELL_LIB = os.path.join(PDK, "asap7/netlist/asap7sc7p5t_28_R.sp")
 
-# The corners of the locked limits (Tomtapline specification, supply and temperature).
-CORNERS = {
-    "tt": dict(vdd=0.70, temp=25, res_scale=1.0, cap_scale=1.0, wire_scale=1.0),
-    "ss": dict(vdd=0.665, temp=125, res_scale=1.2, cap_scale=1.2, wire_scale=1.0),
-    "ff": dict(vdd=0.735, temp=-40, res_scale=0.8, cap_scale=0.8, wire_scale=1.0),
-}
+
+class KitError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set: the kit's models and cells are found through it")
+    return root
+
+
+def osdi():
+    return os.path.join(pdk_root(), "asap7/models/osdi/bsimcmg.osdi")
+
+
+def cell_lib():
+    return os.path.join(pdk_root(), "asap7/netlist/asap7sc7p5t_28_R.sp")
+
+
+def corners(path=LIMITS):
+    """The corners of the locked limits: name -> process, vdd, temp and the scales."""
+    with open(path, "rb") as f:
+        spec = tomllib.load(f)
+    out = {}
+    for c in spec.get("corner", []):
+        out[c["name"]] = dict(process=c["process"], vdd=c["vdd"], temp=c["temp"], **c["params"])
+    if not out:
+        raise KitError(f"no corners in {path}")
+    return out
+
+
+CORNERS = corners()
+
+
+def __getattr__(name):
+    # PDK, OSDI and CELL_LIB are looked up when used, so that an unset PDK_ROOT fails there
+    if name == "PDK":
+        return pdk_root()
+    if name == "OSDI":
+        return osdi()
+    if name == "CELL_LIB":
+        return cell_lib()
+    raise AttributeError(name)
 
 
 def header(corner="tt", **over):
     c = dict(CORNERS[corner])
     c.update(over)
-    model = os.path.join(PDK, "asap7/models/ngspice", MODELS[corner])
+    model = os.path.join(pdk_root(), "asap7/models/ngspice", MODELS[c["process"]])
     # rshunt as in the sign-off configuration's [spice] options
     return (f"* corner {corner}\n.include {model}\n.option rshunt=1e9\n.temp {c['temp']}\n"
             f".param vdd={c['vdd']}\n.param res_scale={c['res_scale']}\n"
@@ -33,7 +65,7 @@ def header(corner="tt", **over):
 
 def spiceinit():
     return ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-            f"osdi {OSDI}\n")
+            f"osdi {osdi()}\n")
 
 
 def _subckts(text):
@@ -54,7 +86,7 @@ def _subckts(text):
 
 def kit_cells(names):
     """The named kit cells and the parasitic subcircuits they call, converted."""
-    with open(CELL_LIB) as f:
+    with open(cell_lib()) as f:
         lib = _subckts(f.read())
     done, order = set(), []
 

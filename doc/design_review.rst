@@ -1,0 +1,297 @@
+Design review
+=============
+
+The plan was reviewed before the first circuit, the first loop was reviewed once it
+locked at typical, and the revised plan was read once more. Each finding below gives its
+failing case, its severity, the fix (or the reason for none) and the test or run that
+covers it, with where it stands. "Met" means that run was made in full and its figure
+holds. Figures come from the schematic (ASAP7 models, stated wire loads and junction
+areas) unless a row says model. ``CI`` is the sign-off run that ``.ci/run`` makes on a
+clean clone; ``signoff sim BENCH CORNER`` is a single-bench run made while working.
+
+Severity: *high* stops the loop, the calibration or a binding row; *medium* biases a
+figure or hides a fault; *low* costs time or clarity.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 22 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - R1
+     - The replica's ck path holds a stage, a PI and the gate and the d path none of
+       them, so every sign reads short and the replica code rails.
+     - high
+     - d path mirrors the ck path less one stage; two-sided replica trim about T/8.
+     - Bench ``cal``, rows ``cal_rep50_low`` and ``cal_rep50_high``.
+     - Open. The replica cannot pass clk_out's 125 ps pulses, so the bench stops before
+       the sweep; it needs ``edgesel`` (pending ``window-select``).
+   * - R2
+     - A flop on ck rising measures only even half-periods; the output period is never
+       trimmed.
+     - high
+     - Two flops, rising and falling, chosen by the parity of k.
+     - Bench ``cal``, row ``cal_flips``.
+     - Open, as R1. The BBPD has both flops (block deck ``bbpd_tb``).
+   * - R3
+     - Band search at mid control voltage wraps, strands lock points and mis-pairs the
+       PFD.
+     - high
+     - Single-edge sign(D - T) search at the fast quarter point, late check at the slow
+       quarter point, 50 % band overlap, PFD enabled on an empty line, timeouts and rail
+       tests step the band.
+     - Bench ``model`` rows ``false_lock_model`` and ``false_lock_sweep`` at every
+       corner; ``make r3-sweep`` (every band, both rails, 0.70-1.20 GHz in 10 MHz steps).
+     - Met at tt, ss, ff (model on measured blocks): no false lock over 32 starts a
+       corner, and none over 1,632 starts a corner in the sweep (``doc/r3-sweep.md``).
+       The logic cases are not built yet (pending ``logic``).
+   * - R4
+     - A 6-bit PI lacks both resolution and range.
+     - high
+     - 8-bit PI, three thermometer MSBs, span about T/16 tracking T.
+     - Bench ``pi`` rows ``pi_span``, ``pi_step``, ``pi_monotonic``, ``pi_codes`` at
+       every corner, 0.7 and 1.2 GHz.
+     - PI_STATE
+   * - R5
+     - Integer sign-sign steps and the freeze leave a limit cycle above 1 ps.
+     - high
+     - Fractional accumulator bits, gear, frozen code as the rounded mean of the last
+       rotations, the second-difference comb.
+     - ``tests/test_model_lms.py``: worst period error over random freeze instants for
+       ten seeds, with decision noise and latency.
+     - Met in the model (pytest). The comb as the plan writes it has unstable poles for
+       every positive K; it matches the LMS with K = -mu and L = 7
+       (``doc/notes/model-comb-sign.md``).
+   * - R6
+     - Trim and spur benches with ideal signs would pass with R1 and R2 broken.
+     - high
+     - Measured BBPD thresholds and PI curves from the locked transistor loop.
+     - Bench ``spur`` with a forced 5 ps charge-pump offset.
+     - Not built yet (pending ``bench-spur``, ``bench-trim``).
+   * - R7
+     - Bandwidth moves with the lock point and with device capacitance on vctrl.
+     - medium
+     - Lock point inside the middle half, degenerated V-to-I, device C on vctrl under
+       10 % of Cloop.
+     - ``make r7``: bench loop with the bands that put vctrl at the two quarter points
+       (``doc/r7.md``); bench ``loop`` row ``loop_bw`` at every corner.
+     - R7_STATE
+   * - R8
+     - A linear model cannot judge false lock.
+     - high
+     - Edge-level start-up model with the PFD's start control and the sequencer.
+     - ``tests/test_model_edges.py``: with the start control removed a start ends in a
+       false lock; with it, none.
+     - Met (pytest, model).
+   * - R9
+     - The mismatch run and the whole-loop decks overrun CI.
+     - medium
+     - One code-ramp transient a seed, the LMS in the model, a CPU budget a bench.
+     - Every bench prints ``cpu_s``; ``.ci/run`` prints its CPU total.
+     - R9_STATE
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 22 22
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - 1
+     - The logic at ref/4 cannot time the BBPD windows.
+     - high
+     - A tap-timed edge selector with a static k.
+     - Bench ``cal`` (isi_ps, flips).
+     - Not built yet (pending ``window-select``).
+   * - 2
+     - The gated single-edge search stops its own clock.
+     - high
+     - ``refbuf`` gives a free-running ``ref`` and a gated ``rline``; a one-shot releases
+       one edge.
+     - Block deck ``refbuf_tb`` (tt, ss, ff).
+     - Fixed in part: ``ref`` runs while ``gate`` holds the line. The one-shot is not
+       built yet (pending ``start-oneshot``); the model has it (``model/edges.py``).
+   * - 3
+     - Enabling the PFD on an empty line pairs the wrong edges.
+     - high
+     - A ref-clocked start flop masks the first edge.
+     - Bench ``pfd`` rows ``pfd_first_masked``, ``pfd_start_pairing``; fault
+       ``pfd_start_unmasked``.
+     - PFD3_STATE
+   * - 4
+     - Range and overlap rows counted the whole control window.
+     - medium
+     - Band rows over the quarter-point span.
+     - Bench ``bands`` at every corner and both temperature ends.
+     - Met at tt, ss, ff, -40 and 125 C (signoff sim bands, schematic): least overlap
+       56.4 %, fout_low 2.32 GHz worst, fout_high 5.95 GHz worst.
+   * - 5
+     - Lock detection from up/dn samples cannot see an early line.
+     - medium
+     - A latched ``slip`` flag in the PFD.
+     - Bench ``pfd`` rows ``pfd_slip_early``, ``pfd_slip_late``, ``pfd_slip_quiet``.
+     - PFD5_STATE
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 22 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - F1
+     - No junction areas: the ss stage slows about 20 % once they are there.
+     - high
+     - One per-fin rule from the kit's design rules on every own device
+       (``spice/README.md``); bands retuned.
+     - ``tests/test_junctions.py``; bench ``bands`` at every corner.
+     - Met: every device in ``spice/`` carries the rule; the stage now uses slvt
+       switches and a smaller bank unit, and the band rows hold (case 4).
+   * - F2
+     - Charge-pump currents part across the window (+24 % to -52 % at tt).
+     - high
+     - Matched up and dn currents over the middle half.
+     - Bench ``offset`` row ``cp_mismatch`` at every corner.
+     - F2_STATE
+   * - F3
+     - The PFD's flops see different edge rates (t0 12 ps, t8 57 ps at ff).
+     - high
+     - t0 and t8 reach the flops through identical line-like paths.
+     - Bench ``offset`` (t8 from a dl_stage) rows ``static_offset_low`` and
+       ``static_offset_high``.
+     - F3_STATE
+   * - F4
+     - The lock run's start margin depends on where the band falls (81 ps at ss).
+     - medium
+     - The next faster band when the fast rail gives less than 100 ps.
+     - Bench ``loop`` row ``lock_start`` at every corner.
+     - F4_STATE
+   * - F5
+     - Bandwidth fitted to the start-up, not at lock.
+     - medium
+     - A reference period step at lock, fitted to -dT (1 - beta)^n.
+     - ``tests/test_loop_bench.py`` and ``tests/test_model_dll.py`` (18.5 MHz within
+       1 % from a synthetic response); bench ``loop`` row ``loop_bw``.
+     - F5_STATE
+   * - F6
+     - The lock run had a fixed length and no settling test.
+     - medium
+     - Run until the mean of the last five cycles is within 0.5 ps of the five before,
+       bounded by a cycle count.
+     - Bench ``loop`` prints ``settle_ps`` and ``settled_cycle``.
+     - Met: the bench runs until the test passes and fails when the bound is reached.
+   * - F7
+     - The PI's span tracks the line current, not T.
+     - medium
+     - Band ports on the PI, the band's load on its delay stage.
+     - Bench ``pi`` row ``pi_span`` at every corner, 0.7 and 1.2 GHz.
+     - F7_STATE
+   * - F8
+     - The false-lock code depends on the reference duty and the line's skew.
+     - medium
+     - Levels from rising tap edges only.
+     - Bench ``falselock`` at 45 % and 55 % duty.
+     - Not built yet (pending ``bench-falselock``).
+   * - F9
+     - No calibration decision can be made.
+     - high
+     - ``edgesel``, tap-timed, fixed pulse width and gap.
+     - Bench ``cal`` at every corner (``isi_ps``).
+     - Not built yet (pending ``window-select``).
+   * - F10
+     - The lock run aborts at ff.
+     - high
+     - Found in the solver, not in a block (``doc/notes/loop-timestep.md``).
+     - Bench ``loop`` at ff.
+     - F10_STATE
+   * - F11
+     - CI outgrows its machine.
+     - medium
+     - A CPU budget a bench, 150 CPU-minutes for the whole run, printed.
+     - ``.ci/run`` prints its CPU total; every bench prints ``cpu_s``.
+     - F11_STATE
+   * - F12
+     - The PFD bench can miss a stuck pulse and is not loaded by the cp.
+     - medium
+     - Time above vdd/2 over the whole window, fail when high at its start; cp as load.
+     - Bench ``pfd`` row ``pfd_first_masked``.
+     - F12_STATE
+   * - F13
+     - Measurement code untested and partly hard-coded.
+     - medium
+     - Figure arithmetic in functions with tests; measured values printed; no VDD
+       default, no literal kit path; source resistors scale with res_scale.
+     - ``tests/`` (known answers, both orders, garbled input) for bands, pi, offset,
+       pfd, loop, model, jitter.
+     - Met for the benches of this change; the late check at the slow quarter point is
+       enforced in bench ``loop``.
+   * - F14
+     - Project text spoke of a lead or a brief; the review table was out of place.
+     - low
+     - Reworded; this table in ``doc/``; one run a figure.
+     - Read of every file in ``doc/``, ``spice/`` and ``benches/``.
+     - Met.
+
+Second round on the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 22 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - P1
+     - A reference phase step cannot measure a DLL's bandwidth.
+     - high
+     - A reference period step.
+     - Bench ``loop`` (``bw_mhz``, ``model_err_pct``).
+     - Met: bench ``loop`` steps the period by 20 ps.
+   * - P2
+     - A level from rising edges can change on its sampling edge.
+     - medium
+     - Every edge of a sampled level at least T/8 from the sampling instant.
+     - Bench ``falselock`` at +-5 ps lock error.
+     - Not built yet (pending ``bench-falselock``).
+   * - P3
+     - 5 % cp matching with 50 ps overlap breaks the 2 ps offset budget.
+     - medium
+     - cp within 3 %, overlap at most 40 ps, identical line-like PFD inputs.
+     - Bench ``offset`` rows ``cp_mismatch``, ``pfd_overlap``, ``static_offset_*``.
+     - P3_STATE
+   * - P4
+     - The CI table summed to 188 CPU-minutes.
+     - low
+     - A CPU budget a bench.
+     - ``.ci/run`` prints its CPU total.
+     - P4_STATE
+   * - P5
+     - The trim range was counted one-sided.
+     - medium
+     - Half the span covers 4 sigma plus the lock-error ramp; Delta sized from a
+       mismatch run of the line.
+     - ``doc/line-mismatch.md``; bench ``trim`` (``code_excursion``).
+     - P5_STATE

@@ -62,7 +62,7 @@ the sign-off cells (listed as cells in `signoff/tomtapline.toml`); the parents
 | bias | vctrl vc_sel0 vc_sel1 vc_en b0 b1 b2 b3 vbn vbp icp_n icp_p | degenerated V-to-I, starving biases, charge-pump bias whose ratio follows the band code, `vctrl` presets |
 | pfd | ref fb en clr up upb dn dnb slip | tri-state PFD of kit flip-flops with a delay in the reset; a reference-clocked flop masks the first `ref` edge after `en` rises; `slip` latches any `up` or `dn` pulse longer than its stated threshold until `clr` |
 | cp | up upb dn dnb icp_n icp_p vctrl | current-steering charge pump into Cloop |
-| pi | in vbn vbp c0 c1 c2 c3 c4 c5 c6 c7 out | phase interpolator, 8-bit code c7..c0, three thermometer MSBs and five binary LSBs, span about T/16 |
+| pi | in vbn vbp b0 b1 b2 b3 c0 c1 c2 c3 c4 c5 c6 c7 out | phase interpolator, 8-bit code c7..c0, three thermometer MSBs and five binary LSBs, span about T/16 |
 | combiner | p0 p1 p2 p3 p4 p5 p6 p7 clk_out | `OR_m (p2m AND NOT p2m+1)`, output buffer and the clock root with its wire |
 | replica (parent) | in cal_en vbn vbp b0 b1 b2 b3 r0 r1 r2 r3 r4 r5 r6 r7 ck d | ck path: buffer, replica stage, pi(r), gate; d path: matched buffer, pi at mid code, same gate |
 | bbpd | d ck win_e win_o en q_e q_o | two flops: ck rising samples d (even), ck falling samples d inverted (odd) |
