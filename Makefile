@@ -6,7 +6,7 @@ PY      ?= python3
 CONFIG  := signoff/tomtapline.toml
 CORNER  ?= tt
 
-.PHONY: deps sizing lock behavioural bands pi cal signoff test clean crossings r3-sweep
+.PHONY: deps sizing lock behavioural bands pi cal signoff test clean crossings r3-sweep r7
 
 deps:
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -45,3 +45,7 @@ crossings: deps
 # the start-up sweep over the reference range at every corner (outside CI; doc/r3-sweep.md)
 r3-sweep: deps
 	for c in tt ss ff; do $(PY) benches/model.py --sweep --corner $$c || exit 1; done
+
+# bench loop with the bands that put vctrl at the two quarter points (outside CI; doc/r7.md)
+r7: deps
+	for c in tt ss ff; do $(PY) benches/loop.py --corner $$c --quarters || exit 1; done

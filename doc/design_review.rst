@@ -58,7 +58,10 @@ Review of the plan
      - 8-bit PI, three thermometer MSBs, span about T/16 tracking T.
      - Bench ``pi`` rows ``pi_span``, ``pi_step``, ``pi_monotonic``, ``pi_codes`` at
        every corner, 0.7 and 1.2 GHz.
-     - PI_STATE
+     - Missed (CI run of commit ac8404b): span 6.78, 6.51 and 6.59 % of T at tt, ss, ff
+       (least of 0.7 and 1.2 GHz) against the 6.6 % that the line's mismatch run asks; largest step 0.555 ps at tt and 2.684 ps
+       at ss (ff 0.464 ps), one wrong-way step at ss. Pending ``pi_span``, ``pi_step`` and
+       ``pi_monotonic``.
    * - R5
      - Integer sign-sign steps and the freeze leave a limit cycle above 1 ps.
      - high
@@ -82,7 +85,9 @@ Review of the plan
        10 % of Cloop.
      - ``make r7``: bench loop with the bands that put vctrl at the two quarter points
        (``doc/r7.md``); bench ``loop`` row ``loop_bw`` at every corner.
-     - R7_STATE
+     - Partly: ``doc/r7.md`` holds hand runs at both quarter points made before the
+       PFD and cp repairs and the reworked PI (tt 29.5 and 30.3 MHz, ss 14.2 and 22.9 MHz,
+       ff 31.7 MHz at the fast quarter); ``make r7`` is to be rerun on the present blocks.
    * - R8
      - A linear model cannot judge false lock.
      - high
@@ -95,7 +100,9 @@ Review of the plan
      - medium
      - One code-ramp transient a seed, the LMS in the model, a CPU budget a bench.
      - Every bench prints ``cpu_s``; ``.ci/run`` prints its CPU total.
-     - R9_STATE
+     - Missed: every bench prints ``cpu_s``; bench ``loop`` took 1,375 CPU-s at tt and
+       1,313 at ff, bench ``pi`` 665 to 833 a corner (CI run of commit ac8404b), over their 12 and 3
+       CPU-minutes (pending ``loop-cpu``, ``pi-cpu``).
 
 Second review of the plan
 -------------------------
@@ -130,7 +137,8 @@ Second review of the plan
      - A ref-clocked start flop masks the first edge.
      - Bench ``pfd`` rows ``pfd_first_masked``, ``pfd_start_pairing``; fault
        ``pfd_start_unmasked``.
-     - PFD3_STATE
+     - Met at tt, ss, ff (CI run of commit ac8404b): ``first_up_ps`` 0 ps, net -253, -221 and -278 ps a
+       cycle; the fault ``pfd_start_unmasked`` is caught.
    * - 4
      - Range and overlap rows counted the whole control window.
      - medium
@@ -143,7 +151,8 @@ Second review of the plan
      - medium
      - A latched ``slip`` flag in the PFD.
      - Bench ``pfd`` rows ``pfd_slip_early``, ``pfd_slip_late``, ``pfd_slip_quiet``.
-     - PFD5_STATE
+     - Met at tt, ss, ff (CI run of commit ac8404b). The logic that reads ``slip`` is not built yet
+       (pending ``logic``).
 
 Review of the first loop
 ------------------------
@@ -171,27 +180,32 @@ Review of the first loop
      - high
      - Matched up and dn currents over the middle half.
      - Bench ``offset`` row ``cp_mismatch`` at every corner.
-     - F2_STATE
+     - Met at tt, ss, ff (CI run of commit ac8404b): 0.42, 1.49 and 0.27 %, with the replica-biased cp and
+       overlapping switch drives.
    * - F3
      - The PFD's flops see different edge rates (t0 12 ps, t8 57 ps at ff).
      - high
      - t0 and t8 reach the flops through identical line-like paths.
      - Bench ``offset`` (t8 from a dl_stage) rows ``static_offset_low`` and
        ``static_offset_high``.
-     - F3_STATE
+     - Met at tt, ss, ff (CI run of commit ac8404b): +0.69, -0.57 and +0.67 ps. Both inputs pass identical
+       squarers with a low-threshold first inverter, not a dl_stage copy each: a dl_stage
+       delays a refbuf edge 14 ps less than a line edge (``doc/notes/timing-pfd-input-edges.md``).
    * - F4
      - The lock run's start margin depends on where the band falls (81 ps at ss).
      - medium
      - The next faster band when the fast rail gives less than 100 ps.
      - Bench ``loop`` row ``lock_start`` at every corner.
-     - F4_STATE
+     - Met at tt and ff (CI run of commit ac8404b): 187.7 and 157.1 ps early; ss starts 132.6 ps early
+       by its probe.
    * - F5
      - Bandwidth fitted to the start-up, not at lock.
      - medium
      - A reference period step at lock, fitted to -dT (1 - beta)^n.
      - ``tests/test_loop_bench.py`` and ``tests/test_model_dll.py`` (18.5 MHz within
        1 % from a synthetic response); bench ``loop`` row ``loop_bw``.
-     - F5_STATE
+     - Tests met; ``loop_bw`` met at tt (26.1 MHz) and missed at ff (30.05 MHz, over
+       30) (CI run of commit ac8404b); pending ``loop_bw``.
    * - F6
      - The lock run had a fixed length and no settling test.
      - medium
@@ -204,7 +218,9 @@ Review of the first loop
      - medium
      - Band ports on the PI, the band's load on its delay stage.
      - Bench ``pi`` row ``pi_span`` at every corner, 0.7 and 1.2 GHz.
-     - F7_STATE
+     - Fixed in form (CI run of commit ac8404b): the PI's Delta stage carries the line's band bank,
+       so the span stays 6.51 to 6.78 % of T at every corner and both reference ends; the
+       row asks 6.6 % (pending ``pi_span``).
    * - F8
      - The false-lock code depends on the reference duty and the line's skew.
      - medium
@@ -222,19 +238,23 @@ Review of the first loop
      - high
      - Found in the solver, not in a block (``doc/notes/loop-timestep.md``).
      - Bench ``loop`` at ff.
-     - F10_STATE
+     - The ff lock run runs through at a 5 ps largest step (CI run of commit ac8404b: lock error
+       0.67 ps). The aborts are Newton iterates leaving the device model's range (the kit's
+       BSIM-CMG has no voltage limiting); limiting in the device model is the fix at the
+       cause, not yet made.
    * - F11
      - CI outgrows its machine.
      - medium
      - A CPU budget a bench, 150 CPU-minutes for the whole run, printed.
      - ``.ci/run`` prints its CPU total; every bench prints ``cpu_s``.
-     - F11_STATE
+     - Printed. The whole run is near its budget with benches ``loop`` and ``pi``
+       over theirs (pending ``loop-cpu``, ``pi-cpu``).
    * - F12
      - The PFD bench can miss a stuck pulse and is not loaded by the cp.
      - medium
      - Time above vdd/2 over the whole window, fail when high at its start; cp as load.
      - Bench ``pfd`` row ``pfd_first_masked``.
-     - F12_STATE
+     - Met at tt, ss, ff (CI run of commit ac8404b); the cp is the PFD's load.
    * - F13
      - Measurement code untested and partly hard-coded.
      - medium
@@ -281,17 +301,21 @@ Second round on the plan
      - medium
      - cp within 3 %, overlap at most 40 ps, identical line-like PFD inputs.
      - Bench ``offset`` rows ``cp_mismatch``, ``pfd_overlap``, ``static_offset_*``.
-     - P3_STATE
+     - Met at tt, ss, ff (CI run of commit ac8404b): mismatch at most 1.49 %, overlap at most 36.0 ps,
+       static offset within +-0.69 ps.
    * - P4
      - The CI table summed to 188 CPU-minutes.
      - low
      - A CPU budget a bench.
      - ``.ci/run`` prints its CPU total.
-     - P4_STATE
+     - Printed at the end of every ``.ci/run``; benches ``loop`` and ``pi`` are over
+       their shares (R9).
    * - P5
      - The trim range was counted one-sided.
      - medium
      - Half the span covers 4 sigma plus the lock-error ramp; Delta sized from a
        mismatch run of the line.
      - ``doc/line-mismatch.md``; bench ``trim`` (``code_excursion``).
-     - P5_STATE
+     - Partly: a ten-seed mismatch run of the line sized Delta
+       (``doc/line-mismatch.md``, ``benches/line_mismatch.py``); bench ``trim`` is not
+       built yet (pending ``bench-trim``).

@@ -27,49 +27,48 @@ multiplier).
 
 ## Results
 
-Figures of the sign-off run that `.ci/run` made on a clean clone of commit f47fd9d
-(2026-12-20), all from the schematic: transistors with their stated wire loads and
-junction areas (on ASAP7 no analog block is drawn), ngspice 45 with the kit's BSIM-CMG
-models. The same run on commit c65a89e ended `SIGNOFF OPEN` (every failure on the pending
-list) in 2201 s, with the same figures. The first loop on transistors is the milestone; the rest of the specification
-is on the pending list.
+Figures of the sign-off run that `.ci/run` made on a clean clone of commit ac8404b
+(2026-12-20), all from the schematic unless a row says model: transistors with their
+stated wire loads and the per-fin junction areas of `spice/README.md` (on ASAP7 no
+analog block is drawn), ngspice 45 with the kit's BSIM-CMG models. The run ended
+`SIGNOFF OPEN` (every failure on the pending list) in RUN_SECONDS s and CPU_MINUTES
+CPU-minutes. What is not met or not built yet is listed in `signoff/pending`, which CI
+prints.
 
 | figure | limit | result | bench, corner |
 |---|---|---|---|
-| line error at the end of the lock run, largest of the last ten reference cycles | at most 5 ps | 3.38 ps: met | loop, tt |
-| line error the lock run starts from (preset band, vctrl at the fast rail) | at least 100 ps | 142.9 ps: met | loop, tt |
-| closed-loop bandwidth, from the settling | 12 to 30 MHz | 19.8 MHz: met | loop, tt |
-| output frequency from a 1 GHz reference | 4 GHz | 3.9998 GHz | loop, tt |
-| largest output period error before trim (PIs at mid code, no calibration yet) | reported | 6.09 ps | loop, tt |
-| lowest output, slowest band at the slow quarter point | at most 2.8 GHz | 2.50 GHz worst (ff, 125 C): met | bands, tt ss ff at -40 and 125 C |
-| highest output, fastest band at the fast quarter point | at least 4.8 GHz | 5.40 GHz worst (ss, -40 C): met | bands, as above |
-| least overlap of adjacent bands, quarter-point spans | at least 10 % | 49.9 % (ss, 125 C): met | bands, as above |
+LOOP_ROWS
+| lowest output, slowest band at the slow quarter point | at most 2.8 GHz | 2.31 GHz worst (ff, 125 C): met | bands, tt ss ff at -40 and 125 C |
+| highest output, fastest band at the fast quarter point | at least 4.8 GHz | 5.95 GHz worst (ss, 125 C): met | bands, as above |
+| least overlap of adjacent bands, quarter-point spans | at least 10 % | 56.4 % (ss, 125 C): met | bands, as above |
 | band codes | at least 16 | 16: met | bands, as above |
-| PI span, codes 0 to 255 | at least 34 ps (own row) | 43.8 ps: met | pi, tt |
-| PI largest step between adjacent codes | at most 0.5 ps (own row) | 0.498 ps: met | pi, tt |
-| PI steps the wrong way, over 256 codes | 0 (own row) | 0: met | pi, tt |
-| PFD: first edge into an empty line masked; dn wins from a line 200 ps early | up at most 10 ps; net at most -100 ps (own rows) | 0 ps; -201.7 to -206.0 ps: met | pfd, tt ss ff |
-| PFD slip flag: set by 200 ps dn and 150 ps up pulses, quiet in lock | (own rows) | met | pfd, tt ss ff |
-| lock at ss and ff | at most 5 ps | ss 18.6 ps (starts 81 ps off, 11.9 MHz); ff: the run stops on a collapsed time step | loop, ss ff: pending |
+| false locks over every band code from both control rails at 1 GHz | 0 of at least 32 starts | 0 of 32 at tt, ss, ff: met | model (model on measured blocks), tt ss ff |
+| cold start to a trimmed lock at 1 GHz | at most 40 us | 7.79 us worst (tt): met | model (model), tt ss ff |
+| static offset of PFD, cp and bias with line-like edges | within +-2 ps (own rows) | +0.69, -0.57, +0.67 ps at tt, ss, ff: met | offset, tt ss ff |
+| cp up/dn mismatch over 0.275-0.425 V, bands 0 and 15 | at most 3 % (own row) | 0.42, 1.49, 0.27 %: met | offset, tt ss ff |
+| up/dn overlap at zero error | at most 40 ps (own row) | 25.5, 36.0, 18.6 ps: met | offset, tt ss ff |
+| PFD start control and slip flag | own rows | met | pfd, tt ss ff |
+| PI span, codes 0 to 255, as a share of T at 0.7 and 1.2 GHz | at least 6.6 %, from the line's mismatch run (own row) | 6.78 % (tt), 6.51 % (ss), 6.59 % (ff): missed at ss and ff, pending | pi, tt ss ff |
+| PI largest step between adjacent codes | at most 0.5 ps (own row) | 0.555 ps (tt), 2.684 ps (ss), 0.464 ps (ff): missed at tt and ss, pending | pi, tt ss ff |
+| PI steps the wrong way, over 256 codes | 0 (own row) | 0 (tt, ff), 1 (ss): missed at ss, pending | pi, tt ss ff |
+| random jitter, 1 MHz to 2 GHz at 4 GHz (estimate) | at most 4 ps | not measured on the reworked PI: the bench kicks a node the new PI does not have (pending); 2.64, 4.17, 2.00 ps at tt, ss, ff on the first-cut PI (hand runs of bench jitter, schematic sensitivities, estimate) | jitter, tt ss ff |
 | calibration detector (replica 50 % point, per-edge flips) | own rows | not measured: the replica swallows the 125 ps output pulses | cal, tt: pending |
-| random jitter, reference spur, period error after trim, power, cold start, false lock, logic, flow, model agreement | the specification's | not built yet | pending |
+| period error after trim, reference spur, power, false-lock flags, logic, flow | the specification's | not built yet | pending |
 
-Block figures measured on their own decks (hand runs of `benches/blocks/`, tt,
-schematic): refbuf 28 ps and 5 uW; combiner 64 ps tap to output, the eight taps within
-0.34 ps, 86 uW with its clock root at 4 GHz; pfd up/dn overlap 73 ps at zero phase error,
-no dead zone, 32 uW; cp 56 uW at 20 uA with up/dn mismatch of -7.8 % at 0.35 V; pi 61 uW;
-bias 0.33 to 0.39 mW; the line 6 uW a stage at 1 GHz. They are figures of those decks,
-not the power row, whose bench is not built yet.
+Outside CI: the start-up sweep over 0.70-1.20 GHz in 10 MHz steps from every band and
+both rails found no false lock in 1,632 starts a corner at tt, ss and ff
+(`make r3-sweep`, model on measured blocks; `doc/r3-sweep.md`); bandwidth and lock error
+at both quarter points are in `doc/r7.md` (`make r7`, schematic); the crossings of the
+specification's ranges are in `doc/crossings.md` (`make crossings`, schematic). The
+design review and where each finding stands are in `doc/design_review.rst`.
 
 ![lock at typical](doc/plots/lock_tt.png)
 ![tuning curves at typical, -40 C](doc/plots/tuning_tt_m40c.png)
+![phase noise by source at typical](doc/plots/phase_noise_tt.png)
 
-Plots: the lock run of bench loop at tt and the tuning curves of bench bands at tt, -40 C,
-both from the sign-off run above (schematic).
-
-Every figure above names the run that made it and says whether it comes from the
-schematic (transistors with stated wire loads; on ASAP7 no analog block is drawn) or a
-model. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+Plots: the lock run of bench loop at tt, the tuning curves of bench bands at tt, -40 C,
+both from the sign-off run above (schematic), and the jitter estimate's sources at tt
+(bench jitter, schematic sensitivities and `.noise`).
 
 ## Set-up and the two commands
 
@@ -77,7 +76,8 @@ On a fresh machine of this project's kind (ngspice 45 with the OSDI BSIM-CMG mod
 ASAP7 kit in `$PDK_ROOT`, Python 3 with pip):
 
     make lock     # the main job: the whole loop on transistors at typical, from a preset
-                  # error to lock; prints its figures and draws doc/plots/lock_tt.png
+                  # error to lock, then a reference period step; prints its figures and
+                  # draws doc/plots/lock_tt.png
     make test     # the tests (pytest)
 
 Both install the Python packages they import first (`requirements.txt`).
@@ -92,10 +92,15 @@ failed is on the pending list.
 
 - `spice/`: the analog blocks, one hand-written subcircuit a file (conventions and ports
   in `spice/README.md`); `delay_line`, `replica` and `tomtapline` are parent files.
-- `benches/`: the sign-off benches (`bands.py`, `loop.py`, `pi.py`, `cal.py`, `pfd.py`),
+- `benches/`: the sign-off benches (`bands.py`, `offset.py`, `pfd.py`, `pi.py`,
+  `model.py`, `loop.py`, `jitter.py`, `cal.py`), the sweeps outside CI (`make r3-sweep`,
+  `make r7`, `make crossings`, `benches/line_mismatch.py`),
   the hand-run block decks in `benches/blocks/`, and the behavioural stand-ins used to
   close the loop before the transistors (`benches/behavioural/`, `make behavioural`).
 - `sizing/`: device-sweep decks and the script that builds the gm/ID and delay tables
   the blocks cite (`make sizing`).
 - `signoff/`: the configuration, the locked limits' copy and the pending list.
-- `tests/`: pytest; `doc/`: the review table, design notes and plots.
+- `model/`: the phase-domain model (NumPy, SciPy): the sampled loop, the edge-level
+  start-up, the per-edge LMS and its comb, the noise estimate (`doc/model.md`).
+- `tests/`: pytest, and the fault patches in `tests/faults/`; `doc/`: the review table
+  `design_review.rst`, design notes, recorded attempts, the sweeps' results and plots.

@@ -30,21 +30,23 @@ is taken at the stepped reference, 0.98 GHz.
 
 | corner | lock point | band, preset | vctrl at lock (mV) | lock error (ps) | beta | bandwidth (MHz) | run |
 |---|---|---|---|---|---|---|---|
-| tt | fast quarter | 5, fast rail | 400.4 | 0.71 | 0.173 | 29.5 | A, tt |
-| tt | slow quarter | 2, fast quarter | 283.1 | 0.67 | 0.176 | 30.3 | B, tt |
-| ss | fast quarter | 2, fast rail | 403.3 | 5.90 | 0.087 | 14.2 | A, ss |
-| ss | slow quarter | 0, fast quarter | 279.7 | 4.32 | 0.137 | 22.9 | C, ss |
-| ff | fast quarter | 12, fast rail | 437.5 | 0.59 | 0.184 | 31.7 | A, ff |
-| ff | slow quarter | | | | | | D, ff |
+| tt | fast quarter | 5, fast rail | 397.9 | 0.62 | 0.154 | 26.1 | A |
+| tt | slow quarter | 2, fast quarter | 283.1 | 0.67 | 0.176 | 30.3 | B |
+| ss | fast quarter | 2, fast rail | 403.3 | 5.90 | 0.087 | 14.2 | E |
+| ss | slow quarter | 0, fast quarter | 279.7 | 4.32 | 0.137 | 22.9 | C |
+| ff | fast quarter | 12, fast rail | 437.0 | 0.67 | 0.175 | 30.1 | A |
+| ff | slow quarter | | | | | | D |
 
-Runs:
+Runs, each with the PFD and charge pump as they stood in the working tree at the time:
 
-- A: `signoff sim signoff/tomtapline.toml loop --corner CORNER` on commit e7095b9 with the
-  PFD and charge pump of the working tree that day, before the PI took the band code.
-- B: `python3 benches/loop.py --corner tt --quarters slow`, the same tree as A.
+- A: `signoff sim signoff/tomtapline.toml loop --corner CORNER` on commit e7095b9, with
+  the PI that takes the band code.
+- B: `python3 benches/loop.py --corner tt --quarters slow`, before the PI took the band
+  code.
 - C: `python3 benches/loop.py --corner ss --quarters slow`, on commit 9905205 with an
-  earlier working-tree PFD and charge pump.
-- D: `python3 benches/loop.py --corner ff --quarters slow`, after the PI took the band code.
+  earlier PFD and charge pump.
+- D: `python3 benches/loop.py --corner ff --quarters slow`, the tree of A.
+- E: as A at ss, before the PI took the band code.
 
 ## What the runs show
 

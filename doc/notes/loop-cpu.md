@@ -6,13 +6,15 @@ other simulation jobs. The architecture gives the bench 12 CPU-minutes a corner.
 | run (schematic, bench loop) | band, preset | lock run | time points | CPU |
 |---|---|---|---|---|
 | tt, hand run, no model comparison | 2, fast rail | 61.2 ns, 47 cycles to settle | 13,105 | 1,316 s |
-| tt, `signoff sim` | 5, fast rail | 49.2 ns, 37 cycles | 10,523 | 1,217 s |
-| ss, `signoff sim` | 2, fast rail, 4 held cycles | 80.2 ns, 65 cycles | 17,179 | 1,930 s |
-| ff, `signoff sim` | 12, fast rail | 51.2 ns, 39 cycles | 10,953 | 1,276 s |
+| tt, `signoff sim`, PI before the band code | 5, fast rail | 49.2 ns, 37 cycles | 10,523 | 1,217 s |
+| ss, the same | 2, fast rail, 4 held cycles | 80.2 ns, 65 cycles | 17,179 | 1,930 s |
+| ff, the same | 12, fast rail | 51.2 ns, 39 cycles | 10,953 | 1,276 s |
+| tt, `signoff sim` (run A of `doc/r7.md`) | 5, fast rail | 55.2 ns, 43 cycles | 11,813 | 1,465 s |
+| ff, the same | 12, fast rail | 50.2 ns, 38 cycles | 10,738 | 1,400 s |
 
-The `signoff sim` rows are the runs A of `doc/r7.md`. Besides the lock run, their line
-probes and block decks simulated 31 to 67 ns (at ss every probe needed the longer hold
-of `loop-power-up-hold.md`), at a fraction of the whole deck's cost per ns.
+Besides the lock run, the line probes and block decks of the `signoff sim` runs simulated
+31 to 67 ns (at ss every probe needed the longer hold of `loop-power-up-hold.md`), at a
+fraction of the whole deck's cost per ns.
 
 **Cause.** The whole deck holds about 13,000 circuit equations (every BSIM-CMG instance
 brings internal nodes, the kit cells their extracted nets). A Newton iteration costs

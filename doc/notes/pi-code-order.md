@@ -10,6 +10,9 @@ drain nodes jump between the A and the B diode voltages; the diode and source no
 longer than the gap to settle.
 
 **Fix.** The ramp steps the codes in an order that moves one DAC unit a change: the five
-binary bits in Gray order, reflected at every thermometer step. Every code is then
-measured after the same small disturbance; the curve is sorted by code before its steps
-are taken.
+binary bits in Gray order, reflected at every thermometer step, and the curve is sorted by
+code before its steps are taken. That alone left the codes after a move of a 32-LSB unit
+0.4 to 1.3 ps off (rising edges, 1.2 GHz), after a 16-LSB unit 0.44 ps and after an 8-LSB
+unit 0.28 to 0.56 ps, against 0.17 ps for the smaller units (residuals from a smooth fit
+of the tt run). A change that moves 8 LSB or more therefore holds its code one more cycle
+before it is measured: 31 of the 256 changes, about 12 % more run time.
