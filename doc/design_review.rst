@@ -100,8 +100,8 @@ Review of the plan
      - medium
      - One code-ramp transient a seed, the LMS in the model, a CPU budget a bench.
      - Every bench prints ``cpu_s``; ``.ci/run`` prints its CPU total.
-     - Missed: every bench prints ``cpu_s``; bench ``loop`` took 1,375 CPU-s at tt and
-       1,313 at ff, bench ``pi`` 665 to 833 a corner (CI run of commit ac8404b), over their 12 and 3
+     - Missed: every bench prints ``cpu_s``; bench ``loop`` took 1,375, 1,814 and
+       1,313 CPU-s at tt, ss, ff, bench ``pi`` 665 to 833 a corner (CI run of commit ac8404b), over their 12 and 3
        CPU-minutes (pending ``loop-cpu``, ``pi-cpu``).
 
 Second review of the plan
@@ -196,16 +196,16 @@ Review of the first loop
      - medium
      - The next faster band when the fast rail gives less than 100 ps.
      - Bench ``loop`` row ``lock_start`` at every corner.
-     - Met at tt and ff (CI run of commit ac8404b): 187.7 and 157.1 ps early; ss starts 132.6 ps early
-       by its probe.
+     - Met at tt, ss, ff (CI run of commit ac8404b): 187.7, 131.8 and 157.1 ps early.
    * - F5
      - Bandwidth fitted to the start-up, not at lock.
      - medium
      - A reference period step at lock, fitted to -dT (1 - beta)^n.
      - ``tests/test_loop_bench.py`` and ``tests/test_model_dll.py`` (18.5 MHz within
        1 % from a synthetic response); bench ``loop`` row ``loop_bw``.
-     - Tests met; ``loop_bw`` met at tt (26.1 MHz) and missed at ff (30.05 MHz, over
-       30) (CI run of commit ac8404b); pending ``loop_bw``.
+     - Tests met; ``loop_bw`` met at tt (26.1 MHz) and ss (16.5 MHz) and missed at ff
+       (30.05 MHz, over 30) (CI run of commit ac8404b); pending ``loop_bw``
+       (``doc/attempts/loop-bw-ff.md``). ``model_agreement`` met: 13.0, 16.0 and 8.8 %.
    * - F6
      - The lock run had a fixed length and no settling test.
      - medium

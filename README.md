@@ -31,19 +31,27 @@ Figures of the sign-off run that `.ci/run` made on a clean clone of commit ac840
 (2026-12-20), all from the schematic unless a row says model: transistors with their
 stated wire loads and the per-fin junction areas of `spice/README.md` (on ASAP7 no
 analog block is drawn), ngspice 45 with the kit's BSIM-CMG models. The run ended
-`SIGNOFF OPEN` (every failure on the pending list) in RUN_SECONDS s and CPU_MINUTES
-CPU-minutes. What is not met or not built yet is listed in `signoff/pending`, which CI
-prints.
+`SIGNOFF OPEN` (every failure on the pending list) in 2228 s, and `.ci/run` as a whole
+took 140 CPU-minutes. After that run the PI span row was raised from 3.4 % to the 6.6 %
+that the line's mismatch run asks (`doc/line-mismatch.md`), so it now stands pending,
+and `lock_corners`, met at every corner, left the pending list. What is not met or not
+built yet is listed in `signoff/pending`, which CI prints.
 
 | figure | limit | result | bench, corner |
 |---|---|---|---|
-LOOP_ROWS
+| line error at the end of the lock run, largest of the last ten reference cycles | at most 5 ps | 0.62 ps (tt), 1.81 ps (ss), 0.67 ps (ff): met | loop, tt ss ff |
+| line error the lock run starts from | at least 100 ps | 187.7 ps (tt), 131.8 ps (ss), 157.1 ps (ff): met | loop, tt ss ff |
+| closed-loop bandwidth from a 20 ps reference period step at lock | 12 to 30 MHz | 26.1 MHz (tt), 16.5 MHz (ss), 30.05 MHz (ff): missed at ff, pending | loop, tt ss ff |
+| model against transistors on that step response | at most 20 % of the step | 13.0 % (tt), 16.0 % (ss), 8.8 % (ff): met | loop (model against schematic), tt ss ff |
+| bandwidth spread over corners (stretch) | at most 1.5 to 1 | 1.82 to 1 | loop, tt ss ff |
+| output frequency from a 1 GHz reference | 4 GHz | 3.999 GHz at every corner | loop, tt ss ff |
+| largest output period error before trim (PIs at mid code) | reported | 12.1 ps (tt), 11.4 ps (ss), 8.4 ps (ff) | loop, tt ss ff |
 | lowest output, slowest band at the slow quarter point | at most 2.8 GHz | 2.31 GHz worst (ff, 125 C): met | bands, tt ss ff at -40 and 125 C |
 | highest output, fastest band at the fast quarter point | at least 4.8 GHz | 5.95 GHz worst (ss, 125 C): met | bands, as above |
 | least overlap of adjacent bands, quarter-point spans | at least 10 % | 56.4 % (ss, 125 C): met | bands, as above |
 | band codes | at least 16 | 16: met | bands, as above |
 | false locks over every band code from both control rails at 1 GHz | 0 of at least 32 starts | 0 of 32 at tt, ss, ff: met | model (model on measured blocks), tt ss ff |
-| cold start to a trimmed lock at 1 GHz | at most 40 us | 7.79 us worst (tt): met | model (model), tt ss ff |
+| cold start to a trimmed lock at 1 GHz | at most 40 us | 7.78 us worst (tt): met | model (model), tt ss ff |
 | static offset of PFD, cp and bias with line-like edges | within +-2 ps (own rows) | +0.69, -0.57, +0.67 ps at tt, ss, ff: met | offset, tt ss ff |
 | cp up/dn mismatch over 0.275-0.425 V, bands 0 and 15 | at most 3 % (own row) | 0.42, 1.49, 0.27 %: met | offset, tt ss ff |
 | up/dn overlap at zero error | at most 40 ps (own row) | 25.5, 36.0, 18.6 ps: met | offset, tt ss ff |
