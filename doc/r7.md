@@ -35,7 +35,7 @@ is taken at the stepped reference, 0.98 GHz.
 | ss | fast quarter | 2, fast rail | 403.3 | 5.90 | 0.087 | 14.2 | E |
 | ss | slow quarter | 0, fast quarter | 279.7 | 4.32 | 0.137 | 22.9 | C |
 | ff | fast quarter | 12, fast rail | 437.0 | 0.67 | 0.175 | 30.1 | A |
-| ff | slow quarter | | | | | | D |
+| ff | slow quarter | 6, fast quarter | 297.2 | 1.95 | 0.258 | 46.6 | D |
 
 Runs, each with the PFD and charge pump as they stood in the working tree at the time:
 
@@ -50,14 +50,19 @@ Runs, each with the PFD and charge pump as they stood in the working tree at the
 
 ## What the runs show
 
-At tt and ff the bandwidth barely moves between the quarter points, and both ends sit at
-or above the 30 MHz limit. At ss it moves by 1.6 to 1 (14.2 to 22.9 MHz), the lower
-end at the fast quarter point, where the starving devices' gm/I is lowest. Over all
-six runs the bandwidth spans 14.2 to 31.7 MHz, 2.2 to 1, against the stretch goal of 1.5
-to 1. The lock error stays under 1 ps where the PFD and charge pump are balanced (tt,
-ff) and reaches 4 to 6 ps at ss, where the loop settles with the line 3 to 5 ps early.
+Only tt keeps both ends inside 12 to 30 MHz, and there the slow quarter point (run B)
+is at the limit. At ss the bandwidth moves by 1.6 to 1 (14.2 to 22.9 MHz), the lower end
+at the fast quarter point, where the starving devices' gm/I is lowest. At ff the fast
+quarter point sits at the limit (30.1 MHz) and the slow quarter point far above it
+(46.6 MHz, run D). Over the six runs the bandwidth spans 14.2 to 46.6 MHz, 3.3 to 1,
+against the stretch goal of 1.5 to 1. The lock error stays under 2 ps where the PFD and
+charge pump are balanced (tt, ff) and reaches 4 to 6 ps at ss, where the loop settles
+with the line 3 to 5 ps early.
 
-The step responses are not quite first order. The first cycle after the step removes less
-of the error than the later ones (at tt 10 % against about 20 %), so the fitted beta lies
-between the two and the fit leaves 0.2 to 0.9 ps rms. The loop acts on the line's bias
-nodes through the bias block, which lags the charge pump by part of a cycle.
+The step responses are not first order. The first cycle after the step removes less of
+the error than the later ones: at tt 10 % against about 20 %, and at the ff slow quarter
+point 12 % against 30 to 60 % (run D's error ratios 0.88, 0.73, 0.70, 0.67, 0.63, 0.60,
+0.49). The fitted beta lies between the two, and the fit leaves 0.2 to 1.4 ps rms. The
+charge pump acts on the line through the bias block, whose nodes lag the pump by part of
+a cycle, and at the ff slow quarter point the loop gain is high enough that this lag
+shapes the whole response.
