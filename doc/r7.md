@@ -32,32 +32,32 @@ is taken at the stepped reference, 0.98 GHz.
 |---|---|---|---|---|---|---|---|
 | tt | fast quarter | 5, fast rail | 397.9 | 0.62 | 0.154 | 26.1 | A |
 | tt | slow quarter | 2, fast quarter | 283.1 | 0.67 | 0.176 | 30.3 | B |
-| ss | fast quarter | 2, fast rail | 403.3 | 5.90 | 0.087 | 14.2 | E |
+| ss | fast quarter | 2, fast rail | 397.6 | 1.81 | 0.100 | 16.5 | A |
 | ss | slow quarter | 0, fast quarter | 279.7 | 4.32 | 0.137 | 22.9 | C |
 | ff | fast quarter | 12, fast rail | 437.0 | 0.67 | 0.175 | 30.1 | A |
 | ff | slow quarter | 6, fast quarter | 297.2 | 1.95 | 0.258 | 46.6 | D |
 
 Runs, each with the PFD and charge pump as they stood in the working tree at the time:
 
-- A: `signoff sim signoff/tomtapline.toml loop --corner CORNER` on commit e7095b9, with
-  the PI that takes the band code.
+- A: `signoff sim signoff/tomtapline.toml loop --corner CORNER` on the tree that commits
+  6b3e4bc and ac8404b then recorded (the PFD with matched input squarers, the
+  replica-biased charge pump, the PI that takes the band code).
 - B: `python3 benches/loop.py --corner tt --quarters slow`, before the PI took the band
   code.
 - C: `python3 benches/loop.py --corner ss --quarters slow`, on commit 9905205 with an
   earlier PFD and charge pump.
 - D: `python3 benches/loop.py --corner ff --quarters slow`, the tree of A.
-- E: as A at ss, before the PI took the band code.
 
 ## What the runs show
 
-Only tt keeps both ends inside 12 to 30 MHz, and there the slow quarter point (run B)
-is at the limit. At ss the bandwidth moves by 1.6 to 1 (14.2 to 22.9 MHz), the lower end
-at the fast quarter point, where the starving devices' gm/I is lowest. At ff the fast
-quarter point sits at the limit (30.1 MHz) and the slow quarter point far above it
-(46.6 MHz, run D). Over the six runs the bandwidth spans 14.2 to 46.6 MHz, 3.3 to 1,
-against the stretch goal of 1.5 to 1. The lock error stays under 2 ps where the PFD and
-charge pump are balanced (tt, ff) and reaches 4 to 6 ps at ss, where the loop settles
-with the line 3 to 5 ps early.
+Only ss keeps both ends inside 12 to 30 MHz: the bandwidth moves by 1.4 to 1 there (16.5
+to 22.9 MHz), the lower end at the fast quarter point, where the starving devices' gm/I
+is lowest. At tt the slow quarter point (run B) lies just over the limit (30.3 MHz). At
+ff the fast quarter point sits at the limit (30.1 MHz) and the slow quarter point far
+above it (46.6 MHz, run D). Over the six runs the bandwidth spans 16.5 to 46.6 MHz, 2.8
+to 1, against the stretch goal of 1.5 to 1. The lock error stays under 2 ps in every run
+on the latest PFD and charge pump, and reached 4.3 ps in run C, whose PFD and charge pump
+left the line 3.4 ps early at ss.
 
 The step responses are not first order. The first cycle after the step removes less of
 the error than the later ones: at tt 10 % against about 20 %, and at the ff slow quarter

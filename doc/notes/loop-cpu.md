@@ -10,6 +10,7 @@ other simulation jobs. The architecture gives the bench 12 CPU-minutes a corner.
 | ss, the same | 2, fast rail, 4 held cycles | 80.2 ns, 65 cycles | 17,179 | 1,930 s |
 | ff, the same | 12, fast rail | 51.2 ns, 39 cycles | 10,953 | 1,276 s |
 | tt, `signoff sim` (run A of `doc/r7.md`) | 5, fast rail | 55.2 ns, 43 cycles | 11,813 | 1,465 s |
+| ss, the same, 4 held cycles | 2, fast rail | 75.2 ns, 60 cycles | 16,104 | 1,798 s |
 | ff, the same | 12, fast rail | 50.2 ns, 38 cycles | 10,738 | 1,400 s |
 
 Besides the lock run, the line probes and block decks of the `signoff sim` runs simulated
