@@ -8,6 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lib.cpu import cpu_seconds  # noqa: E402
+from lib.waves import as_file  # noqa: E402
 
 ROOT = os.getcwd()
 Q_FAST, Q_SLOW = 0.425, 0.275    # V, the quarter points, fast first
@@ -37,16 +38,6 @@ def env(name):
     if v is None:
         die(f"${name} is not set (run under signoff)")
     return v
-
-
-def as_file(value, out, name):
-    """$SIGNOFF_HEADER / $SIGNOFF_NETLIST: a path, or else the text itself."""
-    if os.path.isfile(value):
-        return os.path.abspath(value)
-    path = os.path.join(out, name)
-    with open(path, "w") as f:
-        f.write(value)
-    return path
 
 
 # figure arithmetic

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 CONFIG = "signoff/tomtapline.toml"
 
@@ -53,26 +54,65 @@ def run_case(bench, case):
     return rows
 
 
+def tree():
+    """The commit the benches ran on, marked when the working tree differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                          text=True, check=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True, check=True).stdout.strip()
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def kept_rows(path, benches):
+    """Table rows of an earlier record for the benches not run now."""
+    if not os.path.exists(path):
+        return []
+    rows = []
+    for line in open(path).read().splitlines():
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if line.startswith("| ") and len(cells) == 7 and cells[0] in BENCHES \
+                and cells[0] not in benches:
+            rows.append(line)
+    return rows
+
+
 def main():
-    benches = sys.argv[1:] or list(BENCHES)
-    lines = ["# Corner crossings", "",
-             "Each block's shortest bench, run once by `make crossings` at the crossings "
-             "that the specification's ranges allow beyond the corners of the sign-off. "
-             "Figures are from the schematic; each cell is that run's verdict and figure.", "",
-             "| bench | blocks | crossing | row | verdict | figure |",
-             "|---|---|---|---|---|---|"]
+    args = sys.argv[1:]
+    jobs = 1
+    if args[:1] == ["-j"]:
+        jobs, args = int(args[1]), args[2:]
+    benches = args or list(BENCHES)
+    for b in benches:
+        if b not in BENCHES:
+            sys.exit(f"crossings: unknown bench {b}")
+    path = "doc/crossings.md"
+    rows = kept_rows(path, benches)
+    commit = tree()
     misses = 0
-    for bench in benches:
-        for case in CASES:
-            for row, verdict, rest in run_case(bench, case):
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = [(b, c, pool.submit(run_case, b, c)) for b in benches for c in CASES]
+        for bench, case, run in runs:
+            for row, verdict, rest in run.result():
                 misses += verdict != "met"
-                lines.append(f"| {bench} | {BENCHES.get(bench, '')} | {case[3]} | {row} | "
-                             f"{verdict} | {rest.replace('|', '/')} |")
-    lines += ["", f"Rows not met: {misses}."]
+                rows.append(f"| {bench} | {BENCHES[bench]} | {case[3]} | {row} | "
+                            f"{verdict} | {rest.replace('|', '/')} | {commit} |")
+    order = list(BENCHES)
+    rows.sort(key=lambda r: order.index(r.strip("|").split("|")[0].strip()))
+    total = sum(r.split("|")[5].strip() != "met" for r in rows)
+    lines = ["# Corner crossings", "",
+             "Each block's shortest bench, run once by `make crossings` "
+             "(`python3 benches/crossings.py [-j N] [BENCH ...]`) at the crossings that the "
+             "specification's ranges allow beyond the corners of the sign-off. Figures are "
+             "from the schematic; each cell is that run's verdict and figure, and the last "
+             "column the commit the bench ran on. Benches not in the table have not been "
+             "run at the crossings.", "",
+             "| bench | blocks | crossing | row | verdict | figure | run on |",
+             "|---|---|---|---|---|---|---|"] + rows
+    lines += ["", f"Rows not met: {total}."]
     os.makedirs("doc", exist_ok=True)
-    with open("doc/crossings.md", "w") as f:
+    with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
-    print(f"# crossings: {misses} rows not met; written to doc/crossings.md")
+    print(f"# crossings: {misses} rows not met in this run; written to {path}")
 
 
 if __name__ == "__main__":

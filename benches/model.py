@@ -15,6 +15,7 @@ sys.path.insert(0, ROOT)
 from lib import blockfig  # noqa: E402
 from lib.blockfig import BlockError, say  # noqa: E402
 from lib.cpu import cpu_seconds  # noqa: E402
+from lib.waves import as_file  # noqa: E402
 from model import dll, edges, lms  # noqa: E402
 
 KIT_CELLS = ["DFFASRHQNx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R",
@@ -51,16 +52,6 @@ class Runner:
         if p.returncode != 0 or bad:
             raise BlockError(f"ngspice failed in {name}: " + "; ".join(bad[:3]))
         return log
-
-
-def as_file(value, folder, name):
-    """$SIGNOFF_HEADER / $SIGNOFF_NETLIST: a path, or else the text itself."""
-    if os.path.isfile(value):
-        return os.path.abspath(value)
-    path = os.path.join(folder, name)
-    with open(path, "w") as f:
-        f.write(value)
-    return path
 
 
 def setup(args):

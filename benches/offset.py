@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lib.cpu import cpu_seconds  # noqa: E402
+from lib.waves import crossings, time_nonneg  # noqa: E402,F401
 
 BANDS = (0, 15)                  # fastest and slowest band
 DELAY_BANDS = (0, 8, 15)         # bands whose stage delay is measured
@@ -32,17 +33,6 @@ class BenchError(Exception):
 
 # --- figure arithmetic --------------------------------------------------------------
 
-def crossings(t, v, level, rising=True):
-    """Times at which v crosses level, linearly interpolated."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float) - level
-    if rising:
-        k = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
-    else:
-        k = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
-    return t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
-
-
 def charge(t, i, a, b):
     """Integral of i over [a, b], trapezoidal on the simulator's own points."""
     t = np.asarray(t, dtype=float)
@@ -61,14 +51,7 @@ def both_high(t, x, y, level, a, b):
     k = (t > a) & (t < b)
     tt = np.concatenate(([a], t[k], [b]))
     hi = np.minimum(np.interp(tt, t, x), np.interp(tt, t, y)) - level
-    total = 0.0
-    for j in range(len(tt) - 1):
-        h0, h1, dt = hi[j], hi[j + 1], tt[j + 1] - tt[j]
-        if h0 >= 0 and h1 >= 0:
-            total += dt
-        elif h0 >= 0 or h1 >= 0:
-            total += dt * max(h0, h1) / abs(h1 - h0)
-    return total
+    return time_nonneg(tt, hi)
 
 
 def zero_phase(phases, charges):

@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lib.cpu import cpu_seconds  # noqa: E402
+from lib.waves import time_nonneg  # noqa: E402
 from offset import (EDGE, SOURCE, Bench, BenchError, crossings, levels,  # noqa: E402
                     pulse_pwl, read_data, read_op)
 
@@ -34,14 +35,7 @@ def time_high(t, v, level, a, b):
     k = (t > a) & (t < b)
     tt = np.concatenate(([a], t[k], [b]))
     hi = np.interp(tt, t, v) - level
-    total = 0.0
-    for j in range(len(tt) - 1):
-        h0, h1, dt = hi[j], hi[j + 1], tt[j + 1] - tt[j]
-        if h0 >= 0 and h1 >= 0:
-            total += dt
-        elif h0 >= 0 or h1 >= 0:
-            total += dt * max(h0, h1) / abs(h1 - h0)
-    return total
+    return time_nonneg(tt, hi)
 
 
 def high_at(t, v, level, at):

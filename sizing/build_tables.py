@@ -25,8 +25,8 @@ TABLES = os.path.join(HERE, "tables")
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 import kit  # noqa: E402  (model paths and the ngspice start-up file)
 
-VDD = 0.70
-MODEL_FILE = os.path.join(kit.PDK, "asap7/models/ngspice", kit.MODELS["tt"])
+VDD = kit.CORNERS["tt"]["vdd"]     # the typical corner of the locked limits
+MODEL_FILE = os.path.join(kit.pdk_root(), "asap7/models/ngspice", kit.MODELS[kit.CORNERS["tt"]["process"]])
 
 FLAVOURS = ["nmos_rvt", "pmos_rvt", "nmos_lvt", "pmos_lvt", "nmos_slvt", "pmos_slvt"]
 NFINS = range(1, 9)
