@@ -14,6 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 from lib import kit  # noqa: E402
 from lib.cpu import cpu_seconds  # noqa: E402
+from lib.waves import as_file  # noqa: E402
 from model import dll, noise  # noqa: E402
 
 T = 1e-9                # reference period at lock
@@ -49,16 +50,18 @@ MEMORY_TOL = 0.1e-12    # s, a second cycle this far from the settled one marks 
 # Switching nodes of each block on the path of a rising tap edge: (node, kicks, group).
 # Inputs are held at their waveform at every bias point, as are `held` nodes and the
 # switching nodes left out here because they move an edge by next to nothing (hand runs
-# with 5 kicks each, ss: the PI's a1 0.06 ps and ea 0.02 ps, refbuf's rline 0.01 ps).
+# with 5 kicks each, ss: refbuf's rline 0.01 ps). The PI's edge runs n1, ea (the A edge,
+# which also starts the B stage), s1 (B's starved stage), eb, mix and out; every one of
+# them is kicked.
 COMB_INNER = ([f"q{k}" for k in range(8)] + [f"r{k}" for k in (1, 3, 5, 7)]
               + [f"w{m}" for m in range(4)] + ["x01", "x23", "y", "z1", "z2", "xroot.n_m0_d"])
+PI_NODES = [("n1", 3, "edge"), ("ea", 3, "edge"), ("s1", 5, "edge"), ("eb", 3, "edge"),
+            ("mix", 9, "edge"), ("out", 3, "edge")]
 BLOCKS = {
     "refbuf": dict(inputs=["ref_in"], held=["en", "rline"],
                    nodes=[("n1", 3, "edge"), ("n2", 3, "edge"), ("lb", 3, "edge")]),
     "dl_stage": dict(inputs=["in"], held=[], nodes=[("mid", 7, "edge"), ("out", 5, "edge")]),
-    "pi": dict(inputs=["in"], held=["a1", "ea"],
-               nodes=[("n1", 3, "edge"), ("s1", 5, "edge"), ("eb", 3, "edge"),
-                      ("mix", 9, "edge"), ("o1", 5, "edge"), ("out", 3, "edge")]),
+    "pi": dict(inputs=["in"], held=[], nodes=PI_NODES),
     # a rising output edge through window m (from p2m), a falling one (from p2m+1); the
     # four windows are alike, so each node kind is kicked in all of them
     "combiner": dict(inputs=[f"p{k}" for k in range(8)], held=COMB_INNER + ["clk_out"],
@@ -107,8 +110,8 @@ class Bench:
         self.dir = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build/jitter", corner)
         os.makedirs(self.dir, exist_ok=True)
         if os.environ.get("SIGNOFF_HEADER"):
-            self.header = as_path(os.environ["SIGNOFF_HEADER"], self.dir, "header.spice")
-            self.netlist = as_path(os.environ["SIGNOFF_NETLIST"], self.dir, "cells.spice")
+            self.header = as_file(os.environ["SIGNOFF_HEADER"], self.dir, "header.spice")
+            self.netlist = as_file(os.environ["SIGNOFF_NETLIST"], self.dir, "cells.spice")
             vdd = os.environ.get("SIGNOFF_VDD")
             if not vdd:
                 die("$SIGNOFF_VDD is not set")
@@ -133,6 +136,13 @@ class Bench:
         self.cpu = {}
         for cell in CELLS:
             self.ports(cell)
+        # each block's input load as the netlist gives it: the tap drives a PI and the
+        # next stage, the PI drives the combiner
+        self.loads = {"pi": input_load(self.text, "pi", "in"),
+                      "dl_stage": input_load(self.text, "dl_stage", "in"),
+                      "combiner": input_load(self.text, "combiner", "p0")}
+        say("input loads: " + "; ".join(
+            f"{c} " + ", ".join(f"{m} {n}" for _, _, m, n, _ in d) for c, d in self.loads.items()))
 
     def ports(self, cell):
         m = re.search(r"(?im)^\.subckt\s+%s\s+(.*(?:\n\+.*)*)" % re.escape(cell), self.text)
@@ -153,23 +163,42 @@ class Bench:
                 die(f"{cell}: port {p} is not connected by the bench")
         return f"{name} {' '.join(nets)} {cell}"
 
-    def run(self, name, body):
-        """Run a deck; any error, abort or missing output fails the bench."""
-        path = os.path.join(self.dir, name + ".sp")
-        with open(path, "w") as f:
+    def ngspice(self, name, body):
+        """One deck: (exit code, log); its CPU seconds add up in self.cpu (a rerun to its first)."""
+        with open(os.path.join(self.dir, name + ".sp"), "w") as f:
             f.write(f"jitter bench: {name}\n.include {self.header}\n.include {self.netlist}\n"
                     f"{body}\n.end\n")
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.dir,
                            capture_output=True, text=True)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)
+        self.cpu[name] = self.cpu.get(name, 0.0) + (after.ru_utime + after.ru_stime
+                                                    - before.ru_utime - before.ru_stime)
         log = p.stdout + p.stderr
         with open(os.path.join(self.dir, name + ".log"), "w") as f:
             f.write(log)
+        return p.returncode, log
+
+    def run(self, name, body):
+        """Run a deck; any error, abort or missing output fails the bench. A transient
+        whose operating point is not found from the plain start (the reworked PI's decks,
+        doc/notes/jitter-pi-operating-point.md) is run once more with every node's DC
+        operating point, from an `op` of the same circuit, as its .nodeset: a start
+        point only, the transient still solves its own."""
+        code, log = self.ngspice(name, body)
         bad = log_errors(log)
-        if p.returncode != 0 or bad:
-            die(f"ngspice failed in {name}: " + "; ".join(bad[:4] or [f"exit {p.returncode}"]))
+        if bad and "\ntran " in body and OP_FAILED.search(log):
+            circuit = body[:body.index(".control")]
+            code, op_log = self.ngspice(name + "_op", circuit + ".control\nop\nprint all\n.endc")
+            if code != 0 or log_errors(op_log):
+                die(f"no operating point for {name}: "
+                    + "; ".join(log_errors(op_log)[:4] or [f"exit {code}"]))
+            say(f"{name}: no operating point from the plain start; run again from the "
+                f"DC operating point as .nodeset")
+            code, log = self.ngspice(name, nodeset(op_values(op_log)) + "\n" + body)
+            bad = log_errors(log)
+        if code != 0 or bad:
+            die(f"ngspice failed in {name}: " + "; ".join(bad[:4] or [f"exit {code}"]))
         return log
 
     def wave(self, name, t_stop):
@@ -179,14 +208,24 @@ class Bench:
         return data
 
 
-def as_path(value, out, name):
-    """$SIGNOFF_HEADER / $SIGNOFF_NETLIST: a path, or else the text itself."""
-    if os.path.isfile(value):
-        return os.path.abspath(value)
-    path = os.path.join(out, name)
-    with open(path, "w") as f:
-        f.write(value)
-    return path
+OP_FAILED = re.compile(r"(?i)transient op failed|operating point could not be simulated")
+
+
+def op_values(log):
+    """Node voltages printed by `print all` after `op`: device-internal nodes and branch
+    currents left out. None found fails."""
+    out = {}
+    for m in re.finditer(r"(?m)^([A-Za-z0-9_.]+)\s+=\s+([-+0-9.eE]+)\s*$", log):
+        out[m.group(1)] = float(m.group(2))
+    if not out:
+        die("the operating point printed no node voltage")
+    return out
+
+
+def nodeset(values, per_line=6):
+    items = [f"v({n})={v:.6g}" for n, v in values.items()]
+    return "\n".join((".nodeset " if i == 0 else "+ ") + " ".join(items[i:i + per_line])
+                     for i in range(0, len(items), per_line))
 
 
 def log_errors(log):
@@ -311,18 +350,71 @@ def clock(name, node, vdd, n, delay=0.0):
             f"R{name} {name}_s {node} {{{RSRC}*res_scale}}")
 
 
-def pi_input_load(name, node):
-    """A tap's PI input: the PI's own input inverter, nfin=2/2 (spice/pi.sp)."""
-    return "\n".join([dev(f"Nni{name}", f"ld{name}", node, "vss", "vss", "nmos_rvt", 2),
-                      dev(f"Npi{name}", f"ld{name}", node, "vdd", "vdd", "pmos_rvt", 2),
-                      f"Cld{name} ld{name} vss {{0.15f*wire_scale*cap_scale}}"])
+def subckt_lines(text, cell):
+    """The device and instance lines of a cell in the netlist, continuations joined and
+    comments cut; a cell that is not there fails."""
+    m = re.search(r"(?ims)^\.subckt\s+%s\s.*?^\.ends" % re.escape(cell), text)
+    if not m:
+        die(f"cell {cell} is not in the netlist")
+    body = re.sub(r"\n\+", " ", m.group(0)).splitlines()[1:-1]
+    return [l.split("$")[0].split() for l in body if l.strip() and l.strip()[0] not in "*."]
 
 
-def stage_input_load(name, node):
-    """The next stage's input pair (dl_stage's Npi1 / Nni1)."""
-    return "\n".join([dev(f"Nnx{name}", f"nx{name}", node, "vss", "vss", "nmos_rvt", 8),
-                      dev(f"Npx{name}", f"nx{name}", node, "vdd", "vdd", "pmos_lvt", 8),
-                      f"Cnx{name} nx{name} vss {{0.15f*wire_scale*cap_scale}}"])
+def cell_nodes(text, cell):
+    """Every net of a cell: its ports and the terminals of its devices and instances."""
+    nets = set(p.lower() for p in re.search(
+        r"(?im)^\.subckt\s+%s\s+(.*)" % re.escape(cell),
+        re.sub(r"\n\+", " ", text)).group(1).split())
+    for w in subckt_lines(text, cell):
+        kind = w[0][0].upper()
+        if kind == "N":
+            nets.update(x.lower() for x in w[1:5])
+        elif kind in "RCLVIBE":
+            nets.update(x.lower() for x in w[1:3])
+        elif kind == "X":
+            nets.update(x.lower() for x in w[1:-1] if "=" not in x)
+    return nets
+
+
+def missing_nodes(text, cell, names):
+    """The names that are not nets of the cell."""
+    nets = cell_nodes(text, cell)
+    return [n for n in names if n.lower() not in nets]
+
+
+def input_load(text, cell, port):
+    """The devices of a cell whose gate is its port, from the netlist: (name, rail,
+    model, nfin, l). The bench copies them as that cell's input load (load_lines)."""
+    lines = []
+    for w in subckt_lines(text, cell):
+        if w[0][0].upper() != "N" or len(w) < 6 or w[2].lower() != port:
+            continue
+        par = dict(x.lower().split("=", 1) for x in w[6:] if "=" in x)
+        if "nfin" not in par or "l" not in par:
+            die(f"{cell}: device {w[0]} on {port} has no nfin or l")
+        rail = "vdd" if w[5].lower().startswith("p") else "vss"
+        lines.append((w[0], rail, w[5], int(float(par["nfin"])), par["l"]))
+    if not lines:
+        die(f"{cell}: no device has its gate on {port}")
+    return lines
+
+
+def load_lines(devices, tag, node, drain):
+    """Input devices on node: same model, fins and length, drains on `drain` with its
+    wire load, sources and bulks on their rails, the junction rule."""
+    return "\n".join([dev(f"N{tag}{name}", drain, node, rail, rail, model, nfin, l)
+                      for name, rail, model, nfin, l in devices]
+                     + [f"C{tag}{drain} {drain} vss {{0.15f*wire_scale*cap_scale}}"])
+
+
+def pi_input_load(b, name, node):
+    """A tap's PI input: the PI's devices on its `in` port (spice/pi.sp)."""
+    return load_lines(b.loads["pi"], f"li{name}", node, f"ld{name}")
+
+
+def stage_input_load(b, name, node):
+    """The next stage's input pair: dl_stage's devices on its `in` port."""
+    return load_lines(b.loads["dl_stage"], f"lx{name}", node, f"nx{name}")
 
 
 def band_levels(band, vdd):
@@ -343,14 +435,14 @@ def line_circuit(b, vdd, bias_lines):
     test is x2 (t1 -> t2), the next stage x3 loads it."""
     s = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", bias_lines, level("gate", "gate", 0),
          b.inst("Xrb", "refbuf", ref_in="ref_in", gate="gate", ref="ref", rline="t0"),
-         pi_input_load("r", "ref")]
+         pi_input_load(b, "r", "ref")]
     for k in range(3):
         s.append(b.inst(f"X{k + 1}", "dl_stage", **{"in": f"t{k}", "out": f"t{k + 1}",
                                                   "vbn": "vbn", "vbp": "vbp", "b0": "b0",
                                                   "b1": "b1", "b2": "b2", "b3": "b3"}))
     for k in range(4):
-        s.append(pi_input_load(f"t{k}", f"t{k}"))
-    s.append(stage_input_load("t3", "t3"))
+        s.append(pi_input_load(b, f"t{k}", f"t{k}"))
+    s.append(stage_input_load(b, "t3", "t3"))
     return "\n".join(s)
 
 
@@ -464,6 +556,13 @@ class KickDeck:
         self.events, self.blocks, self.vectors = events, blocks, vectors
         self.ref_cycles, self.warm, self.node = ref_cycles, warm, node
         self.entries = []       # one a node kind and group
+        # a node the block does not have fails here, before any run
+        for block, (prefix, vec) in blocks.items():
+            inner = [v[len(prefix) + 3:-1] for v in vec.values()
+                     if v.lower().startswith(f"v({prefix.lower()}.")]
+            gone = missing_nodes(b.text, block, [n for n in inner if "." not in n])
+            if gone:
+                die(f"{name} deck: {block} has no node {', '.join(gone)}")
 
     def event_edges(self, w, n):
         """(input, output) crossing of every event in every cycle: the output is the
@@ -701,7 +800,7 @@ def line_sensitivity(deck, lock):
 
 def pi_deck(b, lock):
     vdd = b.vdd
-    names = ["n1", "a1", "ea", "s1", "eb", "mix", "o1"]
+    names = [n for n, _, _ in BLOCKS["pi"]["nodes"] if n != "out"]   # out is the port p
 
     def circuit(kicks, n, stepped=False):
         times = [T0 + (k - 0.4) * T for k in range(1, n)]
@@ -717,14 +816,12 @@ def pi_deck(b, lock):
              b.inst("X1", "dl_stage", **{"in": "ref_in", "out": "t1", "vbn": "vbn",
                                          "vbp": "vbp", "b0": "b0", "b1": "b1", "b2": "b2",
                                          "b3": "b3"}),
-             stage_input_load("t1", "t1"),
+             stage_input_load(b, "t1", "t1"),
              b.inst("Xp", "pi", **{"in": "t1", "out": "p", "vbn": "vbn", "vbp": "vbp",
                                    **{f"c{i}": f"c{i}" for i in range(8)},
                                    **{f"b{i}": f"b{i}" for i in range(4)}}),
-             # the combiner's input inverter (spice/combiner.sp), nfin=4/4
-             dev("Nnl", "ld", "p", "vss", "vss", "nmos_rvt", 4),
-             dev("Npl", "ld", "p", "vdd", "vdd", "pmos_rvt", 4),
-             "Cld ld vss {0.15f*wire_scale*cap_scale}"]
+             # the combiner's input inverter (its devices on p0)
+             load_lines(b.loads["combiner"], "lc", "p", "ld")]
         return "\n".join(s + kicks)
 
     vec = {"in": "v(t1)", "out": "v(p)", **{n: f"v(xp.{n})" for n in names}}

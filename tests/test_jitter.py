@@ -108,3 +108,112 @@ def test_log_errors_catch_failed_runs():
     for bad in ("Error: no such vector v(xb.mix)", "doAnalyses: TRAN:  Timestep too small",
                 "run simulation(s) aborted", "Error on line 42"):
         assert jitter.log_errors(ok + bad + "\n")
+
+
+NET = """* two cells
+.subckt stage in out vbn vdd vss
+Np1 mid in sp vdd pmos_slvt nfin=6 l=21n asej=5508a  $ switch
+Nn1 mid in sn vss nmos_slvt nfin=6
++ l=21n
+Nn2 out mid vss vss nmos_rvt nfin=3 l=42n
+Cm mid vss 1f
+.ends stage
+.subckt other in out vdd vss
+Xa in out vdd vss stage
+.ends other
+"""
+
+
+def test_input_load_takes_the_gates_on_the_port():
+    got = jitter.input_load(NET, "stage", "in")
+    assert got == [("Np1", "vdd", "pmos_slvt", 6, "21n"), ("Nn1", "vss", "nmos_slvt", 6, "21n")]
+    lines = jitter.load_lines(got, "lx", "t1", "nx").splitlines()
+    assert lines[0].split()[:8] == ["NlxNp1", "nx", "t1", "vdd", "vdd", "pmos_slvt",
+                                    "nfin=6", "l=21n"]
+    assert "asej=5508a" in lines[0] and "pdej=570n" in lines[1]      # the junction rule
+    assert lines[-1].startswith("Clxnx nx vss")
+    with pytest.raises(SystemExit):
+        jitter.input_load(NET, "stage", "vbn")                       # nothing on that gate
+    with pytest.raises(SystemExit):
+        jitter.input_load(NET, "nocell", "in")
+
+
+def test_missing_nodes_of_a_cell():
+    assert jitter.missing_nodes(NET, "stage", ["mid", "sn", "out", "in"]) == []
+    assert jitter.missing_nodes(NET, "stage", ["mid", "a1", "o1"]) == ["a1", "o1"]
+    assert jitter.missing_nodes(NET, "other", ["in", "xa"]) == ["xa"]
+
+
+def test_pi_nodes_are_in_the_reworked_pi():
+    """Every kicked PI node is a net of spice/pi.sp; the first cut's a1 and o1 are not."""
+    import os
+    text = open(os.path.join(os.path.dirname(__file__), "..", "spice", "pi.sp")).read()
+    kicked = [n for n, _, _ in jitter.BLOCKS["pi"]["nodes"]]
+    assert jitter.missing_nodes(text, "pi", kicked) == []
+    assert "mix" in kicked and "out" in kicked
+    assert jitter.missing_nodes(text, "pi", ["a1", "o1"]) == ["a1", "o1"]
+
+
+def test_a_deck_with_a_node_the_block_lacks_fails():
+    class B:
+        text = NET
+    ok = jitter.KickDeck(B(), "s", None, events={}, blocks={"stage": ("xs", {
+        "in": "v(t1)", "mid": "v(xs.mid)"})}, vectors=[])
+    assert ok.entries == []
+    with pytest.raises(SystemExit):
+        jitter.KickDeck(B(), "s", None, events={}, blocks={"stage": ("xs", {
+            "mid": "v(xs.mid)", "a1": "v(xs.a1)"})}, vectors=[])
+
+
+def test_operating_point_as_nodeset():
+    log = ("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+           "b0 = 7.349999e-01\nxp.mix = 7.349914e-01\nn.x1.nhm0#t = 7.349328e-01\n"
+           "vdd#branch = -1.234e-05\nvbn = 4.617760e-01\nNo. of Data Rows : 1\n")
+    got = jitter.op_values(log)
+    assert got == {"b0": 0.7349999, "xp.mix": 0.7349914, "vbn": 0.461776}
+    text = jitter.nodeset(got, per_line=2)
+    assert text.splitlines() == [".nodeset v(b0)=0.735 v(xp.mix)=0.734991", "+ v(vbn)=0.461776"]
+    with pytest.raises(SystemExit):
+        jitter.op_values("Error: no convergence\n")
+    assert jitter.OP_FAILED.search("Error: Transient op failed, timestep too small")
+    assert not jitter.OP_FAILED.search("doAnalyses: TRAN:  Timestep too small; time = 4.8e-10")
+
+
+def scripted_bench(logs):
+    """A Bench whose ngspice answers from a list of (code, log) and records its decks."""
+    b = jitter.Bench.__new__(jitter.Bench)
+    b.decks = []
+
+    def ngspice(name, body):
+        b.decks.append((name, body))
+        return logs.pop(0)
+    b.ngspice = ngspice
+    return b
+
+
+BODY = "V1 a 0 1\n.options method=trap\n.control\ntran 1p 1n 0 5p\n.endc"
+OP_FAIL_LOG = (0, "Error: Transient op failed, timestep too small\n"
+                  "Error: The operating point could not be simulated successfully.\n")
+
+
+def test_transient_without_operating_point_reruns_from_the_op():
+    b = scripted_bench([OP_FAIL_LOG, (0, "a = 1.000000e+00\nxp.mix = 7.0e-01\n"),
+                        (0, "No. of Data Rows : 222\n")])
+    assert "222" in b.run("pi_ref", BODY)
+    names = [n for n, _ in b.decks]
+    assert names == ["pi_ref", "pi_ref_op", "pi_ref"]
+    assert b.decks[1][1].endswith(".control\nop\nprint all\n.endc")
+    assert b.decks[2][1].startswith(".nodeset v(a)=1 v(xp.mix)=0.7\n") and BODY in b.decks[2][1]
+
+
+def test_no_operating_point_at_all_fails():
+    b = scripted_bench([OP_FAIL_LOG, (0, "Error: no convergence in op\n")])
+    with pytest.raises(SystemExit):
+        b.run("pi_ref", BODY)
+    b = scripted_bench([OP_FAIL_LOG, (0, "a = 1.0\n"), OP_FAIL_LOG])       # rerun fails too
+    with pytest.raises(SystemExit):
+        b.run("pi_ref", BODY)
+    b = scripted_bench([(0, "Error: no such vector v(xp.a1)\n")])          # no retry for this
+    with pytest.raises(SystemExit):
+        b.run("pi_ref", BODY)
+    assert len(b.decks) == 1

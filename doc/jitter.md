@@ -32,7 +32,7 @@ noise is counted once, on its own (below).
 | deck | blocks | edge measured | nodes kicked |
 |---|---|---|---|
 | line | `refbuf`, three `dl_stage` (the middle one kicked), a PI input inverter on every tap | t3 rising | refbuf n1, n2, lb; dl_stage mid, out |
-| pi | a `dl_stage` driving the tap, `pi` at code 128, the combiner's input inverter | PI output rising | n1, s1, eb, mix, o1, out |
+| pi | a `dl_stage` driving the tap and the next stage's input pair, `pi` at code 128, the combiner's input inverter | PI output rising | n1, ea, s1, eb, mix, out |
 | comb | `combiner` with its eight inputs T/8 apart, that is the 4 GHz clock | clk_out rising and falling | the nodes of a rising and of a falling output edge, in all four windows |
 
 In one transient per deck, each kicked cycle carries one small charge at one node, a
@@ -42,13 +42,24 @@ the sensitivity h(tau) at the kick's time tau from the node's crossing. Each nod
 to 9 kicks, from 1.6 of its transition time before its crossing to 1.2 after it, or to
 the end of the next node's transition, spaced closer near the crossing; a deck takes 21
 to 53 kicks. Against hand runs with 17 to 29 evenly spaced kicks a node at tt and ss,
-this spacing put the line's and the PI's variance within 3 %. The PI's a1 and ea and the
-refbuf's rline are not kicked: in those hand runs they moved the edge by 0.06 ps or
-less. Behavioural kicks set no breakpoint, so the time grid is the same in every cycle
-(`doc/notes/jitter-kick-breakpoints.md`). A deck whose second cycle still differs from
-its settled one by more than 0.1 ps carries part of an edge into the next cycle: it is
-kicked every other cycle, and the cycle after each kick gives the sensitivity of the
-next edge, which is added. This happens to the PI at ss.
+this spacing put the line's and the first-cut PI's variance within 3 % (not repeated on
+the reworked PI). The refbuf's rline is not kicked: in those hand runs it moved the edge
+by 0.01 ps. The PI's edge runs from its input inverter (n1) to the A edge (ea), which
+switches the A cells and starts the starved B stage (s1), the B edge (eb), the mix node
+and the output inverter (out); all six are kicked. Behavioural kicks set no breakpoint,
+so the time grid is the same in every cycle (`doc/notes/jitter-kick-breakpoints.md`). A
+deck whose second cycle still differs from its settled one by more than 0.1 ps carries
+part of an edge into the next cycle: it is kicked every other cycle, and the cycle after
+each kick gives the sensitivity of the next edge, which is added. The first-cut PI did
+this at ss; the reworked PI's mix node settles within its cycle at every corner.
+
+The loads on a tap (the PI's input inverter and the next stage's input pair) and on the
+PI's output (the combiner's input inverter) are copied from the netlist's devices on
+those ports, so they follow the blocks. Every deck checks that the nodes it kicks and
+probes are nets of their cell before it runs, and stops naming any that is missing
+(`doc/notes/jitter-pi-nodes.md`). A transient whose operating point ngspice does not find
+from its plain start (the PI decks at ff) is run once more from a `.nodeset` of the DC
+operating point of the same circuit (`doc/notes/jitter-pi-operating-point.md`).
 
 ### Noise at the bias points
 
@@ -112,19 +123,19 @@ clock root) and `rj_cp_ps` (charge pump and the bias block's noise on the line's
 - The noise at each instant is that of the quasi-static operating point with the nodes
   held at their voltages at that instant; capacitive currents are left out of it.
 - The thermal noise into a node is taken as white up to the edge's bandwidth. At the
-  PI's mix node, the largest source, the density is flat from 1 MHz to 1 GHz and falls
-  by about 4 at 10 GHz (tt).
+  first-cut PI's mix node the density was flat from 1 MHz to 1 GHz and fell by about 4
+  at 10 GHz (tt); not rechecked on the reworked PI.
 - All devices at a node are taken as one flicker source, which overstates flicker when
   different devices dominate at different instants. Every node's flicker corner is
-  under 400 kHz, below the band's 1 MHz, so flicker adds little.
+  under 400 kHz, below the band's 1 MHz, except the PI's ea (0.66 MHz at tt, 1.06 MHz at
+  ff), whose white share is under 0.1 ps; flicker adds little.
 - The pump's up/dn overlap is taken as 40 ps, the limit of the project's `pfd_overlap`
   row, and not simulated here (a PFD transient costs 12 to 20 CPU-seconds); the pump's
   share scales with it and is 0.2 ps or less at tap 7.
-- The PI is taken at code 128 only. Its sensitivity there depends steeply on where its
-  mix node crosses against the instant its second cell switches on: at tt a change of
-  0.5 mV on vbn and vbp (the difference between two lock estimates 2 mV of vctrl apart)
-  moved the mix node's largest edge shift by 25 % (2.34 against 1.88 ps for the same
-  kick). Figures of the PI can move by that much with the lock point.
+- The PI is taken at code 128 only. On the first-cut PI its sensitivity there depended
+  steeply on where the mix node crossed against the instant its second cell switched on
+  (at tt 0.5 mV on vbn and vbp moved the mix node's largest edge shift by 25 %); not
+  rechecked on the reworked PI.
 - The loop's correction is applied to each edge's own averaging window; it matters only
   below a few times the loop bandwidth, where every window is flat.
 - The bias block's noise is taken as fully correlated between the stages and the PIs.
@@ -133,44 +144,58 @@ clock root) and `rj_cp_ps` (charge pump and the bias block's noise on the line's
   left out.
 - The combiner's and refbuf's nodes switch in 10 to 20 ps and get three kicks each, a
   coarse sampling of their sensitivity. Together they are under 1 % of the variance.
-- The estimate moves by a few percent with the kick sampling; at ss, where it sits at
-  the limit, versions of this bench with other kick spacings gave 3.98 to 4.46 ps.
+- The estimate moves by a few percent with the kick sampling: on the first-cut PI at
+  ss, versions of this bench with other kick spacings gave 3.98 to 4.46 ps.
 
 ## Results
 
-Runs of `signoff sim` on the bench at each corner, on the tree of 2026-12-20 (commit
-30009b9, with the charge pump and PFD then being changed), with `cp` added to the bench's
-cells in a copy of the configuration (schematic, estimate). Figures are ps rms, 1 MHz to 2 GHz, falling output edges (the
-worse polarity at every corner). CPU seconds were taken on a machine shared with other
-runs (load about 4 on 8 cores).
+Runs of `signoff sim signoff/tomtapline.toml jitter --corner C --out
+build/h-jitter/jitter-C` at each corner, 2026-12-20, on the working tree of this change:
+the reworked PI (spice/pi.sp, git blob 38914ca, with lvt NMOS sources and diodes) and
+spice/bias.sp at blob 242a0ce (schematic, estimate). Figures are ps rms, 1 MHz to 2 GHz,
+falling output edges (the worse polarity at every corner). CPU seconds are the bench's
+own `cpu_s`, on a machine shared with other runs (2 CPU-minutes a corner planned); at ff
+they include the PI decks' second start from the DC operating point, about 10 s.
 
 | corner | band, vctrl | rj_ps | line | PI | combiner | CP and vctrl | beta, bandwidth | CPU s |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6, 0.424 V | 2.64 | 1.16 | 1.81 | 0.17 | 1.52 | 0.113, 19.0 MHz | 89 |
-| ss | 2, 0.384 V | 4.17 | 1.62 | 3.44 | 0.30 | 1.69 | 0.072, 11.8 MHz | 115 |
-| ff | 11, 0.407 V | 2.00 | 0.91 | 1.12 | 0.07 | 1.39 | 0.159, 27.5 MHz | 92 |
+| tt | 6, 0.424 V | 2.41 | 1.16 | 1.54 | 0.17 | 1.44 | 0.105, 17.6 MHz | 78 |
+| ss | 2, 0.384 V | 2.70 | 1.62 | 1.25 | 0.30 | 1.74 | 0.068, 11.3 MHz | 71 |
+| ff | 11, 0.407 V | 1.75 | 0.90 | 0.78 | 0.07 | 1.28 | 0.145, 25.0 MHz | 102 |
 
-The limit of 4 ps is met at tt and ff and missed at ss. Against the budget (line 2.5, PI
-1.5, combiner and buffer 1.5, CP and vctrl 1.0 ps), the PI is over at tt and ss and the
-CP and vctrl share is over at every corner.
+The limit of 4 ps is met at every corner. Against the budget (line 2.5, PI 1.5, combiner
+and buffer 1.5, CP and vctrl 1.0 ps), the PI sits at its budget at tt and the CP and
+vctrl share is over it at every corner.
 
-The PI's mix node dominates at ss. Its ramp takes 480 ps from 10 to 90 % there (267 ps
-at tt), the noise current into it (4e-23 A^2/Hz at ss, 6e-23 at tt) comes mostly from
-the DAC's bias chain, and the node has not settled when the next edge arrives, so a kick
-on it moves the next edge by up to 1.3 ps against 3.7 ps for its own. The CP and vctrl
-share is nearly all the bias block's noise on vbn and vbp (1.9 ps at tap 7 at tt, 0.17 ps
-from the pump), which reaches every stage and PI alike; the loop takes out only what is
-slower than its bandwidth.
+The PI's mix node still gives most of the PI's share (1.49 of 1.54 ps at tt, 1.17 of
+1.25 at ss), but it now ramps in 159 ps from 10 to 90 % at tt and 169 ps at ss, on about
+10 fF, and settles within its cycle at every corner. Its noise current at the crossing
+is 5.5e-23 A^2/Hz at tt and 5.8e-23 at ss. The CP and vctrl share is nearly all the
+bias block's noise on vbn and vbp (1.87 ps at tap 7 at tt, 2.31 at ss, against 0.16 and
+0.14 ps from the pump), which reaches every stage and PI alike; the loop takes out only
+what is slower than its bandwidth.
+
+On the first-cut PI (tree of commit 30009b9) the bench gave tt 2.64, ss 4.17 and ff
+2.00 ps, the PI alone 3.44 ps at ss (`doc/attempts/jitter-ss.md`).
+
+**Bias decoupling, a hand run:** with the bias block's vbn and vbp capacitors (Cdn, Cdp)
+at 200 fF instead of 20 fF in a private copy of the netlist, used for the bias-noise
+deck only (every other deck as above, through a wrapper of the bench that is not in the
+tree), the CP and vctrl share fell to 1.01 ps at tt and at ss, and rj_ps to 2.18 (tt)
+and 2.30 ps (ss). The whole bench could not run on that copy: its lock search steps
+vctrl once a cycle, and the bias then had not settled within the cycle (114.8 against
+110.5 ps at one vctrl, tt), so the slower bias pole's effect on the loop is not shown by
+this run.
 
 ## Phase noise
 
 ![phase noise by source at tt](plots/phase_noise_tt.png)
 
 The phase noise of the 4 GHz output's falling edges at tt, by source, from the tt run
-above. The loop high-passes the bias block's noise and low-passes the pump's, both at
-about 20 MHz, and takes the slow part of the line's noise out of the later taps; the PI
-and the combiner are white at the reference rate. The notch at 1 GHz leaves out 1 MHz
-either side of the reference frequency.
+above (schematic, estimate). The loop high-passes the bias block's noise and low-passes
+the pump's, both at about 18 MHz, and takes the slow part of the line's noise out of the
+later taps; the PI and the combiner are white at the reference rate. The notch at 1 GHz
+leaves out 1 MHz either side of the reference frequency.
 
 ## Running it
 

@@ -19,3 +19,13 @@ next. Second, the bias block's noise on vbn and vbp, common to all stages and PI
 at the time. The figures point at a shorter mix ramp at ss (more DAC current
 or less Cmix), a filtered DAC bias, and more decoupling on vbn and vbp than the bias
 block's 20 fF.
+
+**Later run, reworked PI:** bench `jitter` through `signoff sim` at ss on the working
+tree with the reworked PI (spice/pi.sp, git blob 38914ca: the mix node driving the
+output through one inverter, lvt NMOS sources) and its nodes kicked (n1, ea, s1, eb,
+mix, out): rj_ps 2.70 (line 1.62, PI 1.25, combiner 0.30, CP and vctrl 1.74 ps), falling
+output edges; the row is met. The mix node ramps in 169 ps (10-90 %) and settles within
+its cycle. Still over its budget: the CP and vctrl share, the bias block's noise on vbn
+and vbp. A hand run with Cdn and Cdp at 200 fF in a private copy of bias.sp (the
+bias-noise deck only, through a wrapper of the bench not kept in the tree) brought that
+share to 1.01 ps and rj_ps to 2.30 ps; its effect on the loop's settling was not run.
