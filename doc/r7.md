@@ -26,16 +26,18 @@ run at that corner. `--quarters slow` runs the second band alone.
 ## Results
 
 Schematic figures, ASAP7 models, stated wire loads, PI codes at mid scale. The bandwidth
-is taken at the stepped reference, 0.98 GHz.
+is taken at the stepped reference, 0.98 GHz. The bias feeds the Icp bank with 50/16 of the
+V-to-I current (`doc/attempts/loop-bw-ff.md`, attempt 3); the last column gives the
+bandwidth of the same lock point with the earlier 55/16.
 
-| corner | lock point | band, preset | vctrl at lock (mV) | lock error (ps) | beta | bandwidth (MHz) | run |
-|---|---|---|---|---|---|---|---|
-| tt | fast quarter | 5, fast rail | 397.9 | 0.62 | 0.154 | 26.1 | A |
-| tt | slow quarter | 2, fast quarter | 283.1 | 0.67 | 0.176 | 30.3 | B |
-| ss | fast quarter | 2, fast rail | 397.6 | 1.81 | 0.100 | 16.5 | A |
-| ss | slow quarter | 0, fast quarter | 279.7 | 4.32 | 0.137 | 22.9 | C |
-| ff | fast quarter | 12, fast rail | 437.0 | 0.67 | 0.175 | 30.1 | A |
-| ff | slow quarter | 6, fast quarter | 297.2 | 1.95 | 0.258 | 46.6 | D |
+| corner | lock point | band, preset | vctrl at lock (mV) | lock error (ps) | beta | bandwidth (MHz) | run | 55/16 (MHz), run |
+|---|---|---|---|---|---|---|---|---|
+| tt | fast quarter | 5, fast rail | 397.9 | 0.65 | 0.144 | 24.2 | E | 26.1, A |
+| tt | slow quarter | 2, fast quarter | 283.3 | 0.40 | 0.161 | 27.4 | F | 30.3, B |
+| ss | fast quarter | 2, fast rail | 397.6 | 1.71 | 0.096 | 15.7 | E | 16.5, A |
+| ss | slow quarter | 0, fast quarter, 4 held cycles | 278.8 | 1.71 | 0.111 | 18.3 | F | 22.9, C |
+| ff | fast quarter | 12, fast rail | 436.9 | 0.72 | 0.160 | 27.1 | E | 30.1, A |
+| ff | slow quarter | 6, fast quarter | 297.3 | 2.72 | 0.238 | 42.4 | F | 46.6, D |
 
 Runs, each with the PFD and charge pump as they stood in the working tree at the time:
 
@@ -47,19 +49,31 @@ Runs, each with the PFD and charge pump as they stood in the working tree at the
 - C: `python3 benches/loop.py --corner ss --quarters slow`, on commit 9905205 with an
   earlier PFD and charge pump.
 - D: `python3 benches/loop.py --corner ff --quarters slow`, the tree of A.
+- E: `signoff sim signoff/tomtapline.toml loop --corner CORNER --out
+  build/h-loop/loop-CORNER` on commit 05ce455 with the bias at 50/16 and a sizing change
+  to `spice/pi.sp` in progress in the working tree (1,222-1,711 CPU-s a corner).
+- F: `SIGNOFF_DIR=build/h-loop/r7-CORNER-slow python3 benches/loop.py --corner CORNER
+  --quarters slow` on the tree of E (1,789 CPU-s at ss, 1,399 at tt, 1,099 at ff).
 
 ## What the runs show
 
-Only ss keeps both ends inside 12 to 30 MHz: the bandwidth moves by 1.4 to 1 there (16.5
-to 22.9 MHz), the lower end at the fast quarter point, where the starving devices' gm/I
-is lowest. At tt the slow quarter point (run B) lies just over the limit (30.3 MHz). At
-ff the fast quarter point sits at the limit (30.1 MHz) and the slow quarter point far
-above it (46.6 MHz, run D). Over the six runs the bandwidth spans 16.5 to 46.6 MHz, 2.8
-to 1, against the stretch goal of 1.5 to 1. The lock error stays under 2 ps in every run
-on the latest PFD and charge pump, and reached 4.3 ps in run C, whose PFD and charge pump
-left the line 3.4 ps early at ss.
+With the bias at 50/16 (runs E and F), tt and ss keep both ends inside 12 to 30 MHz: tt
+24.2 to 27.4 MHz (1.13 to 1), ss 15.7 to 18.3 MHz (1.17 to 1). At ff the fast quarter
+point is inside (27.1 MHz) and the slow quarter point far above the limit (42.4 MHz): the
+bandwidth moves by 1.56 to 1 there, the lower end at the fast quarter point, where the
+starving devices' gm/I is lowest. Over the six runs the bandwidth spans 15.7 to 42.4 MHz,
+2.7 to 1, against the stretch goal of 1.5 to 1. The lock error stays under 3 ps in every
+run (2.72 ps at the ff slow quarter point, 1.95 ps there with 55/16 in run D).
 
-The step responses are not first order. The first cycle after the step removes less of
+With 55/16 (runs A to D) the tt slow quarter point lay just over the limit (30.3 MHz),
+the ff fast quarter point at it (30.1 MHz) and the ff slow quarter point at 46.6 MHz; run
+C reached 4.3 ps of lock error, its PFD and charge pump leaving the line 3.4 ps early at
+ss. Scaling Icp down by one share at every corner cannot bring the ff slow quarter point
+under 30 MHz (0.71 of it) without taking the ss fast quarter point under 12 MHz (0.76 of
+it): the spread over the window, not
+the level, is what R7 asks to reduce.
+
+The step responses are not first order (runs A to D). The first cycle after the step removes less of
 the error than the later ones: at tt 10 % against about 20 %, and at the ff slow quarter
 point 12 % against 30 to 60 % (run D's error ratios 0.88, 0.73, 0.70, 0.67, 0.63, 0.60,
 0.49). The fitted beta lies between the two, and the fit leaves 0.2 to 1.4 ps rms. The

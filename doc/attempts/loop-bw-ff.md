@@ -6,6 +6,7 @@ The row `loop_bw` asks 12 to 30 MHz at every corner from the 20 ps reference per
 |---|---|---|---|
 | 1 | first-cut PI, PFD and cp of the first loop | 31.7 MHz (beta 0.184) | bench loop, hand run on commit e7095b9 (schematic) |
 | 2 | PFD with matched squarers, replica-biased cp, PI with band ports | 30.05 MHz (beta 0.175) | CI run of commit ac8404b (schematic) |
+| 3 | as 2, with the bias's two Icp bank feeds (`Npc`, `Npx`) at 50 fins where they had 55 | 27.14 MHz (beta 0.160) | `signoff sim` of bench loop, see below (schematic) |
 
 The cause is the charge-pump current at the ff lock point. The NMOS unit sets Icp, and
 it follows the starving current through the band-code mirror, so Icp at band 0 is 49 uA
@@ -13,5 +14,64 @@ at ff against 32 uA at tt (bench offset, CI run of commit ac8404b). The line's g
 K_DL falls less than Icp rises from tt to ff, and the charge per ps near zero error is
 about 1.3 times its value further out (the pulses' overlap), which the small step sees.
 The tt and ss figures (26.1 and 16.5 MHz) leave room to trim Icp by about 10 % at every
-corner, which would bring ff to about 27 MHz and ss to about 15 MHz. That change to the
-mirror ratio in bias has not been made yet.
+corner, which would bring ff to about 27 MHz and ss to about 15 MHz.
+
+## Attempt 3: the charge-pump mirror ratio
+
+The PMOS mirror that feeds the Icp bank from the V-to-I (`Npc`, and `Npx` for the
+`icp_p` bank, so that the replica amp's tails keep following Icp) went from 55/16 to
+50/16 of the V-to-I current, 9.1 % less. The diode banks and their band law are as they
+were. Icp falls by less than the ratio where the bank's diode voltage is highest (band 0,
+and the low bands that lock at ss): there `Npc` has only 0.10-0.15 V across it, where its
+current still follows its drain voltage, and the lower current lowers the diode voltage and
+gives it back a little. Operating point of bias alone with a cp NMOS unit at 0.35 V drain (schematic), 55
+against 50 fins at each bench loop lock point:
+
+| corner, band, vctrl | Icp 55 fins (uA) | Icp 50 fins (uA) | ratio | `Npc` source-drain (V) |
+|---|---|---|---|---|
+| tt, 5, 0.398 V | 25.10 | 23.30 | 0.928 | 0.153 -> 0.164 |
+| ss, 2, 0.398 V | 20.29 | 19.34 | 0.953 | 0.102 -> 0.111 |
+| ff, 12, 0.437 V | 26.35 | 24.13 | 0.916 | 0.226 -> 0.236 |
+| ff, 0, 0.35 V | 51.78 | 48.74 | 0.941 | 0.118 -> 0.132 |
+| ff, 15, 0.35 V | 18.13 | 16.55 | 0.913 | 0.264 -> 0.272 |
+
+The ratios match the fitted beta's (tt 0.931, ss 0.953, ff 0.911, below). Bench offset,
+`signoff sim signoff/tomtapline.toml offset --corner C --out build/h-loop/offset-C`
+(schematic); every offset row holds (|offset| at most 2 ps, mismatch at most 3 %, overlap
+at most 40 ps):
+
+| corner | Icp band 0 / band 15 at vctrl 0.35 V (uA) | Icp at the 0.425 V, 1.2 GHz point (uA) | static offset (ps) | cp mismatch (%) | overlap (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 30.65 / 11.54 (band 0 was 32) | 33.5 (band 4) | +0.682 | 0.430 | 25.51 | 53.6 |
+| ss | 20.03 / 8.51 | 28.0 (band 1) | -0.600 | 1.574 | 36.02 | 48.3 |
+| ff | 46.70 / 16.45 (was 49.30 / 17.99) | 36.5 (band 8; was 39.8) | +0.792 | 0.271 | 18.61 | 53.4 |
+
+The earlier figures are from the CI run of commit ac8404b (tt) and from a `signoff sim` run
+of bench offset at ff whose bias, cp, line stage and refbuf are those of commit 05ce455
+(ff). At ff the charge per ps of phase error at the 1.2 GHz point fell by 8.2 % (0.0365
+against 0.0398 fC/ps over the -6 to +10 ps pair).
+
+Bench loop:
+
+| corner | band, preset | beta | bw_mhz | attempt 2 | lock_err_ps | start_err_ps | beta_model | model_err_pct | settled after | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 5, fast rail | 0.1435 | 24.18 | 26.13 | 0.645 | 187.7 | 0.1123 | 12.93 | 46 pairs | 1275 |
+| ss | 2, fast rail, 4 held cycles | 0.0956 | 15.67 | 16.50 | 1.711 | 131.8 | 0.0654 | 15.55 | 63 pairs | 1711 |
+| ff | 12, fast rail | 0.1596 | 27.14 | 30.05 | 0.717 | 157.1 | 0.1354 | 8.53 | 41 pairs | 1222 |
+
+Runs: `signoff sim signoff/tomtapline.toml loop --corner C --out build/h-loop/loop-C`,
+the three corners at once, one core each (schematic). No log of the three runs holds an
+abort, a `timestep too small` or a singular-matrix warning. The tree was commit 05ce455
+with this change to `spice/bias.sp`, and with a sizing change to `spice/pi.sp` in progress
+in the working tree (the same at all three corners; the PI's input inverter, the line's
+tap load, unchanged). `loop_bw` is met at every corner, and `lock_corners`, `lock_start`
+and `model_agreement` still hold.
+
+The ss figure fell by 5 % and the ff figure by 10 %, as Icp at their lock points. ff keeps
+2.9 MHz to its limit and ss 3.7 MHz above 12 MHz. The bandwidth at the slow quarter points
+is `doc/r7.md`'s.
+
+Open: `Npc`'s small drain voltage in the low bands makes Icp there depend on the bank's diode
+voltage, not on the fin ratio alone, so the 1 / (6 + k) law bends where ss locks. A
+cascode or a lower diode voltage in the bank would restore it; not tried here
+(`doc/notes/cp-bank-feed-headroom.md`).

@@ -107,6 +107,8 @@ units from the same runs, Cloop 500 fF; bandwidth ~ beta f_ref / 2 pi):
   0.112-0.121 (17.8-19.3 MHz). Icp rose only ~10 % at ss 125 C: cp's PMOS unit on icp_p
   stays at 16.0 uA whatever the bias asks, for lack of headroom at 0.665 V
   (`line-icp-p-headroom.md`).
+- The feeds were later trimmed from 55 to 50 fins, to bring the loop's bandwidth at ff
+  under 30 MHz (attempt 3 of `doc/attempts/loop-bw-ff.md`, with the figures of that run).
 
 Bias (DC, copy of the line's NMOS starving device at Vds 0.35 V): gm/I over the middle
 half of the window within 1.19:1 (ff -40 C) to 1.38:1 (ss 125 C); I(0.425)/I(0.275)
