@@ -21,6 +21,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 from lib import kit  # noqa: E402
 from lib.cpu import cpu_seconds  # noqa: E402
+from lib.waves import crossings  # noqa: E402
 
 KIT_CELLS = ["DFFASRHQNx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R",
              "INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R",
@@ -61,15 +62,6 @@ def say(msg):
 
 
 # --- figure arithmetic -----------------------------------------------------------------
-
-def crossings(t, v, thr, rising=True):
-    s = v - thr
-    if rising:
-        idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        idx = np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
-
 
 def read_data(path, ncol):
     """Columns of a wrdata file: time and ncol vectors."""
