@@ -6,7 +6,7 @@ PY      ?= python3
 CONFIG  := signoff/tomtapline.toml
 CORNER  ?= tt
 
-.PHONY: deps sizing lock behavioural bands pi cal signoff test clean crossings r3-sweep r7
+.PHONY: deps sizing lock behavioural bands pi cal signoff test clean crossings r3-sweep r7 limited-model
 
 deps:
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -49,3 +49,9 @@ r3-sweep: deps
 # bench loop with the bands that put vctrl at the two quarter points (outside CI; doc/r7.md)
 r7: deps
 	for c in tt ss ff; do $(PY) benches/loop.py --corner $$c --quarters || exit 1; done
+
+# the kit's BSIM-CMG with Newton limiting, built from $PDK_ROOT's source (devices/README.md;
+# no bench loads it: doc/notes/device-limiting.md)
+limited-model: build/osdi/bsimcmg.osdi
+build/osdi/bsimcmg.osdi: devices/bsimcmg-limit.patch devices/build.sh
+	sh devices/build.sh $@

@@ -44,7 +44,7 @@ WINDOW = 5                  # settling test: mean of the last five against the f
 SETTLE_TOL = 0.5e-12
 STEP = 20e-12               # reference period step
 STEP_CYCLES = 10            # pairs recorded after the step
-TMAX = "5p"                 # largest time step; 8-10 ps lose Newton (doc/notes/loop-timestep.md)
+TMAX = "5p"                 # largest time step: edges within 0.42 ps of a 2.5 ps run (10 ps: 2.67 ps); the kit's model loses Newton at 8-10 ps (doc/notes/device-limiting.md)
 TMAX_BEHAVIOURAL = "2p"     # the behavioural PFD's edge pulses are a few ps wide
 
 

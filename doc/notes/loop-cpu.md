@@ -40,3 +40,8 @@ within 0.1-4 ns in every variant (`loop-timestep.md`).
 **Open.** Every analog block stays transistors, so the levers left are outside this
 bench: the lighter PI (the eight PIs are 43 % of the devices), and Newton limiting in the
 device model, which would let the largest step grow to 8-10 ps.
+
+**Later.** Newton limiting in the device model (`device-limiting.md`) lets the whole deck
+run at 8-10 ps, but a limited evaluation costs at least 20 % more, so 10 ps saves about a
+fifth of the CPU at tt and 4 % at ff, and 10 ps moves the line's edges by up to 2.67 ps
+against a 2.5 ps run (5 ps: 0.42 ps). It is not used.

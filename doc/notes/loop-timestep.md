@@ -67,3 +67,12 @@ compiled with OpenVAF (installed here) after wrapping its gate, drain and juncti
 voltage accesses in `$limit(...)`, and loaded for every bench through the sign-off
 configuration's `[spice] osdi`. That changes the device model of every bench, so it is
 left to a change of its own; it was not tried here.
+
+**Later: cause shown.** `device-limiting.md` shows the runaway on the tt deck at 10 ps
+with a build of the kit's model that prints every evaluation far outside the rails:
+iterates grow to 1e9 V and then to non-finite values, and ngspice retries every shorter
+step from that last iterate, so none converges. The kit's model with `$limit` added
+(`devices/`) runs the tt and ff decks through at 8 and 10 ps where the kit's model aborts,
+and gives the kit's currents. Bench loop keeps the kit's model at 5 ps: the edges need
+that step (0.42 ps against a 2.5 ps run; 2.67 ps at 10 ps), and there the limited model
+costs more CPU than it saves.
