@@ -55,12 +55,14 @@ def run_case(bench, case):
 
 
 def tree():
-    """The commit the benches ran on, marked when the working tree differs from it."""
+    """The commit the benches ran on, and the circuit or bench files that differed from it."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                           text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True, check=True).stdout.strip()
-    return head + (" with uncommitted changes" if dirty else "")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                            "spice", "benches", "model"],
+                           capture_output=True, text=True, check=True).stdout.split("\n")
+    changed = sorted(line[3:] for line in dirty if line.strip())
+    return head + (" with " + ", ".join(changed) + " changed" if changed else "")
 
 
 def kept_rows(path, benches):

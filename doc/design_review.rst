@@ -85,9 +85,10 @@ Review of the plan
        10 % of Cloop.
      - ``make r7``: bench loop with the bands that put vctrl at the two quarter points
        (``doc/r7.md``); bench ``loop`` row ``loop_bw`` at every corner.
-     - Partly: ``doc/r7.md`` holds hand runs at both quarter points made before the
-       PFD and cp repairs and the reworked PI (tt 29.5 and 30.3 MHz, ss 14.2 and 22.9 MHz,
-       ff 31.7 MHz at the fast quarter); ``make r7`` is to be rerun on the present blocks.
+     - Partly: ``doc/r7.md`` (runs E and F, schematic, Icp at 50/16 of the V-to-I
+       current) gives 24.2 and 27.4 MHz at tt, 15.7 and 18.3 MHz at ss, and 27.1 and
+       42.4 MHz at ff at the fast and slow quarter points. The ff slow quarter point is
+       over 30 MHz (pending ``r7-quarter-bw``).
    * - R8
      - A linear model cannot judge false lock.
      - high
@@ -236,12 +237,17 @@ Review of the first loop
    * - F10
      - The lock run aborts at ff.
      - high
-     - Found in the solver, not in a block (``doc/notes/loop-timestep.md``).
-     - Bench ``loop`` at ff.
-     - The ff lock run runs through at a 5 ps largest step (CI run of commit ac8404b: lock error
-       0.67 ps). The aborts are Newton iterates leaving the device model's range (the kit's
-       BSIM-CMG has no voltage limiting); limiting in the device model is the fix at the
-       cause, not yet made.
+     - Cause shown in the device model (``doc/notes/device-limiting.md``): the kit's
+       BSIM-CMG reads its voltages with no ``$limit``, Newton iterates run away to
+       non-finite values, and ngspice retries each shorter step from that iterate.
+       ``devices/`` patches limiting into the kit's source (``make limited-model``).
+     - ``tests/test_device_limiting.py`` (the limited build gives the kit's currents);
+       hand runs of the tt and ff lock decks at 8 and 10 ps with both models; bench
+       ``loop`` at ff.
+     - The limited build runs the tt and ff decks through at 8 and 10 ps where the kit's
+       model aborts. Bench ``loop`` keeps the kit's model at a 5 ps largest step, which
+       the edges need (0.42 ps from a 2.5 ps run; 2.67 ps at 10 ps), and runs through at
+       every corner there.
    * - F11
      - CI outgrows its machine.
      - medium

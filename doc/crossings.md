@@ -1,31 +1,60 @@
 # Corner crossings
 
-Each block's shortest bench is run once by `make crossings` at the crossings that the
-specification's ranges allow beyond the corners of the sign-off. Figures are from the
-schematic; each cell is that run's verdict and figure.
+Each block's shortest bench, run once by `make crossings` (`python3 benches/crossings.py [-j N] [BENCH ...]`) at the crossings that the specification's ranges allow beyond the corners of the sign-off. Figures are from the schematic; each cell is that run's verdict and figure, and the last column the commit the bench ran on. Benches not in the table have not been run at the crossings.
 
-So far only bench `bands` (dl_stage and the bias's starving path) has been run at the
-crossings, by `python3 benches/crossings.py bands` on commit 9905205. Benches `offset`,
-`pfd`, `pi` and `jitter` have not been run at the crossings yet, because their blocks
-were still being reworked; `signoff/pending` lists them.
-
-| bench | blocks | crossing | row | verdict | figure |
-|---|---|---|---|---|---|
-| bands | dl_stage, bias (starving path) | slow process, -40 C | out_low | met | 0.9783 GHz (at most 2.8) at ss temp=-40.0 |
-| bands | dl_stage, bias (starving path) | slow process, -40 C | out_high | met | 6.4852 GHz (at least 4.8) at ss temp=-40.0 |
-| bands | dl_stage, bias (starving path) | slow process, -40 C | band_overlap | met | 64.85 % (at least 10) at ss temp=-40.0 |
-| bands | dl_stage, bias (starving path) | slow process, -40 C | band_count | met | 16 (at least 16) at ss temp=-40.0 |
-| bands | dl_stage, bias (starving path) | fast process, 125 C, 0.665 V | out_low | met | 2.1475 GHz (at most 2.8) at ff temp=125.0 vdd=0.665 |
-| bands | dl_stage, bias (starving path) | fast process, 125 C, 0.665 V | out_high | met | 9.3795 GHz (at least 4.8) at ff temp=125.0 vdd=0.665 |
-| bands | dl_stage, bias (starving path) | fast process, 125 C, 0.665 V | band_overlap | met | 67.94 % (at least 10) at ff temp=125.0 vdd=0.665 |
-| bands | dl_stage, bias (starving path) | fast process, 125 C, 0.665 V | band_count | met | 16 (at least 16) at ff temp=125.0 vdd=0.665 |
-| bands | dl_stage, bias (starving path) | slow process, passives -20 % | out_low | met | 1.4355 GHz (at most 2.8) at ss cap_scale=0.8 res_scale=0.8 temp=125; 2 values from 1.3258 to 1.4355 |
-| bands | dl_stage, bias (starving path) | slow process, passives -20 % | out_high | met | 6.8651 GHz (at least 4.8) at ss cap_scale=0.8 res_scale=0.8 temp=125; 2 values from 6.8651 to 7.5743 |
-| bands | dl_stage, bias (starving path) | slow process, passives -20 % | band_overlap | met | 69.01 % (at least 10) at ss cap_scale=0.8 res_scale=0.8 temp=125; 2 values from 69.01 to 75.43 |
-| bands | dl_stage, bias (starving path) | slow process, passives -20 % | band_count | met | 16 (at least 16) at ss cap_scale=0.8 res_scale=0.8 temp=-40; 2 values from 16 to 16 |
-| bands | dl_stage, bias (starving path) | fast process, passives +20 % | out_low | met | 1.7128 GHz (at most 2.8) at ff cap_scale=1.2 res_scale=1.2 temp=125; 2 values from 1.6554 to 1.7128 |
-| bands | dl_stage, bias (starving path) | fast process, passives +20 % | out_high | met | 8.487 GHz (at least 4.8) at ff cap_scale=1.2 res_scale=1.2 temp=125; 2 values from 8.487 to 9.2829 |
-| bands | dl_stage, bias (starving path) | fast process, passives +20 % | band_overlap | met | 51.61 % (at least 10) at ff cap_scale=1.2 res_scale=1.2 temp=125; 2 values from 51.61 to 55.3 |
-| bands | dl_stage, bias (starving path) | fast process, passives +20 % | band_count | met | 16 (at least 16) at ff cap_scale=1.2 res_scale=1.2 temp=-40; 2 values from 16 to 16 |
+| bench | blocks | crossing | row | verdict | figure | run on |
+|---|---|---|---|---|---|---|
+| bands | dl_stage, bias (starving path) | slow process, -40 C | out_low | met | 0.9783 GHz (at most 2.8) at ss temp=-40.0 | 9905205 |
+| bands | dl_stage, bias (starving path) | slow process, -40 C | out_high | met | 6.4852 GHz (at least 4.8) at ss temp=-40.0 | 9905205 |
+| bands | dl_stage, bias (starving path) | slow process, -40 C | band_overlap | met | 64.85 % (at least 10) at ss temp=-40.0 | 9905205 |
+| bands | dl_stage, bias (starving path) | slow process, -40 C | band_count | met | 16 (at least 16) at ss temp=-40.0 | 9905205 |
+| bands | dl_stage, bias (starving path) | fast process, 125 C, 0.665 V | out_low | met | 2.1475 GHz (at most 2.8) at ff temp=125.0 vdd=0.665 | 9905205 |
+| bands | dl_stage, bias (starving path) | fast process, 125 C, 0.665 V | out_high | met | 9.3795 GHz (at least 4.8) at ff temp=125.0 vdd=0.665 | 9905205 |
+| bands | dl_stage, bias (starving path) | fast process, 125 C, 0.665 V | band_overlap | met | 67.94 % (at least 10) at ff temp=125.0 vdd=0.665 | 9905205 |
+| bands | dl_stage, bias (starving path) | fast process, 125 C, 0.665 V | band_count | met | 16 (at least 16) at ff temp=125.0 vdd=0.665 | 9905205 |
+| bands | dl_stage, bias (starving path) | slow process, passives -20 % | out_low | met | 1.4355 GHz (at most 2.8) at ss cap_scale=0.8 res_scale=0.8 temp=125; 2 values from 1.3258 to 1.4355 | 9905205 |
+| bands | dl_stage, bias (starving path) | slow process, passives -20 % | out_high | met | 6.8651 GHz (at least 4.8) at ss cap_scale=0.8 res_scale=0.8 temp=125; 2 values from 6.8651 to 7.5743 | 9905205 |
+| bands | dl_stage, bias (starving path) | slow process, passives -20 % | band_overlap | met | 69.01 % (at least 10) at ss cap_scale=0.8 res_scale=0.8 temp=125; 2 values from 69.01 to 75.43 | 9905205 |
+| bands | dl_stage, bias (starving path) | slow process, passives -20 % | band_count | met | 16 (at least 16) at ss cap_scale=0.8 res_scale=0.8 temp=-40; 2 values from 16 to 16 | 9905205 |
+| bands | dl_stage, bias (starving path) | fast process, passives +20 % | out_low | met | 1.7128 GHz (at most 2.8) at ff cap_scale=1.2 res_scale=1.2 temp=125; 2 values from 1.6554 to 1.7128 | 9905205 |
+| bands | dl_stage, bias (starving path) | fast process, passives +20 % | out_high | met | 8.487 GHz (at least 4.8) at ff cap_scale=1.2 res_scale=1.2 temp=125; 2 values from 8.487 to 9.2829 | 9905205 |
+| bands | dl_stage, bias (starving path) | fast process, passives +20 % | band_overlap | met | 51.61 % (at least 10) at ff cap_scale=1.2 res_scale=1.2 temp=125; 2 values from 51.61 to 55.3 | 9905205 |
+| bands | dl_stage, bias (starving path) | fast process, passives +20 % | band_count | met | 16 (at least 16) at ff cap_scale=1.2 res_scale=1.2 temp=-40; 2 values from 16 to 16 | 9905205 |
+| offset | refbuf, pfd, cp, bias (charge-pump branch) | slow process, -40 C | static_offset_low | met | -1.077 ps (at least -2) at ss temp=-40.0 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| offset | refbuf, pfd, cp, bias (charge-pump branch) | slow process, -40 C | static_offset_high | met | -1.077 ps (at most 2) at ss temp=-40.0 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| offset | refbuf, pfd, cp, bias (charge-pump branch) | slow process, -40 C | cp_mismatch | met | 0.069 % (at most 3) at ss temp=-40.0 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| offset | refbuf, pfd, cp, bias (charge-pump branch) | slow process, -40 C | pfd_overlap | met | 30.59 ps (at most 40) at ss temp=-40.0 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| offset | refbuf, pfd, cp, bias (charge-pump branch) | fast process, 125 C, 0.665 V | static_offset_low | met | 1.18 ps (at least -2) at ff temp=125.0 vdd=0.665 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| offset | refbuf, pfd, cp, bias (charge-pump branch) | fast process, 125 C, 0.665 V | static_offset_high | met | 1.18 ps (at most 2) at ff temp=125.0 vdd=0.665 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| offset | refbuf, pfd, cp, bias (charge-pump branch) | fast process, 125 C, 0.665 V | cp_mismatch | met | 1.588 % (at most 3) at ff temp=125.0 vdd=0.665 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| offset | refbuf, pfd, cp, bias (charge-pump branch) | fast process, 125 C, 0.665 V | pfd_overlap | met | 23.41 ps (at most 40) at ff temp=125.0 vdd=0.665 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| offset | refbuf, pfd, cp, bias (charge-pump branch) | slow process, passives -20 % | static_offset_low | met | -0.667 ps (at least -2) at ss cap_scale=0.8 res_scale=0.8 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| offset | refbuf, pfd, cp, bias (charge-pump branch) | slow process, passives -20 % | static_offset_high | met | -0.667 ps (at most 2) at ss cap_scale=0.8 res_scale=0.8 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| offset | refbuf, pfd, cp, bias (charge-pump branch) | slow process, passives -20 % | cp_mismatch | met | 1.525 % (at most 3) at ss cap_scale=0.8 res_scale=0.8 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| offset | refbuf, pfd, cp, bias (charge-pump branch) | slow process, passives -20 % | pfd_overlap | met | 33.03 ps (at most 40) at ss cap_scale=0.8 res_scale=0.8 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| offset | refbuf, pfd, cp, bias (charge-pump branch) | fast process, passives +20 % | static_offset_low | met | 1.167 ps (at least -2) at ff cap_scale=1.2 res_scale=1.2 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| offset | refbuf, pfd, cp, bias (charge-pump branch) | fast process, passives +20 % | static_offset_high | met | 1.167 ps (at most 2) at ff cap_scale=1.2 res_scale=1.2 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| offset | refbuf, pfd, cp, bias (charge-pump branch) | fast process, passives +20 % | cp_mismatch | met | 0.274 % (at most 3) at ff cap_scale=1.2 res_scale=1.2 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| offset | refbuf, pfd, cp, bias (charge-pump branch) | fast process, passives +20 % | pfd_overlap | met | 19.97 ps (at most 40) at ff cap_scale=1.2 res_scale=1.2 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| pfd | pfd | slow process, -40 C | pfd_first_masked | met | 0 ps (at most 10) at ss temp=-40.0 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| pfd | pfd | slow process, -40 C | pfd_start_pairing | met | -227.8 ps (at most -100) at ss temp=-40.0 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| pfd | pfd | slow process, -40 C | pfd_slip_early | met | 1 (at least 1) at ss temp=-40.0 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| pfd | pfd | slow process, -40 C | pfd_slip_late | met | 1 (at least 1) at ss temp=-40.0 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| pfd | pfd | slow process, -40 C | pfd_slip_quiet | met | 0 (at most 0) at ss temp=-40.0 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| pfd | pfd | fast process, 125 C, 0.665 V | pfd_first_masked | met | 0 ps (at most 10) at ff temp=125.0 vdd=0.665 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| pfd | pfd | fast process, 125 C, 0.665 V | pfd_start_pairing | met | -260.5 ps (at most -100) at ff temp=125.0 vdd=0.665 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| pfd | pfd | fast process, 125 C, 0.665 V | pfd_slip_early | met | 1 (at least 1) at ff temp=125.0 vdd=0.665 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| pfd | pfd | fast process, 125 C, 0.665 V | pfd_slip_late | met | 1 (at least 1) at ff temp=125.0 vdd=0.665 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| pfd | pfd | fast process, 125 C, 0.665 V | pfd_slip_quiet | met | 0 (at most 0) at ff temp=125.0 vdd=0.665 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| pfd | pfd | slow process, passives -20 % | pfd_first_masked | met | 0 ps (at most 10) at ss cap_scale=0.8 res_scale=0.8 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| pfd | pfd | slow process, passives -20 % | pfd_start_pairing | met | -222.8 ps (at most -100) at ss cap_scale=0.8 res_scale=0.8 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| pfd | pfd | slow process, passives -20 % | pfd_slip_early | met | 1 (at least 1) at ss cap_scale=0.8 res_scale=0.8 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| pfd | pfd | slow process, passives -20 % | pfd_slip_late | met | 1 (at least 1) at ss cap_scale=0.8 res_scale=0.8 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| pfd | pfd | slow process, passives -20 % | pfd_slip_quiet | met | 0 (at most 0) at ss cap_scale=0.8 res_scale=0.8 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| pfd | pfd | fast process, passives +20 % | pfd_first_masked | met | 0 ps (at most 10) at ff cap_scale=1.2 res_scale=1.2 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| pfd | pfd | fast process, passives +20 % | pfd_start_pairing | met | -275.4 ps (at most -100) at ff cap_scale=1.2 res_scale=1.2 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| pfd | pfd | fast process, passives +20 % | pfd_slip_early | met | 1 (at least 1) at ff cap_scale=1.2 res_scale=1.2 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| pfd | pfd | fast process, passives +20 % | pfd_slip_late | met | 1 (at least 1) at ff cap_scale=1.2 res_scale=1.2 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| pfd | pfd | fast process, passives +20 % | pfd_slip_quiet | met | 0 (at most 0) at ff cap_scale=1.2 res_scale=1.2 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
 
 Rows not met: 0.
