@@ -21,9 +21,11 @@ SETTLE = 2        # cycles at code 1 before the ramp
 V_SEARCH = 0.425  # V, fast quarter point: the band search's test point
 LOCK_TOL = 0.005  # stage delay within this share of T/8
 LOCK_RUNS = 4
-GUARD = 60e-12    # s, least time from a code change to a measured output edge
+GUARD = 60e-12    # s, least time from a measured output edge to a code change
+MIN_FREE = 150e-12  # s, free gap for one cycle a code: 119 and 134 ps at ss, 1.2 GHz left
+                    # the DAC unsettled (20 and 4 wrong-way steps), 141-167 ps at tt and ff did not
 NONMONO = 0.05e-12
-BIG_MOVE = 16     # LSB: a code change that moves this much DAC current holds a cycle more
+BIG_MOVE = 8      # LSB: a code change that moves this much DAC current holds a cycle more
 TSTEP = "5p"
 RETRY_STEP = "2p"
 STAGE_INPUT = []
@@ -92,6 +94,27 @@ def figures(curves):
                 nonmono=sum(wrong_way(d) for _, d in curves.values()),
                 codes=min(len(d) for _, d in curves.values()),
                 spans=spans)
+
+
+FAIL = re.compile(r"(?i)^\s*error|fatal|aborted|timestep too small|singular")
+
+
+def log_failures(out, err):
+    """Lines of an ngspice log that fail the run. A singular-matrix warning inside an
+    operating point's gmin or source stepping is left out when that stepping, or a later
+    one, completes (ff, -40 C: "check nodes nqp#t", doc/notes/pi-ff-op-singular.md);
+    anywhere else it fails, as does an error, an abort or a too-small time step."""
+    bad, held, stepping = [], [], False
+    for line in err.splitlines():
+        if re.search(r"(?i)starting .*stepping", line):
+            stepping = True
+        elif re.search(r"(?i)stepping completed", line):
+            stepping, held = False, []
+        elif stepping and re.search(r"(?i)singular", line):
+            held.append(line)
+        elif FAIL.search(line):
+            bad.append(line)
+    return bad + held + [line for line in out.splitlines() if FAIL.search(line)]
 
 
 def code_order():
@@ -183,8 +206,7 @@ class Setup:
                                capture_output=True, text=True)
             log = p.stdout + p.stderr
             open(os.path.join(self.dir, name + ".log"), "w").write(log)
-            bad = [l for l in log.splitlines()
-                   if re.search(r"(?i)^\s*error|fatal|aborted|timestep too small|singular", l)]
+            bad = log_failures(p.stdout, p.stderr)
             if not bad and p.returncode == 0:
                 break
             if step == TSTEP and any("timestep too small" in l.lower() for l in bad):
@@ -366,11 +388,14 @@ def ramp(setup, period, band, vctrl, pr, tag):
         phases[(rising, "tap")] = sorted(pr[(c, rising)][0] for c in (0, 255))
         phases[(rising, "out")] = sorted(pr[(c, rising)][1] for c in (0, 255))
     free, phase = code_gap(phases, period)
-    per = 1 if free >= 2 * GUARD else 2
+    # one cycle a code only where the DAC settles in the free gap (MIN_FREE); else each
+    # code holds two cycles, which the logic also does (it changes a code at most once a
+    # logic cycle, four reference periods)
+    per = 1 if free >= MIN_FREE else 2
     if per == 2:
         # no free gap in one cycle: the change goes just after the later edge's output
         phase = max(phases[(r, "out")][1] for r in (True, False)) + GUARD
-    # a change that moves 16 LSB or more holds its code one cycle longer: the DAC's
+    # a change that moves 8 LSB or more holds its code one cycle longer: the DAC's
     # reference node needs more than one 1.2 GHz gap to settle from it
     order = code_order()
     codes, last, prev = [1] * SETTLE, [], 1

@@ -11,10 +11,10 @@ Nnea ea n1 vss vss nmos_rvt nfin=6 l=21n asej=5508a adej=5508a psej=570n pdej=57
 Npea ea n1 vdd vdd pmos_rvt nfin=6 l=21n asej=5508a adej=5508a psej=570n pdej=570n
 
 * B, the late edge: a starved inverter on the line's bias with the line's band bank
-Npsd sd vbp vdd vdd pmos_lvt nfin=11 l=42n asej=10098a adej=10098a psej=1045n pdej=1045n  $ starver, 11 fins against the line's 8: Delta is 0.6 of a stage in every band
-Npid s1 ea sd vdd pmos_lvt nfin=11 l=21n asej=10098a adej=10098a psej=1045n pdej=1045n  $ switch, as wide as the starver
-Nnid s1 ea sn vss nmos_rvt nfin=9 l=21n asej=8262a adej=8262a psej=855n pdej=855n  $ switch, as wide as the starver
-Nnsd sn vbn vss vss nmos_rvt nfin=9 l=42n asej=8262a adej=8262a psej=855n pdej=855n  $ starver, 9 fins against the line's 6
+Npsd sd vbp vdd vdd pmos_lvt nfin=10 l=42n asej=9180a adej=9180a psej=950n pdej=950n  $ starver, 10 fins against the line's 8: Delta about 0.7 of a stage (11 fins gave 0.6 and a span of 5.4-5.9 % of T once the curve was straight, doc/notes/pi-b-dump.md)
+Npid s1 ea sd vdd pmos_lvt nfin=10 l=21n asej=9180a adej=9180a psej=950n pdej=950n  $ switch, as wide as the starver
+Nnid s1 ea sn vss nmos_rvt nfin=7 l=21n asej=6426a adej=6426a psej=665n pdej=665n  $ switch, as wide as the starver
+Nnsd sn vbn vss vss nmos_rvt nfin=7 l=42n asej=6426a adej=6426a psej=665n pdej=665n  $ starver, 7 fins against the line's 6: one fin less than Npsd's share, so the rising span (B's pull-down edge) meets the falling one
 Nneb eb s1 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ restores a sharp edge: the B cell switches at s1's midpoint, not at its threshold
 Npeb eb s1 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 
@@ -47,19 +47,21 @@ Nhm3 km3 bb3 vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
 Ckm3 km3 vss {6.0f*cap_scale}
 
 * mixing cells
-* The current sources sit on mix and the switches at the rails, so no internal node
-* shares charge with mix at an edge and the sources stay saturated down to the crossing.
+* A's sources and B's NMOS source sit on mix with their switches at the rails, so no
+* internal node shares charge with mix at an edge. B's PMOS path has its ea switch on mix:
+* with it at the rail, the nodes between kept discharging into mix through the source for
+* the whole falling ramp and bent the rising delay curve (doc/notes/pi-b-dump.md).
 * B conducts only while A drives the same way: the cells never fight between the edges.
 Npta mix vpa qpa vdd pmos_rvt nfin=24 l=42n asej=22032a adej=22032a psej=2280n pdej=2280n  $ source, 1:1 with Ndpa; 24 fins keep it saturated to mid-rail at full current
 Npia qpa ea vdd vdd pmos_slvt nfin=12 l=21n asej=11016a adej=11016a psej=1140n pdej=1140n  $ switch
-Nnta mix vna qna vss nmos_rvt nfin=20 l=42n asej=18360a adej=18360a psej=1900n pdej=1900n  $ source, 1:1 with Nda
+Nnta mix vna qna vss nmos_lvt nfin=20 l=42n asej=18360a adej=18360a psej=1900n pdej=1900n  $ source, 1:1 with Nda (lvt as Nda)
 Nnia qna ea vss vss nmos_slvt nfin=12 l=21n asej=11016a adej=11016a psej=1140n pdej=1140n  $ switch
-Nptb mix vpb qpb vdd pmos_rvt nfin=24 l=42n asej=22032a adej=22032a psej=2280n pdej=2280n  $ source, 1:1 with Ndpb
-Npib qpb eb xpb vdd pmos_slvt nfin=12 l=21n asej=11016a adej=11016a psej=1140n pdej=1140n
-Npcb xpb ea vdd vdd pmos_slvt nfin=12 l=21n asej=11016a adej=11016a psej=1140n pdej=1140n  $ only while A pulls up
-Nntb mix vnb qnb vss nmos_rvt nfin=20 l=42n asej=18360a adej=18360a psej=1900n pdej=1900n  $ source, 1:1 with Ndb
-Nnib qnb eb xnb vss nmos_slvt nfin=12 l=21n asej=11016a adej=11016a psej=1140n pdej=1140n
-Nncb xnb ea vss vss nmos_slvt nfin=12 l=21n asej=11016a adej=11016a psej=1140n pdej=1140n  $ only while A pulls down
+Nptb qpb vpb xpb vdd pmos_rvt nfin=24 l=42n asej=22032a adej=22032a psej=2280n pdej=2280n  $ source, 1:1 with Ndpb, between its two switches
+Npib xpb eb vdd vdd pmos_slvt nfin=12 l=21n asej=11016a adej=11016a psej=1140n pdej=1140n  $ B's edge, at the rail as A's switch
+Npcb mix ea qpb vdd pmos_slvt nfin=12 l=21n asej=11016a adej=11016a psej=1140n pdej=1140n  $ only while A pulls up; on mix, so it cuts B off at A's falling edge with no charge left to flow
+Nntb mix vnb qnb vss nmos_lvt nfin=20 l=42n asej=18360a adej=18360a psej=1900n pdej=1900n  $ source, 1:1 with Ndb
+Nnib qnb eb xnb vss nmos_slvt nfin=6 l=21n asej=5508a adej=5508a psej=570n pdej=570n  $ 6 fins, half of A's: qnb and xnb discharge into mix as it rises and add falling span (12 fins: +17 % over rising)
+Nncb xnb ea vss vss nmos_slvt nfin=6 l=21n asej=5508a adej=5508a psej=570n pdej=570n  $ only while A pulls down; as Nnib
 Cmix mix vss {4f*cap_scale}  $ with the devices' 7 fF: mix crosses after B's edge at code 0 and swings fully within half a period
 
 * output
@@ -79,17 +81,17 @@ Nrs2 vr bb2 dr2 vdd pmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=
 Nrd3 dr3 vr vdd vdd pmos_rvt nfin=128 l=42n asej=117504a adej=117504a psej=12160n pdej=12160n
 Nrs3 vr bb3 dr3 vdd pmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
 
-* diodes: each tail copies its diode through a matching switch drop
-Nda vna vna sa vss nmos_rvt nfin=20 l=42n asej=18360a adej=18360a psej=1900n pdej=1900n  $ I_A
-Nca vpa vna sa vss nmos_rvt nfin=20 l=42n asej=18360a adej=18360a psej=1900n pdej=1900n  $ I_A to the PMOS diode
+* diodes: each source on mix copies its diode through a matching switch drop
+Nda vna vna sa vss nmos_lvt nfin=20 l=42n asej=18360a adej=18360a psej=1900n pdej=1900n  $ I_A; lvt keeps vna and vnb low, so the NMOS steering switches pass them at ss (rvt lost 10 LSB of B at code 224, 125 C)
+Nca vpa vna sa vss nmos_lvt nfin=20 l=42n asej=18360a adej=18360a psej=1900n pdej=1900n  $ I_A to the PMOS diode
 Nsa sa vdd vss vss nmos_slvt nfin=24 l=21n asej=22032a adej=22032a psej=2280n pdej=2280n  $ on, twice the A switch for twice its current: the same drop
 Ndpa vpa vpa spa vdd pmos_rvt nfin=24 l=42n asej=22032a adej=22032a psej=2280n pdej=2280n
 Nspa spa vss vdd vdd pmos_slvt nfin=12 l=21n asej=11016a adej=11016a psej=1140n pdej=1140n  $ on, as the A switch
-Ndb vnb vnb sb vss nmos_rvt nfin=20 l=42n asej=18360a adej=18360a psej=1900n pdej=1900n  $ I_B
-Ncb vpb vnb sb vss nmos_rvt nfin=20 l=42n asej=18360a adej=18360a psej=1900n pdej=1900n  $ I_B to the PMOS diode
-Nsb sb vdd vss vss nmos_slvt nfin=12 l=21n asej=11016a adej=11016a psej=1140n pdej=1140n  $ on, the B pair's drop at twice its current
+Ndb vnb vnb sb vss nmos_lvt nfin=20 l=42n asej=18360a adej=18360a psej=1900n pdej=1900n  $ I_B
+Ncb vpb vnb sb vss nmos_lvt nfin=20 l=42n asej=18360a adej=18360a psej=1900n pdej=1900n  $ I_B to the PMOS diode
+Nsb sb vdd vss vss nmos_slvt nfin=6 l=21n asej=5508a adej=5508a psej=570n pdej=570n  $ on, the B pair's drop (two 6-fin switches in series) at twice its current
 Ndpb vpb vpb spb vdd pmos_rvt nfin=24 l=42n asej=22032a adej=22032a psej=2280n pdej=2280n
-Nspb spb vss vdd vdd pmos_slvt nfin=6 l=21n asej=5508a adej=5508a psej=570n pdej=570n  $ on, as the B pair
+Nspb spb vss vdd vdd pmos_slvt nfin=12 l=21n asej=11016a adej=11016a psej=1140n pdej=1140n  $ on, as Npib: the only switch between B's PMOS source and vdd
 
 * code DAC: each unit steered at DC to the A diode (bit low) or the B diode (bit high)
 Nfa vna vr vdd vdd pmos_rvt nfin=48 l=42n asej=44064a adej=44064a psej=4560n pdej=4560n  $ bleed: A's diode never idles; 48 LSB narrow its voltage range and the tails' copy error with it
@@ -115,7 +117,12 @@ Nl4b vnb c4 dl4 vss nmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=
 * thermometer units of 32 LSB: unit k goes to B when c7..c5 >= k
 * The steering switches decode: units 1-4 reach A through z while c7 is low, units 5-7
 * reach B through w while c7 is high; unit 1 passes through unit 2's switches and unit 7
-* through unit 6's.
+* through unit 6's. A switch has one fin per 8 LSB it passes, except units 5-7's path to
+* B (w), one per 4 LSB: at ss, 1.2 GHz (band 1, the largest DAC current) unit 7's three
+* NMOS in series lost current (223 -> 224: 0.85 ps). Doubling units 1-4's NMOS as well made
+* the 127 -> 128 step worse at tt and ff (0.56 ps): the diffusion on z and w moves from vna
+* to vnb there and leaves that step about 0.1 ps heavy on rising edges even so
+* (doc/notes/pi-nmos-switch-size.md).
 Nm1 dm1 vr vdd vdd pmos_rvt nfin=32 l=42n asej=29376a adej=29376a psej=3040n pdej=3040n  $ 32 LSB
 Nm2 dm2 vr vdd vdd pmos_rvt nfin=32 l=42n asej=29376a adej=29376a psej=3040n pdej=3040n
 Nm3 dm3 vr vdd vdd pmos_rvt nfin=32 l=42n asej=29376a adej=29376a psej=3040n pdej=3040n
@@ -123,7 +130,7 @@ Nm4 z vr vdd vdd pmos_rvt nfin=32 l=42n asej=29376a adej=29376a psej=3040n pdej=
 Nm5 dm5 vr vdd vdd pmos_rvt nfin=32 l=42n asej=29376a adej=29376a psej=3040n pdej=3040n
 Nm6 dm6 vr vdd vdd pmos_rvt nfin=32 l=42n asej=29376a adej=29376a psej=3040n pdej=3040n
 Nm7 dm7 vr vdd vdd pmos_rvt nfin=32 l=42n asej=29376a adej=29376a psej=3040n pdej=3040n
-Nzp vna c7 z vdd pmos_slvt nfin=16 l=21n asej=14688a adej=14688a psej=1520n pdej=1520n  $ units 1-4, one fin per 8 LSB passed
+Nzp vna c7 z vdd pmos_slvt nfin=16 l=21n asej=14688a adej=14688a psej=1520n pdej=1520n  $ units 1-4
 Nzn vnb c7 z vss nmos_slvt nfin=16 l=21n asej=14688a adej=14688a psej=1520n pdej=1520n
 N2p z c6 dm2 vdd pmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n  $ units 1 and 2
 N2n vnb c6 dm2 vss nmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
@@ -133,14 +140,14 @@ N3p6 z c6 dm3 vdd pmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=38
 N3p5 z c5 dm3 vdd pmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 N3n6 x3 c6 dm3 vss nmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n  $ series pair, twice the fins
 N3n5 vnb c5 x3 vss nmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
-Nwn vnb c7 w vss nmos_slvt nfin=12 l=21n asej=11016a adej=11016a psej=1140n pdej=1140n  $ units 5-7
+Nwn vnb c7 w vss nmos_slvt nfin=24 l=21n asej=22032a adej=22032a psej=2280n pdej=2280n  $ units 5-7
 Nwp vna c7 w vdd pmos_slvt nfin=12 l=21n asej=11016a adej=11016a psej=1140n pdej=1140n
-N6n w c6 dm6 vss nmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n  $ units 6 and 7
+N6n w c6 dm6 vss nmos_slvt nfin=16 l=21n asej=14688a adej=14688a psej=1520n pdej=1520n  $ units 6 and 7
 N6p vna c6 dm6 vdd pmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
-N7n dm6 c5 dm7 vss nmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+N7n dm6 c5 dm7 vss nmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
 N7p vna c5 dm7 vdd pmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
-N5n6 w c6 dm5 vss nmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
-N5n5 w c5 dm5 vss nmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+N5n6 w c6 dm5 vss nmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
+N5n5 w c5 dm5 vss nmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
 N5p6 x5 c6 dm5 vdd pmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n  $ series pair, twice the fins
 N5p5 vna c5 x5 vdd pmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
 

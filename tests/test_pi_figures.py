@@ -138,3 +138,47 @@ def test_unit_move():
     assert pi.unit_move(0, 16) == 16
     assert pi.unit_move(16 + 32, 16 + 64) == 32
     assert pi.unit_move(5, 5) == 0
+
+
+OP_GMIN = ("Note: Starting dynamic gmin stepping\n"
+           "Warning: singular matrix:  check nodes nqp#t and vdd#branch\n\n"
+           "Note: Dynamic gmin stepping completed\n")
+
+
+def test_log_clean_run_passes():
+    assert pi.log_failures("Initial Transient Solution\nnpts = 100\n", "") == []
+
+
+def test_log_singular_inside_a_completed_gmin_stepping_passes():
+    assert pi.log_failures("npts = 100\n", OP_GMIN) == []
+
+
+def test_log_singular_in_a_stepping_that_never_completes_fails():
+    err = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node b1\n"
+    assert len(pi.log_failures("", err)) == 1
+
+
+def test_log_singular_after_the_stepping_fails():
+    err = OP_GMIN + "Warning: singular matrix:  check node n.xpi.ndb#t\n"
+    assert len(pi.log_failures("", err)) == 1
+
+
+def test_log_gmin_failed_then_source_stepping_completed_passes():
+    err = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x\n"
+           "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+           "Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+           "Note: Source stepping completed\n")
+    assert pi.log_failures("", err) == []
+
+
+def test_log_every_stepping_failed_fails():
+    err = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x\n"
+           "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+           "Warning: source stepping failed\n")
+    assert len(pi.log_failures("", err)) == 1
+
+
+def test_log_abort_and_small_step_fail():
+    err = "doAnalyses: TRAN:  Timestep too small; time = 4.875e-10\nrun simulation(s) aborted\n"
+    assert len(pi.log_failures("", err)) == 2
+    assert len(pi.log_failures("Error: no such vector v(out)\n", "")) == 1

@@ -13,4 +13,4 @@ costs time (and overwrites nothing the script reads).
 
 **Fix:** end the `.control` block with `quit` (benches/pi.py). Every bench script that
 uses `.control` / `run` / `.endc` in batch mode has the same doubling (benches/loop.py's
-`lock` and `line_*` decks among them, as of this note); the lead owns those files.
+`lock` and `line_*` decks among them, as of this note); this note changes only benches/pi.py.

@@ -1,7 +1,7 @@
 # PI weights followed each unit's capacitance, not its fins: carries went the wrong way
 
 **Seen in:** the first PI topology tried, 2026-12-20, tt, scratch runs (hand decks in the
-helper's scratch folder, stand-in line bias: diodes nfin=2 l=42n at 30 uA; schematic).
+scratch folder, stand-in line bias: diodes nfin=2 l=42n at 30 uA; schematic).
 
 **Design then:** twelve steering units (seven thermometer units of 32 tail fins, five
 binary units of 1..16 fins) on one weak bias, each unit's tail switched by its code bit

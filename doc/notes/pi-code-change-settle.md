@@ -29,3 +29,13 @@ is free (19 ps). The bench then holds each code two cycles and measures the seco
 doubles the run time (over the 5-minute budget). A shorter insertion delay (a faster mix
 ramp, at some cost in linearity: 6 fF on mix gave 12:4 steps against 1.5:1 at 12 fF) or a
 faster DAC settle (more bleed current, smaller diode nodes) would let one cycle do.
+
+**Later** (2026-12-20, bench pi, schematic): with the PI's insertion delay shorter, ss at
+1.2 GHz has a gap of 119 to 139 ps. One cycle a code there gave 20 wrong-way steps at
+119 ps (falling edges, low codes) and 4 at 134 ps (rising), while 141 to 169 ps at tt and
+ff gave none. The bench now holds each code two cycles where the gap is under 150 ps
+(`MIN_FREE`); the logic itself changes a code at most once a logic cycle (four reference
+periods). At ss, 0.7 GHz (350 ps free, one cycle a code) the codes reached by a 4-LSB
+move near the top of the range still read up to 0.14 ps off (245 -> 246: 0.519 ps on a
+0.382 mean): at high codes A's diode runs at its least current and settles slowest.
+

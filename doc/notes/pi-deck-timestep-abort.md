@@ -7,10 +7,11 @@ trouble with node "vc7#branch"`, `run simulation(s) aborted`. The same deck ran 
 4 and 5 ps largest step; with the code edges at 20 ps instead of 10 ps and with rshunt
 it still aborted at 2 ps, at the same instant.
 
-**Cause:** most likely the breakpoint arithmetic of a long periodic PULSE source, as in the
-sizing helper's note (a long 1 GHz PULSE source aborts ngspice with "Timestep too small"):
-the deck drove its reference with `pulse(... 1n)` for 18 periods, and the abort fell on a
-code change 150 ps before a pulse edge. Not traced in ngspice's source.
+**Cause:** most likely the breakpoint arithmetic of a long periodic PULSE source, as in
+doc/notes/sizing-pulse-breakpoint.md (a long 1 GHz PULSE source aborts ngspice with
+"Timestep too small"): the deck drove its reference with `pulse(... 1n)` for 18 periods,
+and the abort fell on a code change 150 ps before a pulse edge. Not traced in ngspice's
+source.
 
 **Fix:** the deck and the sign-off bench (benches/pi.py) drive the reference with an explicit
 PWL, one segment per edge, and the bench fails on `aborted` or `timestep too small` in the

@@ -5,7 +5,7 @@
 **Symptom:** "gmin stepping failed, source stepping failed", "Transient op failed, timestep
 too small ... trouble with node vbn", run aborted.
 
-**Cause:** as in the combiner helper's note (block decks fail at ff: operating point NaN
+**Cause:** as in doc/notes/comb-ff-op-nan.md (block decks fail at ff: operating point NaN
 with floating stack nodes): the PI's decode gates have series nodes between two off
 devices at some codes (the NOR3's pull-up stack at code 0 with c7 high, for one), and at
 -40 C their leakage is too small for the Newton iterations.

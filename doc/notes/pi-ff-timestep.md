@@ -15,5 +15,8 @@ Scratch decks with a PULSE reference aborted the same way at tt with 8 and 10 ps
 and the bench (PWL reference) at tt with 8 ps (20.16 ns, node b0 again).
 
 **Fix (workaround):** the bench runs each transient at 5 ps and, on this abort only,
-repeats it once at 3 ps and says so on a `# pi:` line. The ff run then costs more time.
-Open: the cause; the lead may prefer a fixed smaller step for every corner.
+repeats it once at 2 ps (`RETRY_STEP`) and says so on a `# pi:` line. The ff run then
+costs more time. The later ff runs of bench pi (the CI run of commit ac8404b and the runs
+in build/h-pi, 2026-12-20) needed no repeat.
+Open: the cause. A fixed smaller step at every corner would avoid the repeat at the cost
+of run time at tt and ss (not run).
