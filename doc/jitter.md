@@ -149,38 +149,41 @@ clock root) and `rj_cp_ps` (charge pump and the bias block's noise on the line's
 
 ## Results
 
-Runs of `signoff sim signoff/tomtapline.toml jitter --corner C --out
-build/h-jitter/jitter-C` at each corner, 2026-12-20, on the working tree of this change:
-the reworked PI (spice/pi.sp, git blob 38914ca, with lvt NMOS sources and diodes) and
-spice/bias.sp at blob 242a0ce (schematic, estimate). Figures are ps rms, 1 MHz to 2 GHz,
-falling output edges (the worse polarity at every corner). CPU seconds are the bench's
-own `cpu_s`, on a machine shared with other runs (2 CPU-minutes a corner planned); at ff
-they include the PI decks' second start from the DC operating point, about 10 s.
+Runs of `signoff sim signoff/tomtapline.toml jitter --corner C --out build/c/jit-C` at
+each corner, 2026-12-20, on commit deb1c7f (the reworked PI with B's PMOS source dumping
+into mix through A's switch, and the bias with Icp at 50/16; schematic, estimate).
+Figures are ps rms, 1 MHz to 2 GHz, falling output edges (the worse polarity at every
+corner). CPU seconds are the bench's own `cpu_s`, on a machine shared with other runs (2
+CPU-minutes a corner planned); at ff they include the PI decks' second start from the DC
+operating point.
 
 | corner | band, vctrl | rj_ps | line | PI | combiner | CP and vctrl | beta, bandwidth | CPU s |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6, 0.424 V | 2.41 | 1.16 | 1.54 | 0.17 | 1.44 | 0.105, 17.6 MHz | 78 |
-| ss | 2, 0.384 V | 2.70 | 1.62 | 1.25 | 0.30 | 1.74 | 0.068, 11.3 MHz | 71 |
-| ff | 11, 0.407 V | 1.75 | 0.90 | 0.78 | 0.07 | 1.28 | 0.145, 25.0 MHz | 102 |
+| tt | 6, 0.424 V | 2.18 | 1.16 | 1.14 | 0.17 | 1.44 | 0.105, 17.6 MHz | 63 |
+| ss | 2, 0.384 V | 2.69 | 1.62 | 1.25 | 0.30 | 1.73 | 0.068, 11.3 MHz | 66 |
+| ff | 11, 0.407 V | 1.94 | 0.90 | 1.12 | 0.07 | 1.30 | 0.145, 25.0 MHz | 79 |
 
 The limit of 4 ps is met at every corner. Against the budget (line 2.5, PI 1.5, combiner
-and buffer 1.5, CP and vctrl 1.0 ps), the PI sits at its budget at tt and the CP and
-vctrl share is over it at every corner.
+and buffer 1.5, CP and vctrl 1.0 ps), the CP and vctrl share is over it at every corner.
+The beta and bandwidth here are the bench's own estimate from its lock point and the
+pump's measured current, for shaping the noise; bench loop measures the loop's.
 
-The PI's mix node still gives most of the PI's share (1.49 of 1.54 ps at tt, 1.17 of
-1.25 at ss), but it now ramps in 159 ps from 10 to 90 % at tt and 169 ps at ss, on about
-10 fF, and settles within its cycle at every corner. Its noise current at the crossing
-is 5.5e-23 A^2/Hz at tt and 5.8e-23 at ss. The CP and vctrl share is nearly all the
-bias block's noise on vbn and vbp (1.87 ps at tap 7 at tt, 2.31 at ss, against 0.16 and
-0.14 ps from the pump), which reaches every stage and PI alike; the loop takes out only
+The PI's mix node gives most of the PI's share (1.08 ps white at tt, 1.13 at ss): it
+ramps in 151 ps from 10 to 90 % at tt and 158 ps at ss, on 9.0 and 9.7 fF, and settles
+within its cycle at every corner. The CP and vctrl share is nearly all the bias block's
+noise on vbn and vbp, which reaches every stage and PI alike; the loop takes out only
 what is slower than its bandwidth.
+
+The PI as it stood before its last change (B's PMOS source straight onto mix, runs of
+`--out build/h-jitter/jitter-C` on the working tree then) gave 2.41, 2.70 and 1.75 ps at
+tt, ss, ff, with the PI's share 1.54 ps at tt.
 
 On the first-cut PI (tree of commit 30009b9) the bench gave tt 2.64, ss 4.17 and ff
 2.00 ps, the PI alone 3.44 ps at ss (`doc/attempts/jitter-ss.md`).
 
 **Bias decoupling, a hand run:** with the bias block's vbn and vbp capacitors (Cdn, Cdp)
 at 200 fF instead of 20 fF in a private copy of the netlist, used for the bias-noise
-deck only (every other deck as above, through a wrapper of the bench that is not in the
+deck only (every other deck as in the runs of the earlier PI, through a wrapper of the bench that is not in the
 tree), the CP and vctrl share fell to 1.01 ps at tt and at ss, and rj_ps to 2.18 (tt)
 and 2.30 ps (ss). The whole bench could not run on that copy: its lock search steps
 vctrl once a cycle, and the bias then had not settled within the cycle (114.8 against
