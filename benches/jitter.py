@@ -485,7 +485,8 @@ def search_run(b, band, vlist, tag):
 def lock_point(b):
     """Band and vctrl at which a stage delays T/8. The band is the slowest one still
     early at the fast quarter point, as the band search picks it; bands are compared by
-    their load, C0 + k Cu, and every choice is checked on its own run. vctrl, K_DL and
+    their load, C0 + k Cu, and every choice is checked on its own run, whose figure
+    overrules the load ratio's estimate. vctrl, K_DL and
     the biases come from a parabola through a run's three vctrl values once they
     bracket the lock point."""
     target = T / 8
@@ -500,6 +501,7 @@ def lock_point(b):
     new = max(early)
     v = float(np.interp(target, (d * ratio(new, band))[::-1], [Q_FAST, 0.35, Q_SLOW]))
     band = new
+    late = set()    # bands measured late at the fast quarter point: never moved back into
     for attempt in range(4):
         vs = [v - SEARCH_DV, v, v + SEARCH_DV]
         d, vbn, vbp = search_run(b, band, vs + [v], f"search{attempt + 1}")
@@ -513,9 +515,11 @@ def lock_point(b):
             f"(T/8 {target * 1e12:.2f}), {slope * 1e12:.1f} ps/V a stage, "
             f"{at_fast * 1e12:.2f} ps at the fast quarter point")
         move = 0
+        if at_fast >= target:
+            late.add(band)
         if at_fast >= target and band > 0:
             move = -1
-        elif band < 15 and at_fast * ratio(band + 1, band) < target:
+        elif band < 15 and band + 1 not in late and at_fast * ratio(band + 1, band) < target:
             move = 1
         if move:
             r = ratio(band + move, band)

@@ -217,3 +217,30 @@ def test_no_operating_point_at_all_fails():
     with pytest.raises(SystemExit):
         b.run("pi_ref", BODY)
     assert len(b.decks) == 1
+
+
+class _FakeBench:
+    corner = "ff"
+
+
+def _fake_search(law):
+    """search_run on a synthetic line: stage delay law(band, vctrl), settled biases."""
+    def run(b, band, vlist, tag):
+        vs = [vlist[0]] + list(vlist)
+        d = np.array([law(band, v) for v in vs])[1:]
+        return d, np.full(len(d), 0.45), np.full(len(d), 0.30)
+    return run
+
+
+def test_lock_point_keeps_a_band_measured_late(monkeypatch):
+    # band k's delay grows faster than the load ratio (C0 + k) says, so the ratio calls
+    # band 7 early at the fast quarter point while its own run finds it late (126 ps):
+    # the search must settle on band 6 and not swing between 6 and 7
+    def law(k, v):
+        return 115e-12 * (6 + k) / 12 * (1 + 0.012 * (k - 6)) * (1 - 1.2 * (v - 0.425))
+    monkeypatch.setattr(jitter, "search_run", _fake_search(law))
+    monkeypatch.setattr(jitter, "say", lambda msg: None)
+    assert law(7, jitter.Q_FAST) > jitter.T / 8 > law(6, jitter.Q_FAST)
+    got = jitter.lock_point(_FakeBench())
+    assert got["band"] == 6
+    assert law(6, got["vctrl"]) == pytest.approx(jitter.T / 8, rel=1e-3)

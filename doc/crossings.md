@@ -56,5 +56,25 @@ Each block's shortest bench, run once by `make crossings` (`python3 benches/cros
 | pfd | pfd | fast process, passives +20 % | pfd_slip_early | met | 1 (at least 1) at ff cap_scale=1.2 res_scale=1.2 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
 | pfd | pfd | fast process, passives +20 % | pfd_slip_late | met | 1 (at least 1) at ff cap_scale=1.2 res_scale=1.2 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
 | pfd | pfd | fast process, passives +20 % | pfd_slip_quiet | met | 0 (at most 0) at ff cap_scale=1.2 res_scale=1.2 | 61b4fb1 with benches/loop.py, benches/pi.py, spice/pi.sp changed (not in this bench) |
+| pi | pi | slow process, -40 C | pi_span | met | 7.158 % (at least 6.6) at ss temp=-40.0 | deb1c7f |
+| pi | pi | slow process, -40 C | pi_step | missed | 0.543 ps (at most 0.5) at ss temp=-40.0 | deb1c7f |
+| pi | pi | slow process, -40 C | pi_monotonic | met | 0 (at most 0) at ss temp=-40.0 | deb1c7f |
+| pi | pi | slow process, -40 C | pi_codes | met | 256 (at least 256) at ss temp=-40.0 | deb1c7f |
+| pi | pi | fast process, 125 C, 0.665 V | pi_span | missed | 6.497 % (at least 6.6) at ff temp=125.0 vdd=0.665 | deb1c7f |
+| pi | pi | fast process, 125 C, 0.665 V | pi_step | missed | 0.568 ps (at most 0.5) at ff temp=125.0 vdd=0.665 | deb1c7f |
+| pi | pi | fast process, 125 C, 0.665 V | pi_monotonic | met | 0 (at most 0) at ff temp=125.0 vdd=0.665 | deb1c7f |
+| pi | pi | fast process, 125 C, 0.665 V | pi_codes | met | 256 (at least 256) at ff temp=125.0 vdd=0.665 | deb1c7f |
+| pi | pi | slow process, passives -20 % | pi_span | missed | 6.561 % (at least 6.6) at ss cap_scale=0.8 res_scale=0.8 | deb1c7f |
+| pi | pi | slow process, passives -20 % | pi_step | missed | 0.588 ps (at most 0.5) at ss cap_scale=0.8 res_scale=0.8 | deb1c7f |
+| pi | pi | slow process, passives -20 % | pi_monotonic | missed | 1 (at most 0) at ss cap_scale=0.8 res_scale=0.8 | deb1c7f |
+| pi | pi | slow process, passives -20 % | pi_codes | met | 256 (at least 256) at ss cap_scale=0.8 res_scale=0.8 | deb1c7f |
+| pi | pi | fast process, passives +20 % | pi_span | missed | 6.339 % (at least 6.6) at ff cap_scale=1.2 res_scale=1.2 | deb1c7f |
+| pi | pi | fast process, passives +20 % | pi_step | missed | 0.504 ps (at most 0.5) at ff cap_scale=1.2 res_scale=1.2 | deb1c7f |
+| pi | pi | fast process, passives +20 % | pi_monotonic | met | 0 (at most 0) at ff cap_scale=1.2 res_scale=1.2 | deb1c7f |
+| pi | pi | fast process, passives +20 % | pi_codes | met | 256 (at least 256) at ff cap_scale=1.2 res_scale=1.2 | deb1c7f |
+| jitter | combiner and its clock root (with dl_stage, pi) | slow process, -40 C | random_jitter | met | 2.3215 ps (at most 4) at ss temp=-40.0 | a0969c4 with benches/jitter.py changed |
+| jitter | combiner and its clock root (with dl_stage, pi) | fast process, 125 C, 0.665 V | random_jitter | met | 2.1092 ps (at most 4) at ff temp=125.0 vdd=0.665 | a0969c4 with benches/jitter.py changed |
+| jitter | combiner and its clock root (with dl_stage, pi) | slow process, passives -20 % | random_jitter | met | 2.2888 ps (at most 4) at ss cap_scale=0.8 res_scale=0.8 | a0969c4 with benches/jitter.py changed |
+| jitter | combiner and its clock root (with dl_stage, pi) | fast process, passives +20 % | random_jitter | met | 2.1039 ps (at most 4) at ff cap_scale=1.2 res_scale=1.2 | a0969c4 with benches/jitter.py changed |
 
-Rows not met: 0.
+Rows not met: 8.
