@@ -58,10 +58,11 @@ Review of the plan
      - 8-bit PI, three thermometer MSBs, span about T/16 tracking T.
      - Bench ``pi`` rows ``pi_span``, ``pi_step``, ``pi_monotonic``, ``pi_codes`` at
        every corner, 0.7 and 1.2 GHz.
-     - Missed (CI run of commit ac8404b): span 6.78, 6.51 and 6.59 % of T at tt, ss, ff
-       (least of 0.7 and 1.2 GHz) against the 6.6 % that the line's mismatch run asks; largest step 0.555 ps at tt and 2.684 ps
-       at ss (ff 0.464 ps), one wrong-way step at ss. Pending ``pi_span``, ``pi_step`` and
-       ``pi_monotonic``.
+     - Partly (CI run of commit 61ff33f): no wrong-way step and 256 codes at tt, ss, ff
+       (met); span 6.80, 6.29 and 6.94 % of T at tt, ss, ff (least of 0.7 and 1.2 GHz)
+       against the 6.6 % that the line's mismatch run asks; largest step 0.519, 0.534
+       and 0.554 ps, a thermometer carry (``doc/attempts/pi-step.md``,
+       ``doc/attempts/pi-span.md``). Pending ``pi_span`` and ``pi_step``.
    * - R5
      - Integer sign-sign steps and the freeze leave a limit cycle above 1 ps.
      - high
@@ -101,9 +102,10 @@ Review of the plan
      - medium
      - One code-ramp transient a seed, the LMS in the model, a CPU budget a bench.
      - Every bench prints ``cpu_s``; ``.ci/run`` prints its CPU total.
-     - Missed: every bench prints ``cpu_s``; bench ``loop`` took 1,375, 1,814 and
-       1,313 CPU-s at tt, ss, ff, bench ``pi`` 665 to 833 a corner (CI run of commit ac8404b), over their 12 and 3
-       CPU-minutes (pending ``loop-cpu``, ``pi-cpu``).
+     - Partly: every bench prints ``cpu_s`` and ``.ci/run`` took 119.5 CPU-minutes
+       (CI run of commit 61ff33f); bench ``loop`` took 1,179, 1,600 and 1,150 CPU-s at
+       tt, ss, ff and bench ``pi`` 511 to 671 a corner, over their 12 and 3 CPU-minutes
+       (pending ``loop-cpu``, ``pi-cpu``).
 
 Second review of the plan
 -------------------------
@@ -138,7 +140,7 @@ Second review of the plan
      - A ref-clocked start flop masks the first edge.
      - Bench ``pfd`` rows ``pfd_first_masked``, ``pfd_start_pairing``; fault
        ``pfd_start_unmasked``.
-     - Met at tt, ss, ff (CI run of commit ac8404b): ``first_up_ps`` 0 ps, net -253, -221 and -278 ps a
+     - Met at tt, ss, ff (CI run of commit 61ff33f): ``first_up_ps`` 0 ps, net -253, -221 and -278 ps a
        cycle; the fault ``pfd_start_unmasked`` is caught.
    * - 4
      - Range and overlap rows counted the whole control window.
@@ -152,7 +154,7 @@ Second review of the plan
      - medium
      - A latched ``slip`` flag in the PFD.
      - Bench ``pfd`` rows ``pfd_slip_early``, ``pfd_slip_late``, ``pfd_slip_quiet``.
-     - Met at tt, ss, ff (CI run of commit ac8404b). The logic that reads ``slip`` is not built yet
+     - Met at tt, ss, ff (CI run of commit 61ff33f). The logic that reads ``slip`` is not built yet
        (pending ``logic``).
 
 Review of the first loop
@@ -181,7 +183,7 @@ Review of the first loop
      - high
      - Matched up and dn currents over the middle half.
      - Bench ``offset`` row ``cp_mismatch`` at every corner.
-     - Met at tt, ss, ff (CI run of commit ac8404b): 0.42, 1.49 and 0.27 %, with the replica-biased cp and
+     - Met at tt, ss, ff (CI run of commit 61ff33f): 0.43, 1.57 and 0.27 %, with the replica-biased cp and
        overlapping switch drives.
    * - F3
      - The PFD's flops see different edge rates (t0 12 ps, t8 57 ps at ff).
@@ -189,7 +191,7 @@ Review of the first loop
      - t0 and t8 reach the flops through identical line-like paths.
      - Bench ``offset`` (t8 from a dl_stage) rows ``static_offset_low`` and
        ``static_offset_high``.
-     - Met at tt, ss, ff (CI run of commit ac8404b): +0.69, -0.57 and +0.67 ps. Both inputs pass identical
+     - Met at tt, ss, ff (CI run of commit 61ff33f): +0.68, -0.60 and +0.79 ps. Both inputs pass identical
        squarers with a low-threshold first inverter, not a dl_stage copy each: a dl_stage
        delays a refbuf edge 14 ps less than a line edge (``doc/notes/timing-pfd-input-edges.md``).
    * - F4
@@ -197,16 +199,16 @@ Review of the first loop
      - medium
      - The next faster band when the fast rail gives less than 100 ps.
      - Bench ``loop`` row ``lock_start`` at every corner.
-     - Met at tt, ss, ff (CI run of commit ac8404b): 187.7, 131.8 and 157.1 ps early.
+     - Met at tt, ss, ff (CI run of commit 61ff33f): 187.9, 131.9 and 157.1 ps early.
    * - F5
      - Bandwidth fitted to the start-up, not at lock.
      - medium
      - A reference period step at lock, fitted to -dT (1 - beta)^n.
      - ``tests/test_loop_bench.py`` and ``tests/test_model_dll.py`` (18.5 MHz within
        1 % from a synthetic response); bench ``loop`` row ``loop_bw``.
-     - Tests met; ``loop_bw`` met at tt (26.1 MHz) and ss (16.5 MHz) and missed at ff
-       (30.05 MHz, over 30) (CI run of commit ac8404b); pending ``loop_bw``
-       (``doc/attempts/loop-bw-ff.md``). ``model_agreement`` met: 13.0, 16.0 and 8.8 %.
+     - Met (CI run of commit 61ff33f): ``loop_bw`` 24.2, 15.7 and 27.2 MHz at tt, ss, ff
+       after Icp was trimmed 9 % (attempt 3 of ``doc/attempts/loop-bw-ff.md``);
+       ``model_agreement`` 12.9, 15.6 and 8.5 %; tests met.
    * - F6
      - The lock run had a fixed length and no settling test.
      - medium
@@ -219,9 +221,9 @@ Review of the first loop
      - medium
      - Band ports on the PI, the band's load on its delay stage.
      - Bench ``pi`` row ``pi_span`` at every corner, 0.7 and 1.2 GHz.
-     - Fixed in form (CI run of commit ac8404b): the PI's Delta stage carries the line's band bank,
-       so the span stays 6.51 to 6.78 % of T at every corner and both reference ends; the
-       row asks 6.6 % (pending ``pi_span``).
+     - Fixed in form (CI run of commit 61ff33f): the PI's Delta stage carries the line's
+       band bank, so the span stays 6.29 to 6.94 % of T at every corner and both
+       reference ends; the row asks 6.6 % and ss misses it (pending ``pi_span``).
    * - F8
      - The false-lock code depends on the reference duty and the line's skew.
      - medium
@@ -253,14 +255,14 @@ Review of the first loop
      - medium
      - A CPU budget a bench, 150 CPU-minutes for the whole run, printed.
      - ``.ci/run`` prints its CPU total; every bench prints ``cpu_s``.
-     - Printed. The whole run is near its budget with benches ``loop`` and ``pi``
-       over theirs (pending ``loop-cpu``, ``pi-cpu``).
+     - Printed: 119.5 CPU-minutes (CI run of commit 61ff33f), with benches ``loop`` and
+       ``pi`` over their shares (pending ``loop-cpu``, ``pi-cpu``).
    * - F12
      - The PFD bench can miss a stuck pulse and is not loaded by the cp.
      - medium
      - Time above vdd/2 over the whole window, fail when high at its start; cp as load.
      - Bench ``pfd`` row ``pfd_first_masked``.
-     - Met at tt, ss, ff (CI run of commit ac8404b); the cp is the PFD's load.
+     - Met at tt, ss, ff (CI run of commit 61ff33f); the cp is the PFD's load.
    * - F13
      - Measurement code untested and partly hard-coded.
      - medium
@@ -307,8 +309,8 @@ Second round on the plan
      - medium
      - cp within 3 %, overlap at most 40 ps, identical line-like PFD inputs.
      - Bench ``offset`` rows ``cp_mismatch``, ``pfd_overlap``, ``static_offset_*``.
-     - Met at tt, ss, ff (CI run of commit ac8404b): mismatch at most 1.49 %, overlap at most 36.0 ps,
-       static offset within +-0.69 ps.
+     - Met at tt, ss, ff (CI run of commit 61ff33f): mismatch at most 1.57 %, overlap at most 36.0 ps,
+       static offset within +-0.79 ps.
    * - P4
      - The CI table summed to 188 CPU-minutes.
      - low

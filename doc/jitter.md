@@ -195,7 +195,8 @@ this run.
 ![phase noise by source at tt](plots/phase_noise_tt.png)
 
 The phase noise of the 4 GHz output's falling edges at tt, by source, from the tt run
-above (schematic, estimate). The loop high-passes the bias block's noise and low-passes
+of the sign-off run that `.ci/run` made on commit 61ff33f, which gave the figures above
+(schematic, estimate). The loop high-passes the bias block's noise and low-passes
 the pump's, both at about 18 MHz, and takes the slow part of the line's noise out of the
 later taps; the PI and the combiner are white at the reference rate. The notch at 1 GHz
 leaves out 1 MHz either side of the reference frequency.

@@ -184,10 +184,9 @@ These parts of the model are set, not measured by bench `model`:
 
 ## Results
 
-Runs of `signoff sim signoff/tomtapline.toml model --corner C` at each corner on the
-working tree as this page was written, while the line stage, charge pump and PFD were
-still being retuned. The block figures are from the schematic, the rest from the model.
-Rerun the bench after any change to a block.
+Bench `model` in the sign-off run that `.ci/run` made on a clean clone of commit 61ff33f
+(2026-12-20). The block figures are from the schematic, the rest from the model. Rerun
+the bench after any change to a block.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -195,16 +194,23 @@ Rerun the bench after any change to a block.
 | `sweep_starts` | 32 | 32 | 32 | at least 32 |
 | `cold_start_us` | 7.785 | 7.773 | 7.773 | at most 40 |
 | lock band, vctrl at 1 GHz | 5, 0.385 V | 2, 0.385 V | 12, 0.426 V | |
-| `beta` (`bw_mhz`) | 0.124 (21.1) | 0.072 (11.9) | 0.153 (26.3) | |
+| `beta` (`bw_mhz`) | 0.115 (19.5) | 0.069 (11.3) | 0.140 (24.0) | |
 | `line_ratio` | 1.008 | 0.996 | 1.007 | |
-| `lock_offset_ps` | -2.2 | 2.9 | 0.6 | |
-| up / dn pulses at zero error | 28.6 / 29.0 ps | 42.6 / 45.8 ps | 19.7 / 18.3 ps | |
-| `cpu_s` | 66 | 71 | 52 | 180 |
+| `lock_offset_ps` | 2.1 | 7.4 | 3.6 | |
+| up / dn pulses at zero error | 21.1 / 31.9 ps | 31.9 / 47.3 ps | 14.6 / 22.7 ps | |
+| `cpu_s` | 78 | 84 | 69 | 180 |
 
 The cold start is about 1.1 us to a declared lock (three preset waits of 0.26 us, five
 probes and some 75 logic cycles of lock) and 6.66 us of calibration. At ss the sampled
-loop gives 11.9 MHz at the 1 GHz lock point, under the 12 MHz of the bandwidth row that
-bench `loop` judges on transistors.
+loop gives 11.3 MHz at the 1 GHz lock point, under the 12 MHz of the bandwidth row that
+bench `loop` judges on transistors (15.7 MHz there in the same run, whose model
+comparison gives `model_err_pct` 15.6 %).
+
+Open: this bench's PFD deck drives t0 and t8 straight from the bench's sources and reads
+dn 10 to 15 ps longer than up at zero error (a static offset of 2.1, 7.4 and 3.6 ps),
+where bench `offset`, with line-like edges through the PFD's squarers, gives +0.68,
+-0.60 and +0.79 ps in the same run. The deck is not yet the offset bench's; the model's
+start-up and false-lock figures take its charge offset.
 
 Planted fault `tests/faults/pfd_clocks_swapped.patch` (the UP flop clocked from the fb
 squarer, the DN flop from the ref squarer), on a copy of the same tree at tt, ss and
