@@ -49,9 +49,13 @@ Review of the plan
        tests step the band.
      - Bench ``model`` rows ``false_lock_model`` and ``false_lock_sweep`` at every
        corner; ``make r3-sweep`` (every band, both rails, 0.70-1.20 GHz in 10 MHz steps).
-     - Met at tt, ss, ff (model on measured blocks): no false lock over 32 starts a
-       corner, and none over 1,632 starts a corner in the sweep (``doc/r3-sweep.md``).
-       The logic cases are not built yet (pending ``logic``).
+     - Met at tt, ss, ff (model on measured blocks): no false lock over 32 starts a corner,
+       and none over 1,632 starts a corner in the sweep (``doc/r3-sweep.md``). The logic's
+       own cases pass in bench ``logic`` (CI run of commit e1a1ff0, RTL around the model): a
+       reference of 856.3 ps, just past band 5's reach, locks in band 4; a reference stopped
+       for 1 us is seen as a loss of lock and relocks; starts from a harmonic and from both
+       rails lock after one more search. The RTL's lock test sees only ``slip`` and the
+       detector code (``doc/notes/logic-lock-at-rail.md``).
    * - R4
      - A 6-bit PI lacks both resolution and range.
      - high
@@ -68,11 +72,14 @@ Review of the plan
      - high
      - Fractional accumulator bits, gear, frozen code as the rounded mean of the last
        rotations, the second-difference comb.
-     - ``tests/test_model_lms.py``: worst period error over random freeze instants for
-       ten seeds, with decision noise and latency.
-     - Met in the model (pytest). The comb as the plan writes it has unstable poles for
-       every positive K; it matches the LMS with K = -mu and L = 7
-       (``doc/notes/model-comb-sign.md``).
+     - ``tests/test_model_lms.py``: worst period error over random freeze instants for ten
+       seeds, with decision noise and latency; bench ``logic`` case ``lms_matches_model``:
+       the RTL's frozen codes against the model's.
+     - Met in the model (pytest). The RTL (three fractional bits, gear 2, 1, 1/2, 1/4 LSB,
+       rounded mean of the last 16 rotations, latency 2 logic cycles) freezes exactly the
+       model's codes and replica code (bench ``logic``, CI run of commit e1a1ff0, RTL). The
+       comb as the plan writes it has unstable poles for every positive K; it matches the
+       LMS with K = -mu and L = 7 (``doc/notes/model-comb-sign.md``).
    * - R6
      - Trim and spur benches with ideal signs would pass with R1 and R2 broken.
      - high
@@ -153,9 +160,11 @@ Second review of the plan
      - Lock detection from up/dn samples cannot see an early line.
      - medium
      - A latched ``slip`` flag in the PFD.
-     - Bench ``pfd`` rows ``pfd_slip_early``, ``pfd_slip_late``, ``pfd_slip_quiet``.
-     - Met at tt, ss, ff (CI run of commit 61ff33f). The logic that reads ``slip`` is not built yet
-       (pending ``logic``).
+     - Bench ``pfd`` rows ``pfd_slip_early``, ``pfd_slip_late``, ``pfd_slip_quiet``; bench
+       ``logic`` case ``reference_step``.
+     - Met at tt, ss, ff (CI run of commit e1a1ff0). The logic reads ``slip``: a reference
+       step from 1.0 to 0.7 GHz in lock is seen as a loss of lock 5 logic cycles after the
+       step and relocks in band 10 (bench ``logic``, RTL).
 
 Review of the first loop
 ------------------------

@@ -27,12 +27,12 @@ multiplier).
 
 ## Results
 
-Figures of the sign-off run that `.ci/run` made on a clean clone of commit 61ff33f
-(2026-12-20), all from the schematic unless a row says model: transistors with their
+Figures of the sign-off run that `.ci/run` made on a clean clone of commit e1a1ff0
+(2026-12-21), all from the schematic unless a row says model: transistors with their
 stated wire loads and the per-fin junction areas of `spice/README.md` (on ASAP7 no
 analog block is drawn), ngspice 45 with the kit's BSIM-CMG models. The run ended
-`SIGNOFF OPEN` (every failure on the pending list, both planted faults caught) in 1696 s,
-and `.ci/run` as a whole took 119.5 CPU-minutes. What is not met or not built yet is
+`SIGNOFF OPEN` (every failure on the pending list, the three planted faults caught) in
+1865 s, and `.ci/run` as a whole took 126.6 CPU-minutes. What is not met or not built yet is
 listed in `signoff/pending`, which CI prints.
 
 | figure | limit | result | bench, corner |
@@ -59,7 +59,8 @@ listed in `signoff/pending`, which CI prints.
 | PI steps the wrong way, over 256 codes | 0 (own row) | 0 at tt, ss, ff: met | pi, tt ss ff |
 | random jitter, 1 MHz to 2 GHz at 4 GHz (estimate) | at most 4 ps | 2.18, 2.69, 1.94 ps at tt, ss, ff: met | jitter (schematic sensitivities and `.noise`, estimate), tt ss ff |
 | calibration detector (replica 50 % point, per-edge flips) | own rows | not measured: the replica swallows the 125 ps output pulses | cal, tt: pending |
-| period error after trim, reference spur, power, false-lock flags, logic, flow | the specification's | not built yet | pending |
+| logic bench: failed checks, cases, trim-range flag, unknown outputs after reset | 0, at least 8, at least 1, 0 | 0, 12, 1, 0: met | logic (RTL around the model) |
+| period error after trim, reference spur, power, false-lock flags, flow | the specification's | not built yet | pending |
 
 Outside CI: the start-up sweep over 0.70-1.20 GHz in 10 MHz steps from every band and
 both rails found no false lock in 1,632 starts a corner at tt, ss and ff
@@ -111,6 +112,9 @@ failed is on the pending list.
 - `sizing/`: device-sweep decks and the script that builds the gm/ID and delay tables
   the blocks cite (`make sizing`).
 - `signoff/`: the configuration, the locked limits' copy and the pending list.
+- `rtl/`: the control logic in SystemVerilog (register map in `doc/registers.md`); `tb/`:
+  its cocotb bench around the model and the Icarus reset test (bench `logic`,
+  `benches/logic.py`).
 - `model/`: the phase-domain model (NumPy, SciPy): the sampled loop, the edge-level
   start-up, the per-edge LMS and its comb, the noise estimate (`doc/model.md`).
 - `devices/`: a patch that adds Newton limiting to the kit's BSIM-CMG, built from
