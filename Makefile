@@ -16,9 +16,16 @@ sizing: deps
 	$(PY) sizing/build_tables.py
 
 # the main job: the locked loop at typical, its figures and doc/plots/lock_tt.png
+# The bench's progress lines are followed on the terminal while signoff runs it.
+LOCK_OUT := build/lock
 lock: deps
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	cp build/signoff/tomtapline.sim.loop/spec/loop/$(CORNER)/lock_$(CORNER).png doc/plots/lock_$(CORNER).png
+	@rm -rf $(LOCK_OUT) && mkdir -p build
+	@signoff sim $(CONFIG) loop --corner $(CORNER) --out $(LOCK_OUT) > build/lock.out 2>&1 & pid=$$!; \
+	log=$(LOCK_OUT)/spec/loop/$(CORNER)/command.log; \
+	while [ ! -f $$log ] && kill -0 $$pid 2>/dev/null; do sleep 1; done; \
+	tail -n +1 -F --pid=$$pid $$log 2>/dev/null; \
+	wait $$pid; rc=$$?; cat build/lock.out; exit $$rc
+	cp $(LOCK_OUT)/spec/loop/$(CORNER)/lock_$(CORNER).png doc/plots/lock_$(CORNER).png
 
 # the loop closed on behavioural blocks, then each block swapped for its transistors
 behavioural: deps

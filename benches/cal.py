@@ -68,6 +68,8 @@ import time
 import numpy as np
 
 ROOT = os.getcwd()
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from lib import kit  # noqa: E402
 HDR = os.environ.get("SIGNOFF_HEADER")
 NET = os.environ.get("SIGNOFF_NETLIST")
 OUT = os.environ.get("SIGNOFF_DIR")
@@ -103,8 +105,7 @@ def ngspice(name, deck, tstop, retry=True):
     env = dict(os.environ)
     if not env.get("SPICE_USERINIT_DIR"):
         with open(os.path.join(OUT, ".spiceinit"), "w") as f:
-            f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-                    "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+            f.write(kit.spiceinit())
         env["SPICE_USERINIT_DIR"] = OUT
     t0 = time.time()
     p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=OUT, env=env,
@@ -289,7 +290,8 @@ def power_up(deck):
 def chain_deck(T, band, vc, segs_r, segs_e, segs_o, name, tstop):
     """The whole calibration path with code buses from PWL sources, from power-up."""
     pis = "\n".join(
-        f"Xpi{k} t{k} vbn vbp " + " ".join(f"{'de' if k % 2 == 0 else 'do'}{b}" for b in range(8))
+        f"Xpi{k} t{k if k else 8} vbn vbp b0 b1 b2 b3 "
+        + " ".join(f"{'de' if k % 2 == 0 else 'do'}{b}" for b in range(8))
         + f" p{k} vdd 0 pi" for k in range(8))
     # tap codes change at the reference source's rising edges; the replica code 0.35 T
     # later, as it acts on the replica's PI about that long after the clk_out edge

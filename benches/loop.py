@@ -27,7 +27,7 @@ KIT_CELLS = ["DFFASRHQNx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t
              "INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R",
              "BUFx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R", "AND2x2_ASAP7_75t_R"]
 BEHAVIOURAL = ["refbuf", "dl_stage", "bias", "pfd", "cp", "pi", "combiner"]
-STUBBED = ["fl_detect", "refdiv", "bbpd", "replica"]
+STUBBED = ["fl_detect", "refdiv", "bbpd", "replica", "tap_load"]
 
 # bias presets: vc_sel0, vc_sel1 and the ladder tap as a share of vdd
 POINTS = {"fast_rail": (0, 0, 5 / 7), "fast_quarter": (1, 0, 8.5 / 14),
@@ -157,12 +157,57 @@ def bandwidth_mhz(beta, fref):
     return -math.log(1 - beta) * fref / (2 * math.pi) / 1e6
 
 
-def output_periods(eo, tref):
-    """Mean output frequency and the largest |period - T/4| of output edges."""
-    per = np.diff(np.asarray(eo, dtype=float))
-    if len(per) < 8:
-        raise BenchError(f"{len(per) + 1} output edges")
-    return float(1 / np.mean(per)), float(np.max(np.abs(per - tref / 4)))
+def output_edges(ref, p0, rises, falls, tref):
+    """The eight clk_out edges of each whole reference cycle: row c holds the edges of the
+    cycle that starts at ref[c], edge 0 the rising edge that p0 (PI0) makes in it, then
+    falling and rising edges in turn. Rows for every ref edge but the last; the last
+    ref edge gives only its edge 0, returned apart."""
+    ref, p0 = np.asarray(ref, dtype=float), np.asarray(p0, dtype=float)
+    rises, falls = np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)
+    if len(ref) < 2:
+        raise BenchError(f"{len(ref)} reference edges: no whole cycle")
+
+    def first_rise(start, end):
+        a = p0[(p0 >= start) & (p0 < end)]
+        if len(a) != 1:
+            raise BenchError(f"{len(a)} p0 edges in the cycle from {start * 1e9:.3f} ns")
+        r = rises[(rises > a[0]) & (rises < a[0] + tref / 4)]
+        if not len(r):
+            raise BenchError(f"no clk_out rising edge within T/4 of p0's at {a[0] * 1e9:.3f} ns")
+        return r[0]
+
+    rows = []
+    for c in range(len(ref) - 1):
+        row = [first_rise(ref[c], ref[c + 1])]
+        for j in range(1, 8):
+            pool = falls if j % 2 else rises
+            nxt = pool[pool > row[-1]]
+            if not len(nxt) or nxt[0] - row[-1] > tref / 4:
+                raise BenchError(f"cycle {c}: clk_out edge {j} missing")
+            row.append(nxt[0])
+        rows.append(row)
+    last = first_rise(ref[-1], ref[-1] + tref)
+    return np.array(rows), last
+
+
+def edge_figures(rows, last, tref):
+    """From whole reference cycles of clk_out edges (output_edges): each edge's error
+    against an even grid of T/8, the mean over the eight edges taken off, averaged over
+    the cycles; the duty; the largest |period - T/4| of rising edge to rising edge; and
+    the output frequency."""
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 8 or len(rows) < 1:
+        raise BenchError("edge figures need whole cycles of eight edges")
+    grid = rows - rows[:, :1] - np.arange(8) * tref / 8
+    err = (grid - grid.mean(axis=1, keepdims=True)).mean(axis=0)
+    high = rows[:, 1::2] - rows[:, 0::2]
+    rising = np.append(rows[:, 0::2].ravel(), last)
+    periods = np.diff(rising)
+    if np.any(periods <= 0):
+        raise BenchError("rising edges out of order")
+    return dict(edge_err=err, duty_pct=float(high.mean() / (tref / 4) * 100),
+                period_err=float(np.max(np.abs(periods - tref / 4))),
+                fout=float(len(periods) / (rising[-1] - rising[0])))
 
 
 def choose_start(delay, tref, start_min=START_MIN, bands=16):
@@ -380,8 +425,8 @@ def settled_at_release(t, v8, t_rel, e0_first, tref, vdd, biases=(), single=Fals
 def line_probe(setup, band, point, tref, hold=CYCLES_BEFORE):
     """First line edge's delay t0 -> t8 with vctrl from a preset: the line on the bias
     and Cloop, with the PFD and the detector on its taps, started as the lock run starts
-    (gate and the preset released in the reference's low phase); each tap also drives an
-    inverter of the PI's input size. Without the PFD and detector loads the probe ran
+    (gate and the preset released in the reference's low phase); t1..t8 also drive an
+    inverter of the PI's input size, and t1..t7 the pfd's fb load (tap_load). Without the PFD and detector loads the probe ran
     19-27 ps faster than the lock run's first edge (tt, ff). A slow line that has not
     settled from power-up at the release is probed again with a longer hold, which its
     lock run then keeps."""
@@ -401,10 +446,12 @@ def line_probe(setup, band, point, tref, hold=CYCLES_BEFORE):
              "Xfl ref t2 t4 t6 t8 fl_en q0 q1 q2 q3 vdd vss fl_detect"]
     body.append("Xline t0 vbn vbp b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 vdd vss delay_line")
     j = "asej=1836a adej=1836a psej=190n pdej=190n"
-    for k in range(8):
+    for k in range(1, 9):
         body.append(f"Nlp{k} pl{k} t{k} vdd vdd pmos_rvt nfin=2 l=21n {j}\n"
                     f"Nln{k} pl{k} t{k} vss vss nmos_rvt nfin=2 l=21n {j}\n"
                     f"Cl{k} pl{k} vss {{0.15f*wire_scale*cap_scale}}")
+        if k < 8:
+            body.append(f"Xtl{k} t{k} vdd vss tap_load")
     body.append("Cvc vctrl vss {500f*cap_scale+1.0f*wire_scale*cap_scale}")
     body.append(f".ic v(vctrl)={share * vdd:.4f}")
     body.append(".options method=trap klu")
@@ -504,7 +551,7 @@ def lock_run(setup, band, point, tref, tag=""):
     name = "lock" + tag
     setup.deck(name, body)
     data = os.path.join(setup.dir, name + ".dat")
-    vectors = "v(xtop.t0) v(xtop.t8) v(xtop.vctrl) v(clk_out)"
+    vectors = "v(xtop.t0) v(xtop.t8) v(xtop.vctrl) v(clk_out) v(xtop.p0)"
     pipe = Pipe(setup.dir, name + ".sp", name + ".log")
 
     def advance(t_stop, resume=True):
@@ -512,7 +559,7 @@ def lock_run(setup, band, point, tref, tag=""):
         pipe.command(f"stop when time > {t_stop:.7e}")
         pipe.command("resume" if resume else "run")
         pipe.command(f"wrdata {name}.dat {vectors}")
-        t, v = read_data(data, 4)
+        t, v = read_data(data, 5)
         if t[-1] < t_stop:
             raise BenchError(f"the lock run stopped at {t[-1] * 1e9:.3f} ns, before "
                              f"{t_stop * 1e9:.3f} ns")
@@ -576,16 +623,20 @@ def lock_run(setup, band, point, tref, tag=""):
     vc = v[2]
     i_rel = np.searchsorted(t, t_rel) - 1
     lock_window = (t > e0[n - 10]) & (t <= e0[n])
-    eo = crossings(t, v[3], vdd / 2)
-    eo = eo[(eo > e0[n - 10]) & (eo <= e0[n])]
-    fout, perr = output_periods(eo, tref)
+    rows, last = output_edges(e0[n - 10:n + 1], crossings(t, v[4], vdd / 2),
+                              crossings(t, v[3], vdd / 2), crossings(t, v[3], vdd / 2, False),
+                              tref)
+    out = edge_figures(rows, last, tref)
     fig = dict(band=band, start_err_ps=abs(err[0]) * 1e12, first_err_ps=err[0] * 1e12,
                vctrl_release_mv=vc[i_rel] * 1e3, settled_cycle=n,
                settle_ps=settle_figure(before) * 1e12, lock_err_ps=lock_error(before) * 1e12,
                lock_mean_ps=e_lock * 1e12, vctrl_lock_mv=float(np.mean(vc[lock_window])) * 1e3,
                step_ps=step_seen * 1e12, beta=beta, fit_rms_ps=rms * 1e12,
-               bw_mhz=bandwidth_mhz(beta, fref), fout_ghz=fout / 1e9, period_err_ps=perr * 1e12,
+               bw_mhz=bandwidth_mhz(beta, fref), fout_ghz=out["fout"] / 1e9,
+               period_err_mid_ps=out["period_err"] * 1e12, duty_pct=out["duty_pct"],
                lock_sim_ns=sim_end * 1e9, steps=steps)
+    for j, e in enumerate(out["edge_err"]):
+        fig[f"edge_err_{j}_ps"] = e * 1e12
     fig["_err"], fig["_response"], fig["_t"], fig["_vctrl"], fig["_t_rel"] = (
         err, after - e_lock, t, vc, t_rel)
     return fig
@@ -648,7 +699,8 @@ def quarter_summary(runs):
 ORDER = ["band", "start_err_ps", "first_err_ps", "vctrl_release_mv", "settled_cycle",
          "settle_ps", "lock_err_ps", "lock_mean_ps", "vctrl_lock_mv", "step_ps", "beta",
          "fit_rms_ps", "bw_mhz", "beta_model", "model_err_pct", "fout_ghz",
-         "period_err_ps", "lock_sim_ns", "steps", "bw_mhz_low", "bw_mhz_high",
+         "period_err_mid_ps", "duty_pct"] + [f"edge_err_{j}_ps" for j in range(8)] + [
+         "lock_sim_ns", "steps", "bw_mhz_low", "bw_mhz_high",
          "lock_err_ps_worst"]
 
 

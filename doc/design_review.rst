@@ -282,7 +282,7 @@ Review of the first loop
      - Met for the benches of this change; the late check at the slow quarter point is
        enforced in bench ``loop``.
    * - F14
-     - Project text spoke of a lead or a brief; the review table was out of place.
+     - Project text spoke of people and roles outside the project; the review table was out of place.
      - low
      - Reworded; this table in ``doc/``; one run a figure.
      - Read of every file in ``doc/``, ``spice/`` and ``benches/``.

@@ -27,14 +27,14 @@
 * taps' duty at 35 % the figures are the same. Supply 86 uW at tt, 4 GHz out (clock root
 * and its 20 fF included): far under the 2.5 mW budget.
 * Mismatch (10 fixed seeds, delvtrand with the plan's sigma on every device here, clock
-* root nominal; hand runs /tmp/work_comb/mc, tt): window-to-window delay sigma 0.87 ps
+* root nominal; hand runs, tt): window-to-window delay sigma 0.87 ps
 * (even) and 0.65 ps (odd); output period error before trim from the combiner alone up
 * to 2.7 ps (ss: 1.21 / 0.92 ps and 3.8 ps). It is static, so the calibration trims it
 * with the rest.
 .subckt combiner p0 p1 p2 p3 p4 p5 p6 p7 clk_out vdd vss
 * input inverters, one per tap, identical (about 0.45 fF each on the PI output). nfin=4,
 * not 2: the windows' delay mismatch is 0.87 ps sigma against 1.37 ps with every window
-* device at half these sizes (10 fixed seeds, delvtrand, hand runs /tmp/work_comb/mc)
+* device at half these sizes (10 fixed seeds, delvtrand, hand runs)
 Nna0 q0 p0 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 Npa0 q0 p0 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 Nna1 q1 p1 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
@@ -104,7 +104,7 @@ Nny1b y x01 sy1 vss nmos_rvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=7
 Npya y x01 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 Npyb y x23 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 * output buffer: two inverters (nfin=4, then 10) into the clock root's 2.3 fF input
-* (kit BUFx12f input charge 1.61 fC at 0.7 V, hand run /tmp/work_comb/cin.sp, tt)
+* (kit BUFx12f input charge 1.61 fC at 0.7 V, hand run, tt)
 Nn1 z1 y vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 Np1 z1 y vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 Nn2 z2 z1 vss vss nmos_rvt nfin=10 l=21n asej=9180a adej=9180a psej=950n pdej=950n

@@ -13,7 +13,7 @@
 * high (the logic's flops switch just after a ref rising edge) is held until ref_in
 * falls, and so also acts from the next rising edge. A release less than about 40 ps
 * before a rising edge of ref_in delays that edge (0.7 ps at 40 ps, 9 ps at 30 ps) and
-* under 25 ps holds it back cleanly (hand runs /tmp/work_comb/r/win, tt). Gating never
+* under 25 ps holds it back cleanly (hand runs, tt). Gating never
 * stops ref.
 * The latch is plain transistors (no latch among the allowed kit cells).
 *
@@ -50,7 +50,7 @@ Npk2 en n1 kp1 vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
 * The clock n2 is at the output end of the stack and en at the vss end, so while en is
 * high the stack node sits at vss and every edge starts from the same state (with en at
 * the output end, the first edge after a release was 1.1 ps slower than the next ones,
-* hand runs /tmp/work_comb/r/win).
+* hand runs at tt).
 Nnla lb n2 sl vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 Nnlb sl en vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 Npla lb n2 vdd vdd pmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n

@@ -166,14 +166,51 @@ def test_bandwidth_needs_samples():
 
 # --- output ------------------------------------------------------------------------------------
 
+def clock_edges(offsets, cycles=6, delay=0.3e-9):
+    """clk_out of a locked line: edge j of cycle c at c T + delay + j T/8 + offsets[j];
+    p0 rises 60 ps before each edge 0; the reference (t0) at c T."""
+    ref = np.arange(cycles + 1) * T
+    edges = np.array([[c * T + delay + j * T / 8 + offsets[j] for j in range(8)]
+                      for c in range(cycles + 1)])
+    p0 = edges[:, 0] - 60e-12
+    return ref, p0, edges[:, 0::2].ravel(), edges[:, 1::2].ravel()
+
+
+def test_edge_figures_known_answer():
+    offsets = np.array([-3, 1, 2, 0, 0, 0, 0, 0]) * 1e-12
+    ref, p0, rises, falls = clock_edges(offsets)
+    rows, last = loop.output_edges(ref, p0, rises, falls, T)
+    assert rows.shape == (6, 8)
+    fig = loop.edge_figures(rows, last, T)
+    assert np.allclose(fig["edge_err"], offsets, atol=1e-16)
+    # periods: edge 2 - edge 0 is T/4 + 5 ps, edge 0 - edge 6 of the cycle before T/4 - 3 ps
+    assert fig["period_err"] == pytest.approx(5e-12, abs=1e-16)
+    # high times T/8 + 4 ps, T/8 - 2 ps, T/8, T/8 over T/4
+    assert fig["duty_pct"] == pytest.approx(50 + 100 * 0.5e-12 / (T / 4), abs=1e-9)
+    assert fig["fout"] == pytest.approx(4e9, rel=1e-12)
+
+
 @pytest.mark.parametrize("sign", [1, -1])
-def test_output_periods_worst_either_way(sign):
-    per = np.full(40, T / 4)
-    per[7] += sign * 1.5e-12
-    per[20] -= sign * 1.0e-12
-    f, worst = loop.output_periods(np.concatenate([[0], np.cumsum(per)]), T)
-    assert worst == pytest.approx(1.5e-12, abs=1e-16)
-    assert f == pytest.approx(4e9, rel=1e-3)
+def test_edge_figures_worst_period_either_way(sign):
+    offsets = np.zeros(8)
+    offsets[4] = sign * 1.5e-12
+    offsets[6] = -sign * 0.5e-12
+    ref, p0, rises, falls = clock_edges(offsets)
+    fig = loop.edge_figures(*loop.output_edges(ref, p0, rises, falls, T), T)
+    assert fig["period_err"] == pytest.approx(2.0e-12, abs=1e-16)
+
+
+def test_output_edges_missing_edge_fails():
+    ref, p0, rises, falls = clock_edges(np.zeros(8))
+    with pytest.raises(loop.BenchError):
+        loop.output_edges(ref, p0, rises, np.delete(falls, 5), T)
+    with pytest.raises(loop.BenchError):
+        loop.output_edges(ref, np.delete(p0, 2), rises, falls, T)
+
+
+def test_edge_figures_garbled_rows_fail():
+    with pytest.raises(loop.BenchError):
+        loop.edge_figures(np.zeros((3, 7)), 0.0, T)
 
 
 # --- band and preset ---------------------------------------------------------------------------

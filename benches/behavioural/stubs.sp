@@ -17,3 +17,7 @@ R1 q_o vss 10k
 R0 ck vss 10k
 R1 d vss 10k
 .ends replica
+* no load, as the behavioural pfd's fb input has none
+.subckt tap_load in vdd vss
+R0 in vss 1e12
+.ends tap_load

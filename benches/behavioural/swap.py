@@ -27,7 +27,7 @@ STEPS = [
     ("+ fl_detect, refdiv", ["bbpd", "replica"]),
     ("all transistors", []),
 ]
-KEYS = ["start_err_ps", "lock_err_ps", "bw_mhz", "fout_ghz", "period_err_ps", "band",
+KEYS = ["start_err_ps", "lock_err_ps", "bw_mhz", "fout_ghz", "period_err_mid_ps", "band",
         "sim_time_ns", "steps"]
 
 

@@ -13,7 +13,7 @@ refbuf block deck: delays ref_in -> ref and ref_in -> rline, edges, gate behavio
 * (refdiv, fl_detect) and a kit INVx1 (the start of fl_detect's delayed ref). The load
 * flops toggle (D = QN), so their outputs switch on every clock edge as the PFD's (reset
 * each cycle) and the divider's do; a flop whose output does not switch loads its clock
-* about 1 ps less (hand runs /tmp/work_comb/r/win). The 1.0 fF
+* about 1 ps less (hand runs at tt). The 1.0 fF
 * wires of rline and ref are inside refbuf. Delays are from ref_in (the node after the
 * 200 ohm) at vdd/2 to the output at vdd/2; edges 20-80 %. Times print in s, power in uW.
 .include header.spice

@@ -11,7 +11,7 @@ stage is 120.6 ps):
   source): from 1.5 ns on, ck and d sit at 0.70 V, and the replica stage's output `rs` stays
   between 0.69 and 0.71 V. The buffer dl_stage (driven by a sharp CMOS edge) still passes;
   the replica stage behind it (driven by the buffer's starved edge) does not.
-- Scratch runs of the same deck (/tmp/work_cal/rtb) at 2 GHz (250 ps pulses): both
+- Scratch runs of the same deck at 2 GHz (250 ps pulses): both
   dl_stages pass, but pi's output stays high behind two stages (ck path) while it passes
   behind one (d path); at 1.33 GHz (375 ps pulses) everything passes.
 - The cal bench's chain deck (refbuf, line, eight pi, combiner, replica, bbpd; band 4,
@@ -45,8 +45,8 @@ drives the replica), and bbpd needs only one flop then (ck rising samples d; its
 now if the d path delivers the inverted pulse). Until then the `cal` bench exits non-zero
 at its pulse check and prints the counts above.
 
-**Prototype of the fix** (scratch, not in spice/: it changes ports; decks in
-/tmp/work_cal/proto, schematic, tt, 2026-12-20). `replica_w` = this replica with its input
+**Prototype of the fix** (scratch decks, not in spice/: it changes ports;
+schematic, tt, 2026-12-20). `replica_w` = this replica with its input
 gates replaced by four kit flops (DFFASRHQNx1, reset by cal_en) clocked by clk_out's
 rising and falling edges through a transmission gate and an inverter, each retiming a
 window from a bench source, and two kit NAND2s ORing them into the ck and d paths; the

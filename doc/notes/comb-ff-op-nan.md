@@ -9,7 +9,7 @@ The combiner deck (no kit flop, no floating node) runs at ff.
 (the rline NAND2's middle node, the latch keeper's); the kit flops have the like. At -40 C
 their leakage conductance is so small that the Newton iterations of the OSDI BSIM-CMG
 drive them to NaN; gmin, gminsteps, srcsteps and itl options did not help (hand runs
-/tmp/work_comb/ffdbg, r/ff). At ff with `.temp 25` the flop converges.
+at ff). At ff with `.temp 25` the flop converges.
 
 **Fix.** `.option rshunt=1e9` (1 Gohm from every node to ground, 0.7 nA at 0.7 V, far
 below every current in these blocks) makes both the refbuf deck and the flop converge at
