@@ -4,9 +4,11 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 CONFIG = "signoff/tomtapline.toml"
+WHOLE_LOOP = "tomtapline"
 
 # the shortest sign-off bench that exercises each block
 BENCHES = {
@@ -65,6 +67,44 @@ def tree():
     return head + (" with " + ", ".join(changed) + " changed" if changed else "")
 
 
+def script_parents(command, parents):
+    """Parent decks that a bench's script names."""
+    scripts = [w for w in command.split() if w.endswith(".py")]
+    if not scripts or not os.path.exists(scripts[0]):
+        sys.exit(f"crossings: no script in the bench command {command!r}")
+    text = open(scripts[0]).read()
+    return {p for p in parents if f"spice/{p}.sp" in text}
+
+
+def not_run(config, run, includes):
+    """Benches of the configuration with no row in the record, and the own blocks that
+    only they hold: cells in configuration order, then parent decks by name."""
+    cells = [c["name"] for c in config.get("cell", [])]
+    held = {b["name"]: (set(b.get("cell", [])) & set(cells)) | includes.get(b["name"], set())
+            for b in config.get("bench", [])}
+    benches = [b for b in held if b not in run]
+    covered = set().union(*(held[b] for b in held if b in run))
+    rest = set().union(*(held[b] for b in benches)) - covered
+    return benches, [c for c in cells if c in rest] + sorted(rest - set(cells))
+
+
+def words(items):
+    """A list in prose: a, b and c."""
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def not_run_sentence(benches, blocks):
+    """The record's sentence on what was not run at the crossings."""
+    if not benches:
+        return "Every bench of the sign-off has been run at the crossings."
+    names = ["the whole-loop deck (" + b + ")" if b == WHOLE_LOOP else b for b in blocks]
+    text = (f"Bench{'es' if len(benches) > 1 else ''} {words(benches)} of the sign-off "
+            f"{'have' if len(benches) > 1 else 'has'} not been run at the crossings")
+    if names:
+        text += f", nor have the blocks that only they hold: {words(names)}"
+    return text + "."
+
+
 def kept_rows(path, benches):
     """Table rows of an earlier record for the benches not run now."""
     if not os.path.exists(path):
@@ -88,6 +128,14 @@ def main():
         if b not in BENCHES:
             sys.exit(f"crossings: unknown bench {b}")
     path = "doc/crossings.md"
+
+    # the configuration's benches and the parent decks their scripts name
+    with open(CONFIG, "rb") as f:
+        config = tomllib.load(f)
+    cells = {c["name"] for c in config.get("cell", [])}
+    parents = {n[:-3] for n in os.listdir("spice") if n.endswith(".sp")} - cells
+    includes = {b["name"]: script_parents(b["command"], parents) for b in config["bench"]}
+
     rows = kept_rows(path, benches)
     commit = tree()
     misses = 0
@@ -101,13 +149,14 @@ def main():
     order = list(BENCHES)
     rows.sort(key=lambda r: order.index(r.strip("|").split("|")[0].strip()))
     total = sum(r.split("|")[5].strip() != "met" for r in rows)
+    done = {r.strip("|").split("|")[0].strip() for r in rows}
+    unrun = not_run_sentence(*not_run(config, done, includes))
     lines = ["# Corner crossings", "",
              "Each block's shortest bench, run once by `make crossings` "
              "(`python3 benches/crossings.py [-j N] [BENCH ...]`) at the crossings that the "
              "specification's ranges allow beyond the corners of the sign-off. Figures are "
              "from the schematic; each cell is that run's verdict and figure, and the last "
-             "column the commit the bench ran on. Benches not in the table have not been "
-             "run at the crossings.", "",
+             "column the commit the bench ran on. " + unrun, "",
              "| bench | blocks | crossing | row | verdict | figure | run on |",
              "|---|---|---|---|---|---|---|"] + rows
     lines += ["", f"Rows not met: {total}."]

@@ -17,3 +17,26 @@ def test_rows_met_and_missed():
 
 def test_garbled_report_gives_no_row():
     assert crossings.parse_rows("Traceback (most recent call last):\nrow without comma\n") == []
+
+
+def test_benches_and_blocks_not_run():
+    config = {"cell": [{"name": "dl_stage"}, {"name": "bias"}, {"name": "tap_load"},
+                       {"name": "bbpd"}],
+              "bench": [{"name": "bands", "cell": ["dl_stage", "bias"]},
+                        {"name": "loop", "cell": ["dl_stage", "tap_load", "bbpd",
+                                                  "INVx1_ASAP7_75t_R"]},
+                        {"name": "logic"}]}
+    includes = {"bands": {"delay_line"}, "loop": {"delay_line", "tomtapline"}}
+    benches, blocks = crossings.not_run(config, {"bands"}, includes)
+    assert benches == ["loop", "logic"]
+    assert blocks == ["tap_load", "bbpd", "tomtapline"]
+
+
+def test_not_run_sentence():
+    assert crossings.not_run_sentence([], []) == \
+        "Every bench of the sign-off has been run at the crossings."
+    assert crossings.not_run_sentence(["loop", "logic"], ["tap_load", "tomtapline"]) == (
+        "Benches loop and logic of the sign-off have not been run at the crossings, nor have "
+        "the blocks that only they hold: tap_load and the whole-loop deck (tomtapline).")
+    assert crossings.not_run_sentence(["logic"], []) == \
+        "Bench logic of the sign-off has not been run at the crossings."

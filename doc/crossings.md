@@ -1,6 +1,6 @@
 # Corner crossings
 
-Each block's shortest bench, run once by `make crossings` (`python3 benches/crossings.py [-j N] [BENCH ...]`) at the crossings that the specification's ranges allow beyond the corners of the sign-off. Figures are from the schematic; each cell is that run's verdict and figure, and the last column the commit the bench ran on. Benches not in the table have not been run at the crossings.
+Each block's shortest bench, run once by `make crossings` (`python3 benches/crossings.py [-j N] [BENCH ...]`) at the crossings that the specification's ranges allow beyond the corners of the sign-off. Figures are from the schematic; each cell is that run's verdict and figure, and the last column the commit the bench ran on. Benches loop, cal, logic and model of the sign-off have not been run at the crossings, nor have the blocks that only they hold: tap_load, bbpd, fl_detect, refdiv, replica and the whole-loop deck (tomtapline).
 
 | bench | blocks | crossing | row | verdict | figure | run on |
 |---|---|---|---|---|---|---|

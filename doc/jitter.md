@@ -9,7 +9,8 @@ give: the noise current of the devices into each switching node, from `.noise` a
 bias points that the node passes through on an edge, and the sensitivity of the edge's
 time to charge injected at that node, from small charge kicks in a transient. The
 arithmetic is in `model/noise.py`. Every figure on this page is an estimate from the
-schematic (transistors with their stated wire loads and junction areas).
+schematic (transistors with their stated wire loads and junction areas). The figures come
+from six runs, listed under Runs below, and each names its run.
 
 ## How the estimate is made
 
@@ -41,17 +42,18 @@ shift of the measured edge from an unkicked reference cycle, divided by the char
 the sensitivity h(tau) at the kick's time tau from the node's crossing. Each node gets 3
 to 9 kicks, from 1.6 of its transition time before its crossing to 1.2 after it, or to
 the end of the next node's transition, spaced closer near the crossing; a deck takes 21
-to 53 kicks. Against hand runs with 17 to 29 evenly spaced kicks a node at tt and ss,
-this spacing put the line's and the first-cut PI's variance within 3 % (not repeated on
-the reworked PI). The refbuf's rline is not kicked: in those hand runs it moved the edge
-by 0.01 ps. The PI's edge runs from its input inverter (n1) to the A edge (ea), which
-switches the A cells and starts the starved B stage (s1), the B edge (eb), the mix node
-and the output inverter (out); all six are kicked. Behavioural kicks set no breakpoint,
-so the time grid is the same in every cycle (`doc/notes/jitter-kick-breakpoints.md`). A
-deck whose second cycle still differs from its settled one by more than 0.1 ps carries
-part of an edge into the next cycle: it is kicked every other cycle, and the cycle after
-each kick gives the sensitivity of the next edge, which is added. The first-cut PI did
-this at ss; the reworked PI's mix node settles within its cycle at every corner.
+to 53 kicks. Against hand runs with 17 to 29 evenly spaced kicks a node at tt and ss
+(run 6), this spacing put the line's and the first-cut PI's variance within 3 % (not
+repeated on the reworked PI). The refbuf's rline is not kicked: in those hand runs it
+moved the edge by 0.01 ps. The PI's edge runs from its input inverter (n1) to the A edge
+(ea), which switches the A cells and starts the starved B stage (s1), the B edge (eb),
+the mix node and the output inverter (out); all six are kicked. Behavioural kicks set no
+breakpoint, so the time grid is the same in every cycle
+(`doc/notes/jitter-kick-breakpoints.md`). A deck whose second cycle still differs from
+its settled one by more than 0.1 ps carries part of an edge into the next cycle: it is
+kicked every other cycle, and the cycle after each kick gives the sensitivity of the
+next edge, which is added. The first-cut PI did this at ss (run 5); the reworked PI's
+mix node settles within its cycle at every corner (runs 1 and 3).
 
 The loads on a tap (the PI's input inverter and the next stage's input pair) and on the
 PI's output (the combiner's input inverter) are copied from the netlist's devices on
@@ -124,18 +126,18 @@ clock root) and `rj_cp_ps` (charge pump and the bias block's noise on the line's
   held at their voltages at that instant; capacitive currents are left out of it.
 - The thermal noise into a node is taken as white up to the edge's bandwidth. At the
   first-cut PI's mix node the density was flat from 1 MHz to 1 GHz and fell by about 4
-  at 10 GHz (tt); not rechecked on the reworked PI.
+  at 10 GHz (tt, run 6); not rechecked on the reworked PI.
 - All devices at a node are taken as one flicker source, which overstates flicker when
   different devices dominate at different instants. Every node's flicker corner is
-  under 400 kHz, below the band's 1 MHz, except the PI's ea (0.66 MHz at tt, 1.06 MHz at
-  ff), whose white share is under 0.1 ps; flicker adds little.
+  under 400 kHz, below the band's 1 MHz (runs 3 and 5), except the PI's ea (0.66 MHz at
+  tt, 1.06 MHz at ff, run 3), whose white share is under 0.1 ps; flicker adds little.
 - The pump's up/dn overlap is taken as 40 ps, the limit of the project's `pfd_overlap`
   row, and not simulated here (a PFD transient costs 12 to 20 CPU-seconds); the pump's
-  share scales with it and is 0.2 ps or less at tap 7.
+  share scales with it and is 0.2 ps or less at tap 7 (runs 3 and 5).
 - The PI is taken at code 128 only. On the first-cut PI its sensitivity there depended
   steeply on where the mix node crossed against the instant its second cell switched on
-  (at tt 0.5 mV on vbn and vbp moved the mix node's largest edge shift by 25 %); not
-  rechecked on the reworked PI.
+  (at tt 0.5 mV on vbn and vbp moved the mix node's largest edge shift by 25 %, run 6);
+  not rechecked on the reworked PI.
 - The loop's correction is applied to each edge's own averaging window; it matters only
   below a few times the loop bandwidth, where every window is flat.
 - The bias block's noise is taken as fully correlated between the stages and the PIs.
@@ -143,19 +145,36 @@ clock root) and `rj_cp_ps` (charge pump and the bias block's noise on the line's
   noise also reaches the PFD; the loop's response to it, white and 12 to 28 MHz wide, is
   left out.
 - The combiner's and refbuf's nodes switch in 10 to 20 ps and get three kicks each, a
-  coarse sampling of their sensitivity. Together they are under 1 % of the variance.
+  coarse sampling of their sensitivity. Together they are under 1 % of the variance
+  (run 5).
 - The estimate moves by a few percent with the kick sampling: on the first-cut PI at
-  ss, versions of this bench with other kick spacings gave 3.98 to 4.46 ps.
+  ss, versions of this bench with other kick spacings gave 3.98 to 4.46 ps (run 6).
+
+## Runs
+
+The commit is the one whose tree held the files as the run used them. Where no commit
+holds that tree, the row says so and names the nearest one.
+
+| run | command | commit | what it gave |
+|---|---|---|---|
+| 1 | `signoff sim signoff/tomtapline.toml jitter --corner C --out build/c/jit-C`, C = tt, ss, ff | deb1c7f | the Results table, the mix node's figures below it, the phase-noise plot (tt) |
+| 2 | `.ci/run` on a clean clone (`signoff run signoff/tomtapline.toml`, bench jitter at tt, ss, ff) | 61ff33f | rj_ps 2.18, 2.69 and 1.94 ps, as run 1; its circuits and bench differ from run 1's only in the bench's lock search |
+| 3 | `signoff sim signoff/tomtapline.toml jitter --corner C --out build/h-jitter/jitter-C`, C = tt, ss, ff | none: the working tree that became commit 75f8c41, with `spice/pi.sp` (B's PMOS source straight onto mix) and `spice/bias.sp` in versions that no commit holds | rj_ps 2.41, 2.70 and 1.75 ps; the flicker corners of the PI's ea |
+| 4 | a wrapper of `benches/jitter.py` that is not in the tree, at tt and ss, with Cdn and Cdp at 200 fF in a private copy of `spice/bias.sp` | none: the tree of run 3 | the bias decoupling figures |
+| 5 | `signoff sim` of bench jitter at tt, ss, ff, with `cp` added to the bench's cells in a copy of the configuration | none: the working tree of 2026-12-20 on 30009b9, with `benches/jitter.py` (first in e7095b9) and the charge pump and PFD in change | rj_ps 2.64, 4.17 and 2.00 ps on the first-cut PI (`doc/attempts/jitter-ss.md`) |
+| 6 | hand runs of the bench's decks on the first-cut PI: 17 to 29 evenly spaced kicks a node, other kick spacings, the mix node's density to 10 GHz, vbn and vbp moved by 0.5 mV | none: working trees with the first-cut PI, before commit ac8404b, and versions of the bench that no commit holds | the check of the kick spacing, the mix node's density and sensitivity, 3.98 to 4.46 ps at ss |
+
+The clean-clone CI run of commit e1a1ff0, whose tree holds the same PI, bias and bench as
+run 2, gave the same rj_ps (README, Results).
 
 ## Results
 
-Runs of `signoff sim signoff/tomtapline.toml jitter --corner C --out build/c/jit-C` at
-each corner, 2026-12-20, on commit deb1c7f (the reworked PI with B's PMOS source dumping
-into mix through A's switch, and the bias with Icp at 50/16; schematic, estimate).
-Figures are ps rms, 1 MHz to 2 GHz, falling output edges (the worse polarity at every
-corner). CPU seconds are the bench's own `cpu_s`, on a machine shared with other runs (2
-CPU-minutes a corner planned); at ff they include the PI decks' second start from the DC
-operating point.
+Run 1 at each corner, 2026-12-20: the reworked PI with B's PMOS source dumping into mix
+through A's switch, and the bias with Icp at 50/16 (schematic, estimate). Figures are ps
+rms, 1 MHz to 2 GHz, falling output edges (the worse polarity at every corner). CPU
+seconds are the bench's own `cpu_s`, on a machine shared with other runs (2 CPU-minutes a
+corner planned); at ff they include the PI decks' second start from the DC operating
+point.
 
 | corner | band, vctrl | rj_ps | line | PI | combiner | CP and vctrl | beta, bandwidth | CPU s |
 |---|---|---|---|---|---|---|---|---|
@@ -168,38 +187,36 @@ and buffer 1.5, CP and vctrl 1.0 ps), the CP and vctrl share is over it at every
 The beta and bandwidth here are the bench's own estimate from its lock point and the
 pump's measured current, for shaping the noise; bench loop measures the loop's.
 
-The PI's mix node gives most of the PI's share (1.08 ps white at tt, 1.13 at ss): it
-ramps in 151 ps from 10 to 90 % at tt and 158 ps at ss, on 9.0 and 9.7 fF, and settles
-within its cycle at every corner. The CP and vctrl share is nearly all the bias block's
-noise on vbn and vbp, which reaches every stage and PI alike; the loop takes out only
-what is slower than its bandwidth.
+In run 1 the PI's mix node gives most of the PI's share (1.08 ps white at tt, 1.13 at
+ss): it ramps in 151 ps from 10 to 90 % at tt and 158 ps at ss, on 9.0 and 9.7 fF, and
+settles within its cycle at every corner. The CP and vctrl share is nearly all the bias
+block's noise on vbn and vbp, which reaches every stage and PI alike; the loop takes out
+only what is slower than its bandwidth.
 
-The PI as it stood before its last change (B's PMOS source straight onto mix, runs of
-`--out build/h-jitter/jitter-C` on the working tree then) gave 2.41, 2.70 and 1.75 ps at
-tt, ss, ff, with the PI's share 1.54 ps at tt.
+The PI as it stood before its last change, with B's PMOS source straight onto mix, gave
+2.41, 2.70 and 1.75 ps at tt, ss, ff in run 3, with the PI's share 1.54 ps at tt.
 
-On the first-cut PI (tree of commit 30009b9) the bench gave tt 2.64, ss 4.17 and ff
-2.00 ps, the PI alone 3.44 ps at ss (`doc/attempts/jitter-ss.md`).
+On the first-cut PI, run 5 gave tt 2.64, ss 4.17 and ff 2.00 ps, the PI alone 3.44 ps at
+ss (`doc/attempts/jitter-ss.md`).
 
-**Bias decoupling, a hand run:** with the bias block's vbn and vbp capacitors (Cdn, Cdp)
-at 200 fF instead of 20 fF in a private copy of the netlist, used for the bias-noise
-deck only (every other deck as in the runs of the earlier PI, through a wrapper of the bench that is not in the
-tree), the CP and vctrl share fell to 1.01 ps at tt and at ss, and rj_ps to 2.18 (tt)
-and 2.30 ps (ss). The whole bench could not run on that copy: its lock search steps
-vctrl once a cycle, and the bias then had not settled within the cycle (114.8 against
-110.5 ps at one vctrl, tt), so the slower bias pole's effect on the loop is not shown by
-this run.
+**Bias decoupling, run 4:** with the bias block's vbn and vbp capacitors (Cdn, Cdp) at
+200 fF instead of 20 fF in a private copy of the netlist, used for the bias-noise deck
+only (every other deck as in run 3), the CP and vctrl share fell to 1.01 ps at tt and at
+ss, and rj_ps to 2.18 (tt) and 2.30 ps (ss). The whole bench could not run on that copy:
+its lock search steps vctrl once a cycle, and the bias then had not settled within the
+cycle (114.8 against 110.5 ps at one vctrl, tt), so the slower bias pole's effect on the
+loop is not shown by this run.
 
 ## Phase noise
 
 ![phase noise by source at tt](plots/phase_noise_tt.png)
 
-The phase noise of the 4 GHz output's falling edges at tt, by source, from the tt run
-of the sign-off run that `.ci/run` made on commit 61ff33f, which gave the figures above
-(schematic, estimate). The loop high-passes the bias block's noise and low-passes
-the pump's, both at about 18 MHz, and takes the slow part of the line's noise out of the
-later taps; the PI and the combiner are white at the reference rate. The notch at 1 GHz
-leaves out 1 MHz either side of the reference frequency.
+The phase noise of the 4 GHz output's falling edges at tt, by source, from run 1 at tt
+(schematic, estimate; the file as commit 56b3c42 added it, which no later commit
+changes). The loop high-passes the bias block's noise and low-passes the pump's, both at
+about 18 MHz, and takes the slow part of the line's noise out of the later taps; the PI
+and the combiner are white at the reference rate. The notch at 1 GHz leaves out 1 MHz
+either side of the reference frequency.
 
 ## Running it
 

@@ -8,11 +8,19 @@ for.
 
 ## The run
 
-`python3 benches/line_mismatch.py --corner tt --band 6 --vctrl 0.42` (schematic, tt, one
-core, about 8 CPU-minutes). The deck holds refbuf, bias and the line as the loop has it:
-nine `dl_stage`s (the eighth drives the dummy ninth) read from `spice/dl_stage.sp`, each
-tap loaded by one PI input inverter. A 1 GHz reference drives refbuf through 200 ohm with
-15 ps edges.
+Every figure on this page comes from one run (schematic, tt, one core, about 8
+CPU-minutes):
+
+    python3 benches/line_mismatch.py --corner tt --band 6 --vctrl 0.42
+
+It ran on the working tree of 2026-12-20 14:38, before commit 9905205, and no commit holds
+that tree. Its `spice/dl_stage.sp` had the slvt switches of six fins and the band units
+of 0.6 fF that commit 9905205 records, and `benches/line_mismatch.py` first appears in
+commit ac8404b, unchanged since.
+
+The deck holds refbuf, bias and the line as the loop has it: nine `dl_stage`s (the
+eighth drives the dummy ninth) read from `spice/dl_stage.sp`, each tap loaded by one PI
+input inverter. A 1 GHz reference drives refbuf through 200 ohm with 15 ps edges.
 
 The script first finds the lock point: it steps vctrl until the line's rising delay from
 t0 to t8 is one period within 2 ps, in a band whose lock point lies in the middle half of
@@ -23,17 +31,16 @@ It then runs ten fixed seeds (1 to 10). In each, every device of the nine stages
 own threshold offset `delvtrand`, drawn from a normal distribution with
 sigma = 1.2 mV um / sqrt(nfin x 70.5 nm x L): 9.0 mV for a starving NMOS (6 fins,
 42 nm), 7.8 mV for a starving PMOS (8 fins, 42 nm) and 12.7 mV for a switch (6 fins,
-21 nm). Refbuf, bias and the PI loads stay nominal. Each run starts with the supplies
-ramping from zero and measures the rising edges of the third reference cycle.
+21 nm). Refbuf, bias and the PI loads stay nominal. Each transient starts with the
+supplies ramping from zero and measures the rising edges of the third reference cycle.
 
 The ramp that a lock error would leave is removed by measuring each tap against the
-straight line from t0 to t8 (a Brownian bridge), and the nominal run's errors are
-subtracted, so only the mismatch remains.
+straight line from t0 to t8 (a Brownian bridge), and the nominal transient's errors
+are subtracted, so only the mismatch remains.
 
 ## Results
 
-Figures of the run of `spice/dl_stage.sp` as of 14:38 on 2026-12-20 (slvt switches of six
-fins, band units of 0.6 fF):
+Figures of the run above (the tree of 2026-12-20 14:38, before commit 9905205):
 
 | figure | value |
 |---|---|
@@ -68,7 +75,7 @@ where the absolute ramp weighs most:
 
 and 6.4 % at 0.7 GHz. The sigma scales with T, because the stage delay is T/8 at every
 lock point. The PI is sized for at least 6.6 % of T at every corner and both reference
-ends; doc/notes/pi-design.md gives its figures.
+ends; bench pi gives its figures (the span's record is doc/attempts/pi-span.md).
 
 The uncentred rule, 4 sigma of the bridge's worst tap plus the whole ramp at t7,
 2 (4 x 16.6 ps / 1 ns + 4.4 ps / 833 ps), would ask for 14.4 %. That span cannot be
