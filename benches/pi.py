@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bench pi: interpolator delay against code at 0.7 and 1.2 GHz"""
+"""Bench pi: interpolator delay against code at 0.7 GHz, span at 0.7 and 1.2 GHz"""
 import argparse
 import os
 import re
@@ -13,7 +13,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 from lib import kit  # noqa: E402
 from lib.cpu import cpu_seconds  # noqa: E402
 
-FREQS = (1.2e9, 0.7e9)
+FREQS = (1.2e9, 0.7e9)  # span at both
+RAMP_FREQ = 0.7e9       # every code: the largest span in ps, so the largest steps
 RSRC = 200        # ohm, every bench drive
 EDGE = 15e-12     # s, every bench drive
 T0 = 0.2e-9       # s, first rising reference edge
@@ -29,6 +30,8 @@ BIG_MOVE = 8      # LSB: a code change that moves this much DAC current holds a 
 TSTEP = "5p"
 RETRY_STEP = "2p"
 STAGE_INPUT = []
+PI_INPUT = []
+HOLD_END = 4     # cycle in which the probe measures the last code, 1.5 after its change
 
 
 def die(msg):
@@ -83,12 +86,13 @@ def wrong_way(delay, tol=NONMONO):
     return int(np.sum(np.diff(np.asarray(delay, float)) < -tol))
 
 
-def figures(curves):
-    """curves: {(frequency, edge): (period, delay per code)} -> the printed figures,
+def figures(curves, ends=None):
+    """curves: {(frequency, edge): (period, delay per code)}, the code ramps; ends: the
+    same for runs of the first and last code alone (span only) -> the printed figures,
     worst over every curve."""
     if not curves:
         raise ValueError("no curves")
-    spans = {key: span_pct(d, per) for key, (per, d) in curves.items()}
+    spans = {key: span_pct(d, per) for key, (per, d) in {**(ends or {}), **curves}.items()}
     return dict(span_t_pct=min(spans.values()),
                 step_max_ps=max(step_max(d) for _, d in curves.values()) * 1e12,
                 nonmono=sum(wrong_way(d) for _, d in curves.values()),
@@ -190,6 +194,8 @@ class Setup:
         with open(os.path.join(self.dir, "cells.spice"), "w") as f:
             f.write(cells)
         STAGE_INPUT[:] = stage_inputs(cells)
+        PI_INPUT[:] = stage_inputs(cells, "pi")
+        self.temp = os.environ.get("SIGNOFF_TEMP") or str(kit.CORNERS[corner]["temp"])
         self.sim_ns = 0.0
         self.steps = 0
         self.retried = []
@@ -253,10 +259,15 @@ def codes_pwl(vdd, codes, tchg):
     return out
 
 
-def circuit(vdd, band, vctrl, next_stage):
+def circuit(vdd, band, vctrl, next_stage, with_pi=True):
     """Bias, the tap's stage, the PI and the combiner's input. With next_stage the tap
     drives a whole dl_stage (its delay is the line's stage delay), else that stage's
-    input pair alone."""
+    input pair alone. Without with_pi the PI is only its input devices, the tap's load."""
+    pi = """Xpi t1 vbn vbp b0 b1 b2 b3 c0 c1 c2 c3 c4 c5 c6 c7 out vdp vss pi
+Nln ld out vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Nlp ld out vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Cwld ld vss {0.15f*wire_scale*cap_scale}
+"""
     bits = "".join(source(f"b{i}", f"b{i}", [f"0 {vdd * ((band >> i) & 1)}"]) for i in range(4))
     if next_stage:
         load = """Xs2 t1 t2 vbn vbp b0 b1 b2 b3 vdd vss dl_stage
@@ -273,44 +284,41 @@ vdp vdp 0 {{vdd}}
 {bits}{source("vc", "vctrl", [f"0 {vctrl:.5f}"])}Cwvc vctrl vss {{1.0f*wire_scale*cap_scale}}
 Xbias vctrl vss vss vss b0 b1 b2 b3 vbn vbp icp_n icp_p vdd vss bias
 Xs1 ref_in t1 vbn vbp b0 b1 b2 b3 vdd vss dl_stage
-{load}Xpi t1 vbn vbp b0 b1 b2 b3 c0 c1 c2 c3 c4 c5 c6 c7 out vdp vss pi
-Nln ld out vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
-Nlp ld out vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
-Cwld ld vss {{0.15f*wire_scale*cap_scale}}
-.options method=trap
+{load}{pi if with_pi else input_pair("t1", "pn1", PI_INPUT)}.options method=trap
 """
 
 
-def input_pair(node, out):
-    """The next dl_stage's input devices (its gates on `in`, taken from the netlist) as
-    the load on node, drains on out, sources on the rails."""
+def input_pair(node, out, devices=None):
+    """The next dl_stage's input devices (its gates on `in`, taken from the netlist), or
+    the given ones, as the load on node, drains on out, sources on the rails."""
     lines = []
-    for words in STAGE_INPUT:
+    for words in (STAGE_INPUT if devices is None else devices):
         name, _, _, _, bulk, model, *rest = words
         rail = "vdd" if model.lower().startswith("p") else "vss"
         lines.append(f"{name}{out} {out} {node} {rail} {bulk} {model} {' '.join(rest)}")
     return "\n".join(lines) + f"\nCw{out} {out} vss {{0.15f*wire_scale*cap_scale}}\n"
 
 
-def stage_inputs(cells):
-    """Device lines of dl_stage whose gate is its input."""
-    m = re.search(r"(?ims)^\.subckt\s+dl_stage\s.*?^\.ends", cells)
+def stage_inputs(cells, name="dl_stage"):
+    """Device lines of a block whose gate is its input `in`."""
+    m = re.search(r"(?ims)^\.subckt\s+%s\s.*?^\.ends" % name, cells)
     out = []
     for line in (m.group(0) if m else "").splitlines():
         words = line.split("$")[0].split()
         if len(words) > 6 and words[0][:1].upper() == "N" and words[2] == "in":
             out.append(words)
     if not out:
-        die("no input devices in dl_stage")
+        die(f"no input devices in {name}")
     return out
 
 
 # runs
 
 def stage_delay(setup, period, band, vctrl, tag):
-    """The rising delay t1 -> t2 of a line stage in its second cycle."""
+    """The rising delay t1 -> t2 of a line stage in its second cycle. The PI is left
+    out but for its input devices: it only loads the tap."""
     vdd = setup.vdd
-    body = circuit(vdd, band, vctrl, True) + clock(vdd, period, 2) + codes_pwl(vdd, [128], [])
+    body = circuit(vdd, band, vctrl, True, with_pi=False) + clock(vdd, period, 2)
     t, v, _ = setup.run(tag, body, T0 + 1.5 * period, ["v(t1)", "v(t2)"])
     a = crossings(t, v["v(t1)"], vdd / 2, True)
     b = crossings(t, v["v(t2)"], vdd / 2, True)
@@ -321,15 +329,17 @@ def stage_delay(setup, period, band, vctrl, tag):
 
 
 def probe(setup, period, band, vctrl, tag):
-    """Code 0 for two cycles, then code 255: the stage delay t1 -> t2 and where the tap
-    and output edges fall at both ends of the code range."""
+    """Code 0 for two and a half cycles, then code 255: the stage delay t1 -> t2 and
+    where the tap and output edges fall at both ends of the code range (code 255 in
+    cycle HOLD_END; cycle 3 as well, to show how far it had settled)."""
     vdd = setup.vdd
     tchg = [T0 + 2.5 * period]
-    body = (circuit(vdd, band, vctrl, True) + clock(vdd, period, 5) + codes_pwl(vdd, [0, 255], tchg)
+    body = (circuit(vdd, band, vctrl, True) + clock(vdd, period, HOLD_END + 2)
+            + codes_pwl(vdd, [0, 255], tchg)
             + f".meas tran ipi avg i(vdp) from={T0 + 3 * period:.7e} to={T0 + 4 * period:.7e}\n")
-    t, v, log = setup.run(tag, body, T0 + 5 * period, ["v(t1)", "v(t2)", "v(out)"])
+    t, v, log = setup.run(tag, body, T0 + (HOLD_END + 1) * period, ["v(t1)", "v(t2)", "v(out)"])
     res = {}
-    for code, cyc in ((0, 1), (255, 3)):
+    for code, cyc in ((0, 1), ("early", 3), (255, HOLD_END)):
         lo = T0 + cyc * period
         for rising in (True, False):
             tap = crossings(t, v["v(t1)"], vdd / 2, rising)
@@ -396,7 +406,8 @@ def ramp(setup, period, band, vctrl, pr, tag):
         # no free gap in one cycle: the change goes just after the later edge's output
         phase = max(phases[(r, "out")][1] for r in (True, False)) + GUARD
     # a change that moves 8 LSB or more holds its code one cycle longer: the DAC's
-    # reference node needs more than one 1.2 GHz gap to settle from it
+    # reference node needs more than one gap to settle from it (at 0.7 GHz too: without
+    # the hold, 63 -> 64 read 0.66 LSB and 64 -> 65 1.36 LSB on rising edges at tt, 125 C)
     order = code_order()
     codes, last, prev = [1] * SETTLE, [], 1
     for c in order:
@@ -427,11 +438,25 @@ def main():
     ap.add_argument("--corner", default="tt")
     args = ap.parse_args()
     setup = Setup(args.corner)
-    curves = {}
+    curves, ends = {}, {}
     for f in FREQS:
         period = 1 / f
         fghz = f"{f / 1e9:.1f}"
         band, vctrl, pr = lock_point(setup, period, fghz)
+        d0 = {r: pr[(0, r)][1] - pr[(0, r)][0] for r in (True, False)}
+        d1 = {r: pr[(255, r)][1] - pr[(255, r)][0] for r in (True, False)}
+        moved = max(abs(pr[("early", r)][1] - pr[("early", r)][0] - d1[r]) for r in (True, False))
+        for rising in (True, False):
+            ends[(fghz, "rising" if rising else "falling")] = (period, np.array([d0[rising], d1[rising]]))
+        head = (f"# pi: {setup.corner} {setup.temp} C {fghz} GHz: band {band}, vctrl {vctrl:.4f} V, "
+                f"stage {pr['stage'] * 1e12:.1f} ps; ")
+        print(head + f"code 0/255 rising {d0[True] * 1e12:.1f}/{d1[True] * 1e12:.1f} ps, falling "
+              f"{d0[False] * 1e12:.1f}/{d1[False] * 1e12:.1f} ps, span "
+              f"{span_pct([d0[True], d1[True]], period):.2f} / {span_pct([d0[False], d1[False]], period):.2f} "
+              f"% of T (code 255 moved {moved * 1e12:.3f} ps from cycle 3 to {HOLD_END}); "
+              f"PI supply {pr['ipi'] * 1e6:.1f} uA", flush=True)
+        if f != RAMP_FREQ:
+            continue
         c, per, free = ramp(setup, period, band, vctrl, pr, f"ramp{fghz}")
         for rising, d in c.items():
             curves[(fghz, "rising" if rising else "falling")] = (period, d)
@@ -439,16 +464,16 @@ def main():
                        np.column_stack([np.arange(256), d * 1e12]), fmt=["%d", "%.4f"],
                        header="code delay_ps")
         dr, df = c[True], c[False]
-        print(f"# pi: {setup.corner} {fghz} GHz: band {band}, vctrl {vctrl:.4f} V, stage "
-              f"{pr['stage'] * 1e12:.1f} ps; delay code 0/128/255 rising {dr[0] * 1e12:.1f}/"
+        print(head + f"ramp: delay code 0/128/255 rising {dr[0] * 1e12:.1f}/"
               f"{dr[128] * 1e12:.1f}/{dr[255] * 1e12:.1f} ps, falling {df[0] * 1e12:.1f}/"
               f"{df[128] * 1e12:.1f}/{df[255] * 1e12:.1f} ps; span {span_pct(dr, period):.2f} / "
-              f"{span_pct(df, period):.2f} % of T; largest step {step_max(dr) * 1e12:.3f} / "
-              f"{step_max(df) * 1e12:.3f} ps; {per} cycle(s) a code ({free * 1e12:.0f} ps free); "
-              f"PI supply {pr['ipi'] * 1e6:.1f} uA", flush=True)
+              f"{span_pct(df, period):.2f} % of T; largest step {step_max(dr) * 1e12:.3f} ps at "
+              f"{int(np.argmax(np.abs(np.diff(dr))))} / {step_max(df) * 1e12:.3f} ps at "
+              f"{int(np.argmax(np.abs(np.diff(df))))}; {per} cycle(s) a code ({free * 1e12:.0f} ps free)",
+              flush=True)
     if setup.retried:
         print(f"# pi: repeated at {RETRY_STEP} after a time-step abort: {' '.join(setup.retried)}")
-    fig = figures(curves)
+    fig = figures(curves, ends)
     print(f"span_t_pct = {fig['span_t_pct']:.3f}")
     print(f"step_max_ps = {fig['step_max_ps']:.3f}")
     print(f"nonmono = {fig['nonmono']}")

@@ -99,8 +99,8 @@ Nfb vnb vr vdd vdd pmos_rvt nfin=48 l=42n asej=44064a adej=44064a psej=4560n pde
 
 * binary units
 Nl0 dl0 vr vdd vdd pmos_rvt nfin=1 l=42n asej=918a adej=918a psej=95n pdej=95n  $ 1 LSB
-Nl0a vna c0 dl0 vdd pmos_slvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ to A; one switch fin per 8 LSB
-Nl0b vnb c0 dl0 vss nmos_slvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ to B
+Nl0a vna c0 dl0 vdd pmos_slvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ to A; PMOS one fin per 8 LSB
+Nl0b vnb c0 dl0 vss nmos_slvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ to B; NMOS one per 4 LSB: at one per 8, 16 LSB sat 0.10 V over vnb at ss, -40 C (doc/notes/pi-carry-cold.md)
 Nl1 dl1 vr vdd vdd pmos_rvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pdej=190n  $ 2 LSB
 Nl1a vna c1 dl1 vdd pmos_slvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
 Nl1b vnb c1 dl1 vss nmos_slvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
@@ -109,47 +109,78 @@ Nl2a vna c2 dl2 vdd pmos_slvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
 Nl2b vnb c2 dl2 vss nmos_slvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
 Nl3 dl3 vr vdd vdd pmos_rvt nfin=8 l=42n asej=7344a adej=7344a psej=760n pdej=760n  $ 8 LSB
 Nl3a vna c3 dl3 vdd pmos_slvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
-Nl3b vnb c3 dl3 vss nmos_slvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nl3b vnb c3 dl3 vss nmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
 Nl4 dl4 vr vdd vdd pmos_rvt nfin=16 l=42n asej=14688a adej=14688a psej=1520n pdej=1520n  $ 16 LSB
 Nl4a vna c4 dl4 vdd pmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
-Nl4b vnb c4 dl4 vss nmos_slvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nl4b vnb c4 dl4 vss nmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 
 * thermometer units of 32 LSB: unit k goes to B when c7..c5 >= k
-* The steering switches decode: units 1-4 reach A through z while c7 is low, units 5-7
-* reach B through w while c7 is high; unit 1 passes through unit 2's switches and unit 7
-* through unit 6's. A switch has one fin per 8 LSB it passes, except units 5-7's path to
-* B (w), one per 4 LSB: at ss, 1.2 GHz (band 1, the largest DAC current) unit 7's three
-* NMOS in series lost current (223 -> 224: 0.85 ps). Doubling units 1-4's NMOS as well made
-* the 127 -> 128 step worse at tt and ff (0.56 ps): the diffusion on z and w moves from vna
-* to vnb there and leaves that step about 0.1 ps heavy on rising edges even so
-* (doc/notes/pi-nmos-switch-size.md).
+* Each unit passes exactly one switch to A or B, so no carry depends on a series stack
+* (three series NMOS with 0.25 V of drive lost unit 7 at ss, -40 C: doc/notes/pi-carry-cold.md).
+* Every unit, as every binary unit, has its PMOS switch on A and its NMOS on B: units with
+* the opposite polarity made their carries 1.2 to 1.5 LSB on rising edges.
 Nm1 dm1 vr vdd vdd pmos_rvt nfin=32 l=42n asej=29376a adej=29376a psej=3040n pdej=3040n  $ 32 LSB
 Nm2 dm2 vr vdd vdd pmos_rvt nfin=32 l=42n asej=29376a adej=29376a psej=3040n pdej=3040n
 Nm3 dm3 vr vdd vdd pmos_rvt nfin=32 l=42n asej=29376a adej=29376a psej=3040n pdej=3040n
-Nm4 z vr vdd vdd pmos_rvt nfin=32 l=42n asej=29376a adej=29376a psej=3040n pdej=3040n
+Nm4 dm4 vr vdd vdd pmos_rvt nfin=32 l=42n asej=29376a adej=29376a psej=3040n pdej=3040n
 Nm5 dm5 vr vdd vdd pmos_rvt nfin=32 l=42n asej=29376a adej=29376a psej=3040n pdej=3040n
 Nm6 dm6 vr vdd vdd pmos_rvt nfin=32 l=42n asej=29376a adej=29376a psej=3040n pdej=3040n
 Nm7 dm7 vr vdd vdd pmos_rvt nfin=32 l=42n asej=29376a adej=29376a psej=3040n pdej=3040n
-Nzp vna c7 z vdd pmos_slvt nfin=16 l=21n asej=14688a adej=14688a psej=1520n pdej=1520n  $ units 1-4
-Nzn vnb c7 z vss nmos_slvt nfin=16 l=21n asej=14688a adej=14688a psej=1520n pdej=1520n
-N2p z c6 dm2 vdd pmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n  $ units 1 and 2
-N2n vnb c6 dm2 vss nmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
-N1p dm2 c5 dm1 vdd pmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
-N1n vnb c5 dm1 vss nmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
-N3p6 z c6 dm3 vdd pmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
-N3p5 z c5 dm3 vdd pmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
-N3n6 x3 c6 dm3 vss nmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n  $ series pair, twice the fins
-N3n5 vnb c5 x3 vss nmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
-Nwn vnb c7 w vss nmos_slvt nfin=24 l=21n asej=22032a adej=22032a psej=2280n pdej=2280n  $ units 5-7
-Nwp vna c7 w vdd pmos_slvt nfin=12 l=21n asej=11016a adej=11016a psej=1140n pdej=1140n
-N6n w c6 dm6 vss nmos_slvt nfin=16 l=21n asej=14688a adej=14688a psej=1520n pdej=1520n  $ units 6 and 7
-N6p vna c6 dm6 vdd pmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
-N7n dm6 c5 dm7 vss nmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
-N7p vna c5 dm7 vdd pmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
-N5n6 w c6 dm5 vss nmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
-N5n5 w c5 dm5 vss nmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
-N5p6 x5 c6 dm5 vdd pmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n  $ series pair, twice the fins
-N5p5 vna c5 x5 vdd pmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
+N1a vna t1l dm1 vdd pmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ to A while the line is low; one fin per 8 LSB
+N1b vnb t1l dm1 vss nmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n  $ to B while it is high; one fin per 4 LSB, as the binary units'
+N2a vna t2l dm2 vdd pmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+N2b vnb t2l dm2 vss nmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
+N3a vna t3l dm3 vdd pmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+N3b vnb t3l dm3 vss nmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
+N4a vna c7 dm4 vdd pmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+N4b vnb c7 dm4 vss nmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
+N5a vna t5l dm5 vdd pmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+N5b vnb t5l dm5 vss nmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
+N6a vna t6l dm6 vdd pmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+N6b vnb t6l dm6 vss nmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
+N7a vna t7l dm7 vdd pmos_slvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+N7b vnb t7l dm7 vss nmos_slvt nfin=8 l=21n asej=7344a adej=7344a psej=760n pdej=760n
+
+* thermometer lines t1l..t7l, static, smallest devices (t4l is c7)
+* u2b and u6b are a NOR2 and a NAND2 of c6, c7; u3b shares u2b's c7 PMOS (xp7) and u5b
+* u6b's c7 NMOS (xn7). Where a shared node floats, every output it reaches is driven to
+* the same level, so nothing fights.
+Ng2p7 xp7 c7 vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ u2b = not (c6 or c7)
+Ng2p6 u2b c6 xp7 vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng2n6 u2b c6 vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng2n7 u2b c7 vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng6n7 xn7 c7 vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ u6b = not (c6 c7)
+Ng6n6 u6b c6 xn7 vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng6p6 u6b c6 vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng6p7 u6b c7 vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng3p6 u3b c6 xp7 vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ u3b = not (c7 or c6 c5)
+Ng3p5 u3b c5 xp7 vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng3n7 u3b c7 vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng3n6 u3b c6 x3n vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng3n5 x3n c5 vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng5n6 u5b c6 xn7 vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ u5b = not (c7 (c6 or c5))
+Ng5n5 u5b c5 xn7 vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng5p7 u5b c7 vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng5p6 x5p c6 vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng5p5 u5b c5 x5p vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nc5p c5b c5 vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ not c5
+Nc5n c5b c5 vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng1p5 t1l c5b vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ t1l = c5 or t2l: a NAND2 of c5b, u2b
+Ng1p2 t1l u2b vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng1n5 t1l c5b x1n vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng1n2 x1n u2b vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng7n5 t7l c5b vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ t7l = c5 t6l: a NOR2 of c5b, u6b
+Ng7n6 t7l u6b vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng7p5 x7p c5b vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng7p6 t7l u6b x7p vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ni2p t2l u2b vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ line drivers
+Ni2n t2l u2b vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ni3p t3l u3b vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ni3n t3l u3b vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ni5p t5l u5b vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ni5n t5l u5b vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ni6p t6l u6b vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ni6n t6l u6b vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
 
 * wire loads
 Cwn1 n1 vss {0.15f*wire_scale*cap_scale}
@@ -194,12 +225,26 @@ Cwdl4 dl4 vss {0.15f*wire_scale*cap_scale}
 Cwdm1 dm1 vss {0.15f*wire_scale*cap_scale}
 Cwdm2 dm2 vss {0.15f*wire_scale*cap_scale}
 Cwdm3 dm3 vss {0.15f*wire_scale*cap_scale}
-Cwz z vss {0.15f*wire_scale*cap_scale}
+Cwdm4 dm4 vss {0.15f*wire_scale*cap_scale}
 Cwdm5 dm5 vss {0.15f*wire_scale*cap_scale}
 Cwdm6 dm6 vss {0.15f*wire_scale*cap_scale}
 Cwdm7 dm7 vss {0.15f*wire_scale*cap_scale}
-Cwx3 x3 vss {0.15f*wire_scale*cap_scale}
-Cwx5 x5 vss {0.15f*wire_scale*cap_scale}
-Cww w vss {0.15f*wire_scale*cap_scale}
+Cwu2b u2b vss {0.15f*wire_scale*cap_scale}
+Cwu3b u3b vss {0.15f*wire_scale*cap_scale}
+Cwu5b u5b vss {0.15f*wire_scale*cap_scale}
+Cwu6b u6b vss {0.15f*wire_scale*cap_scale}
+Cwxp7 xp7 vss {0.15f*wire_scale*cap_scale}
+Cwxn7 xn7 vss {0.15f*wire_scale*cap_scale}
+Cwx3n x3n vss {0.15f*wire_scale*cap_scale}
+Cwx5p x5p vss {0.15f*wire_scale*cap_scale}
+Cwc5b c5b vss {0.15f*wire_scale*cap_scale}
+Cwx1n x1n vss {0.15f*wire_scale*cap_scale}
+Cwx7p x7p vss {0.15f*wire_scale*cap_scale}
+Cwt1l t1l vss {0.15f*wire_scale*cap_scale}
+Cwt2l t2l vss {0.15f*wire_scale*cap_scale}
+Cwt3l t3l vss {0.15f*wire_scale*cap_scale}
+Cwt5l t5l vss {0.15f*wire_scale*cap_scale}
+Cwt6l t6l vss {0.15f*wire_scale*cap_scale}
+Cwt7l t7l vss {0.15f*wire_scale*cap_scale}
 
 .ends pi

@@ -64,6 +64,24 @@ def test_figures_pick_the_worst_curve_in_either_order():
         assert fig["codes"] == 256
 
 
+def test_figures_take_the_span_of_the_end_runs_but_not_their_step():
+    fast, slow = 1 / 1.2e9, 1 / 0.7e9
+    curves = {("0.7", "rising"): (slow, ramp(slow, 0.07 * slow))}
+    ends = {("1.2", "rising"): (fast, np.array([0.2e-9, 0.2e-9 + 0.06 * fast])),
+            ("1.2", "falling"): (fast, np.array([0.2e-9, 0.2e-9 + 0.065 * fast]))}
+    fig = pi.figures(curves, ends)
+    assert fig["span_t_pct"] == pytest.approx(6.0)
+    assert fig["step_max_ps"] == pytest.approx(0.07 * slow / 255 * 1e12)
+    assert fig["nonmono"] == 0
+    assert fig["codes"] == 256
+
+
+def test_figures_need_a_ramp_beside_the_end_runs():
+    fast = 1 / 1.2e9
+    with pytest.raises(ValueError):
+        pi.figures({}, {("1.2", "rising"): (fast, np.array([0.2e-9, 0.25e-9]))})
+
+
 def test_figures_count_the_shortest_curve():
     period = 1e-9
     fig = pi.figures({("1.0", "r"): (period, ramp(period, 40e-12)),

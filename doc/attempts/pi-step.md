@@ -56,3 +56,64 @@ PMOS eb switch lowered the rising span instead.
 
 Open: the 127 -> 128 carry on rising edges (tt and ss), and the settling at the top codes
 at ss.
+
+## One switch a carry, both temperature ends (2026-12-21)
+
+Bench pi through `signoff sim ... pi --corner C --at temp=-40,125` (schematic), on the
+working tree after commit ac029c5 with the PI of `doc/notes/pi-carry-cold.md`: every
+thermometer unit through one switch a side, all units with the binary units' switch
+polarity, the binary NMOS switches at one fin per 4 LSB. The bench now ramps every code
+at 0.7 GHz only and takes the 1.2 GHz span from runs of codes 0 and 255. Runs in
+build/h_pi (pi_tt, pi_ss, pi_ff_m40, pi_ff_125); step_max_ps is the largest |step| of
+the two 0.7 GHz curves, nonmono the wrong-way steps over 0.05 ps.
+
+| corner, temperature | step_max_ps | where (edge, code) | nonmono | mean step r / f |
+|---|---|---|---|---|
+| tt, -40 C | 0.507 | falling, 31 -> 32 | 0 | 0.436 / 0.410 ps |
+| tt, 125 C | 0.435 | falling, 47 -> 48 | 0 | 0.376 / 0.361 ps |
+| ss, -40 C | 0.498 | falling, 239 -> 240 | 0 | 0.447 / 0.417 ps |
+| ss, 125 C | 0.448 | falling, 223 -> 224 | 0 | 0.370 / 0.357 ps |
+| ff, -40 C | 0.502 | falling, 47 -> 48 | 0 | 0.417 / 0.390 ps |
+| ff, 125 C | 0.434 | falling, 63 -> 64 | 0 | 0.371 / 0.353 ps |
+
+**What the two versions of the PI did.** The first version (units driven from the
+inverted thermometer lines, NMOS switch on A, PMOS on B; build/h_pi/pi_tt_v2) gave
+0.642 ps at tt, -40 C: every carry but 127 -> 128 read 1.25 to 1.47 LSB on rising edges,
+and 127 -> 128, the one unit driven by c7 with the binary units' polarity, 0.97. With
+every unit's polarity as the binary units' the rising carries read 0.95 to 1.06 LSB.
+
+**Cause of what is left.** The cold ends miss or nearly miss, because the span in ps is
+largest there (a mean step of 0.41 to 0.45 ps at 0.7 GHz): the largest steps are now on
+falling edges, where every thermometer carry reads 1.06 to 1.24 LSB (heaviest at the low
+codes: 31 -> 32 1.24, 63 -> 64 1.19 at tt, -40 C) and the binary carries at bit 4
+(47 -> 48, 79 -> 80) up to 1.17; the same carries on rising edges read 0.89 to 1.06. The
+DAC's DC carries are within 1.01 to 1.03 LSB (`benches/blocks/pi_carry_tb.sp`), so the
+excess is in the transient, on the edge driven by the PMOS copies of the diodes (vpa,
+vpb). Not traced further.
+
+**Tried** (scratch ramps at tt, -40 C, codes around 32, 48, 128 and 224 each held one
+cycle as in the bench, build/h_pi/ts; falling steps in LSB):
+
+| thermometer NMOS switch to B | binary NMOS to B | 31 -> 32 | 47 -> 48 | 127 -> 128 | 223 -> 224 | largest other, codes 29-49 |
+|---|---|---|---|---|---|---|
+| 8 fins (the tree) | one fin per 4 LSB | 1.19 | 1.09 | 1.07 | 1.07 | 1.14 (29 -> 30) |
+| 16 fins | one per 4 LSB | 1.14 | 1.09 | 1.03 | 1.03 | 1.15 |
+| 32 fins | one per 4 LSB | 1.05 | 1.10 | 0.99 | 0.98 | 1.18 |
+| 16 fins | one per 2 LSB | 1.18 | 1.09 | 1.07 | 1.07 | 1.15 |
+
+A wider thermometer NMOS switch lightens the falling carries (and makes the DC carries
+heavier: 1.04 to 1.05 LSB at 16 fins), but the binary steps at the low codes stay at
+1.10 to 1.18 LSB: the falling curve is steeper at the low codes as a whole, so the
+largest step would move, not shrink. Not kept.
+B's NMOS pair (Nnib, Nncb) at 4 fins instead of 6 took the falling steps at the low
+codes to 1.06 to 1.12 LSB, but bent the rising curve (0.87 LSB a step at the low codes,
+1.13 to 1.21 at the top, rising span 20 % up); at 9 fins the rising curve bent the other
+way (1.21 to 0.80) and the falling steps rose to 1.15 to 1.21. The 6-fin pair stays.
+B's PMOS switches (Npib, Npcb) at 8, 9 and 10 fins instead of 12 straightened the
+falling curve at the low codes (steps 1.03 to 1.15 LSB) but raised the falling span by 8,
+5 and 3 % and made the top codes heavier (up to 1.18 LSB at 8 fins): the largest falling
+step in ps stayed 0.49 ps (10 fins) or grew (0.51 ps at 9 fins). At 18 fins the falling
+span fell 6 % and the low-code steps rose to 1.21 LSB. The 12-fin switches stay.
+
+Open: the falling curve's slope at the low codes (0.507 ps at tt, -40 C and 0.502 ps at
+ff, -40 C).
