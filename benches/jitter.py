@@ -878,8 +878,8 @@ def comb_deck(b):
 
 def bias_noise(b, lock):
     """Delay noise of one stage from the bias block: s_n v(vbn) + s_p v(vbp) through
-    noiseless controlled sources. vbn and vbp carry the gate load of the nine line stages
-    and eight PIs as capacitors, sized by AC on one stage and one PI at the same biases
+    noiseless controlled sources. vbn and vbp carry the gate load of the ten line stages
+    (t0's, the line's eight and the dummy) and eight PIs as capacitors, sized by AC on one stage and one PI at the same biases
     (OSDI devices take no instance multiplier, and 17 whole blocks make a slow
     operating point)."""
     vdd = b.vdd
@@ -900,7 +900,7 @@ def bias_noise(b, lock):
     # delay of one stage in ps: controlled sources add no noise
     s += [f"Esn sn 0 vbn 0 {lock['s_n'] * 1e12:.6e}",
           f"Esp sd sn vbp 0 {lock['s_p'] * 1e12:.6e}", ".control"]
-    for tag, count in (("s", 9), ("p", 8)):
+    for tag, count in (("s", 10), ("p", 8)):
         for side in ("n", "p"):
             src = f"v{side}{tag}"
             s += [f"alter {src} acmag = 1", "ac lin 1 1e9 1e9",
@@ -984,6 +984,8 @@ def psd_terms(src, bias, comb_shared_c, f_ref, beta, r, pi_delay, polarity):
         gains = [(lambda nu, k=k, j=j: float(j <= k) - (k + r) / 8 * lowpass(nu)) for k in ks]
         terms["line"][0].append((gains, *src["stage"]))
     terms["line"][0].append(([const(1.0)] * 4, *src["refbuf"]))
+    # t0's own line stage moves every tap alike, as refbuf does
+    terms["line"][0].append(([const(1.0)] * 4, *src["stage"]))
     for i in range(4):
         terms["pi"][0].append((unit[i], *src["pi"]))
         terms["comb"][0].append((unit[i], comb[0], comb[1] - comb_shared_c))

@@ -188,7 +188,7 @@ def input_load(node):
 
 
 class Bench:
-    def __init__(self, blocks=("refbuf", "dl_stage", "bias", "pfd", "cp")):
+    def __init__(self, blocks=("refbuf", "dl_stage", "bias", "pfd", "cp", "pi_load")):
         need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR"]
         miss = [k for k in need if not os.environ.get(k)]
         if miss:
@@ -294,12 +294,16 @@ quit
         return stage, float(e[1][0] - e[0][0])
 
     def circuit(self, band, vc, period, rises0, rises8, en_at, clr_at):
-        """t0 from refbuf, t8 from a stage driven by a delayed copy of the reference, each
-        with the line's next stage as load; bias, pfd and cp; vctrl held by a source."""
+        """t0 from refbuf through a line stage, as the whole deck makes it, and t8 from a
+        stage driven by a delayed copy of the reference; each with the line's next stage and
+        a PI input as load; bias, pfd and cp; vctrl held by a source."""
         v = self.vdd
         return (f"Vdd vdd 0 {v}\n" + pulse_pwl("r0", "in0", v, rises0, period)
                 + pulse_pwl("r8", "in8", v, rises8, period) + levels("b", band, v) +
-                "\nXrb in0 0 ref t0 vdd 0 refbuf\n"
+                "\nXrb in0 0 ref rline vdd 0 refbuf\n"
+                "Xs0 rline t0 vbn vbp b0 b1 b2 b3 vdd 0 dl_stage\n"
+                "Xpl0 t0 vdd 0 pi_load\n"
+                "Xpl8 t8 vdd 0 pi_load\n"
                 "Xs8 in8 t8 vbn vbp b0 b1 b2 b3 vdd 0 dl_stage\n"
                 "Xs1 t0 l1 vbn vbp b0 b1 b2 b3 vdd 0 dl_stage\n"
                 "Xsd t8 l9 vbn vbp b0 b1 b2 b3 vdd 0 dl_stage\n"
@@ -312,14 +316,14 @@ quit
                 "Xcp up upb dn dnb icp_n icp_p vctrl vdd 0 cp\n")
 
     # pfd, cp and bias with line-like t8, vctrl held; charge per cycle
-    def pulses(self, band, vc, period, skew):
+    def pulses(self, band, vc, period, skew, lag):
         v = self.vdd
         n = len(PHASES)
         # the first t0 edge arms the pfd; t8 edge k pairs with t0 edge k + 1
         t0 = 0.3e-9
         rises0 = [t0 + k * period for k in range(n + 1)]
         rises8 = [t0 + (k + 1) * period + PHASES[k] - skew for k in range(n)]
-        t_stop = rises0[-1] + 0.45 * period + 0.05e-9
+        t_stop = rises0[-1] + lag + 0.45 * period + 0.05e-9
         name = f"pulses_b{band}_{int(round(vc * 1000))}"
 
         # the analog part's operating point, the pfd's outputs at their reset levels
@@ -376,7 +380,8 @@ def main():
         for point, ref in POINTS:
             stage, dref = bench.delays(point)
             band, delay = pick_band(stage, 1 / ref)
-            res = bench.pulses(band, point, 1 / ref, delay - dref)
+            # t0 passes refbuf and a stage, t8 a stage: aim t8 by refbuf's delay
+            res = bench.pulses(band, point, 1 / ref, -dref, delay)
             zero, slope = zero_phase([r[0] for r in res], [r[1] for r in res])
             offsets.append(zero)
             overlaps += [r[2] for r in res]

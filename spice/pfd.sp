@@ -88,7 +88,7 @@ Ndbn  nda   g     vss   vss nmos_rvt  nfin=6 l=21n asej=5508a adej=5508a psej=57
 Ndap  nd    di    vdd   vdd pmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ as Nuap
 Ndbp  nd    g     vdd   vdd pmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ as Nubp
 Ndxn  xd    nd    vss   vss nmos_rvt  nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n  $ the inversion the dn side needs more
-Ndxp  xd    nd    vdd   vdd pmos_rvt  nfin=6 l=21n asej=5508a adej=5508a psej=570n pdej=570n  $ its rise starts the dn pulse: at 3 fins it cut it by 9 ps
+Ndxp  xd    nd    vdd   vdd pmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ its rise starts the dn pulse: 4 fins put the zero-charge phase at -1.8 to +0.8 ps with line-like t0 and t8 (6 fins: +0.7 to +3.3 ps)
 Ndmn  nd    vdd   nm    vss nmos_rvt  nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ dummy TG and its load: nd carries nu's load
 Ndmp  nd    vss   nm    vdd pmos_rvt  nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ as Ndmn
 Ndqn  nq    nm    vss   vss nmos_rvt  nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ as Nudn

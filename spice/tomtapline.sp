@@ -23,8 +23,14 @@
 + d0_0 d0_1 d0_2 d0_3 d0_4 d0_5 d0_6 d0_7 d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 d1_7 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 d3_0 d3_1 d3_2 d3_3 d3_4 d3_5 d3_6 d3_7 d4_0 d4_1 d4_2 d4_3 d4_4 d4_5 d4_6 d4_7 d5_0 d5_1 d5_2 d5_3 d5_4 d5_5 d5_6 d5_7 d6_0 d6_1 d6_2 d6_3 d6_4 d6_5 d6_6 d6_7 d7_0 d7_1 d7_2 d7_3 d7_4 d7_5 d7_6 d7_7
 + r0 r1 r2 r3 r4 r5 r6 r7 cal_en win_e win_o bb_en rst fl_en
 + clk_out q_e q_o slip q0 q1 q2 q3 clk_div4 vdd vss
-* reference in: free-running ref to the detector and divider, gated rline is the line input t0
-Xrefbuf ref_in gate ref t0 vdd vss refbuf
+* reference in: free-running ref to the detector and divider, gated rline to the line
+Xrefbuf ref_in gate ref rline vdd vss refbuf
+* t0 through a line stage
+* Stage 1 driven by refbuf's sharp edge ran 2 ps (tt) to 7 ps (ss) faster than the
+* other stages, which put a ramp on the taps (doc/notes/loop-first-stage-edge.md).
+Xs0 rline t0 vbn vbp b0 b1 b2 b3 vdd vss dl_stage
+Xpl0 t0 vdd vss pi_load
+Xfd0 t0 vdd vss pi_load
 * the eight-stage line, t0 in, t8 out
 Xline t0 vbn vbp b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 vdd vss delay_line
 * starving and charge-pump biases from vctrl, with the presets
@@ -50,6 +56,11 @@ Xtl4 t4 vdd vss tap_load
 Xtl5 t5 vdd vss tap_load
 Xtl6 t6 vdd vss tap_load
 Xtl7 t7 vdd vss tap_load
+* fl_detect's input buffer on the taps without one
+Xfd1 t1 vdd vss pi_load
+Xfd3 t3 vdd vss pi_load
+Xfd5 t5 vdd vss pi_load
+Xfd7 t7 vdd vss pi_load
 * rising edges from even taps, falling from odd taps, the output buffer and clock root
 Xcomb p0 p1 p2 p3 p4 p5 p6 p7 clk_out vdd vss combiner
 * calibration: replica of one stage (ck path) against the matched path (d), and the BBPD

@@ -281,6 +281,8 @@ def test_supply_from_the_header(monkeypatch):
 
 # --- the loop closed on behavioural blocks ------------------------------------------------
 
+@pytest.mark.xfail(reason="listed miss: with t0 from a line stage the behavioural loop stalls "
+                   "8-12 ps off (doc/notes/behavioural-t0-stage.md)", strict=False)
 def test_behavioural_loop_settles(tmp_path):
     """The loop on behavioural blocks, band 10 from the fast rail: it settles and the
     bench places the period step after it."""

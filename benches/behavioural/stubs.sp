@@ -21,3 +21,7 @@ R1 d vss 10k
 .subckt tap_load in vdd vss
 R0 in vss 1e12
 .ends tap_load
+* no load, as the behavioural pi's input has none
+.subckt pi_load in vdd vss
+R0 in vss 1e12
+.ends pi_load

@@ -95,7 +95,7 @@ vctrl):
 | source | reaches tap k with the gain |
 |---|---|
 | line stage j (alike, independent) | [j <= k] - (k + r)/8 L |
-| refbuf | 1 |
+| refbuf, and the line stage that makes t0 from it | 1 |
 | the tap's PI, the combiner's path of that edge | 1 |
 | charge pump: current noise while up and dn are both on, as q / Icp | (k + r)/8 L |
 | bias block: noise on vbn and vbp, continuous in time | (k w_k + r w_PI)(1 - L) |
@@ -105,7 +105,7 @@ averages it over its passage through k stages (w_k, a window of k T/8) and throu
 PI (w_PI, the PI's delay) (`doc/notes/jitter-bias-sampling.md`). Its density comes from
 `.noise` on `bias` with noiseless controlled sources that form s_n v(vbn) + s_p v(vbp),
 the stage's delay per volt on each bias, measured on the line deck. The gate load of the
-nine stages and eight PIs is put on vbn and vbp as capacitors sized by AC on one of each
+ten stages and eight PIs is put on vbn and vbp as capacitors sized by AC on one of each
 (`doc/notes/jitter-osdi-multiplier.md`). The charge pump's density, Icp and the
 capacitance on vctrl come from `.noise`, operating points and AC on `cp` with `bias`.
 

@@ -51,6 +51,9 @@ the sign-off cells (listed as cells in `signoff/tomtapline.toml`); the parents
   Icp. Cloop is inside `cp`.
 - PFD: `ref` is `t0`, `fb` is `t8`; it pairs `t0` edge n+1 with the line edge of `t0`
   edge n.
+- PIs: PI k takes tap k for k = 1..7 and PI0 takes `t8`, the line edge one period after
+  `t0`, so every PI input is a starved stage's edge; refbuf's sharp `t0` feeds only the
+  line and the PFD.
 
 ## Blocks and ports
 
@@ -63,6 +66,7 @@ the sign-off cells (listed as cells in `signoff/tomtapline.toml`); the parents
 | pfd | ref fb en clr up upb dn dnb slip | tri-state PFD of kit flip-flops with a delay in the reset; a reference-clocked flop masks the first `ref` edge after `en` rises; `slip` latches any `up` or `dn` pulse longer than its stated threshold until `clr` |
 | cp | up upb dn dnb icp_n icp_p vctrl | current-steering charge pump into Cloop |
 | pi | in vbn vbp b0 b1 b2 b3 c0 c1 c2 c3 c4 c5 c6 c7 out | phase interpolator, 8-bit code c7..c0, three thermometer MSBs and five binary LSBs, span about T/16 |
+| tap_load | in | the pfd's fb input load (its squarers' first inverters), on t1..t7 in the parent, so every tap carries what t8 carries |
 | combiner | p0 p1 p2 p3 p4 p5 p6 p7 clk_out | `OR_m (p2m AND NOT p2m+1)`, output buffer and the clock root with its wire |
 | replica (parent) | in cal_en vbn vbp b0 b1 b2 b3 r0 r1 r2 r3 r4 r5 r6 r7 ck d | ck path: buffer, replica stage, pi(r), gate; d path: matched buffer, pi at mid code, same gate |
 | bbpd | d ck win_e win_o en q_e q_o | two flops: ck rising samples d (even), ck falling samples d inverted (odd) |
