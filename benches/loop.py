@@ -27,7 +27,7 @@ KIT_CELLS = ["DFFASRHQNx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t
              "INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R",
              "BUFx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R", "AND2x2_ASAP7_75t_R"]
 BEHAVIOURAL = ["refbuf", "dl_stage", "bias", "pfd", "cp", "pi", "combiner"]
-STUBBED = ["fl_detect", "refdiv", "bbpd", "replica", "tap_load"]
+STUBBED = ["fl_detect", "refdiv", "bbpd", "replica", "tap_load", "pi_load"]
 
 # bias presets: vc_sel0, vc_sel1 and the ladder tap as a share of vdd
 POINTS = {"fast_rail": (0, 0, 5 / 7), "fast_quarter": (1, 0, 8.5 / 14),
@@ -46,6 +46,8 @@ STEP = 20e-12               # reference period step
 STEP_CYCLES = 10            # pairs recorded after the step
 TMAX = "5p"                 # largest time step: edges within 0.42 ps of a 2.5 ps run (10 ps: 2.67 ps); the kit's model loses Newton at 8-10 ps (doc/notes/device-limiting.md)
 TMAX_BEHAVIOURAL = "2p"     # the behavioural PFD's edge pulses are a few ps wide
+PROBE_RETRY = "2p"          # a line probe's largest step after a time-step abort
+LOCK_RETRY = "2.5p"         # the lock run's, after one (doc/notes/loop-ff-timestep.md)
 
 
 class BenchError(RuntimeError):
@@ -88,7 +90,7 @@ def pair_errors(e0, e8, rises, tref):
     if len(e0) < 2 or len(e8) < 1:
         raise BenchError(f"{len(e0)} line input edges and {len(e8)} line end edges: no pair")
     lag = e0 - np.asarray(rises[:len(e0)])
-    if len(rises) < len(e0) or np.any(lag <= 0) or np.any(lag > tref / 4):
+    if len(rises) < len(e0) or np.any(lag <= 0) or np.any(lag > tref / 2):
         raise BenchError("t0 edges do not follow the reference source's edges")
     n = min(len(e8), len(e0) - 1)
     err = e8[:n] - e0[1:n + 1]
@@ -425,11 +427,12 @@ def settled_at_release(t, v8, t_rel, e0_first, tref, vdd, biases=(), single=Fals
 def line_probe(setup, band, point, tref, hold=CYCLES_BEFORE):
     """First line edge's delay t0 -> t8 with vctrl from a preset: the line on the bias
     and Cloop, with the PFD and the detector on its taps, started as the lock run starts
-    (gate and the preset released in the reference's low phase); t1..t8 also drive an
-    inverter of the PI's input size, and t1..t7 the pfd's fb load (tap_load). Without the PFD and detector loads the probe ran
-    19-27 ps faster than the lock run's first edge (tt, ff). A slow line that has not
-    settled from power-up at the release is probed again with a longer hold, which its
-    lock run then keeps."""
+    (gate and the preset released in the reference's low phase); t0 comes through a line
+    stage and carries a PI-input copy (pi_load), t1..t8 drive an inverter of the PI's
+    input size, and t1..t7 the pfd's fb load (tap_load), as in the whole deck. Without the PFD and detector loads the probe ran 19-27 ps faster
+    than the lock run's first edge (tt, ff). A slow line that has not settled from
+    power-up at the release is probed again with a longer hold, which its lock run then
+    keeps."""
     if (band, point) in setup.delays:
         return setup.delays[(band, point)]
     vdd = setup.vdd
@@ -440,7 +443,9 @@ def line_probe(setup, band, point, tref, hold=CYCLES_BEFORE):
     body = controls(vdd, band, point, t_rel)
     body += [f"Vin in_s 0 pwl({pwl_text(clock_points(rises, vdd))})",
              f"Rin in_s ref_in {SOURCE}",
-             "Xrefbuf ref_in gate ref t0 vdd vss refbuf",
+             "Xrefbuf ref_in gate ref rline vdd vss refbuf",
+             "Xs0 rline t0 vbn vbp b0 b1 b2 b3 vdd vss dl_stage",
+             "Xpl0 t0 vdd vss pi_load",
              "Xbias vctrl vc_sel0 vc_sel1 vc_en b0 b1 b2 b3 vbn vbp icp_n icp_p vdd vss bias",
              "Xpfd t0 t8 en clr up upb dn dnb slip vdd vss pfd",
              "Xfl ref t2 t4 t6 t8 fl_en q0 q1 q2 q3 vdd vss fl_detect"]
@@ -455,10 +460,19 @@ def line_probe(setup, band, point, tref, hold=CYCLES_BEFORE):
     body.append("Cvc vctrl vss {500f*cap_scale+1.0f*wire_scale*cap_scale}")
     body.append(f".ic v(vctrl)={share * vdd:.4f}")
     body.append(".options method=trap klu")
-    body.append(f".tran 5p {t_stop:.7e} 0 {setup.tmax} uic")
     body.append(".control\nrun\nwrdata probe.dat v(t0) v(t8) v(vbn) v(vbp)\nquit\n.endc")
     name = f"line_b{band}_{point}" + (f"_hold{hold}" if hold != CYCLES_BEFORE else "")
-    setup.run(name, "\n".join(body), parents=setup.parents[:1])
+    # The kit's model loses Newton now and then at a 5 ps step (doc/notes/device-limiting.md):
+    # a probe that stops on the time step runs once more at PROBE_RETRY.
+    try:
+        setup.run(name, "\n".join(body + [f".tran 5p {t_stop:.7e} 0 {setup.tmax} uic"]),
+                  parents=setup.parents[:1])
+    except BenchError as e:
+        if "timestep too small" not in str(e).lower():
+            raise
+        say(f"line probe: {name} stopped on the time step; again at {PROBE_RETRY}")
+        setup.run(name + "_retry", "\n".join(body + [f".tran 1p {t_stop:.7e} 0 {PROBE_RETRY} uic"]),
+                  parents=setup.parents[:1])
     setup.sim_time += t_stop
     t, (v0, v8, vbn, vbp) = read_data(os.path.join(setup.dir, "probe.dat"), 4)
     if t[-1] < t_stop * 0.999:
@@ -528,7 +542,19 @@ class Pipe:
 
 
 def lock_run(setup, band, point, tref, tag=""):
-    """Release, settle, step: the figures of one lock run (all from the schematic)."""
+    """Release, settle, step: the figures of one lock run (all from the schematic). A run
+    that stops on the time step is run again from the start at LOCK_RETRY."""
+    try:
+        return lock_run_at(setup, band, point, tref, tag, setup.tmax)
+    except BenchError as e:
+        if "timestep too small" not in str(e).lower() or setup.behavioural:
+            raise
+        say(f"the lock run stopped on the time step; again from the start at {LOCK_RETRY}")
+        return lock_run_at(setup, band, point, tref, tag + "_retry", LOCK_RETRY)
+
+
+def lock_run_at(setup, band, point, tref, tag, tmax):
+    """One lock run at the largest time step tmax."""
     vdd = setup.vdd
     first = setup.holds.get((band, point), CYCLES_BEFORE)  # index of the first released edge
     t_rel = release_time(tref, first)
@@ -547,7 +573,7 @@ def lock_run(setup, band, point, tref, tag=""):
     body = "\n".join(src) + "\n" + inst + "\n"
     body += ".options method=trap klu\n"
     body += f".ic v(xtop.vctrl)={POINTS[point][2] * vdd:.4f}\n"
-    body += f".tran 5p {t_end:.7e} 0 {setup.tmax} uic\n"
+    body += f".tran 5p {t_end:.7e} 0 {tmax} uic\n"
     name = "lock" + tag
     setup.deck(name, body)
     data = os.path.join(setup.dir, name + ".dat")
@@ -659,10 +685,14 @@ def model_error(setup, band, fig, tref):
             raise blockfig.BlockError(str(e))
 
     try:
-        blocks = blockfig.measure_beta(run, band, fig["vctrl_lock_mv"] / 1e3, tref + STEP)
+        blocks = blockfig.measure_beta(run, band, fig["vctrl_lock_mv"] / 1e3, tref + STEP,
+                                       setup.vdd)
     except blockfig.BlockError as e:
         raise BenchError(f"block figures for the model: {e}")
     setup.sim_time += blocks.get("sim_time_s", 0.0)
+    say(f"model: K_DL {blocks['kdl_s_per_v'] * 1e9:.3f} ns/V, dQ/de {blocks['dqde_a'] * 1e6:.2f} uA "
+        f"(DC Icp {blocks['icp_a'] * 1e6:.2f} uA), C on vctrl {blocks['cloop_f'] * 1e15:.1f} fF")
+    fig["beta_ratio"] = blocks["beta"] / fig["beta"]
     return blocks["beta"], dll.model_error_pct(fig["_response"], blocks["beta"], STEP)
 
 
@@ -698,7 +728,7 @@ def quarter_summary(runs):
 
 ORDER = ["band", "start_err_ps", "first_err_ps", "vctrl_release_mv", "settled_cycle",
          "settle_ps", "lock_err_ps", "lock_mean_ps", "vctrl_lock_mv", "step_ps", "beta",
-         "fit_rms_ps", "bw_mhz", "beta_model", "model_err_pct", "fout_ghz",
+         "fit_rms_ps", "bw_mhz", "beta_model", "beta_ratio", "model_err_pct", "fout_ghz",
          "period_err_mid_ps", "duty_pct"] + [f"edge_err_{j}_ps" for j in range(8)] + [
          "lock_sim_ns", "steps", "bw_mhz_low", "bw_mhz_high",
          "lock_err_ps_worst"]

@@ -124,12 +124,12 @@ def measure(run, vdd):
         say(f"band {band} does not reach D = T at 1 GHz: loop gain taken at {v_lock:.2f} V")
     else:
         say(f"lock point at 1 GHz: band {band}, vctrl {v_lock:.4f} V (stage curves)")
-    fig = blockfig.measure_beta(run, band, v_lock, tref)
+    fig = blockfig.measure_beta(run, band, v_lock, tref, vdd)
     ratio = fig["line_delay_s"] / raw.delay(band, v_lock)
     say(f"line {fig['line_delay_s'] * 1e12:.1f} ps against 8 stages {raw.delay(band, v_lock) * 1e12:.1f} ps: "
         f"curves scaled by {ratio:.4f}")
     curves = edges.BandCurves(vs, d8 * ratio)
-    pfd = blockfig.measure_pfd(run, band, v_lock, tref, vdd)
+    pfd = fig["pfd"]
     presets = dict(fig["presets"])
     presets["fast_rail"], presets["slow_rail"] = edges.WINDOW[1], edges.WINDOW[0]
     # a pulse pair's charge beyond what the DC currents give over the overlap
@@ -140,7 +140,7 @@ def measure(run, vdd):
                           slip=pfd["slip_s"], charge_offset=extra, pfd_sense=pfd["sense"])
     offset = -pfd["charge_c"] / fig["icp_up_a"] if fig["icp_up_a"] else math.nan
     fig.update(pfd=pfd, line_ratio=ratio, offset_s=offset)
-    fig["sim_time_s"] += sim + pfd["sim_time_s"] + pre["sim_time_s"]
+    fig["sim_time_s"] += sim + pre["sim_time_s"]
     return blocks, fig
 
 
@@ -151,6 +151,8 @@ def report_blocks(blocks, fig):
             f"{v:.3f}:{c.delay(k, v) * 1e9:.3f}" for v in c.v))
     say(f"K_DL {fig['kdl_s_per_v'] * 1e9:.3f} ns/V, Icp up {fig['icp_up_a'] * 1e6:.2f} uA "
         f"dn {fig['icp_dn_a'] * 1e6:.2f} uA, C on vctrl {fig['cloop_f'] * 1e15:.1f} fF")
+    say(f"dQ/de of pfd and cp in lock {fig['dqde_a'] * 1e6:.2f} uA, "
+        f"{fig['dqde_a'] / fig['icp_a']:.3f} of the mean DC Icp")
     say("presets " + ", ".join(f"{k} {v:.4f} V ({fig['preset_r_ohm'][k] / 1e3:.1f} kohm)"
                                for k, v in fig["presets"].items())
         + f"; tau {fig['preset_tau_s'] * 1e9:.1f} ns")
@@ -186,7 +188,7 @@ def main():
         sys.exit(1)
     report_blocks(blocks, fig)
     tref = 1 / FREF
-    beta = fig["beta"] * fig["pfd"]["sense"]
+    beta = fig["beta"]
     bw = dll.bandwidth(beta, FREF) if 0 < beta < 1 else math.nan
     say(f"beta {beta:.4f} per cycle at 1 GHz: {bw / 1e6:.2f} MHz (sampled DLL)"
         + ("" if beta > 0 else "; the loop's feedback is positive"))

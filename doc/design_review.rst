@@ -336,3 +336,120 @@ Second round on the plan
      - Partly: a ten-seed mismatch run of the line sized Delta
        (``doc/line-mismatch.md``, ``benches/line_mismatch.py``); bench ``trim`` is not
        built yet (pending ``bench-trim``).
+
+Review of the corners, the model and the logic
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 22 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - G1
+     - The plan's BBPD polarity was the opposite of the LMS's ``long`` input: a tap code
+       runs to a rail.
+     - high
+     - One polarity: q = 1 when S_k is longer than T_rep.
+     - Bench ``cal`` row ``cal_flips``; the logic bench's detector model.
+     - Open: the detector that makes the decision comes with the calibration path
+       (pending ``window-select``, ``cal_*``).
+   * - G2
+     - The replica's trim cannot cover the replica's own mismatch, and a railed r raises
+       no flag.
+     - high
+     - r with a coarse step covers 4 sigma_rep plus the offset; r at a rail raises
+       ``trim_range``.
+     - Bench ``cal`` (``rep50_pct``), bench ``trim`` with replica mismatch, a logic case.
+     - Open: comes with the calibration path and bench ``trim`` (pending ``bench-trim``).
+   * - G3
+     - No fixed delay in ``fl_detect`` keeps the T/8 margin at every corner.
+     - high
+     - Line-like delays in the detector, thresholds as fractions of T.
+     - Bench ``falselock`` at 0.7 and 1.2 GHz, every corner.
+     - Open: comes with the detector's rework (pending ``bench-falselock``, ``fl-code``).
+   * - G4
+     - The CPU budget had no room for the benches still to come.
+     - medium
+     - Benches that need lock start in lock; a budget of 190 CPU-minutes set on
+       measured costs.
+     - ``.ci/run`` prints its CPU total against 190; bench ``loop``'s CPU in
+       ``doc/attempts/loop-cpu.md``.
+     - Open: bench ``loop`` took 2,592 / 3,474 / 2,672 CPU-s at tt / ss / ff on a shared
+       machine against 1,080 (pending ``loop-cpu``); bench ``pi`` about 1,400-1,700 a
+       corner for its two temperature runs against 480 (pending ``pi-cpu``).
+   * - G5
+     - PI0 took refbuf's sharp t0: the edges left the PIs unequal before any mismatch,
+       11.3 ps of period error at mid codes (tt).
+     - high
+     - PI0 takes t8; t1..t7 carry the pfd's fb load (``tap_load``) and t0 a PI input
+       (``pi_load``); t0 comes through a line stage so stage 1 sees a line edge
+       (``doc/notes/loop-first-stage-edge.md``), and the pfd's dn drive was retimed for
+       two line-like inputs (``doc/notes/timing-pfd-line-t0.md``). fl_detect's flops
+       still load the even taps unequally (``doc/notes/loop-detector-tap-load.md``).
+     - Bench ``loop`` row ``period_err_mid`` (own, at most 2 ps), with the eight edge
+       errors and the duty.
+     - Open: 2.78 / 1.71 / 2.70 ps at tt / ss / ff (``signoff sim`` runs, tree of commit
+       ac029c5 with these changes), from fl_detect's unequal flop loads on the even taps;
+       three attempts in ``doc/attempts/period-err-mid.md`` (pending ``period_err_mid``).
+   * - G6
+     - The PI's top thermometer carry stepped the wrong way at ss, -40 C (three series
+       NMOS to B).
+     - high
+     - Every thermometer unit through one switch, from a static decode in the PI.
+     - ``benches/blocks/pi_carry_tb.sp`` (DC carries, ss, -40 C); bench ``pi`` rows
+       ``pi_step`` and ``pi_monotonic`` at both temperature ends.
+     - Met for the carries: every thermometer carry is 1.01 to 1.03 LSB at ss, -40 C
+       (``pi_carry_tb``, against -9.89 LSB before); ``pi_monotonic`` met at both ends of
+       every corner. ``pi_step`` misses by 0.002 to 0.007 ps at tt and ff, -40 C, and
+       ``pi_span`` at every 125 C end (pending, ``doc/attempts/pi-step.md``,
+       ``pi-span.md``).
+   * - G7
+     - Half of the logic's recovery paths could be removed with the logic bench passing.
+     - high
+     - Override starts in middle bands, bounded rail cases, timeout, late-check,
+       ``lost``, slip and code apart, loss of lock during calibration; the code read as
+       a whole.
+     - Bench ``logic`` cases.
+     - Open: comes with the false-lock detector's issue.
+   * - G8
+     - The model's beta was 15 to 32 % low at every corner; ``model_err_pct`` cannot see
+       it.
+     - medium
+     - The charge per cycle against phase error measured from the pfd into the cp
+       (dQ/de, 1.3-1.4 times the DC current), and the line deck loaded as the whole deck
+       (``doc/notes/model-beta.md``).
+     - Bench ``loop`` row ``beta_ratio`` (own, 0.85 to 1.15).
+     - Met at tt, ss, ff in ``signoff sim`` runs: 1.07 (tt, tree of commit b9a9093),
+       0.99 (ss), 0.93 (ff) (``doc/notes/model-beta.md``); before the fix 0.82, 0.66,
+       0.77.
+   * - G9
+     - Bench ``cal`` stopped on its netlist (``pi`` without its band ports) and the
+       pending list gave another reason.
+     - medium
+     - The instance fixed; the bench rerun; the reason restated from that run.
+     - ``signoff sim signoff/tomtapline.toml cal --corner tt``.
+     - Open, with its reason from that run: the bench runs its netlist and stops at its
+       pulse check, because the replica swallows clk_out's 125 ps pulses (pending
+       ``cal_*``).
+   * - G10
+     - The start-up sweep that signs R3 ran on an older design and did not start from
+       every band code and rail.
+     - medium
+     - ``make r3-sweep`` rerun on the current blocks, naming its commit and CPU.
+     - ``make r3-sweep`` (``doc/r3-sweep.md``).
+     - Open: the rerun comes with the false-lock detector's issue, whose model starts
+       change the sweep.
+   * - G11
+     - ``make lock`` printed nothing for half an hour; tools and machine paths in the
+       text.
+     - low
+     - Progress on the terminal, the run time and every tool in the README, no machine
+       path.
+     - ``make lock``; a read of every file for ``/tmp``, ``/opt`` and ``/root``.
+     - Met: ``make lock`` follows the bench's progress lines; the README's tools table;
+       no machine path is left in the tree.

@@ -62,33 +62,11 @@ Xd12 vss vdd d11 d12 INVx1_ASAP7_75t_R
 Xd13 vss vdd d12 d13 INVx1_ASAP7_75t_R
 Xd14 vss vdd d13 ck  INVx2_ASAP7_75t_R    $ x2: drives the four flop clocks
 
-* --- tap buffers -------------------------------------------------------------------------
-* A flop's D input loads its tap by a different charge depending on where the edge falls
-* in the flop's clock phase: on the line it slowed the stages into t2..t8 by 3 to 5 ps at
-* tt (doc/notes/loop-detector-tap-load.md). Each tap sees a 2/2 inverter instead, and the
-* parent puts the same inverter on the taps without a detector input.
-Nb2n  ib2 t2  vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as a PI's input buffer
-Nb2p  ib2 t2  vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
-Nb4n  ib4 t4  vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
-Nb4p  ib4 t4  vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
-Nb6n  ib6 t6  vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
-Nb6p  ib6 t6  vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
-Nb8n  ib8 t8  vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
-Nb8p  ib8 t8  vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
-Nc2n  db2 ib2 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ restores the level for D
-Nc2p  db2 ib2 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
-Nc4n  db4 ib4 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
-Nc4p  db4 ib4 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
-Nc6n  db6 ib6 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
-Nc6p  db6 ib6 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
-Nc8n  db8 ib8 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
-Nc8p  db8 ib8 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
-
-* --- samplers: D = buffered tap, reset while en is low -------------------------------------
-Xf0 vss vdd ck db2 en vdd qn0 DFFASRHQNx1_ASAP7_75t_R
-Xf1 vss vdd ck db4 en vdd qn1 DFFASRHQNx1_ASAP7_75t_R
-Xf2 vss vdd ck db6 en vdd qn2 DFFASRHQNx1_ASAP7_75t_R
-Xf3 vss vdd ck db8 en vdd qn3 DFFASRHQNx1_ASAP7_75t_R
+* --- samplers: D = tap, reset while en is low -------------------------------------------
+Xf0 vss vdd ck t2 en vdd qn0 DFFASRHQNx1_ASAP7_75t_R
+Xf1 vss vdd ck t4 en vdd qn1 DFFASRHQNx1_ASAP7_75t_R
+Xf2 vss vdd ck t6 en vdd qn2 DFFASRHQNx1_ASAP7_75t_R
+Xf3 vss vdd ck t8 en vdd qn3 DFFASRHQNx1_ASAP7_75t_R
 Xo0 vss vdd qn0 q0 INVx1_ASAP7_75t_R
 Xo1 vss vdd qn1 q1 INVx1_ASAP7_75t_R
 Xo2 vss vdd qn2 q2 INVx1_ASAP7_75t_R
@@ -117,13 +95,5 @@ Cw19 q0  vss {0.15f*wire_scale*cap_scale}
 Cw20 q1  vss {0.15f*wire_scale*cap_scale}
 Cw21 q2  vss {0.15f*wire_scale*cap_scale}
 Cw22 q3  vss {0.15f*wire_scale*cap_scale}
-Cw23 ib2 vss {0.15f*wire_scale*cap_scale}
-Cw24 ib4 vss {0.15f*wire_scale*cap_scale}
-Cw25 ib6 vss {0.15f*wire_scale*cap_scale}
-Cw26 ib8 vss {0.15f*wire_scale*cap_scale}
-Cw27 db2 vss {0.15f*wire_scale*cap_scale}
-Cw28 db4 vss {0.15f*wire_scale*cap_scale}
-Cw29 db6 vss {0.15f*wire_scale*cap_scale}
-Cw30 db8 vss {0.15f*wire_scale*cap_scale}
 
 .ends fl_detect

@@ -30,7 +30,6 @@ Xrefbuf ref_in gate ref rline vdd vss refbuf
 * other stages, which put a ramp on the taps (doc/notes/loop-first-stage-edge.md).
 Xs0 rline t0 vbn vbp b0 b1 b2 b3 vdd vss dl_stage
 Xpl0 t0 vdd vss pi_load
-Xfd0 t0 vdd vss pi_load
 * the eight-stage line, t0 in, t8 out
 Xline t0 vbn vbp b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 vdd vss delay_line
 * starving and charge-pump biases from vctrl, with the presets
@@ -56,11 +55,6 @@ Xtl4 t4 vdd vss tap_load
 Xtl5 t5 vdd vss tap_load
 Xtl6 t6 vdd vss tap_load
 Xtl7 t7 vdd vss tap_load
-* fl_detect's input buffer on the taps without one
-Xfd1 t1 vdd vss pi_load
-Xfd3 t3 vdd vss pi_load
-Xfd5 t5 vdd vss pi_load
-Xfd7 t7 vdd vss pi_load
 * rising edges from even taps, falling from odd taps, the output buffer and clock root
 Xcomb p0 p1 p2 p3 p4 p5 p6 p7 clk_out vdd vss combiner
 * calibration: replica of one stage (ck path) against the matched path (d), and the BBPD

@@ -1,6 +1,7 @@
 """Block figures for the model read from ngspice logs, and the model bench's figures"""
 import importlib.util
 import math
+import re
 import os
 import sys
 
@@ -176,3 +177,96 @@ def test_pfd_figures_fail_on_a_bad_run():
     del m["q_pairs"]
     with pytest.raises(BlockError):
         blockfig.pfd_figures(m, 2e-9, 0.35, 4.7e-9)
+
+
+def gain_measures(**over):
+    m = dict(e_lo=-10e-12, q_lo=-0.30e-15, e_hi=10e-12, q_hi=0.20e-15)
+    m.update(over)
+    return m
+
+
+def test_charge_gain_known_answer_and_sign():
+    # 0.5 fC over 20 ps of phase error: 25 uA
+    assert blockfig.charge_gain(gain_measures()) == pytest.approx(25e-6, rel=1e-12)
+    # up and dn swapped: the late edge gives the negative charge, the gain keeps its sign
+    swapped = gain_measures(q_lo=0.20e-15, q_hi=-0.30e-15)
+    assert blockfig.charge_gain(swapped) == pytest.approx(-25e-6, rel=1e-12)
+
+
+def test_charge_gain_catches_garbage():
+    with pytest.raises(BlockError):
+        blockfig.charge_gain({k: v for k, v in gain_measures().items() if k != "q_hi"})
+    with pytest.raises(BlockError):
+        blockfig.charge_gain(gain_measures(q_lo=math.nan))
+    with pytest.raises(BlockError):            # the two cycles at one phase error
+        blockfig.charge_gain(gain_measures(e_lo=10e-12))
+    with pytest.raises(BlockError):            # late and early read the wrong way round
+        blockfig.charge_gain(gain_measures(e_lo=10e-12, e_hi=-10e-12))
+    with pytest.raises(BlockError):
+        blockfig.charge_gain(gain_measures(q_hi=-0.30e-15))
+
+
+def test_loop_gain_known_answer_and_sign():
+    assert blockfig.loop_gain(2.2e-9, 25e-6, 500e-15) == pytest.approx(0.11, rel=1e-12)
+    assert blockfig.loop_gain(2.2e-9, -25e-6, 500e-15) == pytest.approx(-0.11, rel=1e-12)
+    for bad in ((0.0, 25e-6, 500e-15), (2.2e-9, 0.0, 500e-15), (2.2e-9, 25e-6, -500e-15),
+                (2.2e-9, math.nan, 500e-15), (math.nan, 25e-6, 500e-15)):
+        with pytest.raises(BlockError):
+            blockfig.loop_gain(*bad)
+
+
+def test_line_deck_carries_the_whole_decks_tap_loads():
+    body, t_step, tstop = blockfig.line_deck(5, 0.38, 1e-9)
+    assert "Xs0 rline t0 " in body
+    for k in range(9):
+        assert f"Np_t{k} " in body and f"Xtl_t{k} t{k} " in body
+        assert (f"Nfdn_t{k} " in body) == (k > 0 and k % 2 == 0)
+    assert 0 < t_step < tstop
+
+
+def test_pfd_deck_reads_whole_periods_either_side_of_zero():
+    body, tstop, window, late_from = blockfig.pfd_deck(5, 0.38, 1e-9)
+    spans = {}
+    for name in ("q_lo", "q_hi"):
+        line = next(l for l in body.splitlines() if l.startswith(f".meas tran {name} integ"))
+        a, b = (float(x) for x in re.findall(r"(?:from|to)=([0-9.e+-]+)", line))
+        spans[name] = (a, b)
+        assert b - a == pytest.approx(1e-9)
+    assert spans["q_lo"][1] <= spans["q_hi"][0] < late_from < tstop
+    assert body.count(".meas tran e_lo ") == 1 and body.count(".meas tran e_hi ") == 1
+
+
+class FakeRun:
+    """Canned logs for the line, cp and pfd decks of measure_beta."""
+
+    def __init__(self, pfd_log):
+        self.pfd_log = pfd_log
+
+    def __call__(self, name, body):
+        if name.startswith("kdl"):
+            return ("d_slow = 1.011e-09 targ= 2.0e-09 trig= 1.0e-09\n"
+                    "d_fast = 0.967e-09 targ= 4.0e-09 trig= 3.0e-09\n")
+        if name.startswith("icp"):
+            return "".join(f"{k} = {v!r}\n" for k, v in cp_measures().items())
+        return self.pfd_log
+
+
+def pfd_log(**over):
+    m = pfd_measures(**gain_measures(**over))
+    m.update(w_up_trig=3.8e-9, w_dn_trig=3.8e-9)
+    return "".join(f"{k} = {v!r}\n" for k, v in m.items() if not k.endswith("_trig"))
+
+
+def test_measure_beta_takes_the_charge_gain_not_the_dc_current():
+    # K_DL 44 ps / 20 mV = 2.2 ns/V, dQ/de 25 uA, Cloop 500 fF: 0.11; the DC currents
+    # (20 and 22 uA) would give 0.0924
+    f = blockfig.measure_beta(FakeRun(pfd_log()), 5, 0.38, 1e-9, 0.7)
+    assert f["kdl_s_per_v"] == pytest.approx(2.2e-9)
+    assert f["dqde_a"] == pytest.approx(25e-6)
+    assert f["beta"] == pytest.approx(0.11, rel=1e-9)
+    assert f["icp_a"] == pytest.approx(21e-6)
+    swapped = blockfig.measure_beta(FakeRun(pfd_log(q_lo=0.20e-15, q_hi=-0.30e-15)), 5, 0.38,
+                                    1e-9, 0.7)
+    assert swapped["beta"] == pytest.approx(-0.11, rel=1e-9)
+    with pytest.raises(BlockError):
+        blockfig.measure_beta(FakeRun(pfd_log().replace("q_hi", "q_xx")), 5, 0.38, 1e-9, 0.7)

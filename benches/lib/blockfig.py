@@ -17,6 +17,7 @@ DV = 0.010                                        # half the K_DL step
 FIRST_GUESS = 0.10e-9                             # stage delay of band 0 at the fast rail
 GROWTH = 0.15                                     # per band code, for the first guess
 RETRIES = 3
+GAIN_E = 10e-12                                   # phase error either side of zero for dQ/de
 
 # Convergence routes tried in turn (doc/notes/line-op-convergence.md): options and nodesets
 ROUTES = (".options method=trap rshunt=1e12\n.nodeset v(xbias.pa)=0.38 v(vbn)=0.44 v(vbp)=0.31",
@@ -87,12 +88,38 @@ def bits(band):
     return [(band >> i) & 1 for i in range(4)]
 
 
-def pi_load(node):
+def pi_load(node, tag=""):
     """A PI's input inverter on a tap, as the bands bench loads it."""
     j = "asej=1836a adej=1836a psej=190n pdej=190n"
-    return (f"Np_{node} q_{node} {node} vdd vdd pmos_rvt nfin=2 l=21n {j}\n"
-            f"Nn_{node} q_{node} {node} 0 0 nmos_rvt nfin=2 l=21n {j}\n"
-            f"Cq_{node} q_{node} 0 {{0.15f*wire_scale*cap_scale}}\n")
+    return (f"Np{tag}_{node} q{tag}_{node} {node} vdd vdd pmos_rvt nfin=2 l=21n {j}\n"
+            f"Nn{tag}_{node} q{tag}_{node} {node} 0 0 nmos_rvt nfin=2 l=21n {j}\n"
+            f"Cq{tag}_{node} q{tag}_{node} 0 {{0.15f*wire_scale*cap_scale}}\n")
+
+
+def tap_load(node):
+    """The pfd's input load, which spice/tomtapline.sp puts on every tap (tap_load)."""
+    return f"Xtl_{node} {node} vdd 0 tap_load\n"
+
+
+def detector_load(node):
+    """fl_detect's load on t2, t4, t6 and t8: the inverter that a kit flop's D drives
+    (3/3 rvt fins, without junctions as the kit's cells). The whole flop here left the
+    deck without an operating point."""
+    return (f"Nfdn_{node} fdq_{node} {node} 0 0 nmos_rvt nfin=3 l=20n\n"
+            f"Nfdp_{node} fdq_{node} {node} vdd vdd pmos_rvt nfin=3 l=20n\n"
+            f"Cfd_{node} fdq_{node} 0 {{0.15f*wire_scale*cap_scale}}\n")
+
+
+def line_taps():
+    """Every tap's load in the whole deck (spice/tomtapline.sp): a PI input (PI0 on t8,
+    pi_load on t0), the pfd's input or its copy (tap_load), and fl_detect's flops on
+    the even taps."""
+    out = []
+    for k in range(9):
+        out += [pi_load(f"t{k}"), tap_load(f"t{k}")]
+        if k and k % 2 == 0:
+            out.append(detector_load(f"t{k}"))
+    return out
 
 
 def hi(b):
@@ -130,7 +157,9 @@ def stage_deck(vctrl, bands, guess):
     body += ["Xdrv in a vbn vbp b0 b1 b2 b3 vdd 0 dl_stage",
              "Xdut a b vbn vbp b0 b1 b2 b3 vdd 0 dl_stage",
              "Xload b c vbn vbp b0 b1 b2 b3 vdd 0 dl_stage"]
-    body += [pi_load(n) for n in "abc"]
+    # each tap as an odd tap of the whole deck: a PI input and the pfd's fb copy (the even
+    # taps also carry fl_detect's flops, 2 to 5 ps a stage, doc/notes/loop-detector-tap-load.md)
+    body += [pi_load(n) + tap_load(n) for n in "abc"]
     for k, t_fall, t_rise, t_end in slots:
         body.append(f".meas tran r{k} trig v(a) val={{vdd/2}} rise=1 td={t_rise:.6e} "
                     f"targ v(b) val={{vdd/2}} rise=1 td={t_rise:.6e}")
@@ -204,7 +233,8 @@ def band_curves(run, points=CURVE_POINTS):
 # --- loop gain at a lock point ------------------------------------------------------------
 
 def line_deck(band, vctrl, tref):
-    """The whole line on bias, a reference train on t0; vctrl held at vctrl - DV for edge
+    """The whole line on bias with the whole deck's tap loads, t0 from a line stage on a
+    1 GHz reference train, as in spice/tomtapline.sp; vctrl held at vctrl - DV for edge
     1, stepped to vctrl + DV between edges and held for edge 3."""
     t0 = 0.2e-9
     rises = [t0 + n * tref for n in range(4)]
@@ -216,11 +246,12 @@ def line_deck(band, vctrl, tref):
     body = ["Vdd vdd 0 {vdd}",
             pwl("c", "vctrl", [(0, vctrl - DV), (t_step, vctrl - DV), (t_step + 20e-12, vctrl + DV)]),
             "Xbias vctrl 0 0 0 b0 b1 b2 b3 vbn vbp icp_n icp_p vdd 0 bias",
-            pwl("in", "t0", clock),
+            pwl("in", "rline", clock),
+            "Xs0 rline t0 vbn vbp b0 b1 b2 b3 vdd 0 dl_stage",
             f".include {DELAY_LINE}",
             "Xline t0 vbn vbp b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 delay_line"]
     body += [level(f"b{i}", f"b{i}", hi(b)) for i, b in enumerate(bits(band))]
-    body += [pi_load(f"t{k}") for k in range(1, 9)]
+    body += line_taps()
     body.append(".meas tran d_slow trig v(t0) val={vdd/2} rise=2 targ v(t8) val={vdd/2} rise=2")
     body.append(".meas tran d_fast trig v(t0) val={vdd/2} rise=4 targ v(t8) val={vdd/2} rise=4")
     body.append(f".tran 1p {tstop:.6e} 0 5p")
@@ -317,21 +348,34 @@ def measure_presets(run):
     return dict(presets=cp["presets"], preset_r_ohm=cp["preset_r_ohm"], sim_time_s=tstop)
 
 
-def measure_beta(run, band, vctrl, tref):
-    """beta = K_DL Icp / Cloop at a lock point, from block simulations.
+def loop_gain(kdl, dqde, cloop):
+    """beta = K_DL (dQ/de) / Cloop, signed: a pfd wired the wrong way round gives a
+    negative dQ/de and so a negative beta."""
+    if not kdl > 0 or not cloop > 0 or not math.isfinite(dqde) or dqde == 0:
+        raise BlockError(f"loop gain from K_DL {kdl}, dQ/de {dqde}, Cloop {cloop}")
+    return kdl * dqde / cloop
 
-    K_DL from the whole line on bias, vctrl held at vctrl -+ 10 mV; Icp from cp on bias
-    with vctrl held (up and dn each on, the mean of the two); Cloop from the charge
-    that a 20 mV step of the held vctrl draws (Cloop, wire and devices)."""
+
+def measure_beta(run, band, vctrl, tref, vdd):
+    """beta = K_DL (dQ/de) / Cloop at a lock point, from block simulations.
+
+    K_DL from the whole line on bias with the whole deck's tap loads, vctrl held at
+    vctrl -+ 10 mV; dQ/de, the charge per cycle per second of phase error, from pfd into
+    cp with vctrl held, GAIN_E either side of zero error (in lock the pulses overlap and
+    the lagging one narrows as the error grows, so dQ/de is above the pump's DC current);
+    Cloop from the charge that a 20 mV step of the held vctrl draws (Cloop, wire and
+    devices). Icp up and dn are the pump's DC currents (the start-up model's)."""
     body, t_step, tstop = line_deck(band, vctrl, tref)
     line = line_figures(measures(attempt(run, f"kdl_b{band}", body)), tref, t_step)
     body, tstop2 = cp_deck(band, vctrl)
     cp = charge_figures(measures(attempt(run, f"icp_b{band}", body)))
+    pfd = measure_pfd(run, band, vctrl, tref, vdd)
     icp = 0.5 * (cp["icp_up_a"] + cp["icp_dn_a"])
-    out = dict(band=band, vctrl=vctrl, tref=tref, icp_a=icp, **line, **cp)
-    out["beta"] = out["kdl_s_per_v"] * icp / cp["cloop_f"]
+    out = dict(band=band, vctrl=vctrl, tref=tref, icp_a=icp, pfd=pfd, dqde_a=pfd["dqde_a"],
+               **line, **cp)
+    out["beta"] = loop_gain(out["kdl_s_per_v"], pfd["dqde_a"], cp["cloop_f"])
     out["preset_tau_s"] = cp["preset_r_ohm"]["fast_quarter"] * cp["cloop_f"]
-    out["sim_time_s"] = tstop + tstop2
+    out["sim_time_s"] = tstop + tstop2 + pfd["sim_time_s"]
     return out
 
 
@@ -339,13 +383,17 @@ def measure_beta(run, band, vctrl, tref):
 
 def pfd_deck(band, vctrl, tref):
     """pfd driving cp on bias, vctrl held; t0 and t8 from the bench. After en, edge 0 is
-    masked, edges 1-3 meet their t8 edge exactly (zero phase error), edge 4 has it 0.3 T
-    late (an up pulse past the slip threshold). Powered up from zero, as the flops'
-    operating point is slow to find (doc/notes/loop-operating-point.md)."""
+    masked, edges 1-3 meet their t8 edge exactly (zero phase error), edges 4-5 have it
+    GAIN_E early and edges 6-7 GAIN_E late (the charge per cycle either side of zero,
+    each read in the second of its two cycles: a single cycle after the other phase
+    read 8 % less charge at ss), edge 8 has it 0.3 T late (an up pulse past the slip
+    threshold). Powered up from zero, as the flops' operating point is slow
+    to find (doc/notes/loop-operating-point.md)."""
     t_en = 0.6e-9
-    rises = [0.8e-9 + n * tref for n in range(5)]
-    fb = rises[1:4] + [rises[4] + 0.3 * tref]
-    tstop = rises[4] + 0.6 * tref
+    rises = [0.8e-9 + n * tref for n in range(9)]
+    fb = (rises[1:4] + [rises[4] - GAIN_E, rises[5] - GAIN_E, rises[6] + GAIN_E,
+                        rises[7] + GAIN_E, rises[8] + 0.3 * tref])
+    tstop = rises[8] + 0.6 * tref
 
     def train(times):
         pts = [(0, 0)]
@@ -370,15 +418,21 @@ def pfd_deck(band, vctrl, tref):
                 f"targ v(up) val={{vdd/2}} fall=1 td={td:.6e}")
     body.append(f".meas tran w_dn trig v(dn) val={{vdd/2}} rise=1 td={td:.6e} "
                 f"targ v(dn) val={{vdd/2}} fall=1 td={td:.6e}")
-    td = rises[4] - 0.2 * tref
+    # whole periods, so that each pulse's tails fall inside its own cycle's window
+    for name, k in (("lo", 5), ("hi", 7)):
+        a = rises[k] - 0.4 * tref
+        body.append(f".meas tran e_{name} trig v(t0) val={{vdd/2}} rise=1 td={a:.6e} "
+                    f"targ v(t8) val={{vdd/2}} rise=1 td={a - 0.1 * tref:.6e}")
+        body.append(f".meas tran q_{name} integ i(Vc) from={a:.6e} to={a + tref:.6e}")
+    td = rises[8] - 0.2 * tref
     for name, node in (("t_up", "up"), ("t_dn", "dn"), ("t_slip", "slip")):
         body.append(f".meas tran {name} when v({node})={{vdd/2}} rise=1 td={td:.6e}")
     body.append(f".meas tran slip_end find v(slip) at={tstop:.6e}")
-    body.append(f".meas tran slip_quiet find v(slip) at={rises[4]:.6e}")
-    # 5 ps steps: the pair's net charge is a few hundredths of a fC (1-2 ps of offset) and
-    # moves by about that with the step size, well inside the lock window
-    body.append(f".tran 5p {tstop:.6e} 0 5p uic")
-    return "\n".join(body) + "\n", tstop, 2 * tref, rises[4] - 0.2 * tref
+    body.append(f".meas tran slip_quiet find v(slip) at={rises[8]:.6e}")
+    # 3 ps steps: dQ/de within 0.5 % of a 1 ps run (5 ps: 3 % high; ss, band 2); the
+    # pair's net charge at zero error is a few hundredths of a fC
+    body.append(f".tran 3p {tstop:.6e} 0 3p uic")
+    return "\n".join(body) + "\n", tstop, 2 * tref, rises[8] - 0.2 * tref
 
 
 def pfd_figures(m, window, vdd_half, late_from):
@@ -407,11 +461,28 @@ def pfd_figures(m, window, vdd_half, late_from):
                 sense=1 if t_up < t_dn else -1)
 
 
+def charge_gain(m):
+    """dQ/de of pfd and cp in lock: the change of the charge per cycle from the cycle
+    GAIN_E early to the cycle GAIN_E late, over the change of phase error (A; negative
+    when a late line edge gives the long dn pulse). In lock the up and dn pulses overlap,
+    so this is not the pump's DC current (doc/notes/model-beta.md)."""
+    e_lo, q_lo, e_hi, q_hi = need(m, ["e_lo", "q_lo", "e_hi", "q_hi"], "pfd deck")
+    if not e_hi - e_lo > GAIN_E:
+        raise BlockError(f"pfd: phase errors {e_lo * 1e12:.2f} and {e_hi * 1e12:.2f} ps "
+                         "do not span the gain step")
+    gain = (q_hi - q_lo) / (e_hi - e_lo)
+    if gain == 0:
+        raise BlockError("pfd: the charge per cycle does not move with phase error")
+    return gain
+
+
 def measure_pfd(run, band, vctrl, tref, vdd):
-    """PFD into cp at a lock point: overlap, charge per pair at zero error, slip width."""
+    """PFD into cp at a lock point: overlap, charge per pair at zero error, charge per
+    cycle per phase error, slip width."""
     body, tstop, window, late_from = pfd_deck(band, vctrl, tref)
     m = measures(attempt(run, f"pfd_b{band}", body, routes=(".options method=trap klu",
                                                               ".options method=trap")))
     out = pfd_figures(m, window, vdd / 2, late_from)
+    out["dqde_a"] = charge_gain(m)
     out["sim_time_s"] = tstop
     return out

@@ -4,7 +4,7 @@ Tomtapline is a x4 DLL clock-multiplier IP for the core tiles of a many-core acc
 on the ASAP7 predictive FinFET kit at 0.7 V +-5 %, -40 to 125 C (pre-layout). It takes a
 0.7 to 1.2 GHz reference and gives a 2.8 to 4.8 GHz core clock (4 GHz from 1 GHz). An
 eight-stage current-starved delay line locks to one reference period; its eight taps
-pass through one phase interpolator each, and an edge combiner takes rising edges from
+(t1 to t8, each a starved stage's edge) pass through one phase interpolator each, and an edge combiner takes rising edges from
 the even taps and falling edges from the odd ones. What sets it apart is per-edge
 sign-sign LMS calibration: a bang-bang detector with a replica stage compares each output
 half-period with T/8 and the LMS moves each tap's interpolator code until the eight
@@ -14,7 +14,7 @@ multiplier).
 
 ```
  ref_in -> [refbuf] --+-- rline = t0 -> [dl_stage] x8 -> t8 --> [pfd] up/dn --> [cp] --> vctrl
-                      |                  | t0..t7   ^ vbn,vbp           ^ icp            |  (Cloop)
+                      |                  | t1..t8   ^ vbn,vbp           ^ icp            |  (Cloop)
                       |                  |          +-------[bias]<------+----------------+
                       |                  v                    ^ vc_sel, vc_en (presets), band b0..b3
                       |               [pi] x8 (codes d0..d7) -> p0..p7 -> [combiner + clock root] -> clk_out
@@ -22,7 +22,7 @@ multiplier).
                       |        cal_en -> [replica: stage + pi(r)] -> ck -> [bbpd] -> q_e, q_o
                       |                  [matched path: buffer + pi(mid)] -> d ->
                       +-- ref --> [fl_detect] (taps sampled on ref) -> q0..q3
-                      +-- ref --> [refdiv] -> clk_div4 -> logic (ref/4; not built yet)
+                      +-- ref --> [refdiv] -> clk_div4 -> logic (ref/4)
 ```
 
 ## Results
@@ -84,15 +84,24 @@ curves of bench bands at tt, -40 C (schematic), and the jitter estimate's source
 
 ## Set-up and the two commands
 
-On a fresh machine of this project's kind (ngspice 45 with the OSDI BSIM-CMG model, the
-ASAP7 kit in `$PDK_ROOT`, Python 3 with pip):
+The two commands use these tools, which a machine of this project's kind provides:
+
+| tool | used for |
+|---|---|
+| `signoff` | the sign-off command: runs each bench at the corners and holds its figures to the limits |
+| ngspice 45 with OSDI | every analog bench; the kit's BSIM-CMG model (`$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi`) |
+| the ASAP7 kit in `$PDK_ROOT` | device models and the kit's standard cells |
+| OpenVAF and `patch` | the limited build of BSIM-CMG that a test compiles (`make limited-model`) |
+| Verilator and Icarus Verilog | the logic bench (cocotb on Verilator) and the logic's reset test (Icarus) |
+| Python 3 with pip, make | the bench scripts, the model and the tests; the packages in `requirements.txt` |
 
     make lock     # the main job: the whole loop on transistors at typical, from a preset
-                  # error to lock, then a reference period step; prints its figures and
-                  # draws doc/plots/lock_tt.png
+                  # error to lock, then a reference period step; prints the bench's
+                  # progress as it runs, then its figures, and draws doc/plots/lock_tt.png
     make test     # the tests (pytest)
 
-Both install the Python packages they import first (`requirements.txt`).
+Both install the Python packages they import first (`requirements.txt`). `make lock`
+takes about 25 minutes of one core and about 1.6 GB of waveform files in `build/lock`.
 
 The project needs the sign-off command `signoff` on the machine: it runs the benches at
 the corners and holds each figure to the specification's limits

@@ -12,10 +12,14 @@ The line error e is the time from the t0 edge to the t8 edge that the PFD pairs 
 (positive: the line is late). Once per reference cycle the charge pump moves vctrl by an
 amount proportional to e, so
 
-    e[n+1] = (1 - beta) e[n],    beta = K_DL Icp / Cloop,
+    e[n+1] = (1 - beta) e[n],    beta = K_DL (dQ/de) / Cloop,
     f_bw = -ln(1 - beta) f_ref / 2 pi
 
-with K_DL the delay slope of the whole line in s/V. At lock, a step dT of the reference
+with K_DL the delay slope of the whole line in s/V and dQ/de the charge that the PFD and
+charge pump put on vctrl per cycle per second of line error, in lock. dQ/de is not the
+pump's DC current Icp: in lock the up and dn pulses overlap, and the lagging pulse narrows
+as the error grows, so the width difference grows faster than the error. At the 1 GHz
+lock points dQ/de is 1.3 to 1.4 times Icp (doc/notes/model-beta.md). At lock, a step dT of the reference
 period leaves the line early by dT and the error decays as e[n] = -dT (1 - beta)^n. A
 phase step cannot be used, because it reaches both PFD inputs through the line.
 
@@ -36,12 +40,12 @@ through `{200*res_scale}` ohm with 15 ps edges.
 
 | figure | deck | method |
 |---|---|---|
-| line delay, 16 bands at vctrl 0.20, 0.275, 0.425 and 0.50 V | bias with vctrl held; a driver `dl_stage`, the stage measured and a load stage, each output loaded by a PI input inverter | the band code steps through all codes while the chain's input is high, so every band capacitor joins at its keeper's level; then one falling and one rising edge. The line delay is 8 times the middle stage's rising delay. |
-| line delay and K_DL at the lock point | `delay_line` on bias, a 1 GHz reference train on t0, vctrl held at v_lock - 10 mV, then v_lock + 10 mV | central difference of two running edges. The band curves are scaled by the ratio of this delay to theirs (`line_ratio`). |
-| Icp up and dn | `cp` on bias, vctrl held at v_lock | each switch on alone, mean current over 0.4 ns |
+| line delay, 16 bands at vctrl 0.20, 0.275, 0.425 and 0.50 V | bias with vctrl held; a driver `dl_stage`, the stage measured and a load stage, each output loaded as a tap of the whole deck (two inverters of a PI's input size and `tap_load`) | the band code steps through all codes while the chain's input is high, so every band capacitor joins at its keeper's level; then one falling and one rising edge. The line delay is 8 times the middle stage's rising delay. |
+| line delay and K_DL at the lock point | `delay_line` on bias, t0 through a line stage from a 1 GHz reference train, every tap loaded as in the whole deck (a PI input, fl_detect's input buffer or its copy, the pfd input or its copy `tap_load`), vctrl held at v_lock - 10 mV, then v_lock + 10 mV | central difference of two running edges. The band curves are scaled by the ratio of this delay to theirs (`line_ratio`). |
+| Icp up and dn | `cp` on bias, vctrl held at v_lock | each switch on alone, mean current over 0.4 ns; used by the start-up model, not by beta |
 | capacitance on vctrl | the same deck | charge drawn by a 20 mV step of the held vctrl (Cloop, its wire and the devices) |
 | preset levels and their source resistance | the same deck, presets on | current into vctrl held 40 mV either side of each quarter point; tau = R C |
-| up/dn overlap, charge per pulse pair at zero phase error, PFD sense, slip threshold | `pfd` driving `cp` on bias, vctrl held, powered up from zero | three pairs of coincident edges, then a line edge 0.3 T late. The overlap is the shorter of the two zero-error pulses, zero when one does not rise. The sense is +1 when the late edge gives the long up pulse. The slip threshold is taken from the long pulse's start to `slip` rising, so it includes the slip flop's delay. |
+| up/dn overlap, charge per pulse pair at zero phase error, dQ/de, PFD sense, slip threshold | `pfd` driving `cp` on bias, vctrl held, powered up from zero | three pairs of coincident edges, two with the line edge 10 ps early, two with it 10 ps late, then a line edge 0.3 T late. dQ/de is the change of the charge per cycle, each over a whole period, from the second early cycle to the second late one, over the change of phase error; it keeps its sign, so a PFD wired the wrong way round gives a negative beta. The overlap is the shorter of the two zero-error pulses, zero when one does not rise. The sense is +1 when the late edge gives the long up pulse. The slip threshold is taken from the long pulse's start to `slip` rising, so it includes the slip flop's delay. |
 
 The loop gain is measured at the 1 GHz lock point: in the band that the band search
 would choose (the slowest band still early at the measured fast quarter preset), at the
@@ -153,7 +157,7 @@ trims a tap pattern near the end of the trim range.
 | `sweep_starts` | starts run: 16 band codes from each rail |
 | `cold_start_us` | the latest declared lock over the starts plus calibration (model). It is not printed when any start declares no lock or the calibration does not trim, so the row fails. |
 | `unlocked_starts` | starts that declared no lock (model) |
-| `beta`, `bw_mhz` | sampled loop at the lock point, from the measured K_DL, Icp and C (`bw_mhz` is left out when beta is not between 0 and 1) |
+| `beta`, `bw_mhz` | sampled loop at the lock point, from the measured K_DL, dQ/de and C (`bw_mhz` is left out when beta is not between 0 and 1) |
 | `line_ratio` | the whole line's delay over eight stages' at the lock point |
 | `lock_offset_ps`, `overlap_ps` | static offset (charge per pair over Icp up) and up/dn overlap at zero error (schematic) |
 | `cal_err_ps` | period error after the calibration case (model) |
@@ -180,7 +184,10 @@ These parts of the model are set, not measured by bench `model`:
   case checks that the schedule trims within its time. The corner's tap mismatch is
   the job of bench `trim`;
 - vctrl stays inside the 0.20-0.50 V window, and the pump's current follows the line's
-  rate.
+  rate;
+- the start-up model's pump moves vctrl by the DC currents over each pulse. Near lock the
+  transistor PFD and pump give dQ/de, 1.3 to 1.4 times the DC current, so the model's
+  last approach to lock is slower than the circuit's; `beta` and `bw_mhz` use dQ/de.
 
 ## Results
 

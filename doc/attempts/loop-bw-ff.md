@@ -75,3 +75,14 @@ Open: `Npc`'s small drain voltage in the low bands makes Icp there depend on the
 voltage, not on the fin ratio alone, so the 1 / (6 + k) law bends where ss locks. A
 cascode or a lower diode voltage in the bank would restore it; not tried here
 (`doc/notes/cp-bank-feed-headroom.md`).
+
+## Attempt 4: the Icp feeds at 47 fins
+
+Once every tap carried the pfd's and the PIs' loads and t0 came through a line stage,
+bench loop at ff locked in band 11 at 433.2 mV with beta 0.1805 and 31.06 MHz (tt 22.66,
+ss 16.18 MHz), over the 30 MHz limit (`signoff sim signoff/tomtapline.toml loop --corner
+C`, tree of commit ac029c5 with those changes, build/me/loop3_C, schematic). The feeds
+`Npc` and `Npx` in `spice/bias.sp` went from 50 to 47 fins, 6 % less Icp at every corner.
+With them bench loop gave 21.13 MHz at tt (beta 0.1267, build/me/loop4_tt); the ss and ff
+figures are the CI run's (README). Bench offset still meets its rows: zero-charge phases
+-1.19 to -0.35 ps (tt), -1.83 to -0.88 ps (ss), -0.18 to +0.82 ps (ff) (build/me/offset4_C).
