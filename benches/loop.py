@@ -401,7 +401,10 @@ def controls(vdd, band, point, t_rel):
     for i, b in enumerate(bits(band)):
         src.append(ramp(f"b{i}", f"b{i}", vdd * b))
     src.append(ramp("hi", "hi", vdd) + ramp("lo", "lo", 0))
-    src.append(ramp("flen", "fl_en", vdd))
+    # fl_detect held in reset: nothing in the lock run reads its code, and at ff its kit
+    # flops, sampling taps close to their clock edge, stopped the run on the time step
+    # (doc/notes/loop-ff-timestep.md); its tap loads stay
+    src.append(ramp("flen", "fl_en", 0))
     return src
 
 
@@ -429,10 +432,10 @@ def line_probe(setup, band, point, tref, hold=CYCLES_BEFORE):
     and Cloop, with the PFD and the detector on its taps, started as the lock run starts
     (gate and the preset released in the reference's low phase); t0 comes through a line
     stage and carries a PI-input copy (pi_load), t1..t8 drive an inverter of the PI's
-    input size, and t1..t7 the pfd's fb load (tap_load), as in the whole deck. Without the PFD and detector loads the probe ran 19-27 ps faster
-    than the lock run's first edge (tt, ff). A slow line that has not settled from
-    power-up at the release is probed again with a longer hold, which its lock run then
-    keeps."""
+    input size, and t1..t7 the pfd's fb load (tap_load), as in the whole deck. Without
+    the PFD and detector loads the probe ran 19-27 ps faster than the lock run's first
+    edge (tt, ff). A slow line that has not settled from power-up at the release is
+    probed again with a longer hold, which its lock run then keeps."""
     if (band, point) in setup.delays:
         return setup.delays[(band, point)]
     vdd = setup.vdd
