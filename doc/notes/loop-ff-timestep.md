@@ -13,7 +13,15 @@ signoff/tomtapline.toml loop --corner ff`, tree of commit b9a9093 with the Icp f
 at one time point makes every shorter step fail from it (doc/notes/device-limiting.md);
 which device starts it here was not followed.
 
-**Fix.** The tap buffers were taken out again, which is the tree on which bench loop ran
-through at ff before. A line probe that stops on the time step now runs once more at a
-2 ps largest step, and a lock run once more from the start at 2.5 ps; the bench says so
-on its progress lines. The lock run's retry costs about twice its CPU.
+**Again without the buffers.** In the clean-clone CI run of commit 9683105 the ff lock
+run settled after 42 pairs and stopped on the time step during the period step, after
+singular-matrix warnings on the thermal node of a device in fl_detect's first kit flop
+(`n.xtop.xfl.xf0.nm30#t`). Its retry at 2.5 ps from the start could not end inside the
+bench's 100 minutes and was stopped. Those flops sample the taps on a delayed reference
+edge, and near lock a tap edge can fall close to that clock edge.
+
+**Fix.** Bench loop holds fl_detect in reset (`fl_en` low) for the whole lock run and
+its line probes: nothing in the lock run reads the detector's code, its taps keep their
+loads, and its own bench is to judge it. A line probe that stops on the time step runs
+once more at a 2 ps largest step, and a lock run once more from the start at 2.5 ps; the
+bench says so on its progress lines. The tap buffers were taken out again.
