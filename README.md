@@ -27,52 +27,55 @@ multiplier).
 
 ## Results
 
-Figures of the sign-off run that `.ci/run` made on a clean clone of commit e1a1ff0
+Figures of the sign-off run that `.ci/run` made on a clean clone of commit 9683105
 (2026-12-21), all from the schematic unless a row says model: transistors with their
 stated wire loads and the per-fin junction areas of `spice/README.md` (on ASAP7 no
 analog block is drawn), ngspice 45 with the kit's BSIM-CMG models. The run ended
-`SIGNOFF OPEN` (every failure on the pending list, the three planted faults caught) in
-1865 s, and `.ci/run` as a whole took 126.6 CPU-minutes. What is not met or not built yet is
-listed in `signoff/pending`, which CI prints.
+`@VERDICT@` in @SECS@ s, and `.ci/run` as a whole took @CPUMIN@ CPU-minutes against its
+190. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 | figure | limit | result | bench, corner |
 |---|---|---|---|
-| line error at the end of the lock run, largest of the last ten reference cycles | at most 5 ps | 0.65 ps (tt), 1.71 ps (ss), 0.71 ps (ff): met | loop, tt ss ff |
-| line error the lock run starts from | at least 100 ps | 187.9 ps (tt), 131.9 ps (ss), 157.1 ps (ff): met | loop, tt ss ff |
-| closed-loop bandwidth from a 20 ps reference period step at lock | 12 to 30 MHz | 24.2 MHz (tt), 15.7 MHz (ss), 27.2 MHz (ff): met; the ff slow quarter point gives 42.4 MHz (`doc/r7.md`, pending `r7-quarter-bw`) | loop, tt ss ff |
-| model against transistors on that step response | at most 20 % of the step | 12.9 % (tt), 15.6 % (ss), 8.5 % (ff): met | loop (model against schematic), tt ss ff |
-| bandwidth spread over corners (stretch) | at most 1.5 to 1 | 1.73 to 1 | loop, tt ss ff |
-| output frequency from a 1 GHz reference | 4 GHz | 3.999 GHz at every corner | loop, tt ss ff |
-| largest output period error before trim (PIs at mid code) | reported | 11.3 ps (tt), 11.2 ps (ss), 7.9 ps (ff) | loop, tt ss ff |
+| line error at the end of the lock run, largest of the last ten reference cycles | at most 5 ps | @LOCKERR@: met | loop, tt ss ff |
+| line error the lock run starts from | at least 100 ps | @STARTERR@: met | loop, tt ss ff |
+| closed-loop bandwidth from a 20 ps reference period step at lock | 12 to 30 MHz | @BW@; the ff slow quarter point gave 42.4 MHz on an earlier tree (`doc/r7.md`, pending `r7-quarter-bw`) | loop, tt ss ff |
+| model against transistors on that step response | at most 20 % of the step | @MODELERR@: met | loop (model against schematic), tt ss ff |
+| model beta over the transistors' fitted beta | 0.85 to 1.15 (own row) | @BETARATIO@ | loop (model against schematic), tt ss ff |
+| bandwidth spread over corners (stretch, gates nothing) | at most 1.5 to 1 | @SPREAD@ | loop, tt ss ff |
+| output frequency from a 1 GHz reference, ten whole reference cycles | 4 GHz | @FOUT@ | loop, tt ss ff |
+| largest output period error at mid codes, no mismatch | at most 2 ps (own row) | @PERIODMID@ | loop, tt ss ff |
+| clk_out edge errors p0..p7 at mid codes, and the duty | reported | @EDGES@ | loop, tt |
 | lowest output, slowest band at the slow quarter point | at most 2.8 GHz | 2.31 GHz worst (ff, 125 C): met | bands, tt ss ff at -40 and 125 C |
 | highest output, fastest band at the fast quarter point | at least 4.8 GHz | 5.95 GHz worst (ss, 125 C): met | bands, as above |
-| least overlap of adjacent bands, quarter-point spans | at least 10 % | 56.4 % (ss, 125 C): met | bands, as above |
+| least overlap of adjacent bands, quarter-point spans | at least 10 % | 56.5 % (ss, 125 C): met | bands, as above |
 | band codes | at least 16 | 16: met | bands, as above |
 | false locks over every band code from both control rails at 1 GHz | 0 of at least 32 starts | 0 of 32 at tt, ss, ff: met | model (model on measured blocks), tt ss ff |
-| cold start to a trimmed lock at 1 GHz | at most 40 us | 7.78 us worst (tt): met | model (model), tt ss ff |
-| static offset of PFD, cp and bias with line-like edges | within +-2 ps (own rows) | +0.68, -0.60, +0.79 ps at tt, ss, ff: met | offset, tt ss ff |
-| cp up/dn mismatch over 0.275-0.425 V, bands 0 and 15 | at most 3 % (own row) | 0.43, 1.57, 0.27 %: met | offset, tt ss ff |
-| up/dn overlap at zero error | at most 40 ps (own row) | 25.5, 36.0, 18.6 ps: met | offset, tt ss ff |
+| cold start to a trimmed lock at 1 GHz | at most 40 us | 7.79 us worst (ss): met | model (model), tt ss ff |
+| static offset of PFD, cp and bias with line-like edges | within +-2 ps (own rows) | -1.19, -1.83, +0.82 ps at tt, ss, ff: met | offset, tt ss ff |
+| cp up/dn mismatch over 0.275-0.425 V, bands 0 and 15 | at most 3 % (own row) | 0.44, 1.63, 0.27 %: met | offset, tt ss ff |
+| up/dn overlap at zero error | at most 40 ps (own row) | 24.2, 34.2, 19.0 ps: met | offset, tt ss ff |
 | PFD start control and slip flag | own rows | met | pfd, tt ss ff |
-| PI span, codes 0 to 255, as a share of T at 0.7 and 1.2 GHz | at least 6.6 %, from the line's mismatch run (own row) | 6.80 % (tt), 6.29 % (ss), 6.94 % (ff): missed at ss, pending | pi, tt ss ff |
-| PI largest step between adjacent codes | at most 0.5 ps (own row) | 0.519 ps (tt), 0.534 ps (ss), 0.554 ps (ff): missed, pending (a thermometer carry, `doc/attempts/pi-step.md`) | pi, tt ss ff |
-| PI steps the wrong way, over 256 codes | 0 (own row) | 0 at tt, ss, ff: met | pi, tt ss ff |
-| random jitter, 1 MHz to 2 GHz at 4 GHz (estimate) | at most 4 ps | 2.18, 2.69, 1.94 ps at tt, ss, ff: met | jitter (schematic sensitivities and `.noise`, estimate), tt ss ff |
-| calibration detector (replica 50 % point, per-edge flips) | own rows | not measured: the replica swallows the 125 ps output pulses | cal, tt: pending |
+| PI span, codes 0 to 255, as a share of T at 0.7 and 1.2 GHz | at least 6.6 %, from the line's mismatch run (own row) | 6.92 / 6.01 % (tt), 6.95 / 6.25 % (ss), 6.84 / 6.13 % (ff) at -40 / 125 C: missed at every 125 C end, pending (`doc/attempts/pi-span.md`) | pi, tt ss ff at -40 and 125 C |
+| PI largest step between adjacent codes, 0.7 GHz | at most 0.5 ps (own row) | 0.507 / 0.435 ps (tt), 0.498 / 0.448 ps (ss), 0.502 / 0.434 ps (ff) at -40 / 125 C: missed at tt and ff, -40 C, pending (`doc/attempts/pi-step.md`); every thermometer carry now passes one switch (`doc/notes/pi-carry-cold.md`) | pi, as above |
+| PI steps the wrong way, over 256 codes | 0 (own row) | 0 at every corner and temperature end: met | pi, as above |
+| random jitter, 1 MHz to 2 GHz at 4 GHz (estimate) | at most 4 ps | 2.14, 2.69, 2.02 ps at tt, ss, ff: met | jitter (schematic sensitivities and `.noise`, estimate), tt ss ff |
+| calibration detector (replica 50 % point, per-edge flips) | own rows | not measured: the bench runs its netlist and stops at its pulse check, because the replica swallows the 125 ps output pulses (1 ck and 2 d edges for 6 clk_out edges) | cal, tt: pending |
 | logic bench: failed checks, cases, trim-range flag, unknown outputs after reset | 0, at least 8, at least 1, 0 | 0, 12, 1, 0: met | logic (RTL around the model) |
 | period error after trim, reference spur, power, false-lock flags, flow | the specification's | not built yet | pending |
 
 Outside CI: the start-up sweep over 0.70-1.20 GHz in 10 MHz steps from every band and
 both rails found no false lock in 1,632 starts a corner at tt, ss and ff
-(`make r3-sweep`, model on measured blocks; `doc/r3-sweep.md`); bandwidth and lock error
-at both quarter points are in `doc/r7.md` (`make r7`, schematic); each block's shortest
-bench at the crossings of the specification's ranges is in `doc/crossings.md` (`make
-crossings`, schematic: benches bands, offset, pfd and jitter meet every row there, bench
-pi misses its span and step rows as at the corners). The time-step collapse of the whole
-deck at 8-10 ps is shown at its cause, the kit's BSIM-CMG without Newton limiting, in
-`doc/notes/device-limiting.md`, with a patch that adds limiting (`make limited-model`;
-no bench loads it). The design review and where each finding stands are in
-`doc/design_review.rst`.
+(`make r3-sweep`, model on measured blocks; `doc/r3-sweep.md`, on blocks older than this
+tree); bandwidth and lock error at both quarter points are in `doc/r7.md` (`make r7`,
+schematic, before the PI's carry rework and t0's line stage); each block's shortest bench
+at the crossings of the specification's ranges is in `doc/crossings.md` (`make
+crossings`, schematic, which names the benches and blocks not run there). How the model's
+loop gain is measured, and why it read low before, is in `doc/notes/model-beta.md`; the
+period error at mid codes and its three attempts in `doc/attempts/period-err-mid.md`.
+The time-step collapse of the whole deck at 8-10 ps is shown at its cause, the kit's
+BSIM-CMG without Newton limiting, in `doc/notes/device-limiting.md`, with a patch that
+adds limiting (`make limited-model`; no bench loads it). The design review and where each
+finding stands are in `doc/design_review.rst`.
 
 ![lock at typical](doc/plots/lock_tt.png)
 ![tuning curves at typical, -40 C](doc/plots/tuning_tt_m40c.png)
