@@ -379,9 +379,10 @@ Review of the corners, the model and the logic
        measured costs.
      - ``.ci/run`` prints its CPU total against 190; bench ``loop``'s CPU in
        ``doc/attempts/loop-cpu.md``.
-     - Open: bench ``loop`` took 2,592 / 3,474 / 2,672 CPU-s at tt / ss / ff on a shared
-       machine against 1,080 (pending ``loop-cpu``); bench ``pi`` about 1,400-1,700 a
-       corner for its two temperature runs against 480 (pending ``pi-cpu``).
+     - Open: the clean-clone CI run of commit 9683105 printed 258.3 CPU-minutes against
+       190 (pending ``ci-cpu``); bench ``loop`` took 2,152 / 2,999 CPU-s at tt / ss
+       against 1,080 (pending ``loop-cpu``) and bench ``pi`` 1,410 to 1,615 a corner for
+       its two temperature runs against 480 (pending ``pi-cpu``).
    * - G5
      - PI0 took refbuf's sharp t0: the edges left the PIs unequal before any mismatch,
        11.3 ps of period error at mid codes (tt).
@@ -393,9 +394,10 @@ Review of the corners, the model and the logic
        still load the even taps unequally (``doc/notes/loop-detector-tap-load.md``).
      - Bench ``loop`` row ``period_err_mid`` (own, at most 2 ps), with the eight edge
        errors and the duty.
-     - Open: 2.78 / 1.71 / 2.70 ps at tt / ss / ff (``signoff sim`` runs, tree of commit
-       ac029c5 with these changes), from fl_detect's unequal flop loads on the even taps;
-       three attempts in ``doc/attempts/period-err-mid.md`` (pending ``period_err_mid``).
+     - Open: 2.69 / 1.66 ps at tt / ss in the clean-clone CI run of commit 9683105 and
+       2.65 ps at ff (``signoff sim`` on commit 5a24985), from
+       fl_detect's unequal flop loads on the even taps (11.3 ps at tt before); three
+       attempts in ``doc/attempts/period-err-mid.md`` (pending ``period_err_mid``).
    * - G6
      - The PI's top thermometer carry stepped the wrong way at ss, -40 C (three series
        NMOS to B).
@@ -424,9 +426,9 @@ Review of the corners, the model and the logic
        (dQ/de, 1.3-1.4 times the DC current), and the line deck loaded as the whole deck
        (``doc/notes/model-beta.md``).
      - Bench ``loop`` row ``beta_ratio`` (own, 0.85 to 1.15).
-     - Met at tt, ss, ff in ``signoff sim`` runs: 1.07 (tt, tree of commit b9a9093),
-       0.99 (ss), 0.93 (ff) (``doc/notes/model-beta.md``); before the fix 0.82, 0.66,
-       0.77.
+     - Met: 1.05 (tt) and 1.03 (ss) in the clean-clone CI run of commit 9683105, 0.93
+       (ff) in ``signoff sim`` on commit 5a24985 (``doc/notes/model-beta.md``);
+       before the fix 0.78, 0.68, 0.85.
    * - G9
      - Bench ``cal`` stopped on its netlist (``pi`` without its band ports) and the
        pending list gave another reason.

@@ -29,22 +29,30 @@ multiplier).
 
 Figures of the sign-off run that `.ci/run` made on a clean clone of commit 9683105
 (2026-12-21), all from the schematic unless a row says model: transistors with their
-stated wire loads and the per-fin junction areas of `spice/README.md` (on ASAP7 no
-analog block is drawn), ngspice 45 with the kit's BSIM-CMG models. The run ended
-`@VERDICT@` in @SECS@ s, and `.ci/run` as a whole took @CPUMIN@ CPU-minutes against its
-190. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+stated wire loads and the per-fin junction areas of `spice/README.md` (on ASAP7 no analog
+block is drawn), ngspice 45 with the kit's BSIM-CMG models. The run ended `SIGNOFF FAIL`
+for one bench alone: bench loop at ff stopped on the time step during its period step, and
+its retry at 2.5 ps could not end inside the bench's time, so the ff loop rows read no
+value (`doc/notes/loop-ff-timestep.md`). Every other failure is on the pending list, and
+the three planted faults were caught. The sign-off took 3064 s, and `.ci/run` printed
+258.3 CPU-minutes against its 190 (pending `ci-cpu`); it stops at a failed sign-off, so
+its tests did not run, and `make test` on the final tree gave 290 passed and 1 listed
+miss. The fix for ff, fl_detect held in reset during the lock run (commit 5a24985), was
+run as `signoff sim signoff/tomtapline.toml loop --corner ff` on that commit, and the ff
+loop figures below come from that run. What is not met or not built yet is listed in
+`signoff/pending`, which CI prints.
 
 | figure | limit | result | bench, corner |
 |---|---|---|---|
-| line error at the end of the lock run, largest of the last ten reference cycles | at most 5 ps | @LOCKERR@: met | loop, tt ss ff |
-| line error the lock run starts from | at least 100 ps | @STARTERR@: met | loop, tt ss ff |
-| closed-loop bandwidth from a 20 ps reference period step at lock | 12 to 30 MHz | @BW@; the ff slow quarter point gave 42.4 MHz on an earlier tree (`doc/r7.md`, pending `r7-quarter-bw`) | loop, tt ss ff |
-| model against transistors on that step response | at most 20 % of the step | @MODELERR@: met | loop (model against schematic), tt ss ff |
-| model beta over the transistors' fitted beta | 0.85 to 1.15 (own row) | @BETARATIO@ | loop (model against schematic), tt ss ff |
-| bandwidth spread over corners (stretch, gates nothing) | at most 1.5 to 1 | @SPREAD@ | loop, tt ss ff |
-| output frequency from a 1 GHz reference, ten whole reference cycles | 4 GHz | @FOUT@ | loop, tt ss ff |
-| largest output period error at mid codes, no mismatch | at most 2 ps (own row) | @PERIODMID@ | loop, tt ss ff |
-| clk_out edge errors p0..p7 at mid codes, and the duty | reported | @EDGES@ | loop, tt |
+| line error at the end of the lock run, largest of the last ten reference cycles | at most 5 ps | 1.68 ps (tt), 2.24 ps (ss), 1.23 ps (ff): met | loop, tt ss ff |
+| line error the lock run starts from | at least 100 ps | 143.0 ps (tt), 179.0 ps (ss), 163.1 ps (ff): met | loop, tt ss ff |
+| closed-loop bandwidth from a 20 ps reference period step at lock | 12 to 30 MHz | 21.4 MHz (tt), 15.6 MHz (ss), 29.1 MHz (ff): met; the ff slow quarter point gave 42.4 MHz on an earlier tree (`doc/r7.md`, pending `r7-quarter-bw`) | loop, tt ss ff |
+| model against transistors on that step response | at most 20 % of the step | 9.9 % (tt), 4.3 % (ss), 7.0 % (ff): met | loop (model against schematic), tt ss ff |
+| model beta over the transistors' fitted beta | 0.85 to 1.15 (own row) | 1.05 (tt), 1.03 (ss), 0.93 (ff): met; 0.78, 0.68, 0.85 before dQ/de replaced the DC current (`doc/notes/model-beta.md`) | loop (model against schematic), tt ss ff |
+| bandwidth spread over corners (stretch, gates nothing) | at most 1.5 to 1 | 1.86 to 1 (29.1 MHz at ff over 15.6 MHz at ss): missed, printed and gating nothing; beta follows the starving current's gm/I, which no trim of Icp alone evens out over corners (`doc/attempts/loop-bw-ff.md`) | loop, tt ss ff |
+| output frequency from a 1 GHz reference, ten whole reference cycles | 4 GHz | 3.999 GHz (tt), 4.000 GHz (ss), 3.999 GHz (ff) | loop, tt ss ff |
+| largest output period error at mid codes, no mismatch | at most 2 ps (own row) | 2.69 ps (tt), 1.66 ps (ss), 2.65 ps (ff): missed at tt, ff, pending (fl_detect's flops load the even taps unequally, `doc/attempts/period-err-mid.md`); 11.3 ps at tt before PI0 took t8 | loop, tt ss ff |
+| clk_out edge errors p0..p7 at mid codes, and the duty | reported | +2.10, -3.63, +4.10, -3.23, +3.14, -3.26, +4.03, -3.24 ps; duty 47.3 % | loop, tt |
 | lowest output, slowest band at the slow quarter point | at most 2.8 GHz | 2.31 GHz worst (ff, 125 C): met | bands, tt ss ff at -40 and 125 C |
 | highest output, fastest band at the fast quarter point | at least 4.8 GHz | 5.95 GHz worst (ss, 125 C): met | bands, as above |
 | least overlap of adjacent bands, quarter-point spans | at least 10 % | 56.5 % (ss, 125 C): met | bands, as above |

@@ -83,6 +83,7 @@ bench loop at ff locked in band 11 at 433.2 mV with beta 0.1805 and 31.06 MHz (t
 ss 16.18 MHz), over the 30 MHz limit (`signoff sim signoff/tomtapline.toml loop --corner
 C`, tree of commit ac029c5 with those changes, build/me/loop3_C, schematic). The feeds
 `Npc` and `Npx` in `spice/bias.sp` went from 50 to 47 fins, 6 % less Icp at every corner.
-With them bench loop gave 21.13 MHz at tt (beta 0.1267, build/me/loop4_tt); the ss and ff
-figures are the CI run's (README). Bench offset still meets its rows: zero-charge phases
+With them bench loop gave 21.41 MHz (tt) and 15.64 MHz (ss) in the clean-clone CI run of
+commit 9683105, and 29.05 MHz at ff (beta 0.1699, band 11, 433.1 mV) in `signoff sim`
+on commit 5a24985: met at every corner, ff with 0.95 MHz to spare. Bench offset still meets its rows: zero-charge phases
 -1.19 to -0.35 ps (tt), -1.83 to -0.88 ps (ss), -0.18 to +0.82 ps (ff) (build/me/offset4_C).
