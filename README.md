@@ -112,7 +112,8 @@ The two commands use these tools, which a machine of this project's kind provide
     make test     # the tests (pytest)
 
 Both install the Python packages they import first (`requirements.txt`). `make lock`
-takes about 25 minutes of one core and about 1.6 GB of waveform files in `build/lock`.
+takes one core for about 36 minutes (2,152 CPU-s in the CI run above, on a machine shared
+with the other benches) and writes a few MB to `build/lock`.
 
 The project needs the sign-off command `signoff` on the machine: it runs the benches at
 the corners and holds each figure to the specification's limits
