@@ -1,6 +1,6 @@
 * refbuf: reference input buffer. ref_in (full swing, through the bench's 200 ohm, 15 ps
 * edges, 0.7-1.2 GHz) -> ref, a free-running buffered copy (clocks fl_detect and refdiv),
-* and rline, the line input t0 (dl_stage input, PI input, PFD ref flop), held low while
+* and rline, which feeds the line stage that makes t0 (the line input), held low while
 * gate is high.
 *
 *   ref_in -> INV rx -> n1 (= not ref) -> INV -> n2 (= ref)

@@ -59,7 +59,7 @@ the sign-off cells (listed as cells in `signoff/tomtapline.toml`); the parents
 
 | block | ports (before `vdd vss`) | does |
 |---|---|---|
-| refbuf | ref_in gate ref rline | receives the reference (benches drive it through 200 ohm with 15 ps edges); `ref` runs free (to `fl_detect`, `refdiv`), `rline` is the line input `t0`, held low while `gate` is high |
+| refbuf | ref_in gate ref rline | receives the reference (benches drive it through 200 ohm with 15 ps edges); `ref` runs free (to `fl_detect`, `refdiv`), `rline` feeds the line stage that makes `t0`, held low while `gate` is high |
 | dl_stage | in out vbn vbp b0 b1 b2 b3 | two current-starved inverters (non-inverting) and a switched-load band bank |
 | delay_line (parent) | t0 vbn vbp b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 | eight `dl_stage`s; `t8` also drives a dummy stage input so that every stage sees the same load |
 | bias | vctrl vc_sel0 vc_sel1 vc_en b0 b1 b2 b3 vbn vbp icp_n icp_p | degenerated V-to-I, starving biases, charge-pump bias whose ratio follows the band code, `vctrl` presets |
