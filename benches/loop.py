@@ -431,8 +431,8 @@ def line_probe(setup, band, point, tref, hold=CYCLES_BEFORE):
     """First line edge's delay t0 -> t8 with vctrl from a preset: the line on the bias
     and Cloop, with the PFD and the detector on its taps, started as the lock run starts
     (gate and the preset released in the reference's low phase); t0 comes through a line
-    stage and carries a PI-input copy (pi_load), t1..t8 drive an inverter of the PI's
-    input size, and t1..t7 the pfd's fb load (tap_load), as in the whole deck. Without
+    stage, t0..t8 drive a copy of the PI's input buffer (pi_load), and t1..t7 the pfd's
+    fb load (tap_load), as in the whole deck. Without
     the PFD and detector loads the probe ran 19-27 ps faster than the lock run's first
     edge (tt, ff). A slow line that has not settled from power-up at the release is
     probed again with a longer hold, which its lock run then keeps."""
@@ -453,11 +453,8 @@ def line_probe(setup, band, point, tref, hold=CYCLES_BEFORE):
              "Xpfd t0 t8 en clr up upb dn dnb slip vdd vss pfd",
              "Xfl ref t2 t4 t6 t8 fl_en q0 q1 q2 q3 vdd vss fl_detect"]
     body.append("Xline t0 vbn vbp b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 vdd vss delay_line")
-    j = "asej=1836a adej=1836a psej=190n pdej=190n"
     for k in range(1, 9):
-        body.append(f"Nlp{k} pl{k} t{k} vdd vdd pmos_rvt nfin=2 l=21n {j}\n"
-                    f"Nln{k} pl{k} t{k} vss vss nmos_rvt nfin=2 l=21n {j}\n"
-                    f"Cl{k} pl{k} vss {{0.15f*wire_scale*cap_scale}}")
+        body.append(f"Xpl{k} t{k} vdd vss pi_load")
         if k < 8:
             body.append(f"Xtl{k} t{k} vdd vss tap_load")
     body.append("Cvc vctrl vss {500f*cap_scale+1.0f*wire_scale*cap_scale}")
