@@ -60,13 +60,43 @@ class BandCurves:
         return float(np.interp(-tref, -d, self.grid)) if d[0] > d[-1] else None
 
 
+# fl_detect's sampling law (spice/fl_detect.sp): an edge's index is its delay after the
+# ref edge that launched it, in line stages of D/8; tap tm has index m + 1 (t0 is one
+# stage after ref), the sampling clock is ref through two stages, e2 and e4 are t8
+# through two and four more. Each level is set by one rising edge and reset by another.
+FL_SAMPLE = 2
+FL_LEVELS = ((5, 7), (7, 9), (9, 11), (11, 13))    # (set, reset) of q0..q3
+FL_TRUE = 0b0100
+FL_SHORT = (0b0000, 0b1000)
+
+
+def fl_code(delay, tref):
+    """The detector's code q3..q0 for a line running at delay D: a level reads 1 when
+    its set edge came after its reset edge, ages taken back from the sampling instant,
+    age_j = frac((FL_SAMPLE - j) D / 8 T). 0000 with no edge in the line."""
+    if delay is None:
+        return 0
+    if not (math.isfinite(delay) and math.isfinite(tref) and delay > 0 and tref > 0):
+        raise ValueError(f"no code for a line delay of {delay} at a period of {tref}")
+    x = delay / tref
+
+    def age(j):
+        a = (FL_SAMPLE - j) * x / 8
+        return a - math.floor(a)
+
+    code = 0
+    for i, (set_j, reset_j) in enumerate(FL_LEVELS):
+        code |= int(age(set_j) < age(reset_j)) << i
+    return code
+
+
 def decode(delay, tref):
-    """The false-lock detector's reading: true lock, harmonic or stuck."""
-    if delay is None or delay <= 0.5 * tref:
-        return "stuck"
-    if delay >= 1.5 * tref:
-        return "harmonic"
-    return "true"
+    """The false-lock detector's reading: true lock, harmonic (line long) or stuck (line
+    short, or no edge)."""
+    code = fl_code(delay, tref)
+    if code == FL_TRUE:
+        return "true"
+    return "stuck" if code in FL_SHORT else "harmonic"
 
 
 @dataclass
@@ -363,13 +393,17 @@ def band_search(loop, logic, log):
     return band
 
 
-def lock_attempt(loop, logic, band, log):
-    """Enable the PFD on an empty, early line; 'locked', or the way to step the band."""
+def lock_attempt(loop, logic, band, log, preset=True):
+    """Enable the PFD on an empty, early line; 'locked', or the way to step the band.
+    With preset False vctrl stays where it is (a start from a rail)."""
     loop.band = band
     loop.set_en(False)
     loop.gate_open = False
-    loop.set_preset("fast_quarter")
-    yield logic.preset_wait
+    if preset:
+        loop.set_preset("fast_quarter")
+        yield logic.preset_wait
+    else:
+        yield logic.empty_wait
     loop.set_preset(None)
     loop.gate_open = True
     loop.set_en(True)
@@ -416,27 +450,46 @@ def hold(loop, logic):
     return True
 
 
-def sequence(loop, logic, log):
-    """Reset, band search, lock with recovery; returns (state, band, t_lock)."""
+def attempts(loop, logic, band, log):
+    """Lock attempts from a band, stepping it the way each failure gives; returns
+    ('locked', band, t_lock), or (None, band, t) when the steps or the bands run out."""
+    for _ in range(logic.max_attempts):
+        result = yield from lock_attempt(loop, logic, band, log)
+        if result == "locked":
+            t_lock = loop.t
+            if (yield from hold(loop, logic)):
+                return "locked", band, t_lock
+            log.append(("lost lock", band))
+            return None, band, loop.t
+        step = -1 if result == "faster" else 1
+        if not 0 <= band + step < BANDS:
+            log.append(("no band left", band))
+            return None, band, loop.t
+        band += step
+    return None, band, loop.t
+
+
+def sequence(loop, logic, log, direct=False):
+    """Reset, band search, lock with recovery; returns (state, band, t_lock). With
+    direct, one attempt first runs in the loop's own band with vctrl where it is (a
+    start from a band code at a rail); the search comes after it fails."""
     loop.set_en(False)
     loop.gate_open = False
     band = loop.band
+    if direct:
+        log.append(("direct start", band, loop.v))
+        result = yield from lock_attempt(loop, logic, band, log, preset=False)
+        if result == "locked":
+            t_lock = loop.t
+            if (yield from hold(loop, logic)):
+                return "locked", band, t_lock
+            log.append(("lost lock", band))
     for _ in range(logic.max_searches):
         band = yield from band_search(loop, logic, log)
         log.append(("search", band))
-        for _ in range(logic.max_attempts):
-            result = yield from lock_attempt(loop, logic, band, log)
-            if result == "locked":
-                t_lock = loop.t
-                if (yield from hold(loop, logic)):
-                    return "locked", band, t_lock
-                log.append(("lost lock", band))
-                break
-            step = -1 if result == "faster" else 1
-            if not 0 <= band + step < BANDS:
-                log.append(("no band left", band))
-                break
-            band += step
+        state, band, t = yield from attempts(loop, logic, band, log)
+        if state:
+            return state, band, t
     return "gave up", band, loop.t
 
 
@@ -480,11 +533,11 @@ def classify(ratio):
     return "harmonic" if ratio >= 1.5 else "stuck"
 
 
-def cold_start(blocks, fref, band, vctrl, logic=None):
+def cold_start(blocks, fref, band, vctrl, logic=None, direct=False):
     logic = logic or Logic()
     loop = Loop(blocks, 1 / fref, band, vctrl, start_mask=logic.start_mask)
     st = Start(band, vctrl, fref)
-    gen = sequence(loop, logic, st.log)
+    gen = sequence(loop, logic, st.log, direct)
     st.state, st.final_band, st.t_lock = run_sequence(loop, logic, gen, st.log)
     st.ratio = loop.line_delay() * fref
     st.outcome = classify(st.ratio)
@@ -493,12 +546,13 @@ def cold_start(blocks, fref, band, vctrl, logic=None):
 
 
 def sweep(blocks, fref, logic=None, rails=("slow_rail", "fast_rail")):
-    """Cold starts from every band code at each control rail."""
+    """Starts from every band code at each control rail: the first lock attempt runs in
+    that band from that rail, the search only after it fails."""
     out = []
     for point in rails:
         v = WINDOW[0] if point == "slow_rail" else WINDOW[1]
         for k in range(BANDS):
-            out.append(cold_start(blocks, fref, k, v, logic))
+            out.append(cold_start(blocks, fref, k, v, logic, direct=True))
     return out
 
 

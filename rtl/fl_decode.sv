@@ -1,24 +1,46 @@
-// fl_decode: fl_detect code to line too short / too long (Tomtapline)
+// fl_detect code to line too short / too long (Tomtapline)
 `timescale 1ns / 1ps
 
 module fl_decode (
-    input  logic [3:0] q,           // q[0] = fl_detect q0 ... q[3] = q3
-    output logic       line_short,  // line too fast (stuck side): step the band slower
-    output logic       line_long    // line too slow (harmonic side): step faster
+  input  logic       clk_i,
+  input  logic       rst_ni,
+  input  logic [3:0] q_i,           // synchronised fl_detect q3..q0
+  output logic       line_short_o,  // line too fast (stuck side): step the band slower
+  output logic       line_long_o    // line too slow (harmonic side): step faster
 );
 
-  // q0 live, q1 t8 + dA after ref, q2 taps in order, q3 t6 before t2 + dG
-  // (spice/fl_detect.sp header); true lock 0111
+  // A code counts only when two successive samples agree: bits synchronised one by one
+  // can pass through the true-lock code on the way between two false codes.
+  //   0100        true lock (line delay 0.89 .. 1.145 T)
+  //   0000 1000   line short: stuck (<= 0.5 T), no edge, detector off
+  //   any other   line long: harmonic (>= 1.5 T)
+  // (the sampling law: spice/fl_detect.sp header)
+  localparam logic [3:0] True = 4'b0100;
+
+  logic [3:0] prev_q, code_q;
+  logic       short_q, long_q;
+  logic       short_d, long_d;
+
   always_comb begin
-    line_short = 1'b0;
-    line_long  = 1'b0;
-    casez (q)
-      4'b???0: line_short = 1'b1;  // no edge, or en low
-      4'b?0?1: line_long  = 1'b1;  // taps out of order: harmonic
-      4'b1111: line_long  = 1'b1;  // harmonic near 2T
-      4'b?101: line_short = 1'b1;  // t8 + dA before ref: stuck
-      default: ;                   // 0111 true lock
-    endcase
+    short_d = code_q == 4'b0000 || code_q == 4'b1000;
+    long_d  = !short_d && code_q != True;
   end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      prev_q  <= '0;
+      code_q  <= '0;
+      short_q <= 1'b1;
+      long_q  <= 1'b0;
+    end else begin
+      prev_q <= q_i;
+      if (q_i == prev_q) code_q <= q_i;
+      short_q <= short_d;
+      long_q  <= long_d;
+    end
+  end
+
+  assign line_short_o = short_q;
+  assign line_long_o  = long_q;
 
 endmodule

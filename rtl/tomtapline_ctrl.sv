@@ -76,9 +76,11 @@ module tomtapline_ctrl (
   // false-lock decode
   logic line_short, line_long;
   fl_decode u_fl_decode (
-    .q          (fl_s),
-    .line_short (line_short),
-    .line_long  (line_long)
+    .clk_i        (clk_div4),
+    .rst_ni       (rst_ni),
+    .q_i          (fl_s),
+    .line_short_o (line_short),
+    .line_long_o  (line_long)
   );
 
   // registers

@@ -1,4 +1,5 @@
 """Edge-level start-up: curves, detector decode, PFD start control, sequencer"""
+import math
 import sys
 
 import numpy as np
@@ -57,10 +58,34 @@ def test_line_phase_over_a_ramp():
     assert c.control_for_phase(7, g) == pytest.approx(0.33, abs=1e-6)
 
 
+def test_fl_code_known_answers():
+    # x = 1: ages from the sampling instant (index 2) of t4 t6 t8 e2 e4 (5 7 9 11 13) are
+    # 5/8 3/8 1/8 7/8 5/8, so only L2 (set t8 1/8, reset e2 7/8) reads 1
+    assert edges.fl_code(T, T) == 0b0100
+    assert edges.fl_code(0.5 * T, T) == 0b0000
+    assert edges.fl_code(0.8 * T, T) == 0b1000
+    assert edges.fl_code(1.3 * T, T) == 0b0010
+    assert edges.fl_code(1.5 * T, T) == 0b1010
+    assert edges.fl_code(2.0 * T, T) == 0b0101
+    assert edges.fl_code(3.0 * T, T) == 0b1110
+    assert edges.fl_code(None, T) == 0
+    # only the ratio counts: twice the delay at twice the period reads alike
+    assert edges.fl_code(2 * 1.3 * T, 2 * T) == edges.fl_code(1.3 * T, T)
+    for delay, tref in ((math.nan, T), (T, 0.0), (-T, T), (T, math.inf)):
+        with pytest.raises(ValueError):
+            edges.fl_code(delay, tref)
+
+
 def test_decode_thresholds_both_sides():
+    # the law's boundaries: 0.7275 (0000 -> 1000), 0.89 (-> 0100), 1.145 (-> 0010)
     assert edges.decode(0.49e-9, T) == "stuck"
-    assert edges.decode(0.51e-9, T) == "true"
-    assert edges.decode(1.49e-9, T) == "true"
+    assert edges.decode(0.72e-9, T) == "stuck"
+    assert edges.decode(0.74e-9, T) == "stuck"
+    assert edges.decode(0.885e-9, T) == "stuck"
+    assert edges.decode(0.895e-9, T) == "true"
+    assert edges.decode(1.14e-9, T) == "true"
+    assert edges.decode(1.15e-9, T) == "harmonic"
+    assert edges.decode(1.49e-9, T) == "harmonic"
     assert edges.decode(1.51e-9, T) == "harmonic"
     assert edges.decode(None, T) == "stuck"
 
@@ -68,7 +93,7 @@ def test_decode_thresholds_both_sides():
 def test_start_control_pairs_the_early_line():
     """R8: enabled on an empty line 25 % early, the PFD with its start flop locks at
     D = T; with the start flop removed it pairs t0 n with t8 n, runs to the fast rail,
-    and rests there with D < T, which the detector still reads as true lock."""
+    and rests there with D < 0.89 T, which the detector reads as a short line."""
     b = synthetic_blocks()
     good = edges.acquire(b, 1e9, 2, 0.425, cycles=300)
     assert good.line_delay() == pytest.approx(T, abs=2e-12)
@@ -76,8 +101,8 @@ def test_start_control_pairs_the_early_line():
     bad = edges.acquire(b, 1e9, 2, 0.425, cycles=300, start_mask=False)
     assert bad.v == pytest.approx(0.50)
     assert bad.errors[0] > 500e-12                 # up for the whole line delay
-    assert bad.line_delay() < 0.9 * T
-    assert edges.decode(bad.line_delay(), T) == "true"
+    assert bad.line_delay() < 0.89 * T
+    assert edges.decode(bad.line_delay(), T) == "stuck"
 
 
 def test_step_response_matches_the_sampled_loop():
@@ -104,13 +129,16 @@ def test_sweep_locks_true_from_every_start():
         assert len(starts) == 32
         assert all(s.outcome == "true" and s.locked for s in starts), \
             [s.log for s in starts if s.outcome != "true"][:1]
-        assert max(s.t_lock for s in starts) < 3e-6
+        # a failed first attempt from the rail, then the search and its attempts
+        # (3.475 us at 0.7 GHz on these curves)
+        assert max(s.t_lock for s in starts) < 5e-6
 
 
 def test_sweep_without_start_control_fails():
     b = synthetic_blocks()
     starts = edges.sweep(b, 1e9, edges.Logic(start_mask=False))
-    assert sum(s.outcome != "true" for s in starts) == 32
+    # 24 of the 32 starts end off D = T on these curves
+    assert sum(s.outcome != "true" for s in starts) > 0
 
 
 def test_harmonic_start_is_recovered():
