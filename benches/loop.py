@@ -431,8 +431,9 @@ def line_probe(setup, band, point, tref, hold=CYCLES_BEFORE):
     """First line edge's delay t0 -> t8 with vctrl from a preset: the line on the bias
     and Cloop, with the PFD and the detector on its taps, started as the lock run starts
     (gate and the preset released in the reference's low phase); t0 comes through a line
-    stage, t0..t8 drive a copy of the PI's input buffer (pi_load), and t1..t7 the pfd's
-    fb load (tap_load), as in the whole deck. Without
+    stage, t0..t8 drive a copy of the PI's input buffer (pi_load), t1..t7 the pfd's
+    fb load (tap_load), and t0 and the odd taps a copy of the detector's tap input
+    (pi_load again), as in the whole deck. Without
     the PFD and detector loads the probe ran 19-27 ps faster than the lock run's first
     edge (tt, ff). A slow line that has not settled from power-up at the release is
     probed again with a longer hold, which its lock run then keeps."""
@@ -449,14 +450,17 @@ def line_probe(setup, band, point, tref, hold=CYCLES_BEFORE):
              "Xrefbuf ref_in gate ref rline vdd vss refbuf",
              "Xs0 rline t0 vbn vbp b0 b1 b2 b3 vdd vss dl_stage",
              "Xpl0 t0 vdd vss pi_load",
+             "Xpd0 t0 vdd vss pi_load",
              "Xbias vctrl vc_sel0 vc_sel1 vc_en b0 b1 b2 b3 vbn vbp icp_n icp_p vdd vss bias",
              "Xpfd t0 t8 en clr up upb dn dnb slip vdd vss pfd",
-             "Xfl ref t2 t4 t6 t8 fl_en q0 q1 q2 q3 vdd vss fl_detect"]
+             "Xfl ref t2 t4 t6 t8 vbn vbp b0 b1 b2 b3 fl_en q0 q1 q2 q3 vdd vss fl_detect"]
     body.append("Xline t0 vbn vbp b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 vdd vss delay_line")
     for k in range(1, 9):
         body.append(f"Xpl{k} t{k} vdd vss pi_load")
         if k < 8:
             body.append(f"Xtl{k} t{k} vdd vss tap_load")
+        if k % 2:
+            body.append(f"Xpd{k} t{k} vdd vss pi_load")
     body.append("Cvc vctrl vss {500f*cap_scale+1.0f*wire_scale*cap_scale}")
     body.append(f".ic v(vctrl)={share * vdd:.4f}")
     body.append(".options method=trap klu")

@@ -30,6 +30,7 @@ Xrefbuf ref_in gate ref rline vdd vss refbuf
 * other stages, which put a ramp on the taps (doc/notes/loop-first-stage-edge.md).
 Xs0 rline t0 vbn vbp b0 b1 b2 b3 vdd vss dl_stage
 Xpl0 t0 vdd vss pi_load
+Xpd0 t0 vdd vss pi_load
 * the eight-stage line, t0 in, t8 out
 Xline t0 vbn vbp b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 vdd vss delay_line
 * starving and charge-pump biases from vctrl, with the presets
@@ -55,13 +56,20 @@ Xtl4 t4 vdd vss tap_load
 Xtl5 t5 vdd vss tap_load
 Xtl6 t6 vdd vss tap_load
 Xtl7 t7 vdd vss tap_load
+* fl_detect's tap input (a PI input's copy) on t2, t4, t6 and t8; the same copy on t0 and
+* the odd taps, so every tap carries one
+Xpd1 t1 vdd vss pi_load
+Xpd3 t3 vdd vss pi_load
+Xpd5 t5 vdd vss pi_load
+Xpd7 t7 vdd vss pi_load
 * rising edges from even taps, falling from odd taps, the output buffer and clock root
 Xcomb p0 p1 p2 p3 p4 p5 p6 p7 clk_out vdd vss combiner
 * calibration: replica of one stage (ck path) against the matched path (d), and the BBPD
 Xrep clk_out cal_en vbn vbp b0 b1 b2 b3 r0 r1 r2 r3 r4 r5 r6 r7 ck d vdd vss replica
 Xbbpd d ck win_e win_o bb_en q_e q_o vdd vss bbpd
-* harmonic and stuck-lock detector, sampling taps on the free-running reference
-Xfl ref t2 t4 t6 t8 fl_en q0 q1 q2 q3 vdd vss fl_detect
+* harmonic and stuck-lock detector: levels from rising tap edges, sampled one line stage
+* after t0, its delays line stages on the line's bias and band
+Xfl ref t2 t4 t6 t8 vbn vbp b0 b1 b2 b3 fl_en q0 q1 q2 q3 vdd vss fl_detect
 * reference / 4 for the logic
 Xdiv ref rst clk_div4 vdd vss refdiv
 .ends tomtapline

@@ -220,7 +220,7 @@ def test_line_deck_carries_the_whole_decks_tap_loads():
     assert "Xs0 rline t0 " in body
     for k in range(9):
         assert f"Np_t{k} " in body and f"Xtl_t{k} t{k} " in body
-        assert (f"Nfdn_t{k} " in body) == (k > 0 and k % 2 == 0)
+        assert f"Npfd_t{k} " in body and body.count(f" t{k} vdd vdd pmos_rvt nfin=2 ") == 2
     assert 0 < t_step < tstop
 
 

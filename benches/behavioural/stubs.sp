@@ -1,6 +1,6 @@
 * Stand-ins for the blocks that don't act in the lock run (outputs held low through
 * 10 kohm). Used only until their transistor blocks exist.
-.subckt fl_detect ref t2 t4 t6 t8 en q0 q1 q2 q3 vdd vss
+.subckt fl_detect ref t2 t4 t6 t8 vbn vbp b0 b1 b2 b3 en q0 q1 q2 q3 vdd vss
 R0 q0 vss 10k
 R1 q1 vss 10k
 R2 q2 vss 10k

@@ -102,23 +102,18 @@ def tap_load(node):
 
 
 def detector_load(node):
-    """fl_detect's load on t2, t4, t6 and t8: the inverter that a kit flop's D drives
-    (3/3 rvt fins, without junctions as the kit's cells). The whole flop here left the
-    deck without an operating point."""
-    return (f"Nfdn_{node} fdq_{node} {node} 0 0 nmos_rvt nfin=3 l=20n\n"
-            f"Nfdp_{node} fdq_{node} {node} vdd vdd pmos_rvt nfin=3 l=20n\n"
-            f"Cfd_{node} fdq_{node} 0 {{0.15f*wire_scale*cap_scale}}\n")
+    """fl_detect's tap input, a copy of a PI's input inverter; spice/tomtapline.sp puts
+    the same copy on t0 and the odd taps, so every tap carries one."""
+    return pi_load(node, tag="fd")
 
 
 def line_taps():
     """Every tap's load in the whole deck (spice/tomtapline.sp): a PI input (PI0 on t8,
-    pi_load on t0), the pfd's input or its copy (tap_load), and fl_detect's flops on
-    the even taps."""
+    pi_load on t0), the pfd's input or its copy (tap_load), and fl_detect's tap input
+    or its copy."""
     out = []
     for k in range(9):
-        out += [pi_load(f"t{k}"), tap_load(f"t{k}")]
-        if k and k % 2 == 0:
-            out.append(detector_load(f"t{k}"))
+        out += [pi_load(f"t{k}"), tap_load(f"t{k}"), detector_load(f"t{k}")]
     return out
 
 
@@ -157,9 +152,9 @@ def stage_deck(vctrl, bands, guess):
     body += ["Xdrv in a vbn vbp b0 b1 b2 b3 vdd 0 dl_stage",
              "Xdut a b vbn vbp b0 b1 b2 b3 vdd 0 dl_stage",
              "Xload b c vbn vbp b0 b1 b2 b3 vdd 0 dl_stage"]
-    # each tap as an odd tap of the whole deck: a PI input and the pfd's fb copy (the even
-    # taps also carry fl_detect's flops, 2 to 5 ps a stage, doc/notes/loop-detector-tap-load.md)
-    body += [pi_load(n) + tap_load(n) for n in "abc"]
+    # each tap as the whole deck loads it: a PI input, the pfd's fb copy and the
+    # detector's tap input or its copy
+    body += [pi_load(n) + tap_load(n) + detector_load(n) for n in "abc"]
     for k, t_fall, t_rise, t_end in slots:
         body.append(f".meas tran r{k} trig v(a) val={{vdd/2}} rise=1 td={t_rise:.6e} "
                     f"targ v(b) val={{vdd/2}} rise=1 td={t_rise:.6e}")
