@@ -484,6 +484,10 @@ def sequence(loop, logic, log, direct=False):
             if (yield from hold(loop, logic)):
                 return "locked", band, t_lock
             log.append(("lost lock", band))
+        # the search starts on an empty line with the PFD off
+        loop.set_en(False)
+        loop.gate_open = False
+        yield logic.empty_wait
     for _ in range(logic.max_searches):
         band = yield from band_search(loop, logic, log)
         log.append(("search", band))

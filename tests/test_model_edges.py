@@ -127,6 +127,10 @@ def test_sweep_locks_true_from_every_start():
     for f in (0.7e9, 1.0e9, 1.2e9):
         starts = edges.sweep(b, f)
         assert len(starts) == 32
+        # a start whose own band failed searches on an empty line, as a cold start does
+        cold = edges.cold_start(b, f, 0, edges.WINDOW[0])
+        searched = [s for s in starts if any(e[0] == "search" for e in s.log)]
+        assert searched and all(s.final_band == cold.final_band for s in searched)
         assert all(s.outcome == "true" and s.locked for s in starts), \
             [s.log for s in starts if s.outcome != "true"][:1]
         # a failed first attempt from the rail, then the search and its attempts
