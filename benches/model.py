@@ -95,6 +95,22 @@ def false_locks(starts):
     return sum(1 for s in starts if s.outcome != "true")
 
 
+def first_verdict(start):
+    """How a sweep start's first attempt (its own band, from its rail) ended: 'locked',
+    'code harmonic' or 'code stuck' (the detector's reading at the lock test), 'up held',
+    'dn held' or 'timeout'."""
+    log = start.log
+    i = next((k for k, e in enumerate(log) if e[0] == "direct start"), None)
+    if i is None or i + 1 >= len(log):
+        raise BlockError(f"start from band {start.band} has no first attempt in its log")
+    e = log[i + 1]
+    if e[0] == "lock test":
+        return "locked" if e[2] == "true" else f"code {e[2]}"
+    if e[0] in ("up held", "dn held", "timeout"):
+        return e[0]
+    raise BlockError(f"start from band {start.band}: unknown first step {e!r}")
+
+
 def cold_start_time(starts, cal_time):
     """Worst start's time to a declared lock, plus calibration; nan when a start
     declared none or ended off D = T."""
@@ -210,7 +226,7 @@ def main():
     if cal.frozen_error > 1e-12 or cal.trim_range:
         cal_time = math.nan
 
-    failures, unlocked_total = [], 0
+    failures, unlocked_total, first = [], 0, {}
     if args.sweep:
         say(f"R3 sweep: {len(SWEEP)} references, every band code, both rails")
         for f in SWEEP:
@@ -224,6 +240,11 @@ def main():
                 f"{worst * 1e6:.3f} us")
             failures += [(f, s) for s in bad]
             unlocked_total += unlocked
+            for s in res:
+                v = first_verdict(s)
+                first[v] = first.get(v, 0) + 1
+        say("first attempt, in the start's own band from its rail: " +
+            ", ".join(f"{k} {n}" for k, n in sorted(first.items())))
         for f, s in failures:
             say(f"{f / 1e9:.2f} GHz " + describe(s) + " " + str(s.log[-4:]))
 

@@ -270,3 +270,20 @@ def test_measure_beta_takes_the_charge_gain_not_the_dc_current():
     assert swapped["beta"] == pytest.approx(-0.11, rel=1e-9)
     with pytest.raises(BlockError):
         blockfig.measure_beta(FakeRun(pfd_log().replace("q_hi", "q_xx")), 5, 0.38, 1e-9, 0.7)
+
+
+def test_first_verdict_reads_the_first_attempt_only():
+    from model import edges
+    s = edges.Start(band=8, vctrl=0.2, fref=1e9)
+    s.log = [("direct start", 8, 0.2), ("lock test", 8, "harmonic"), ("search", 3),
+             ("lock test", 3, "true")]
+    assert bench.first_verdict(s) == "code harmonic"
+    s.log = [("direct start", 2, 0.5), ("dn held", 2), ("lock test", 3, "true")]
+    assert bench.first_verdict(s) == "dn held"
+    s.log = [("direct start", 5, 0.5), ("lock test", 5, "true")]
+    assert bench.first_verdict(s) == "locked"
+    for log in ([], [("search", 3)], [("direct start", 5, 0.5)],
+                [("direct start", 5, 0.5), ("probe fast quarter", 5, True)]):
+        s.log = log
+        with pytest.raises(blockfig.BlockError):
+            bench.first_verdict(s)
