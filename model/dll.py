@@ -35,18 +35,22 @@ def step_response(beta, dT, n):
 def fit_beta(err, floor=0.05):
     """beta from a settling response e[n] = e0 (1 - beta)^n.
 
-    Uses the samples from the first until the response falls under `floor` of its first
-    value, by a least-squares line through log|e|.
+    Uses the samples from the first until |e| falls under `floor` of |e0|, by a
+    least-squares line through log|e|; a sign change before that is not first-order.
     """
+    if not 0 < floor < 1:
+        raise ValueError(f"fit_beta: floor {floor} is outside (0, 1), a share of the first sample")
     e = np.asarray(err, dtype=float)
     if e.ndim != 1 or len(e) < 3 or not np.all(np.isfinite(e)):
         raise ValueError("a response needs at least three finite samples")
     if e[0] == 0:
         raise ValueError("the response starts at zero")
     rel = e / e[0]
-    end = np.argmax(rel < floor) if np.any(rel < floor) else len(e)
+    under = np.abs(rel) < floor
+    end = np.argmax(under) if np.any(under) else len(e)
     if np.any(rel[:end] <= 0):
-        raise ValueError("the response changes sign before it settles: not first-order")
+        raise ValueError("fit_beta: the response err changes sign before it falls under the "
+                         f"floor {floor}: not first-order")
     if end < 3:
         raise ValueError(f"only {end} samples above {floor:.0%} of the first")
     n = np.arange(end)
@@ -67,6 +71,8 @@ def settled(err, window=5, tol=0.5e-12):
     """The stated settling test: the mean of the last `window` cycles lies within `tol` of
     the mean of the `window` before."""
     e = np.asarray(err, dtype=float)
+    if e.ndim != 1:
+        raise ValueError(f"settled: err has shape {e.shape}, not one error a cycle")
     if len(e) < 2 * window:
         return False
     return abs(e[-window:].mean() - e[-2 * window:-window].mean()) <= tol

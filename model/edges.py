@@ -532,6 +532,8 @@ class Start:
 def classify(ratio):
     """Where the line ends: true (D = T), harmonic (D >= 1.5 T) or stuck (anywhere else,
     a rail among them), whether or not the logic declared lock."""
+    if not 0 <= ratio < math.inf:
+        raise ValueError(f"classify: ratio D/T {ratio} is negative or not finite")
     if abs(ratio - 1) < 0.05:
         return "true"
     return "harmonic" if ratio >= 1.5 else "stuck"

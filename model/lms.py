@@ -1,5 +1,6 @@
 """Per-edge sign-sign LMS calibration"""
 import math
+import numbers
 from collections import deque
 from dataclasses import dataclass, field
 
@@ -30,6 +31,15 @@ def schedule_rotations(schedule=SCHEDULE):
 def calibration_time(tref, schedule=SCHEDULE, latency=2):
     """One decision a logic cycle (four reference periods), eight a rotation."""
     return (schedule_rotations(schedule) * TAPS + latency) * 4 * tref
+
+
+def _real(where, **values):
+    """Each value a finite real number."""
+    for name, x in values.items():
+        if not isinstance(x, numbers.Real):
+            raise TypeError(f"{where}: {name} {x!r} is not a number")
+        if not math.isfinite(x):
+            raise ValueError(f"{where}: {name} is {x}")
 
 
 # --- the edges --------------------------------------------------------------------------
@@ -131,6 +141,18 @@ def calibrate(tap_error, lsb, tref, noise=0.0, latency=2, schedule=SCHEDULE, see
 def worst_frozen_error(seeds, stage_sigma, lsb, tref, noise, latency=2, freezes=8,
                        lock_error=5e-12, schedule=SCHEDULE):
     """Worst period error over random freeze instants and seeds: (worst, per seed)."""
+    if seeds is None or len(seeds) == 0:
+        raise ValueError(f"worst_frozen_error: no seeds ({seeds!r})")
+    if not isinstance(freezes, numbers.Integral):
+        raise TypeError(f"worst_frozen_error: freezes {freezes!r} is not a whole number")
+    if freezes < 1:
+        raise ValueError(f"worst_frozen_error: freezes {freezes}, no freeze instant to run")
+    _real("worst_frozen_error", stage_sigma=stage_sigma, lsb=lsb, tref=tref, noise=noise,
+          lock_error=lock_error)
+    if stage_sigma < 0 or noise < 0:
+        raise ValueError(f"worst_frozen_error: stage_sigma {stage_sigma}, noise {noise} negative")
+    if lsb <= 0 or tref <= 0:
+        raise ValueError(f"worst_frozen_error: lsb {lsb}, tref {tref} must be positive")
     per_seed = []
     for seed in seeds:
         rng = np.random.default_rng(1000 + seed)
@@ -158,13 +180,26 @@ LOOP_DELAY = 7
 def sign_gain(mu, lsb, sigma):
     """Linear gain of a sign decision with Gaussian noise, E[sign(x + n)] = sqrt(2 / pi)
     x / sigma for small x, times a step of mu LSB: the loop's K is minus this."""
+    _real("sign_gain", mu=mu, lsb=lsb, sigma=sigma)
+    if mu <= 0 or lsb <= 0 or sigma <= 0:
+        raise ValueError(f"sign_gain: mu {mu}, lsb {lsb} and sigma {sigma} must be positive")
     return mu * lsb * math.sqrt(2 / math.pi) / sigma
 
 
 def loop_gain(K, L, z):
     """beta(z) = K z^-L (1 - z^-1)^2 / (1 - z^-8), per edge."""
+    _real("loop_gain", K=K)
+    if not isinstance(L, numbers.Integral):
+        raise TypeError(f"loop_gain: delay L {L!r} is not a whole number of edges")
+    if L < 0:
+        raise ValueError(f"loop_gain: delay L {L} is negative")
     z = np.asarray(z, dtype=complex)
-    return K * z ** (-L) * (1 - 1 / z) ** 2 / (1 - z ** (-TAPS))
+    if z.size == 0 or not np.all(np.isfinite(z) & (z != 0)):
+        raise ValueError(f"loop_gain: z {z} is empty, zero or not finite")
+    beta = K * z ** (-L) * (1 - 1 / z) ** 2 / (1 - z ** (-TAPS))
+    if not np.all(np.isfinite(beta)):
+        raise ValueError("loop_gain: z on a notch (z^8 = 1), where beta is infinite: use comb")
+    return beta
 
 
 def comb(K, nu, L=LOOP_DELAY):

@@ -1,4 +1,6 @@
 """Random jitter of the output edges"""
+import math
+
 import numpy as np
 
 STAGES = 8
@@ -78,6 +80,13 @@ def line_gain2(f, f_ref, beta, k, r):
 
 def cp_gain2(f, f_ref, beta, k, r):
     """Tap k from an error referred to the PFD input (charge / Icp): |(k + r)/8 L|^2."""
+    f_all = np.asarray(f, dtype=float)
+    if f_all.size == 0 or not np.all(np.isfinite(f_all)):
+        raise ValueError(f"cp_gain2: frequencies f {f} are empty or not finite")
+    if not 0 < f_ref < math.inf:
+        raise ValueError(f"cp_gain2: reference rate f_ref {f_ref} is not positive and finite")
+    if not 0 < beta < 2:
+        raise ValueError(f"cp_gain2: beta {beta} is outside (0, 2), where the loop is stable")
     return np.abs((k + r) / STAGES * loop_lowpass(f, f_ref, beta)) ** 2
 
 
@@ -185,4 +194,9 @@ def clock_psd(nu, f_ref, cycle_terms=(), continuous_terms=(), aliases=40):
 
 def phase_noise_dbc(psd, f_out):
     """L(f) in dBc/Hz from a one-sided timing-error density."""
+    s, f = np.asarray(psd, dtype=float), np.asarray(f_out, dtype=float)
+    if s.size == 0 or not np.all((s >= 0) & (s < math.inf)):
+        raise ValueError(f"phase_noise_dbc: density psd {psd} is empty, negative or not finite")
+    if f.size == 0 or not np.all((f > 0) & (f < math.inf)):
+        raise ValueError(f"phase_noise_dbc: carrier f_out {f_out} is not positive and finite")
     return 10 * np.log10((2 * np.pi * f_out) ** 2 * np.asarray(psd) / 2)

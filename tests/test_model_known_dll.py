@@ -44,8 +44,6 @@ def test_fit_sign_and_order():
     assert dll.fit_beta(settle[::-1]) == pytest.approx(-1.0, rel=1e-12)
 
 
-@pytest.mark.xfail(strict=True, reason="fit_beta stops at the first sample under the floor, and "
-                   "a negative one always is: a sign change at 12.5 % of the first passes")
 def test_fit_rejects_a_late_sign_change():
     with pytest.raises(ValueError):
         dll.fit_beta(np.array([16, 8, 4, -2, 1, -0.5]) * PS)      # |-2| / 16 above the 5 % floor
@@ -58,10 +56,8 @@ def test_fit_rejects_a_late_sign_change():
     pytest.param(np.ones((4, 2)) * PS, 0.05, id="two-columns"),
     pytest.param([PS, math.inf, 0.5 * PS, 0.25 * PS], 0.05, id="inf-sample"),
     pytest.param([PS, NAN, 0.5 * PS, 0.25 * PS], 0.05, id="nan-sample"),
-    pytest.param(16 * PS * 0.5 ** N, NAN, id="nan-floor", marks=pytest.mark.xfail(
-        strict=True, reason="fit_beta fits the whole response when the floor is NaN")),
-    pytest.param(16 * PS * 0.5 ** N, -0.1, id="negative-floor", marks=pytest.mark.xfail(
-        strict=True, reason="fit_beta fits the whole response when the floor is negative")),
+    pytest.param(16 * PS * 0.5 ** N, NAN, id="nan-floor"),
+    pytest.param(16 * PS * 0.5 ** N, -0.1, id="negative-floor"),
 ])
 @pytest.mark.filterwarnings("ignore::RuntimeWarning")
 def test_fit_garbled_input_fails(err, floor):
@@ -110,8 +106,7 @@ def test_settled_never_passes_a_garbled_response(err):
 
 @pytest.mark.parametrize("err", [
     pytest.param(None, id="none"),
-    pytest.param(np.zeros((10, 2)), id="two-columns", marks=pytest.mark.xfail(
-        strict=True, reason="settled takes a 10 x 2 array as settled (means over both columns)")),
+    pytest.param(np.zeros((10, 2)), id="two-columns"),
 ])
 @pytest.mark.filterwarnings("ignore::RuntimeWarning")
 def test_settled_garbled_input_fails(err):

@@ -37,12 +37,9 @@ def test_classify_sign_and_order():
 @pytest.mark.parametrize("ratio", [
     pytest.param(None, id="none"),
     pytest.param([1.0, 2.0], id="two-ratios"),
-    pytest.param(float("nan"), id="nan", marks=pytest.mark.xfail(
-        strict=True, reason="classify reads a NaN ratio as 'stuck'")),
-    pytest.param(-1.0, id="negative-period", marks=pytest.mark.xfail(
-        strict=True, reason="classify reads a negative ratio (a negative period) as 'stuck'")),
-    pytest.param(float("inf"), id="inf", marks=pytest.mark.xfail(
-        strict=True, reason="classify reads an infinite ratio as 'harmonic'")),
+    pytest.param(float("nan"), id="nan"),
+    pytest.param(-1.0, id="negative-period"),
+    pytest.param(float("inf"), id="inf"),
 ])
 def test_classify_garbled_input_fails(ratio):
     with pytest.raises((ValueError, TypeError)):

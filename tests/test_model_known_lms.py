@@ -65,18 +65,12 @@ def test_frozen_error_sign_and_order():
 @pytest.mark.parametrize("change", [
     pytest.param(dict(seeds=[]), id="no-seeds"),
     pytest.param(dict(seeds=None), id="seeds-none"),
-    pytest.param(dict(stage_sigma=NAN), id="nan-stage-sigma", marks=pytest.mark.xfail(
-        strict=True, reason="worst_frozen_error returns 0.0: NaN taps fail max(worst, nan)")),
-    pytest.param(dict(lsb=NAN), id="nan-lsb", marks=pytest.mark.xfail(
-        strict=True, reason="worst_frozen_error returns 0.0 for a NaN LSB")),
-    pytest.param(dict(lock_error=NAN), id="nan-lock-error", marks=pytest.mark.xfail(
-        strict=True, reason="worst_frozen_error returns 0.0 for a NaN lock error")),
-    pytest.param(dict(freezes=0), id="no-freezes", marks=pytest.mark.xfail(
-        strict=True, reason="worst_frozen_error returns 0.0 when no freeze instant runs")),
-    pytest.param(dict(noise=NAN), id="nan-noise", marks=pytest.mark.xfail(
-        strict=True, reason="worst_frozen_error returns a figure for NaN decision noise")),
-    pytest.param(dict(tref=-T), id="negative-period", marks=pytest.mark.xfail(
-        strict=True, reason="worst_frozen_error: a negative period gives a figure (T cancels)")),
+    pytest.param(dict(stage_sigma=NAN), id="nan-stage-sigma"),
+    pytest.param(dict(lsb=NAN), id="nan-lsb"),
+    pytest.param(dict(lock_error=NAN), id="nan-lock-error"),
+    pytest.param(dict(freezes=0), id="no-freezes"),
+    pytest.param(dict(noise=NAN), id="nan-noise"),
+    pytest.param(dict(tref=-T), id="negative-period"),
 ])
 @pytest.mark.filterwarnings("ignore::RuntimeWarning")
 def test_frozen_error_garbled_input_fails(change):
@@ -119,12 +113,9 @@ def test_sign_gain_sign_and_order():
 @pytest.mark.parametrize("mu, lsb, sigma", [
     pytest.param(1.0, 1e-12, None, id="no-sigma"),
     pytest.param(1.0, 1e-12, 0.0, id="zero-sigma"),
-    pytest.param(1.0, 1e-12, np.float64(0.0), id="zero-sigma-numpy", marks=pytest.mark.xfail(
-        strict=True, reason="sign_gain returns inf for a numpy zero sigma")),
-    pytest.param(1.0, 1e-12, -1e-12, id="negative-sigma", marks=pytest.mark.xfail(
-        strict=True, reason="sign_gain returns a negative gain for a negative sigma")),
-    pytest.param(1.0, 1e-12, NAN, id="nan-sigma", marks=pytest.mark.xfail(
-        strict=True, reason="sign_gain returns NaN for a NaN sigma")),
+    pytest.param(1.0, 1e-12, np.float64(0.0), id="zero-sigma-numpy"),
+    pytest.param(1.0, 1e-12, -1e-12, id="negative-sigma"),
+    pytest.param(1.0, 1e-12, NAN, id="nan-sigma"),
 ])
 @pytest.mark.filterwarnings("ignore::RuntimeWarning")
 def test_sign_gain_garbled_input_fails(mu, lsb, sigma):
@@ -167,14 +158,10 @@ def test_loop_gain_sign_and_order():
 @pytest.mark.parametrize("K, L, z", [
     pytest.param(None, 7, 2.0, id="no-gain"),
     pytest.param(1.0, None, 2.0, id="no-delay"),
-    pytest.param(NAN, 7, 2.0, id="nan-gain", marks=pytest.mark.xfail(
-        strict=True, reason="loop_gain returns NaN for a NaN gain")),
-    pytest.param(1.0, 7, None, id="no-z", marks=pytest.mark.xfail(
-        strict=True, reason="loop_gain reads z=None as NaN and returns NaN")),
-    pytest.param(1.0, 7, [], id="empty-z", marks=pytest.mark.xfail(
-        strict=True, reason="loop_gain returns an empty array for no z")),
-    pytest.param(1.0, 7.5, 2.0, id="fractional-delay", marks=pytest.mark.xfail(
-        strict=True, reason="loop_gain returns a gain for a delay of 7.5 edges")),
+    pytest.param(NAN, 7, 2.0, id="nan-gain"),
+    pytest.param(1.0, 7, None, id="no-z"),
+    pytest.param(1.0, 7, [], id="empty-z"),
+    pytest.param(1.0, 7.5, 2.0, id="fractional-delay"),
 ])
 @pytest.mark.filterwarnings("ignore::RuntimeWarning")
 def test_loop_gain_garbled_input_fails(K, L, z):

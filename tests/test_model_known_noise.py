@@ -45,16 +45,11 @@ def test_phase_noise_order_and_sign():
 @pytest.mark.parametrize("psd, f_out", [
     pytest.param(None, 4e9, id="no-density"),
     pytest.param(1e-34, None, id="no-frequency"),
-    pytest.param(NAN, 4e9, id="nan-density", marks=pytest.mark.xfail(
-        strict=True, reason="phase_noise_dbc returns NaN for a NaN density")),
-    pytest.param(-1e-34, 4e9, id="negative-density", marks=pytest.mark.xfail(
-        strict=True, reason="phase_noise_dbc returns NaN for a negative density")),
-    pytest.param([], 4e9, id="empty-density", marks=pytest.mark.xfail(
-        strict=True, reason="phase_noise_dbc returns an empty array for an empty density")),
-    pytest.param(1e-34, -4e9, id="negative-frequency", marks=pytest.mark.xfail(
-        strict=True, reason="phase_noise_dbc squares f_out: -4 GHz reads as +4 GHz")),
-    pytest.param(1e-34, NAN, id="nan-frequency", marks=pytest.mark.xfail(
-        strict=True, reason="phase_noise_dbc returns NaN for a NaN frequency")),
+    pytest.param(NAN, 4e9, id="nan-density"),
+    pytest.param(-1e-34, 4e9, id="negative-density"),
+    pytest.param([], 4e9, id="empty-density"),
+    pytest.param(1e-34, -4e9, id="negative-frequency"),
+    pytest.param(1e-34, NAN, id="nan-frequency"),
 ])
 @pytest.mark.filterwarnings("ignore::RuntimeWarning")
 def test_phase_noise_garbled_input_fails(psd, f_out):
@@ -93,16 +88,11 @@ def test_cp_gain_sign_and_order():
 
 @pytest.mark.parametrize("f, f_ref, beta", [
     pytest.param(1e6, F_REF, None, id="no-beta"),
-    pytest.param(1e6, F_REF, NAN, id="nan-beta", marks=pytest.mark.xfail(
-        strict=True, reason="cp_gain2 returns NaN for a NaN beta")),
-    pytest.param(None, F_REF, 0.5, id="no-frequency", marks=pytest.mark.xfail(
-        strict=True, reason="cp_gain2 reads f=None as NaN and returns NaN")),
-    pytest.param(1e6, -F_REF, 0.5, id="negative-period", marks=pytest.mark.xfail(
-        strict=True, reason="cp_gain2 returns a gain for a negative reference rate")),
-    pytest.param(1e6, 0.0, 0.5, id="zero-rate", marks=pytest.mark.xfail(
-        strict=True, reason="cp_gain2 returns NaN for a zero reference rate")),
-    pytest.param([], F_REF, 0.5, id="empty-frequency", marks=pytest.mark.xfail(
-        strict=True, reason="cp_gain2 returns an empty array for no frequencies")),
+    pytest.param(1e6, F_REF, NAN, id="nan-beta"),
+    pytest.param(None, F_REF, 0.5, id="no-frequency"),
+    pytest.param(1e6, -F_REF, 0.5, id="negative-period"),
+    pytest.param(1e6, 0.0, 0.5, id="zero-rate"),
+    pytest.param([], F_REF, 0.5, id="empty-frequency"),
 ])
 @pytest.mark.filterwarnings("ignore::RuntimeWarning")
 def test_cp_gain_garbled_input_fails(f, f_ref, beta):
