@@ -4,7 +4,11 @@ The sweep checks that no start ends in a harmonic or stuck lock anywhere in the
 specification's reference range. At each corner it measures the blocks as bench `model`
 does, then runs the edge-level start-up (`model/edges.py`) for every reference from 0.70
 to 1.20 GHz in 10 MHz steps, from every band code at each control rail (0.20 and
-0.50 V): 51 x 16 x 2 = 1632 cold starts a corner. Run it with
+0.50 V): 51 x 16 x 2 = 1632 starts a corner. A start runs its first lock attempt in its own
+band with vctrl at its rail (no preset, no search), so the detector's code, the rail tests
+and the timeout decide what happens next; the band search runs only after that attempt
+fails, on an empty line with the PFD off. The detector's code follows its sampling law
+(spice/fl_detect.sp, `edges.fl_code`). Run it with
 
     python3 benches/model.py --sweep --corner tt
 
@@ -13,23 +17,25 @@ each reference, then the starts that failed with the end of their sequencer log.
 
 ## Results
 
-Hand runs of `benches/model.py --sweep` at tt, ss and ff on the working tree as this page
-was written, while the line stage, charge pump and PFD were still being retuned
-(schematic blocks, model start-up). Rerun the sweep after any change to a block.
+`make r3-sweep` (the three corners run side by side by hand) on commit 737808b, blocks
+measured at each corner on the schematic, start-up in the model:
 
 | corner | starts | end at D = T | harmonic or stuck | no lock declared | bands locked in | latest lock | CPU s |
 |---|---|---|---|---|---|---|---|
-| tt (0.70 V, 25 C) | 1632 | 1632 | 0 | 0 | 3-10 | 1.601 us (0.70 GHz) | 138 |
-| ss (0.665 V, 125 C) | 1632 | 1632 | 0 | 0 | 0-5 | 1.601 us (0.70 GHz) | 142 |
-| ff (0.735 V, -40 C) | 1632 | 1632 | 0 | 0 | 9-15 | 1.601 us (0.70 GHz) | 130 |
+| tt (0.70 V, 25 C) | 1632 | 1632 | 0 | 0 | 0-13 | 2.001 us (0.70 GHz) | 277 |
+| ss (0.665 V, 125 C) | 1632 | 1632 | 0 | 0 | 0-7 | 2.064 us (0.70 GHz) | 327 |
+| ff (0.735 V, -40 C) | 1632 | 1632 | 0 | 0 | 1-15 | 1.989 us (0.70 GHz) | 264 |
 
-The latest lock is set by the three preset waits of 64 logic cycles, which scale with the
-reference period. Adding calibration, 1666 logic cycles, a cold start at 0.70 GHz takes
-1.60 + 9.52 = 11.1 us, and at 1.20 GHz 0.93 + 5.55 = 6.5 us, against 40 us.
+How each start's first attempt, in its own band from its rail, ended (same runs):
 
-Every start of a corner and reference ends in the same band with the same lock time.
-The sequencer's reset presets vctrl and searches from the top, so the start band and
-rail matter only through the preset's settling, and 64 logic cycles are at least ten
-preset time constants (tau 16.7 ns at tt, 20.1 ns at ss, 9.8 ns at ff). At ff the
-references up to 0.88 GHz lock in band 15, the slowest, so ff has no band to spare at the
-low end.
+| corner | locked there | harmonic code | stuck code | up held (rail) | dn held (rail) |
+|---|---|---|---|---|---|
+| tt | 761 | 421 | 0 | 364 | 86 |
+| ss | 421 | 515 | 118 | 572 | 6 |
+| ff | 1081 | 106 | 0 | 71 | 374 |
+
+So the band-code and rail axes are exercised: at every corner a third to three quarters
+of the starts fail their first attempt, by a harmonic or stuck code or at a rail, and
+every one of them recovers to D = T. No start ended on the lock timeout. The latest lock
+comes from a failed first attempt followed by the search and its preset waits, which
+scale with the reference period; the specification's cold start is 40 us.
