@@ -17,7 +17,7 @@ each reference, then the starts that failed with the end of their sequencer log.
 
 ## Results
 
-`make r3-sweep` (the three corners run side by side by hand) on commit 737808b, blocks
+`benches/model.py --sweep` at each corner, as `make r3-sweep` runs it, on commit 737808b, blocks
 measured at each corner on the schematic, start-up in the model:
 
 | corner | starts | end at D = T | harmonic or stuck | no lock declared | bands locked in | latest lock | CPU s |
