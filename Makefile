@@ -6,7 +6,7 @@ PY      ?= python3
 CONFIG  := signoff/tomtapline.toml
 CORNER  ?= tt
 
-.PHONY: deps sizing lock behavioural bands pi cal signoff test clean crossings r3-sweep r7 limited-model
+.PHONY: deps sizing lock behavioural bands pi cal signoff test clean crossings r3-sweep r7 limited-model slips
 
 deps:
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -56,6 +56,22 @@ r3-sweep: deps
 # bench loop with the bands that put vctrl at the two quarter points (outside CI; doc/r7.md)
 r7: deps
 	for c in tt ss ff; do $(PY) benches/loop.py --corner $$c --quarters || exit 1; done
+
+# designer slips planted one at a time in copies of rtl/, the logic bench on each (outside
+# CI; doc/logic-slips.md records which it caught); the lines go to build/slips/summary.txt
+SLIPS_OUT := build/slips
+slips: deps
+	@rm -rf $(SLIPS_OUT) && mkdir -p $(SLIPS_OUT)
+	@for p in tests/cases/slips/*.patch; do \
+	  n=$$(basename $$p .patch); d=$(SLIPS_OUT)/$$n; mkdir -p $$d; cp -r rtl $$d/rtl; \
+	  patch -s -p1 -d $$d < $$p || { echo "$$n: the patch does not apply"; exit 1; }; \
+	  LOGIC_RTL=$$d/rtl SIGNOFF_DIR=$$d/run $(PY) benches/logic.py > $$d/log.txt 2>&1; rc=$$?; \
+	  f=$$(sed -n 's/^failures = //p' $$d/log.txt); c=$$(sed -n 's/^cpu_s = //p' $$d/log.txt); \
+	  m=$$(grep '^# miss: ' $$d/log.txt | sed 's/^# miss: //' | tr '\n' ' '); \
+	  if [ $$rc -ne 0 ]; then v="the bench stopped (exit $$rc)"; \
+	  elif [ "$$f" != "0" ]; then v="caught ($$f failed: $$m)"; else v="not caught"; fi; \
+	  echo "$$n: $$v, cpu_s $$c" | tee -a $(SLIPS_OUT)/summary.txt; \
+	done
 
 # the kit's BSIM-CMG with Newton limiting, built from $PDK_ROOT's source (devices/README.md;
 # no bench loads it: doc/notes/device-limiting.md)

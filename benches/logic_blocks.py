@@ -6,6 +6,7 @@
 import importlib.util
 import json
 import os
+import subprocess
 import sys
 import time
 
@@ -41,6 +42,20 @@ def blocks_to_dict(blocks):
     }
 
 
+def source_commit():
+    """The commit the block decks come from, marked when spice/ or benches/ differ from it."""
+    def git(*args):
+        p = subprocess.run(["git", "-C", ROOT, *args], capture_output=True, text=True)
+        if p.returncode != 0:
+            raise RuntimeError(f"git {' '.join(args)}: {p.stderr.strip()}")
+        return p.stdout
+    head = git("rev-parse", "--short", "HEAD").strip()
+    # porcelain lines: two status letters, a space, the path
+    dirty = sorted(line[3:] for line in git("status", "--porcelain", "--", "spice", "benches/lib",
+                                            "benches/model.py").splitlines() if line.strip())
+    return head + (" with uncommitted changes in " + ", ".join(dirty) if dirty else "")
+
+
 def main():
     folder = os.path.join(ROOT, "build/h-logic/blocks", CORNER)
     os.makedirs(folder, exist_ok=True)
@@ -60,6 +75,7 @@ def main():
                      "(schematic block simulations); do not edit",
         "corner": CORNER,
         "date_utc": time.strftime("%Y-%m-%d", time.gmtime()),
+        "commit": source_commit(),
         "blocks": blocks_to_dict(blocks),
     }
     with open(OUT, "w") as f:

@@ -14,7 +14,8 @@ module band_search #(
   input  logic [BandW-1:0] hi_i,
   input  logic             early_i,     // synchronised oneshot result
   output logic [BandW-1:0] band_o,
-  output logic             slow_quarter_o,  // preset the slow quarter, else the fast one
+  output logic [BandW-1:0] band_next_o,     // band_o after this edge
+  output logic             slow_next_o,     // after this edge: preset the slow quarter
   output logic             arm_o,
   output logic             done_o       // pulse: band_o is the answer
 );
@@ -154,8 +155,9 @@ module band_search #(
     end
   end
 
-  assign band_o         = band_q;
-  assign slow_quarter_o = (phase_q == Check);
-  assign arm_o          = arm_q;
+  assign band_o      = band_q;
+  assign band_next_o = band_d;
+  assign slow_next_o = phase_d == Check;
+  assign arm_o       = arm_q;
 
 endmodule

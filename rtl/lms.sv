@@ -19,8 +19,11 @@ module lms #(
   input  logic                       start_i,   // pulse: codes to mid, calibrate
   input  logic                       abort_i,   // stop, codes hold
   input  logic                       long_i,    // synchronised BBPD flag: S_k > T_rep
+  input  logic                       override_i,        // drive the manual codes
+  input  logic [Taps-1:0][CodeW-1:0] code_manual_i,
+  input  logic [CodeW-1:0]           replica_manual_i,
   output logic [KW-1:0]              k_o,
-  output logic [Taps-1:0][CodeW-1:0] code_o,
+  output logic [Taps-1:0][CodeW-1:0] code_o,    // from flops: the PIs' codes
   output logic [CodeW-1:0]           replica_o,
   output logic                       done_o,    // level: codes frozen
   output logic                       trim_range_o
@@ -48,8 +51,11 @@ module lms #(
   logic [AccW-1:0]                rep_q;
   logic [1:0]                     prev_q;     // previous sign: +1, -1 or none (0)
   logic [Taps-1:0][RailW-1:0]     rail_q;
+  logic [RailW-1:0]               rep_rail_q;
   logic [Taps-1:0][SumW-1:0]      sum_q;
   logic [Taps-1:0][CodeW-1:0]     frozen_q;
+  logic [Taps-1:0][CodeW-1:0]     code_q;     // on the PIs
+  logic [CodeW-1:0]               replica_q;
   logic                           flag_q;
 
   // gear: step in accumulator units, 2, 1, 1/2, 1/4 LSB
@@ -88,12 +94,13 @@ module lms #(
     if (apply) acc_new[tap] = acc_next[AccW-1:0];
   end
 
-  logic rotation_end;
-  assign rotation_end = apply && tap == KW'(Taps - 1);
+  logic rotation_end, last_rotation;
+  assign rotation_end  = apply && tap == KW'(Taps - 1);
+  assign last_rotation = applied_q == RotW'(Rots - 1);
 
   // rails and the rounded mean of the last rotations, at a rotation's end
   localparam int Shift = Frac + $clog2(Average);
-  logic [Taps-1:0][CodeW-1:0] code_new, mean;
+  logic [Taps-1:0][CodeW-1:0] code_now, code_new, mean;
   logic [Taps-1:0][RailW-1:0] rail_new;
   logic [Taps-1:0][SumW:0]    total;
   logic [Taps-1:0][SumW-1:0]  sum_next;
@@ -103,6 +110,7 @@ module lms #(
   logic                       flag_new;
 
   for (genvar i = 0; i < Taps; i++) begin : g_tap
+    assign code_now[i] = acc_q[i][AccW-1:Frac];
     assign code_new[i] = acc_new[i][AccW-1:Frac];
     assign rail_new[i] = (code_new[i] == '0 || code_new[i] == CodeW'(CodeTop))
                          ? (rail_q[i] == RailW'(Average) ? rail_q[i] : rail_q[i] + 1'b1) : '0;
@@ -114,9 +122,35 @@ module lms #(
                          || (total[i][Shift-1:0] == Half && total[i][Shift]);
     assign whole[i]    = total[i][SumW:Shift] + (SumW+1-Shift)'(round_up[i]);
     assign mean[i]     = whole[i] > (SumW+1-Shift)'(CodeTop) ? CodeW'(CodeTop) : CodeW'(whole[i]);
-    assign code_o[i]   = (state_q == Done) ? frozen_q[i] : acc_q[i][AccW-1:Frac];
   end
-  assign flag_new = |at_rail;
+  // the replica code too: a railed r leaves every decision one-sided (G2)
+  logic [CodeW-1:0] rep_code_new;
+  logic [RailW-1:0] rep_rail_new;
+  assign rep_code_new = rep_next[AccW-1:Frac];
+  assign rep_rail_new = (rep_code_new == '0 || rep_code_new == CodeW'(CodeTop))
+                        ? (rep_rail_q == RailW'(Average) ? rep_rail_q : rep_rail_q + 1'b1) : '0;
+  assign flag_new = |at_rail || rep_rail_new >= RailW'(Average);
+
+  // the codes after this edge: mid at a start, the accumulators while running, the frozen
+  // codes once done; they reach the PIs from flops, so no mux can glitch at the freeze
+  localparam logic [CodeW-1:0] MidCode = CodeW'(Mid >> Frac);
+  logic [Taps-1:0][CodeW-1:0] code_d;
+  logic [CodeW-1:0]           replica_d;
+  always_comb begin
+    if (start_i) begin
+      code_d    = {Taps{MidCode}};
+      replica_d = MidCode;
+    end else if (abort_i) begin
+      code_d    = code_now;
+      replica_d = rep_q[AccW-1:Frac];
+    end else begin
+      if (state_q == Done) code_d = frozen_q;
+      else if (rotation_end && flag_new) code_d = code_new;
+      else if (rotation_end && last_rotation) code_d = mean;
+      else code_d = code_new;
+      replica_d = apply ? rep_next[AccW-1:Frac] : rep_q[AccW-1:Frac];
+    end
+  end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -131,8 +165,9 @@ module lms #(
       rep_q     <= AccW'(Mid);
       prev_q    <= 2'b00;
       rail_q    <= '0;
+      rep_rail_q <= '0;
       sum_q     <= '0;
-      frozen_q  <= {Taps{CodeW'(Mid >> Frac)}};
+      frozen_q  <= {Taps{MidCode}};
       flag_q    <= 1'b0;
     end else if (start_i) begin
       state_q   <= Wait;
@@ -145,6 +180,7 @@ module lms #(
       rep_q     <= AccW'(Mid);
       prev_q    <= 2'b00;
       rail_q    <= '0;
+      rep_rail_q <= '0;
       sum_q     <= '0;
       flag_q    <= 1'b0;
     end else if (abort_i) begin
@@ -181,13 +217,14 @@ module lms #(
       if (rotation_end) begin
         applied_q <= applied_q + 1'b1;
         rail_q    <= rail_new;
+        rep_rail_q <= rep_rail_new;
         if (applied_q >= RotW'(Rots - Average)) sum_q <= sum_next;
         if (flag_new) begin
-          // a code held at a rail: every code holds where it is
+          // a code or r held at a rail: every code holds where it is
           flag_q   <= 1'b1;
           state_q  <= Done;
           frozen_q <= code_new;
-        end else if (applied_q == RotW'(Rots - 1)) begin
+        end else if (last_rotation) begin
           // frozen code: the rounded mean of the last rotations
           state_q  <= Done;
           frozen_q <= mean;
@@ -196,8 +233,23 @@ module lms #(
     end
   end
 
+  // the override's codes, else the calibration's
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      code_q    <= {Taps{MidCode}};
+      replica_q <= MidCode;
+    end else if (override_i) begin
+      code_q    <= code_manual_i;
+      replica_q <= replica_manual_i;
+    end else begin
+      code_q    <= code_d;
+      replica_q <= replica_d;
+    end
+  end
+
   assign k_o          = k_q;
-  assign replica_o    = rep_q[AccW-1:Frac];
+  assign code_o       = code_q;
+  assign replica_o    = replica_q;
   assign done_o       = state_q == Done;
   assign trim_range_o = flag_q;
 

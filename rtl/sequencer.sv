@@ -20,6 +20,8 @@ module sequencer #(
   output logic [BandW-1:0] search_lo_o,
   output logic [BandW-1:0] search_hi_o,
   input  logic [BandW-1:0] search_band_i,
+  input  logic [BandW-1:0] search_band_next_i,  // the search's band and preset after this edge
+  input  logic             search_slow_next_i,
   input  logic             search_done_i,
   // lock detection
   output logic             lock_en_o,
@@ -32,9 +34,9 @@ module sequencer #(
   output logic             cal_start_o,
   output logic             cal_abort_o,
   input  logic             cal_done_i,
-  // analog controls
+  // analog controls, every one from a flop
   output logic [BandW-1:0] band_o,
-  output logic             searching_o,
+  output logic [1:0]       vc_sel_o,
   output logic             vc_en_o,
   output logic             run_o,
   output logic             pfd_en_o,
@@ -58,10 +60,15 @@ module sequencer #(
 
   localparam int WaitW = $clog2(PresetWait + 1);
   localparam logic [BandW-1:0] Slowest = BandW'(Bands - 1);
+  // vc_sel1 vc_sel0 of bias
+  localparam logic [1:0] FastQuarter = 2'b01;
+  localparam logic [1:0] SlowQuarter = 2'b10;
 
   state_e           state_q, state_d;
   logic [WaitW-1:0] wait_q, wait_d;
-  logic [BandW-1:0] band_q, band_d;
+  logic [BandW-1:0] band_q, band_d;     // the attempt's band
+  logic [BandW-1:0] band_out_q;         // on the line: the search's band while it runs
+  logic [1:0]       vc_sel_q;
   logic [7:0]       lost_q, searches_q;
   logic             vc_en_q, run_q, pfd_en_q, fl_en_q, cal_en_q, locked_q;
 
@@ -159,6 +166,8 @@ module sequencer #(
       state_q    <= Idle;
       wait_q     <= '0;
       band_q     <= '0;
+      band_out_q <= '0;
+      vc_sel_q   <= FastQuarter;
       lost_q     <= '0;
       searches_q <= '0;
       vc_en_q    <= 1'b1;
@@ -175,6 +184,8 @@ module sequencer #(
         lost_q <= lost_q + 1'b1;
       if (search_start_o && searches_q != 8'hff) searches_q <= searches_q + 1'b1;
       // outputs change with the state
+      band_out_q <= state_d == Search ? search_band_next_i : band_d;
+      vc_sel_q   <= (state_d == Search && search_slow_next_i) ? SlowQuarter : FastQuarter;
       vc_en_q  <= state_d == Idle || state_d == Search || state_d == Preset;
       run_q    <= state_d == Acquire || state_d == Calibrate || state_d == Locked;
       pfd_en_q <= state_d == Acquire || state_d == Calibrate || state_d == Locked;
@@ -185,8 +196,8 @@ module sequencer #(
   end
 
   assign search_stop_o = !enable_i || restart_i;
-  assign band_o       = band_q;
-  assign searching_o  = state_q == Search;
+  assign band_o       = band_out_q;
+  assign vc_sel_o     = vc_sel_q;
   assign lock_en_o    = pfd_en_q;
   assign vc_en_o      = vc_en_q;
   assign run_o        = run_q;

@@ -44,10 +44,6 @@ module tomtapline_ctrl (
   localparam int CodeW = 8;
   localparam int BandW = 4;
 
-  // vc_sel1 vc_sel0 of bias
-  localparam logic [1:0] FastQuarter = 2'b01;
-  localparam logic [1:0] SlowQuarter = 2'b10;
-
   // reset: asserted at once, released on the clock
   logic [1:0] rst_sync_q;
   logic       rst_ni;
@@ -86,15 +82,15 @@ module tomtapline_ctrl (
   // registers
   logic                       enable, cal_enable, band_override, code_override, restart;
   logic [BandW-1:0]           band_manual;
-  logic [Taps-1:0][CodeW-1:0] code_manual, code_cal, code;
-  logic [CodeW-1:0]           replica_manual, replica_cal, replica;
+  logic [Taps-1:0][CodeW-1:0] code_manual, code;
+  logic [CodeW-1:0]           replica_manual, replica;
   logic [2:0]                 state;
   logic [7:0]                 lost_count, searches;
   logic                       cal_done;
 
   // band search
-  logic             search_start, search_stop, search_slow, search_arm, search_done;
-  logic [BandW-1:0] search_lo, search_hi, search_band;
+  logic             search_start, search_stop, search_slow_next, search_arm, search_done;
+  logic [BandW-1:0] search_lo, search_hi, search_band, search_band_next;
 
   band_search #(.BandW(BandW)) u_band_search (
     .clk_i          (clk_div4),
@@ -105,7 +101,8 @@ module tomtapline_ctrl (
     .hi_i           (search_hi),
     .early_i        (early_s),
     .band_o         (search_band),
-    .slow_quarter_o (search_slow),
+    .band_next_o    (search_band_next),
+    .slow_next_o    (search_slow_next),
     .arm_o          (search_arm),
     .done_o         (search_done)
   );
@@ -137,16 +134,17 @@ module tomtapline_ctrl (
     .start_i      (cal_start),
     .abort_i      (cal_abort),
     .long_i       (bbpd_s),
+    .override_i       (code_override),
+    .code_manual_i    (code_manual),
+    .replica_manual_i (replica_manual),
     .k_o          (k),
-    .code_o       (code_cal),
-    .replica_o    (replica_cal),
+    .code_o       (code),
+    .replica_o    (replica),
     .done_o       (cal_done),
     .trim_range_o (trim_range)
   );
 
   // sequencer
-  logic [BandW-1:0] seq_band;
-  logic             searching;
 
   sequencer #(.BandW(BandW)) u_sequencer (
     .clk_i           (clk_div4),
@@ -160,7 +158,9 @@ module tomtapline_ctrl (
     .search_stop_o   (search_stop),
     .search_lo_o     (search_lo),
     .search_hi_o     (search_hi),
-    .search_band_i   (search_band),
+    .search_band_i      (search_band),
+    .search_band_next_i (search_band_next),
+    .search_slow_next_i (search_slow_next),
     .search_done_i   (search_done),
     .lock_en_o       (lock_en),
     .verdict_i       (verdict),
@@ -171,8 +171,8 @@ module tomtapline_ctrl (
     .cal_start_o     (cal_start),
     .cal_abort_o     (cal_abort),
     .cal_done_i      (cal_done),
-    .band_o          (seq_band),
-    .searching_o     (searching),
+    .band_o          (band),
+    .vc_sel_o        (vc_sel),
     .vc_en_o         (vc_en),
     .run_o           (run),
     .pfd_en_o        (pfd_en),
@@ -211,13 +211,10 @@ module tomtapline_ctrl (
     .replica_i        (replica)
   );
 
-  // analog controls
-  assign band    = searching ? search_band : seq_band;
-  assign vc_sel  = (searching && search_slow) ? SlowQuarter : FastQuarter;
-  assign arm     = search_arm;
-  assign code    = code_override ? code_manual : code_cal;
-  assign replica = code_override ? replica_manual : replica_cal;
+  // analog controls: each straight from a flop (band, vc_sel and the rest in the
+  // sequencer, arm in the search, k and the codes in the LMS, slip_clr in lock_detect)
+  assign arm = search_arm;
   assign {d7, d6, d5, d4, d3, d2, d1, d0} = code;
-  assign r       = replica;
+  assign r   = replica;
 
 endmodule

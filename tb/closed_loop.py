@@ -1,6 +1,7 @@
 """Model side of the logic bench"""
 import json
 import math
+import numbers
 import os
 from dataclasses import dataclass, field
 
@@ -11,10 +12,13 @@ from model import edges, lms
 # vc_sel1 vc_sel0 of bias
 PRESETS = {0: "fast_rail", 1: "fast_quarter", 2: "slow_quarter", 3: "slow_rail"}
 
-# fl_detect's two fixed delays at tt (spice/fl_detect.sp header: dA 38 inverters after t8,
-# dG 18 after t2)
-FL_DELAY_A = 0.28e-9
-FL_DELAY_G = 0.13e-9
+# fl_detect's sampling law: an edge's index is its delay after the launching ref edge in
+# line stages of D/8 (tap tm is m + 1); the sampling clock is index 2; each level is set
+# by one rising edge and reset by a later one: L0 t4/t6, L1 t6/t8, L2 t8/e2, L3 e2/e4
+FL_SAMPLE = 2
+FL_LEVELS = ((5, 7), (7, 9), (9, 11), (11, 13))
+FL_TRUE = 0b0100
+FL_SHORT = (0b0000, 0b1000)
 
 RESET_VALUES = {
     "band": 0, "vc_sel": 1, "vc_en": 1, "arm": 0, "run": 0, "pfd_en": 0, "slip_clr": 1,
@@ -66,28 +70,35 @@ def load_blocks(path):
 
 # --- what the detectors read -----------------------------------------------------------
 
-def fl_code(delay, tref, en=True, d_a=FL_DELAY_A, d_g=FL_DELAY_G):
-    """fl_detect's code q3..q0 for a line running at delay D, by the sampling law of
-    spice/fl_detect.sp: each set/reset latch holds whichever of its two edges came last
-    before the sampling ref edge, an edge's phase being its delay after its launching ref
-    edge, in periods, modulo one. 0000 while off or with no edge in the line."""
+def fl_code(delay, tref, en=True):
+    """fl_detect's code q3..q0 for a line running at delay D: with x = D / T, the latest
+    edge of index j is age_j = frac((2 - j) x / 8) periods old at the sampling instant, and
+    a level reads 1 when its set edge is younger than its reset edge. 0000 while off or
+    with no edge in the line."""
     if not en or delay is None:
         return 0
-    if not all(math.isfinite(v) and v > 0 for v in (delay, tref)) or d_a < 0 or d_g < 0:
-        raise BenchError(f"no code for a line delay of {delay} at a period of {tref}")
+    if not all(isinstance(v, numbers.Real) and not isinstance(v, bool) and math.isfinite(v)
+               and v > 0 for v in (delay, tref)):
+        raise BenchError(f"no code for a line delay of {delay!r} at a period of {tref!r}")
     x = delay / tref
 
-    def phase(periods):
-        return periods % 1.0
+    def age(j):
+        a = (FL_SAMPLE - j) * x / 8
+        return a - math.floor(a)
 
-    t2, t4, t6 = phase(x / 4), phase(x / 2), phase(3 * x / 4)
-    t8a = phase(x + d_a / tref)
-    t2g = phase(x / 4 + d_g / tref)
-    q0 = 1                                # the line runs
-    q1 = int(t8a < t6)                    # LA: set t6, reset t8 + dA
-    q2 = int(t2 < t4 and t4 < t6)         # LB and LC: taps in order
-    q3 = int(t6 < t2g)                    # LG: set t2 + dG, reset t6
-    return q3 << 3 | q2 << 2 | q1 << 1 | q0
+    code = 0
+    for i, (set_j, reset_j) in enumerate(FL_LEVELS):
+        code |= int(age(set_j) < age(reset_j)) << i
+    return code
+
+
+def fl_kind(code):
+    """How rtl/fl_decode.sv reads a code: true, short (stuck side) or long (harmonic)."""
+    if not isinstance(code, int) or not 0 <= code <= 0b1111:
+        raise BenchError(f"no detector code {code!r}")
+    if code == FL_TRUE:
+        return "true"
+    return "short" if code in FL_SHORT else "long"
 
 
 def bbpd_long(tap_error, codes, replica, k, lsb, tref, offset=0.0, noise=0.0):
@@ -102,6 +113,10 @@ def bbpd_long(tap_error, codes, replica, k, lsb, tref, offset=0.0, noise=0.0):
 def expected_band(curves, presets, tref, lo=0, hi=edges.BANDS - 1):
     """The band search's answer: the slowest band early at the fast quarter preset, then
     up while still early at the slow quarter."""
+    if not 0 <= lo <= hi < edges.BANDS:
+        raise BenchError(f"no band search over bands {lo}..{hi}")
+    if not (isinstance(tref, numbers.Real) and math.isfinite(tref) and tref > 0):
+        raise BenchError(f"no band search at a period of {tref!r}")
     early = [b for b in range(lo, hi + 1) if curves.delay(b, presets["fast_quarter"]) < tref]
     band = max(early) if early else lo
     while band < hi and curves.delay(band, presets["slow_quarter"]) < tref:
@@ -111,6 +126,8 @@ def expected_band(curves, presets, tref, lo=0, hi=edges.BANDS - 1):
 
 def reaches(curves, band, tref):
     """Whether a band's delay spans T over the control window."""
+    if not 0 <= band < edges.BANDS:
+        raise BenchError(f"no band {band}")
     return curves.lock_point(band, tref) is not None
 
 
@@ -213,6 +230,41 @@ def make_trim(tref, seed, stage_sigma=2e-12, offset=3e-12, noise=0.3e-12, peak_l
 # --- case bookkeeping ---------------------------------------------------------------------
 
 @dataclass
+class History:
+    """One logic cycle as the bench saw it: outputs after the edge, inputs driven after."""
+    cycle: int
+    band: int
+    arm: int
+    pfd_en: int
+    locked: int
+    cal_en: int
+    slip: int
+    fl_q: int
+
+
+def quiet_run(hist, cycle):
+    """Cycles just before `cycle` with the PFD on and no slip driven."""
+    n = 0
+    for h in reversed(hist):
+        if h.cycle >= cycle:
+            continue
+        if not h.pfd_en or h.slip:
+            break
+        n += 1
+    return n
+
+
+def probes(hist, after, before):
+    """Bands probed (arm rising) strictly between two cycles."""
+    out, prev = [], 1
+    for h in hist:
+        if after < h.cycle < before and h.arm and not prev:
+            out.append(h.band)
+        prev = h.arm
+    return out
+
+
+@dataclass
 class Outcome:
     name: str
     passed: bool
@@ -226,6 +278,9 @@ def tally(outcomes):
     for o in outcomes:
         if not isinstance(o, Outcome):
             raise BenchError(f"not a case outcome: {o!r}")
+    names = [o.name for o in outcomes]
+    if len(set(names)) != len(names):
+        raise BenchError(f"a case ran twice: {sorted(names)}")
     return sum(1 for o in outcomes if not o.passed), len(outcomes)
 
 
@@ -253,10 +308,14 @@ def read_outcomes(path):
     out = []
     for r in rows:
         if not isinstance(r, dict) or set(r) != {"name", "passed", "detail"} \
-                or not isinstance(r["passed"], bool):
+                or not isinstance(r["passed"], bool) or not isinstance(r["name"], str):
             raise BenchError(f"garbled case result in {path}: {r!r}")
         out.append(Outcome(r["name"], r["passed"], str(r["detail"])))
-    return out, {k: v for k, v in data.items() if k != "cases"}
+    extra = {k: v for k, v in data.items() if k != "cases"}
+    for k, v in extra.items():
+        if not isinstance(v, int) or isinstance(v, bool):
+            raise BenchError(f"garbled figure {k} in {path}: {v!r}")
+    return out, extra
 
 
 def port_value(name, text):

@@ -26,11 +26,20 @@ cycle on edge `k`, which rotates 0 to 7. The BBPD flag passes a two-flop synchro
 so a decision reaches its code two logic cycles after it was made (latency 2 in
 `model/lms.py`). The step is 2, 1, 1/2 and 1/4 LSB for 64, 32, 32 and 80 rotations, and
 the frozen code is the mean of the last 16 rotations, rounded half to even. Then
-`cal_en` falls and the codes hold. A code that stays at 0 or 255 for 16 rotations stops
-the calibration: `trim_range` rises and every code holds where it is.
+`cal_en` falls and the codes hold. A code, or the replica code `r`, that stays at 0 or
+255 for 16 rotations stops the calibration: `trim_range` rises and every code holds where
+it is.
+
+Every output to the analog blocks (`band`, `vc_sel`, `vc_en`, `arm`, `run`, `pfd_en`,
+`fl_en`, `cal_en`, `slip_clr`, `k`, `d0` to `d7`, `r`) comes straight from a flop, so
+none can glitch when the codes freeze or the state changes.
+
+The logic takes a code from `fl_detect` only when two successive samples agree: 0100
+reads true lock, 0000 and 1000 a line too short, any other code a line too long.
 
 `slip` or a false-lock code in lock, or during calibration, is a loss of lock. The logic
-drops `locked`, counts the loss and starts again from the band search.
+drops `locked`, counts the loss and starts again from the band search; a calibration cut
+short runs again from mid codes after the next lock.
 
 ## Bus
 
@@ -57,7 +66,7 @@ fields read 0.
 | 0 | enable | 1 | 0 holds the logic idle: PFD off, line gated, `vctrl` preset to the fast quarter point |
 | 1 | cal_enable | 1 | calibrate after lock |
 | 2 | band_override | 0 | skip the first band search and start the lock attempt in band_manual |
-| 3 | code_override | 0 | drive the override values of CODE0 to CODE7 and REPLICA to the PIs; no calibration runs |
+| 3 | code_override | 0 | drive the override values of CODE0 to CODE7 and REPLICA to the PIs, one clock after they are written; no calibration runs |
 | 7:4 | band_manual | 0 | band for band_override |
 | 8 | restart | 0 | write 1 to start again from the beginning; reads 0 |
 
@@ -73,7 +82,7 @@ locked.
 |---|---|---|
 | 2:0 | state | 0 idle, 1 band search, 2 preset, 3 lock attempt, 4 calibration, 5 locked |
 | 3 | locked | lock declared and held (calibration or locked state) |
-| 4 | trim_range | a code reached 0 or 255 for 16 rotations in the last calibration |
+| 4 | trim_range | a code or the replica code reached 0 or 255 for 16 rotations in the last calibration |
 | 5 | cal_done | the codes are frozen |
 | 11:8 | band | band code on `band` |
 
