@@ -12,13 +12,9 @@ from model import edges, lms
 # vc_sel1 vc_sel0 of bias
 PRESETS = {0: "fast_rail", 1: "fast_quarter", 2: "slow_quarter", 3: "slow_rail"}
 
-# fl_detect's sampling law: an edge's index is its delay after the launching ref edge in
-# line stages of D/8 (tap tm is m + 1); the sampling clock is index 2; each level is set
-# by one rising edge and reset by a later one: L0 t4/t6, L1 t6/t8, L2 t8/e2, L3 e2/e4
-FL_SAMPLE = 2
-FL_LEVELS = ((5, 7), (7, 9), (9, 11), (11, 13))
-FL_TRUE = 0b0100
-FL_SHORT = (0b0000, 0b1000)
+# fl_detect's codes, from its sampling law in model/edges.py
+FL_TRUE = edges.FL_TRUE
+FL_SHORT = edges.FL_SHORT
 
 RESET_VALUES = {
     "band": 0, "vc_sel": 1, "vc_en": 1, "arm": 0, "run": 0, "pfd_en": 0, "slip_clr": 1,
@@ -71,25 +67,14 @@ def load_blocks(path):
 # --- what the detectors read -----------------------------------------------------------
 
 def fl_code(delay, tref, en=True):
-    """fl_detect's code q3..q0 for a line running at delay D: with x = D / T, the latest
-    edge of index j is age_j = frac((2 - j) x / 8) periods old at the sampling instant, and
-    a level reads 1 when its set edge is younger than its reset edge. 0000 while off or
-    with no edge in the line."""
+    """fl_detect's code q3..q0 for a line running at delay D, by the detector's sampling
+    law (model/edges.py, fl_code). 0000 while off or with no edge in the line."""
     if not en or delay is None:
         return 0
     if not all(isinstance(v, numbers.Real) and not isinstance(v, bool) and math.isfinite(v)
                and v > 0 for v in (delay, tref)):
         raise BenchError(f"no code for a line delay of {delay!r} at a period of {tref!r}")
-    x = delay / tref
-
-    def age(j):
-        a = (FL_SAMPLE - j) * x / 8
-        return a - math.floor(a)
-
-    code = 0
-    for i, (set_j, reset_j) in enumerate(FL_LEVELS):
-        code |= int(age(set_j) < age(reset_j)) << i
-    return code
+    return edges.fl_code(delay, tref)
 
 
 def fl_kind(code):
