@@ -54,8 +54,13 @@ Review of the plan
        own cases pass in bench ``logic`` (CI run of commit e1a1ff0, RTL around the model): a
        reference of 856.3 ps, just past band 5's reach, locks in band 4; a reference stopped
        for 1 us is seen as a loss of lock and relocks; starts from a harmonic and from both
-       rails lock after one more search. The RTL's lock test sees only ``slip`` and the
-       detector code (``doc/notes/logic-lock-at-rail.md``).
+       rails lock after one more search. The sweep was rerun with each start's first
+       attempt in its own band from its rail (G10). The RTL's lock test sees only
+       ``slip`` and the detector code, so bench ``logic``'s cases ``past_reach`` (band 6
+       forced, lock at D/T 1.011) and ``slow_rail_lock`` (band 2 forced at 0.7 GHz, lock
+       at the slow rail, D/T 0.939, PFD error -87.5 ps) fail and stand as listed misses
+       under the pending key ``logic-lock-at-rail`` (``signoff sim`` on the working tree
+       of commit 6fa34fe, ``doc/notes/logic-lock-at-rail.md``).
    * - R4
      - A 6-bit PI lacks both resolution and range.
      - high
@@ -416,8 +421,14 @@ Review of the corners, the model and the logic
      - Override starts in middle bands, bounded rail cases, timeout, late-check,
        ``lost``, slip and code apart, loss of lock during calibration; the code read as
        a whole.
-     - Bench ``logic`` cases.
-     - Open: comes with the false-lock detector's issue.
+     - Bench ``logic`` cases; ``make slips`` (``doc/logic-slips.md``).
+     - Met for the cases: ``signoff sim signoff/tomtapline.toml logic`` on the working
+       tree of commit 6fa34fe (RTL around the model, tt block figures) ran 24 cases with
+       no failure beside the two listed misses of R3. ``make slips`` on the same tree
+       planted 31 slips in copies of ``rtl/`` (the six above and 25 more): 30 were caught;
+       a rail after 4 slip reads instead of 16 was not, because no start in the model
+       slips for more than about two reads. The code counts only when two samples agree
+       (``rtl/fl_decode.sv``), and codes, band and presets leave from flops.
    * - G8
      - The model's beta was 15 to 32 % low at every corner; ``model_err_pct`` cannot see
        it.
@@ -444,8 +455,11 @@ Review of the corners, the model and the logic
      - medium
      - ``make r3-sweep`` rerun on the current blocks, naming its commit and CPU.
      - ``make r3-sweep`` (``doc/r3-sweep.md``).
-     - Open: the rerun comes with the false-lock detector's issue, whose model starts
-       change the sweep.
+     - Met: ``benches/model.py --sweep`` at tt, ss and ff on commit 737808b (blocks
+       measured at each corner, model start-up): 1,632 starts a corner, each with its
+       first attempt in its own band from its rail, all end at D = T with a declared lock;
+       a third to three quarters of them fail that first attempt (harmonic or stuck code,
+       or a rail) and recover. 264 to 327 CPU-s a corner.
    * - G11
      - ``make lock`` printed nothing for half an hour; tools and machine paths in the
        text.
