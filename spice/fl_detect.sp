@@ -1,99 +1,355 @@
-* fl_detect: false-lock detector, kit flops sampling the even taps (Tomtapline).
+* fl_detect: false-lock detector, four levels from rising line edges sampled on a line-like clock (Tomtapline)
 *
-* Ports: ref t2 t4 t6 t8 en q0 q1 q2 q3 vdd vss
-*   ref      free-running reference from refbuf (matched to the line input t0 within
-*            0.5 ps, refbuf's header), rising edges used
-*   t2..t8   line taps; in true lock tap t(2m) rises m*T/4 after the t0 edge that
-*            launched it
-*   en       low holds the four flops reset (code 0000)
-*   q0..q3   samples of t2, t4, t6, t8 (q0 = t2 ... q3 = t8), updated every ref cycle
+* Ports: ref t2 t4 t6 t8 vbn vbp b0 b1 b2 b3 en q0 q1 q2 q3 vdd vss
+*   ref        free-running reference from refbuf, rising edges used
+*   t2..t8     line taps; each drives one 2/2-fin rvt inverter here and nothing else,
+*              as pi_load, so the lead loads the odd taps alike (t2 is used by nothing
+*              but its inverter)
+*   vbn vbp    the line's starving biases; b0..b3 its band code
+*   en         low holds q = 0000 (the sampling flops' reset) and every latch cleared
+*   q0..q3     the code, through kit inverters; asynchronous to the logic's clock
 *
-* The taps are sampled by ref delayed by S (a 14-inverter chain, 110 ps at tt, fl_detect
-* bench deck, schematic). With a 50 % duty reference, tap t(2m) reads 1
-* when (S - m*D/4) mod T lies in [0, T/2), D being the line delay. In true lock the
-* tap edges sit at 0, T/4, T/2 and 3T/4 after the ref edge, so S is put near T/8 of a
-* 1 GHz reference: clear of the edge at 0 by S (less the hold time) and of the one at
-* T/4 by T/4 - S (less the setup time): 98 ps at 1.2 GHz, tt.
+* The law (x = D/T; an edge's index j is its delay after the ref edge that launched it,
+* in line stages of D/8: tap tm has j = m + 1):
+*   sampling clock ck   ref through two dl_stage copies, j = 2
+*   extension           t8 through four dl_stage copies, e2 at j = 11, e4 at j = 13 (fed
+*                       a pulse from t8's rise to e2's, so it keeps every edge; it
+*                       starts two gates after t8's own pulse)
+*   L0 set t4, reset t6; L1 set t6, reset t8; L2 set t8, reset e2; L3 set e2, reset e4
+* Each level is an SR latch set and reset by short pulses made from rising edges only
+* (F8) and cleared by a pulse shortly after each sampling edge (no edges: 0000);
+* qi = Li sampled by the rising ck. Li = 1 iff age(set) < age(reset), with
+* age_j = frac((2 - j) x / 8) in periods. Codes q3 q2 q1 q0:
+*   0100  true lock          x 0.89 .. 1.145
+*   0000  stuck, no edge     x < 0.7275, no edges, en low
+*   1000  line short         x 0.7275 .. 0.89
+*   0010 1010 1001 0101 1101 1011 0110 1110 1101 1011 0111 1111
+*         line long          x 1.145 .. 3.8 (harmonic side)
+* Every threshold is a fraction of T at every corner and reference (G3): the delays that
+* shape the levels are dl_stage copies on the line's bias and band. The fixed delays (tap
+* input buffer, pulse and latch gates, the clock buffer, the flops) are matched between
+* the levels and ck as far as the gates allow.
 *
-* Decode (q3 q2 q1 q0 = t8 t6 t4 t2), worked out from that law (a calculation, not a
-* simulation) over S/T from 0.06 to 0.22 (0.7 to
-* 1.2 GHz over the corners) and line delay D/T from 0 to 3.2; the loop only settles at
-* D = T (true) or D = k T (harmonic, k = 2, 3) or stays at a rail (stuck). Ranges of D/T:
-*   1100            true lock            (0.75 .. 1.22; also 2.69 .. 2.88 for S/T > 0.17,
-*                                         passed through, never settled at)
-*   1010            harmonic, settled at D = 2T (1.56 .. 2.21)
-*   0010 0101 1101  harmonic             (1.42 .. 1.72, 2.06 .. 2.29; 2.25 .. 2.66; 2.56 .. 2.96)
-*   1001            harmonic, settled at D = 3T (2.75 .. 3.2); transiently also 0.67 .. 0.88
-*   0000 0001 0011 0111 1111
-*                   stuck: line <= 0.5 T (0.0 .. 0.72), or no edge (taps all low 0000,
-*                   all high 1111); 0000 is also the code while en is low
-*   1000            line short, not settled (0.57 .. 0.96): slow the line (as stuck)
-*   0100 0110       line long, not settled (1.06 .. 1.62, or harmonic 2.08 .. 2.71):
-*                   speed the line up (as harmonic)
-* The ranges are the union over S/T; at one S/T the 1100 window is narrower: at tt,
-* 1 GHz (S/T = 0.11) about 0.81 .. 1.11 (t8's edge reaches the sample at D = T + S).
-* So the code says whether the line is right (1100), too fast (stuck side) or too slow
-* (harmonic side); the logic reads it after the lock detector has seen the PFD settle.
-* Measured (fl_detect bench deck, tt, schematic; taps from sources through 200 ohm):
-*   D/T 1.0 at 0.7/1.0/1.2 GHz: 1100; 0.9: 1100; 1.1: 0100; 2.0 at 0.7/1.0/1.2 GHz: 1010;
-*   1.5: 0010; 3.0: 1001; 0.5: 0000; 0.3 (1.2 GHz): 0001; no edge: 0000 / 1111;
-*   en low: 0000.
-* The taps are asynchronous to the sampling clock while the line is unlocked: the logic
-* must pass q0..q3 through its own synchroniser flops.
+* Kit cells: DFFASRHQNx1 and INVx1 (_ASAP7_75t_R) only; the gates are own devices,
+* because each kit cell comes with its extracted network (a DFFASRHQNx1 adds about 1,080
+* nodes to the deck, a NAND2xp5 about 120).
+* Devices: 166 own, six dl_stage copies, four DFFASRHQNx1 and four INVx1.
 *
-* Kit cells: DFFASRHQNx1, INVx1, INVx2 (_ASAP7_75t_R).
-* Power at tt, 1 GHz: 19 uW (fl_detect bench deck, true lock; budget 0.2 mW).
+* Measured (schematic), bench falselock at tt (`signoff sim signoff/tomtapline.toml
+* falselock --corner tt`, 2026-12-21; the whole line, refbuf, bias and this block, the
+* code decoded by rtl/fl_decode.sv through d_cosim), both samples of every case equal:
+*   true lock, 0.7 GHz: D - T -8.26 ps (45 % duty), +6.61 ps (55 %): 0100
+*   true lock, 1.2 GHz: D - T -7.51 ps (45 % duty), +5.70 ps (55 %): 0100
+*   harmonic 0.7 GHz D/T 2.013: 0101, 1.704: 1001; 1.2 GHz 1.955: 0101, 1.699: 0101 (the
+*     law's 1001 ends at 1.778: e2 acts late by the extension's latch and its load)
+*   stuck 0.7 GHz: fast rail D/T 0.497: 0000; slow rail 0.720 (the shortest line there):
+*     1000; 1.2 GHz fast rail 0.596: 0000 (no band reaches 0.5 T at 1.2 GHz, nor a
+*     short line at the slow rail)
+*   no edges (gate held): 0000 at both references
+* Block deck benches/blocks/fl_detect_tb.sp at tt (ideal taps on the detector's own stage
+* delay, 105 ps on band 3 at 0.35 V, 297 ps on band 15 at 0.30 V): D/T 0.9 .. 1.006 read
+* 0100, 1.13 reads 0010 (the law's boundary 1.143), 0.8 1000, 0.3 and 0.5 0000, 1.3 0010,
+* 1.5 1010, 1.7 1001, 2.0 0101, 3.0 0101 (the law's 1110; not explained yet, still line
+* long), taps held low 0000, en low 0000; taps held high found no operating point (the
+* deck's last case, so run.py exits 1); 76.5 uW in true lock at 1.19 GHz (budget 0.2 mW).
 
-.subckt fl_detect ref t2 t4 t6 t8 en q0 q1 q2 q3 vdd vss
+.subckt fl_detect ref t2 t4 t6 t8 vbn vbp b0 b1 b2 b3 en q0 q1 q2 q3 vdd vss
 
-* --- sampling clock: ref delayed by S (about 8 ps a stage at tt, FO1 plus wire) ------
-Xd1  vss vdd ref d1  INVx1_ASAP7_75t_R
-Xd2  vss vdd d1  d2  INVx1_ASAP7_75t_R
-Xd3  vss vdd d2  d3  INVx1_ASAP7_75t_R
-Xd4  vss vdd d3  d4  INVx1_ASAP7_75t_R
-Xd5  vss vdd d4  d5  INVx1_ASAP7_75t_R
-Xd6  vss vdd d5  d6  INVx1_ASAP7_75t_R
-Xd7  vss vdd d6  d7  INVx1_ASAP7_75t_R
-Xd8  vss vdd d7  d8  INVx1_ASAP7_75t_R
-Xd9  vss vdd d8  d9  INVx1_ASAP7_75t_R
-Xd10 vss vdd d9  d10 INVx1_ASAP7_75t_R
-Xd11 vss vdd d10 d11 INVx1_ASAP7_75t_R
-Xd12 vss vdd d11 d12 INVx1_ASAP7_75t_R
-Xd13 vss vdd d12 d13 INVx1_ASAP7_75t_R
-Xd14 vss vdd d13 ck  INVx2_ASAP7_75t_R    $ x2: drives the four flop clocks
+* --- tap input buffers: one own inverter per even tap, exactly as pi_load -------------
+Ni2n tb2 t2 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as pi_load: every tap carries the same load
+Ni2p tb2 t2 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Ni4n tb4 t4 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Ni4p tb4 t4 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Ni6n tb6 t6 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Ni6p tb6 t6 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Ni8n tb8 t8 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Ni8p tb8 t8 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+* true polarity for the pulses (tb2's copy is a dummy, so tb2 is loaded as tb4 and tb6)
+Nr2n tr2 tb2 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ dummy
+Nr2p tr2 tb2 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nr4n tr4 tb4 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ 2 fins: its pulse gate and chain
+Nr4p tr4 tb4 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nr6n tr6 tb6 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nr6p tr6 tb6 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nr8n tr8 tb8 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as tr4
+Nr8p tr8 tb8 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
 
-* --- samplers: D = tap, reset while en is low -------------------------------------------
-Xf0 vss vdd ck t2 en vdd qn0 DFFASRHQNx1_ASAP7_75t_R
-Xf1 vss vdd ck t4 en vdd qn1 DFFASRHQNx1_ASAP7_75t_R
-Xf2 vss vdd ck t6 en vdd qn2 DFFASRHQNx1_ASAP7_75t_R
-Xf3 vss vdd ck t8 en vdd qn3 DFFASRHQNx1_ASAP7_75t_R
+* --- extension: t8 through four line-like stages --------------------------------------
+* The stages take x = NAND(p8, xm), xm = NAND3(p10, en, x): high from t8's rise to e2's,
+* two stages wide at any duty. Fed t8 itself, a harmonic line's narrow high pulse died in
+* the extension (1.2 GHz, D = 1.96 T, tt: 264 ps at t8, 80 ps at e2, none at e3).
+Nxa x p8 xx1 vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ 2 fins: drives the first stage's 6+6 fins
+Nxb xx1 xm vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nxc x p8 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nxd x xm vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nxe xm p10 xx2 vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ en low holds x low (one state at power-up)
+Nxf xx2 en xx3 vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nxg xx3 x vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nxh xm p10 vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nxi xm en vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nxj xm x vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Xe1 x   e1 vbn vbp b0 b1 b2 b3 vdd vss dl_stage
+Xe2 e1  e2 vbn vbp b0 b1 b2 b3 vdd vss dl_stage
+Xe3 e2  e3 vbn vbp b0 b1 b2 b3 vdd vss dl_stage
+Xe4 e3  e4 vbn vbp b0 b1 b2 b3 vdd vss dl_stage
+
+* --- sampling clock: ref through two line-like stages, then four gates as a level's ---
+Xc1 ref ck1 vbn vbp b0 b1 b2 b3 vdd vss dl_stage
+Xc2 ck1 ck2 vbn vbp b0 b1 b2 b3 vdd vss dl_stage
+* four gates, as a tap's way to its level: input buffer, true polarity, pulse, latch
+Nk1n ckb ck2 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as a tap input buffer
+Nk1p ckb ck2 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nk2n ck3 ckb vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as tr4
+Nk2p ck3 ckb vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nk3n ck4 ck3 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ stands for the pulse gate
+Nk3p ck4 ck3 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nk4n ck ck4 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ stands for the latch gate; 4 fins: four flop clocks and the clear
+Nk4p ck ck4 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+
+* --- rising-edge pulses, active low: p = NAND(s, s through five inverters) -----------
+* Low for five gate delays after s rises, never on its fall: wider than the latch's
+* two-gate loop at every corner (three left l0 set for 13 ps at tt, then lost).
+* s is the true-polarity tap (tr4, tr6, tr8), e2 or e4; the clear is the same pulse
+* from ck two inverters late (after the flops' hold).
+Nw4an w4a tr4 vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ smallest: a delay
+Nw4ap w4a tr4 vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw4bn w4b w4a vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw4bp w4b w4a vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw4cn w4c w4b vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw4cp w4c w4b vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw4dn w4d w4c vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw4dp w4d w4c vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw4en w4e w4d vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw4ep w4e w4d vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng4a p4 tr4 g4x vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ 2 fins: drives two latch gates
+Ng4b g4x w4e vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Ng4c p4 tr4 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Ng4d p4 w4e vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nw6an w6a tr6 vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw6ap w6a tr6 vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw6bn w6b w6a vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw6bp w6b w6a vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw6cn w6c w6b vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw6cp w6c w6b vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw6dn w6d w6c vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw6dp w6d w6c vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw6en w6e w6d vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw6ep w6e w6d vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng6a p6 tr6 g6x vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Ng6b g6x w6e vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Ng6c p6 tr6 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Ng6d p6 w6e vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nw8an w8a tr8 vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw8ap w8a tr8 vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw8bn w8b w8a vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw8bp w8b w8a vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw8cn w8c w8b vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw8cp w8c w8b vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw8dn w8d w8c vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw8dp w8d w8c vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw8en w8e w8d vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw8ep w8e w8d vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng8a p8 tr8 g8x vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Ng8b g8x w8e vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Ng8c p8 tr8 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Ng8d p8 w8e vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nw10an w10a e2 vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw10ap w10a e2 vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw10bn w10b w10a vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw10bp w10b w10a vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw10cn w10c w10b vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw10cp w10c w10b vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw10dn w10d w10c vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw10dp w10d w10c vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw10en w10e w10d vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw10ep w10e w10d vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng10a p10 e2 g10x vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Ng10b g10x w10e vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Ng10c p10 e2 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Ng10d p10 w10e vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nw12an w12a e4 vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw12ap w12a e4 vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw12bn w12b w12a vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw12bp w12b w12a vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw12cn w12c w12b vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw12cp w12c w12b vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw12dn w12d w12c vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw12dp w12d w12c vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw12en w12e w12d vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw12ep w12e w12d vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng12a p12 e4 g12x vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Ng12b g12x w12e vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Ng12c p12 e4 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Ng12d p12 w12e vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nh1n ch ck vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ smallest: a delay
+Nh1p ch ck vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nh2n cd ch vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ drives the clear's chain and gate
+Nh2p cd ch vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nw0an w0a cd vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw0ap w0a cd vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw0bn w0b w0a vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw0bp w0b w0a vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw0cn w0c w0b vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw0cp w0c w0b vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw0dn w0d w0c vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw0dp w0d w0c vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw0en w0e w0d vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nw0ep w0e w0d vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+* clr = NOT((cd AND w0e) OR NOT en): the clear, and held while en is low, so that every
+* latch has one state at the operating point and the code restarts from 0000
+Nen en_b en vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ static
+Nep en_b en vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Ng0a clr cd g0x vss nmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n  $ 3 fins: drives the four latches' NAND3
+Ng0b g0x w0e vss vss nmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n
+Ng0e clr en_b vss vss nmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n  $ static hold, smallest
+Ng0c g0y cd vdd vdd pmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n  $ 3 fins: in series with the en device
+Ng0d g0y w0e vdd vdd pmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n
+Ng0f clr en_b g0y vdd pmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n
+
+* --- levels: NAND latches; l = NAND(set pulse, m), m = NAND3(reset pulse, clr, l) ----
+* set reaches l through one gate, reset and clear through two
+Nl0a l0 p4 l0x vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ 2 fins: a flop's D and the NAND3
+Nl0b l0x m0 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nl0c l0 p4 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nl0d l0 m0 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nm0a m0 p6 m0x vss nmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n  $ 3 in series at 3 fins, as the pulse gates' 2
+Nm0b m0x clr m0y vss nmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n
+Nm0c m0y l0 vss vss nmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n
+Nm0d m0 p6 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nm0e m0 clr vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nm0f m0 l0 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nl1a l1 p6 l1x vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nl1b l1x m1 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nl1c l1 p6 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nl1d l1 m1 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nm1a m1 p8 m1x vss nmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n
+Nm1b m1x clr m1y vss nmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n
+Nm1c m1y l1 vss vss nmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n
+Nm1d m1 p8 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nm1e m1 clr vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nm1f m1 l1 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nl2a l2 p8 l2x vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nl2b l2x m2 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nl2c l2 p8 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nl2d l2 m2 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nm2a m2 p10 m2x vss nmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n
+Nm2b m2x clr m2y vss nmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n
+Nm2c m2y l2 vss vss nmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n
+Nm2d m2 p10 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nm2e m2 clr vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nm2f m2 l2 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nl3a l3 p10 l3x vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nl3b l3x m3 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nl3c l3 p10 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nl3d l3 m3 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nm3a m3 p12 m3x vss nmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n
+Nm3b m3x clr m3y vss nmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n
+Nm3c m3y l3 vss vss nmos_rvt nfin=3 l=21n asej=2754a adej=2754a psej=285n pdej=285n
+Nm3d m3 p12 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nm3e m3 clr vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nm3f m3 l3 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+
+* --- sampling flops: D = level, reset while en is low; q = QN inverted = the level ----
+Xs0 vss vdd ck l0 en vdd qn0 DFFASRHQNx1_ASAP7_75t_R
+Xs1 vss vdd ck l1 en vdd qn1 DFFASRHQNx1_ASAP7_75t_R
+Xs2 vss vdd ck l2 en vdd qn2 DFFASRHQNx1_ASAP7_75t_R
+Xs3 vss vdd ck l3 en vdd qn3 DFFASRHQNx1_ASAP7_75t_R
 Xo0 vss vdd qn0 q0 INVx1_ASAP7_75t_R
 Xo1 vss vdd qn1 q1 INVx1_ASAP7_75t_R
 Xo2 vss vdd qn2 q2 INVx1_ASAP7_75t_R
 Xo3 vss vdd qn3 q3 INVx1_ASAP7_75t_R
 
-* --- wire loads of the nets driven here ---------------------------------------------------
-Cw1  d1  vss {0.15f*wire_scale*cap_scale}
-Cw2  d2  vss {0.15f*wire_scale*cap_scale}
-Cw3  d3  vss {0.15f*wire_scale*cap_scale}
-Cw4  d4  vss {0.15f*wire_scale*cap_scale}
-Cw5  d5  vss {0.15f*wire_scale*cap_scale}
-Cw6  d6  vss {0.15f*wire_scale*cap_scale}
-Cw7  d7  vss {0.15f*wire_scale*cap_scale}
-Cw8  d8  vss {0.15f*wire_scale*cap_scale}
-Cw9  d9  vss {0.15f*wire_scale*cap_scale}
-Cw10 d10 vss {0.15f*wire_scale*cap_scale}
-Cw11 d11 vss {0.15f*wire_scale*cap_scale}
-Cw12 d12 vss {0.15f*wire_scale*cap_scale}
-Cw13 d13 vss {0.15f*wire_scale*cap_scale}
-Cw14 ck  vss {0.15f*wire_scale*cap_scale}
-Cw15 qn0 vss {0.15f*wire_scale*cap_scale}
-Cw16 qn1 vss {0.15f*wire_scale*cap_scale}
-Cw17 qn2 vss {0.15f*wire_scale*cap_scale}
-Cw18 qn3 vss {0.15f*wire_scale*cap_scale}
-Cw19 q0  vss {0.15f*wire_scale*cap_scale}
-Cw20 q1  vss {0.15f*wire_scale*cap_scale}
-Cw21 q2  vss {0.15f*wire_scale*cap_scale}
-Cw22 q3  vss {0.15f*wire_scale*cap_scale}
+* --- wire loads of the nets driven here ----------------------------------------------
+Cwen en_b vss {0.15f*wire_scale*cap_scale}
+Cwg0y g0y vss {0.15f*wire_scale*cap_scale}
+Cwx x vss {0.15f*wire_scale*cap_scale}
+Cwxm xm vss {0.15f*wire_scale*cap_scale}
+Cwx1 xx1 vss {0.15f*wire_scale*cap_scale}
+Cwx2 xx2 vss {0.15f*wire_scale*cap_scale}
+Cwx3 xx3 vss {0.15f*wire_scale*cap_scale}
+Cw1 tb2 vss {0.15f*wire_scale*cap_scale}
+Cw2 tb4 vss {0.15f*wire_scale*cap_scale}
+Cw3 tb6 vss {0.15f*wire_scale*cap_scale}
+Cw4 tb8 vss {0.15f*wire_scale*cap_scale}
+Cw5 tr2 vss {0.15f*wire_scale*cap_scale}
+Cw6 tr4 vss {0.15f*wire_scale*cap_scale}
+Cw7 tr6 vss {0.15f*wire_scale*cap_scale}
+Cw8 tr8 vss {0.15f*wire_scale*cap_scale}
+Cw9 ckb vss {0.15f*wire_scale*cap_scale}
+Cw10 ck3 vss {0.15f*wire_scale*cap_scale}
+Cw11 ck4 vss {0.15f*wire_scale*cap_scale}
+Cw12 ck vss {0.15f*wire_scale*cap_scale}
+Cw13 w4a vss {0.15f*wire_scale*cap_scale}
+Cw14 w4b vss {0.15f*wire_scale*cap_scale}
+Cw15 w4c vss {0.15f*wire_scale*cap_scale}
+Cw16 w4d vss {0.15f*wire_scale*cap_scale}
+Cw17 w4e vss {0.15f*wire_scale*cap_scale}
+Cw18 g4x vss {0.15f*wire_scale*cap_scale}
+Cw19 p4 vss {0.15f*wire_scale*cap_scale}
+Cw20 w6a vss {0.15f*wire_scale*cap_scale}
+Cw21 w6b vss {0.15f*wire_scale*cap_scale}
+Cw22 w6c vss {0.15f*wire_scale*cap_scale}
+Cw23 w6d vss {0.15f*wire_scale*cap_scale}
+Cw24 w6e vss {0.15f*wire_scale*cap_scale}
+Cw25 g6x vss {0.15f*wire_scale*cap_scale}
+Cw26 p6 vss {0.15f*wire_scale*cap_scale}
+Cw27 w8a vss {0.15f*wire_scale*cap_scale}
+Cw28 w8b vss {0.15f*wire_scale*cap_scale}
+Cw29 w8c vss {0.15f*wire_scale*cap_scale}
+Cw30 w8d vss {0.15f*wire_scale*cap_scale}
+Cw31 w8e vss {0.15f*wire_scale*cap_scale}
+Cw32 g8x vss {0.15f*wire_scale*cap_scale}
+Cw33 p8 vss {0.15f*wire_scale*cap_scale}
+Cw34 w10a vss {0.15f*wire_scale*cap_scale}
+Cw35 w10b vss {0.15f*wire_scale*cap_scale}
+Cw36 w10c vss {0.15f*wire_scale*cap_scale}
+Cw37 w10d vss {0.15f*wire_scale*cap_scale}
+Cw38 w10e vss {0.15f*wire_scale*cap_scale}
+Cw39 g10x vss {0.15f*wire_scale*cap_scale}
+Cw40 p10 vss {0.15f*wire_scale*cap_scale}
+Cw41 w12a vss {0.15f*wire_scale*cap_scale}
+Cw42 w12b vss {0.15f*wire_scale*cap_scale}
+Cw43 w12c vss {0.15f*wire_scale*cap_scale}
+Cw44 w12d vss {0.15f*wire_scale*cap_scale}
+Cw45 w12e vss {0.15f*wire_scale*cap_scale}
+Cw46 g12x vss {0.15f*wire_scale*cap_scale}
+Cw47 p12 vss {0.15f*wire_scale*cap_scale}
+Cw48 w0a vss {0.15f*wire_scale*cap_scale}
+Cw49 w0b vss {0.15f*wire_scale*cap_scale}
+Cw50 w0c vss {0.15f*wire_scale*cap_scale}
+Cw51 w0d vss {0.15f*wire_scale*cap_scale}
+Cw52 w0e vss {0.15f*wire_scale*cap_scale}
+Cw53 g0x vss {0.15f*wire_scale*cap_scale}
+Cw54 clr vss {0.15f*wire_scale*cap_scale}
+Cw55 ch vss {0.15f*wire_scale*cap_scale}
+Cw56 cd vss {0.15f*wire_scale*cap_scale}
+Cw57 l0x vss {0.15f*wire_scale*cap_scale}
+Cw58 l0 vss {0.15f*wire_scale*cap_scale}
+Cw59 m0x vss {0.15f*wire_scale*cap_scale}
+Cw60 m0y vss {0.15f*wire_scale*cap_scale}
+Cw61 m0 vss {0.15f*wire_scale*cap_scale}
+Cw62 l1x vss {0.15f*wire_scale*cap_scale}
+Cw63 l1 vss {0.15f*wire_scale*cap_scale}
+Cw64 m1x vss {0.15f*wire_scale*cap_scale}
+Cw65 m1y vss {0.15f*wire_scale*cap_scale}
+Cw66 m1 vss {0.15f*wire_scale*cap_scale}
+Cw67 l2x vss {0.15f*wire_scale*cap_scale}
+Cw68 l2 vss {0.15f*wire_scale*cap_scale}
+Cw69 m2x vss {0.15f*wire_scale*cap_scale}
+Cw70 m2y vss {0.15f*wire_scale*cap_scale}
+Cw71 m2 vss {0.15f*wire_scale*cap_scale}
+Cw72 l3x vss {0.15f*wire_scale*cap_scale}
+Cw73 l3 vss {0.15f*wire_scale*cap_scale}
+Cw74 m3x vss {0.15f*wire_scale*cap_scale}
+Cw75 m3y vss {0.15f*wire_scale*cap_scale}
+Cw76 m3 vss {0.15f*wire_scale*cap_scale}
+Cw77 qn0 vss {0.15f*wire_scale*cap_scale}
+Cw78 qn1 vss {0.15f*wire_scale*cap_scale}
+Cw79 qn2 vss {0.15f*wire_scale*cap_scale}
+Cw80 qn3 vss {0.15f*wire_scale*cap_scale}
+Cw81 q0 vss {0.15f*wire_scale*cap_scale}
+Cw82 q1 vss {0.15f*wire_scale*cap_scale}
+Cw83 q2 vss {0.15f*wire_scale*cap_scale}
+Cw84 q3 vss {0.15f*wire_scale*cap_scale}
 
 .ends fl_detect
