@@ -29,7 +29,6 @@ Xrefbuf ref_in gate ref rline vdd vss refbuf
 * Stage 1 driven by refbuf's sharp edge ran 2 ps (tt) to 7 ps (ss) faster than the
 * other stages, which put a ramp on the taps (doc/notes/loop-first-stage-edge.md).
 Xs0 rline t0 vbn vbp b0 b1 b2 b3 vdd vss dl_stage
-Xpl0 t0 vdd vss pi_load
 Xpd0 t0 vdd vss pi_load
 * the eight-stage line, t0 in, t8 out
 Xline t0 vbn vbp b0 b1 b2 b3 t1 t2 t3 t4 t5 t6 t7 t8 vdd vss delay_line
@@ -39,8 +38,11 @@ Xbias vctrl vc_sel0 vc_sel1 vc_en b0 b1 b2 b3 vbn vbp icp_n icp_p vdd vss bias
 Xpfd t0 t8 en clr up upb dn dnb slip vdd vss pfd
 * charge pump into Cloop (inside cp); vctrl carries its 1.0 fF wire there
 Xcp up upb dn dnb icp_n icp_p vctrl vdd vss cp
-* one phase interpolator per tap; PI0 takes t8, the line edge one period after t0
-Xpi0 t8 vbn vbp b0 b1 b2 b3 d0_0 d0_1 d0_2 d0_3 d0_4 d0_5 d0_6 d0_7 p0 vdd vss pi
+* one phase interpolator per tap
+* PI0 takes t0, a line edge since t0 comes through Xs0, so p0 leaves in the same launch as
+* p1..p7; from t8 it carried the loop's static offset into the period from p0 to p2
+* (doc/attempts/period-err-mid.md)
+Xpi0 t0 vbn vbp b0 b1 b2 b3 d0_0 d0_1 d0_2 d0_3 d0_4 d0_5 d0_6 d0_7 p0 vdd vss pi
 Xpi1 t1 vbn vbp b0 b1 b2 b3 d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 d1_7 p1 vdd vss pi
 Xpi2 t2 vbn vbp b0 b1 b2 b3 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 p2 vdd vss pi
 Xpi3 t3 vbn vbp b0 b1 b2 b3 d3_0 d3_1 d3_2 d3_3 d3_4 d3_5 d3_6 d3_7 p3 vdd vss pi
@@ -48,6 +50,8 @@ Xpi4 t4 vbn vbp b0 b1 b2 b3 d4_0 d4_1 d4_2 d4_3 d4_4 d4_5 d4_6 d4_7 p4 vdd vss p
 Xpi5 t5 vbn vbp b0 b1 b2 b3 d5_0 d5_1 d5_2 d5_3 d5_4 d5_5 d5_6 d5_7 p5 vdd vss pi
 Xpi6 t6 vbn vbp b0 b1 b2 b3 d6_0 d6_1 d6_2 d6_3 d6_4 d6_5 d6_6 d6_7 p6 vdd vss pi
 Xpi7 t7 vbn vbp b0 b1 b2 b3 d7_0 d7_1 d7_2 d7_3 d7_4 d7_5 d7_6 d7_7 p7 vdd vss pi
+* t8 feeds no PI: a copy of a PI's input in its place
+Xpl8 t8 vdd vss pi_load
 * the pfd's fb load on t1..t7, as t8 carries it
 Xtl1 t1 vdd vss tap_load
 Xtl2 t2 vdd vss tap_load

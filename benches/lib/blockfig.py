@@ -108,8 +108,8 @@ def detector_load(node):
 
 
 def line_taps():
-    """Every tap's load in the whole deck (spice/tomtapline.sp): a PI input (PI0 on t8,
-    pi_load on t0), the pfd's input or its copy (tap_load), and fl_detect's tap input
+    """Every tap's load in the whole deck (spice/tomtapline.sp): a PI input (PI0 on t0,
+    pi_load on t8), the pfd's input or its copy (tap_load), and fl_detect's tap input
     or its copy."""
     out = []
     for k in range(9):

@@ -36,8 +36,9 @@ the sign-off cells (listed as cells in `signoff/tomtapline.toml`); the parents
 
 ## Shared signal facts
 
-- Line: `t0` is the line input (the gated reference from `refbuf`), `t1..t8` the outputs
-  of the eight `dl_stage`s; each stage is non-inverting and delays T/8 in lock.
+- Line: `t0` is the line input (the gated reference from `refbuf` through one `dl_stage`,
+  so it is a line edge), `t1..t8` the outputs of the eight `dl_stage`s; each stage is
+  non-inverting and delays T/8 in lock.
 - Band code k = b0 + 2 b1 + 4 b2 + 8 b3 (0..15): a higher code adds load and makes the
   line slower.
 - Control voltage `vctrl`: higher is faster (more starving current). Window 0.20 V (slow
@@ -51,9 +52,11 @@ the sign-off cells (listed as cells in `signoff/tomtapline.toml`); the parents
   Icp. Cloop is inside `cp`.
 - PFD: `ref` is `t0`, `fb` is `t8`; it pairs `t0` edge n+1 with the line edge of `t0`
   edge n.
-- PIs: PI k takes tap k for k = 1..7 and PI0 takes `t8`, the line edge one period after
-  `t0`, so every PI input is a starved stage's edge; refbuf's sharp `t0` feeds only the
-  line and the PFD.
+- PIs: PI k takes tap k for k = 0..7, so every PI input is a starved stage's edge of the
+  same launch; `t8` carries a copy of a PI's input (`pi_load`) in PI0's place.
+- Tap loads: every tap t0..t8 carries the next stage's input (a dummy stage on `t8`), a PI
+  input or its copy, the pfd's input or its copy (`tap_load`), and `fl_detect`'s tap input
+  or its copy (`pi_load`, the same devices).
 
 ## Blocks and ports
 
@@ -67,9 +70,10 @@ the sign-off cells (listed as cells in `signoff/tomtapline.toml`); the parents
 | cp | up upb dn dnb icp_n icp_p vctrl | current-steering charge pump into Cloop |
 | pi | in vbn vbp b0 b1 b2 b3 c0 c1 c2 c3 c4 c5 c6 c7 out | phase interpolator, 8-bit code c7..c0, three thermometer MSBs and five binary LSBs, span about T/16 |
 | tap_load | in | the pfd's fb input load (its squarers' first inverters), on t1..t7 in the parent, so every tap carries what t8 carries |
+| pi_load | in | a PI's input inverter: on t8 in PI0's place, and on t0 and the odd taps as a copy of `fl_detect`'s tap input |
 | combiner | p0 p1 p2 p3 p4 p5 p6 p7 clk_out | `OR_m (p2m AND NOT p2m+1)`, output buffer and the clock root with its wire |
 | replica (parent) | in cal_en vbn vbp b0 b1 b2 b3 r0 r1 r2 r3 r4 r5 r6 r7 ck d | ck path: buffer, replica stage, pi(r), gate; d path: matched buffer, pi at mid code, same gate |
 | bbpd | d ck win_e win_o en q_e q_o | two flops: ck rising samples d (even), ck falling samples d inverted (odd) |
-| fl_detect | ref t2 t4 t6 t8 en q0 q1 q2 q3 | kit flip-flops sample taps on a delayed `ref` edge: true, harmonic or stuck lock |
+| fl_detect | ref t2 t4 t6 t8 vbn vbp b0 b1 b2 b3 en q0 q1 q2 q3 | four levels set and reset by rising tap edges, sampled by kit flops on `ref` delayed by two line stages; the extension's four stages and the sampling clock's two are line stages on the line's bias and band, so every threshold is a fraction of T: true lock 0100, line short 0000 or 1000, any other code line long |
 | refdiv | ref rst clk_div4 | kit flip-flops, `ref` / 4 for the logic |
 | tomtapline (parent) | see the file | the whole IP |
