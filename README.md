@@ -4,7 +4,7 @@ Tomtapline is a x4 DLL clock-multiplier IP for the core tiles of a many-core acc
 on the ASAP7 predictive FinFET kit at 0.7 V +-5 %, -40 to 125 C (pre-layout). It takes a
 0.7 to 1.2 GHz reference and gives a 2.8 to 4.8 GHz core clock (4 GHz from 1 GHz). An
 eight-stage current-starved delay line locks to one reference period; its eight taps
-(t1 to t8, each a starved stage's edge) pass through one phase interpolator each, and an edge combiner takes rising edges from
+(t0 to t7, each a starved stage's edge) pass through one phase interpolator each, and an edge combiner takes rising edges from
 the even taps and falling edges from the odd ones. What sets it apart is per-edge
 sign-sign LMS calibration: a bang-bang detector with a replica stage compares each output
 half-period with T/8 and the LMS moves each tap's interpolator code until the eight
@@ -21,7 +21,7 @@ multiplier).
                       |                                                      |
                       |        cal_en -> [replica: stage + pi(r)] -> ck -> [bbpd] -> q_e, q_o
                       |                  [matched path: buffer + pi(mid)] -> d ->
-                      +-- ref --> [fl_detect] (taps sampled on ref) -> q0..q3
+                      +-- ref --> [fl_detect] (levels from rising tap edges, sampled on ref + 2 stages) -> q0..q3
                       +-- ref --> [refdiv] -> clk_div4 -> logic (ref/4)
 ```
 
@@ -71,10 +71,11 @@ loop figures below come from that run. What is not met or not built yet is liste
 | logic bench: failed checks, cases, trim-range flag, unknown outputs after reset | 0, at least 8, at least 1, 0 | 0, 12, 1, 0: met | logic (RTL around the model) |
 | period error after trim, reference spur, power, false-lock flags, flow | the specification's | not built yet | pending |
 
-Outside CI: the start-up sweep over 0.70-1.20 GHz in 10 MHz steps from every band and
-both rails found no false lock in 1,632 starts a corner at tt, ss and ff
-(`make r3-sweep`, model on measured blocks; `doc/r3-sweep.md`, on blocks older than this
-tree); bandwidth and lock error at both quarter points are in `doc/r7.md` (`make r7`,
+Outside CI: the start-up sweep over 0.70-1.20 GHz in 10 MHz steps, each start's first
+lock attempt in its own band from either rail, found no false lock in 1,632 starts a
+corner at tt, ss and ff (`make r3-sweep` on commit 737808b, model on measured blocks;
+`doc/r3-sweep.md`); 31 slips planted one at a time in copies of the logic were run
+through bench logic and 30 caught (`make slips`, `doc/logic-slips.md`); bandwidth and lock error at both quarter points are in `doc/r7.md` (`make r7`,
 schematic, before the PI's carry rework and t0's line stage); each block's shortest bench
 at the crossings of the specification's ranges is in `doc/crossings.md` (`make
 crossings`, schematic, which names the benches and blocks not run there). How the model's
@@ -103,7 +104,7 @@ The two commands use these tools, which a machine of this project's kind provide
 | ngspice 45 with OSDI | every analog bench; the kit's BSIM-CMG model (`$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi`) |
 | the ASAP7 kit in `$PDK_ROOT` | device models and the kit's standard cells |
 | OpenVAF and `patch` | the limited build of BSIM-CMG that a test compiles (`make limited-model`) |
-| Verilator and Icarus Verilog | the logic bench (cocotb on Verilator) and the logic's reset test (Icarus) |
+| Verilator and Icarus Verilog | the logic bench (cocotb on Verilator), the logic's reset test and bench falselock's decoder (Icarus, through ngspice's d_cosim) |
 | Python 3 with pip, make | the bench scripts, the model and the tests; the packages in `requirements.txt` |
 
     make lock     # the main job: the whole loop on transistors at typical, from a preset
@@ -126,8 +127,9 @@ failed is on the pending list.
 - `spice/`: the analog blocks, one hand-written subcircuit a file (conventions and ports
   in `spice/README.md`); `delay_line`, `replica` and `tomtapline` are parent files.
 - `benches/`: the sign-off benches (`bands.py`, `offset.py`, `pfd.py`, `pi.py`,
-  `model.py`, `loop.py`, `jitter.py`, `cal.py`), the sweeps outside CI (`make r3-sweep`,
-  `make r7`, `make crossings`, `benches/line_mismatch.py`),
+  `model.py`, `loop.py`, `jitter.py`, `cal.py`, `logic.py`, `falselock.py`), the sweeps
+  outside CI (`make r3-sweep`, `make r7`, `make crossings`, `make slips`,
+  `benches/line_mismatch.py`),
   the hand-run block decks in `benches/blocks/`, and the behavioural stand-ins used to
   close the loop before the transistors (`benches/behavioural/`, `make behavioural`).
 - `sizing/`: device-sweep decks and the script that builds the gm/ID and delay tables
