@@ -1,0 +1,26 @@
+# False-lock flags on transistors
+
+The row `false_lock_flags` counts forced false states that bench falselock's transistor
+detector, decoded by the RTL, fails to flag (at most 0). Figures are from the schematic,
+`signoff sim signoff/tomtapline.toml falselock --corner C` on the tree of commit fca2670,
+on a machine shared with loop runs.
+
+| attempt | what was tried | missed | cases | run |
+|---|---|---|---|---|
+| 1 | the detector of the sampling law (spice/fl_detect.sp): levels set and reset by rising tap edges through own pulse gates and NAND latches, the extension fed by a latch set at t8 and reset at e2 (doc/notes/fl-extension-pulse.md), kit flops sampling on ref through two line stages | 0 (tt), 1 (ss), not measured (ff) | 9 (tt), 8 (ss) | tt, ss, ff |
+
+**Miss at ss.** Case stuck_120_500: 1.2 GHz, fast rail, band 0, the shortest line the rail
+gives at ss, D/T 0.820. The law reads 1000 (line short) below D/T 8/9, where e2 (index 11)
+resets L2 before the sampling instant; the circuit read 0100 (true lock). The boundary
+sits at about 0.82 instead of 0.889, so e2's reset acts about 0.078 T, some 65 ps, later
+than the law's line-like timing: the tap input inverter, the extension's input latch and
+the reset's pulse gates are kit-speed delays that ss slows, and the sampling clock's
+path does not carry them. A line resting at the fast rail 18 % short of T is the state a
+mispaired PFD settles in (finding R8), so this state matters even though the
+specification's stuck state is 0.5 T or less.
+
+**ff.** The bench stopped on the time step ("Timestep too small" at 1.32 ns) in case
+stuck_070_200 (0.7 GHz, slow rail, band 0); the bench has no retry at a smaller step yet.
+
+Open: e2's reset timed like the sampling clock (the extension started one gate after t8,
+equal gates in the ck path), and a retry of a case that stops on the time step.
