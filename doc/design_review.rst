@@ -375,8 +375,17 @@ Review of the corners, the model and the logic
      - No fixed delay in ``fl_detect`` keeps the T/8 margin at every corner.
      - high
      - Line-like delays in the detector, thresholds as fractions of T.
-     - Bench ``falselock`` at 0.7 and 1.2 GHz, every corner.
-     - Open: comes with the detector's rework (pending ``bench-falselock``, ``fl-code``).
+     - Bench ``falselock`` at 0.7 and 1.2 GHz, every corner; block deck
+       ``benches/blocks/fl_detect_tb.sp``.
+     - Open. The detector is reworked to a sampling law whose delays are all line stages
+       (levels set and reset by rising tap edges, sampled two stages after ref; true lock
+       0100 for D/T 0.89 to 1.14, every edge of a level at least 0.117 T from the sampling
+       instant at +-5 ps). ``signoff sim ... falselock`` on the tree of commit fca2670:
+       tt met (9 false states flagged, 4 true locks read true); ss missed one, a line at
+       the fast rail at 0.82 T read true, because the extension's kit-speed gates make e2
+       act about 65 ps late (``doc/attempts/false-lock-flags.md``); ff stopped on the time
+       step in one case. The bench takes about 30 CPU-minutes a corner against 2 (pending
+       ``falselock-cpu``).
    * - G4
      - The CPU budget had no room for the benches still to come.
      - medium
