@@ -31,6 +31,9 @@ SHORT_BELOW = 0.89               # the sampling law's short side ends here
 EDGE = 15e-12                    # s, source edges
 SOURCE = "{200*res_scale}"
 MAXSTEP = 5e-12                  # s, largest time step while the line runs
+# The kit's model loses Newton now and then at ff (doc/notes/device-limiting.md): a deck
+# that stops on the time step runs once more with this largest step.
+RETRY_STEP = 2e-12
 T_FIRST = 0.4e-9                 # s, the first reference edge: the detector settles from zero
 LAG = 60e-12                     # s, the digital side reads this long after a clock edge
 
@@ -139,6 +142,14 @@ def check_log(log, name):
                         r"|failed!|no such vector|cannot open|singular matrix", l)]
     if bad:
         raise BenchError(f"{name}: {bad[0].strip()}")
+
+
+def retry_body(body):
+    """The deck with every transient's largest step cut to RETRY_STEP."""
+    tran = re.compile(r"^(\.tran 1p \S+ 0 )(\S+)", re.M)
+    if not tran.search(body):
+        raise BenchError("no transient to run again")
+    return tran.sub(lambda m: m.group(1) + f"{RETRY_STEP:.0e}", body)
 
 
 def read_data(path, ncol):
@@ -376,6 +387,17 @@ class Bench:
         return out
 
     def run(self, name, body):
+        try:
+            return self.run_once(name, body)
+        except BenchError as e:
+            if "timestep too small" not in str(e).lower():
+                raise
+            again = retry_body(body)
+            print(f"# {name}: stopped on the time step at {MAXSTEP * 1e12:.0f} ps; "
+                  f"again at {RETRY_STEP * 1e12:.0f} ps", flush=True)
+            return self.run_once(name + "_retry", again)
+
+    def run_once(self, name, body):
         path = os.path.join(self.dir, name + ".sp")
         with open(path, "w") as f:
             f.write(f"falselock bench: {name}\n{self.header}\n.include cells.spice\n{body}\n.end\n")

@@ -162,3 +162,12 @@ def test_first_valid_edge():
     assert f.first_valid(1.0) == 3
     assert f.first_valid(2.0) == 5
     assert f.first_valid(0.5) == 2
+
+
+def test_retry_body_cuts_every_transients_largest_step():
+    body = ".tran 1p 1.2e-08 0 5e-12 uic\n.meas tran x find v(a) at=1n\n.tran 1p 3e-09 0 5e-12"
+    out = f.retry_body(body)
+    assert out.count(" 0 2e-12") == 2 and "5e-12" not in out
+    assert ".meas tran x find v(a) at=1n" in out
+    with pytest.raises(f.BenchError):
+        f.retry_body(".op")
