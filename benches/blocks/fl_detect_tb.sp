@@ -11,7 +11,8 @@ fl_detect block deck: code q3..q0 for true lock, line short and long, harmonic, 
 * by the period, T = 8 ds / x. The code is read twice, 80 ps after the sample of the
 * first edge whose levels see a running line (n = ceil(13 x / 8) + 1) and one period
 * later, as a number whose digits are q3 q2 q1 q0; en is low for the first period
-* (code_en_low).
+* (code_en_low). The taps-high case starts with the taps low and raises them at T/4, while
+* en is still low: started with them high, the operating point was not found.
 * Cases (name, x, duty, bias; no edge: taps held low or high), and the law's code:
 *   true            1.000  0.50  band 3  0100
 *   true_m5ps       0.994  0.45  band 3  0100
@@ -28,7 +29,7 @@ fl_detect block deck: code q3..q0 for true lock, line short and long, harmonic, 
 *   harm3           3.000  0.50  band 15  1110
 *   noedge_low      1.000  0.50  band 3  0000
 *   noedge_high     1.000  0.50  band 3  0000
-.param ds=120p x=1 duty=0.5 vl=0 vh=1 vcp=0.35 bb0=1 bb1=1 bb2=0 bb3=0
+.param ds=120p x=1 duty=0.5 vl=0 vh=1 hold=0 vcp=0.35 bb0=1 bb1=1 bb2=0 bb3=0
 .param per={8*ds/x}
 vdd vdd 0 {vdd}
 vddf vddf 0 {vdd}
@@ -41,16 +42,16 @@ Xbias vc 0 0 0 b0 b1 b2 b3 vbn vbp icp_n icp_p vdd 0 bias
 vref refs 0 pulse(0 {vdd} {per} 40p 40p {duty*per-40p} {per})
 rref refs ref {200*res_scale}
 cref ref 0 {0.15f*wire_scale*cap_scale}
-vt2 st2 0 pulse({vl*vdd} {vh*vdd} {per + 3*ds - per*floor(3*ds/per)} 40p 40p {duty*per-40p} {per})
+vt2 st2 0 pulse({vl*vdd} {vh*vdd} {hold > 0.5 ? 0.25*per : per + 3*ds - per*floor(3*ds/per)} 40p 40p {hold > 0.5 ? 1 : duty*per-40p} {hold > 0.5 ? 2 : per})
 rt2 st2 t2 {200*res_scale}
 ct2 t2 0 {1.0f*wire_scale*cap_scale}
-vt4 st4 0 pulse({vl*vdd} {vh*vdd} {per + 5*ds - per*floor(5*ds/per)} 40p 40p {duty*per-40p} {per})
+vt4 st4 0 pulse({vl*vdd} {vh*vdd} {hold > 0.5 ? 0.25*per : per + 5*ds - per*floor(5*ds/per)} 40p 40p {hold > 0.5 ? 1 : duty*per-40p} {hold > 0.5 ? 2 : per})
 rt4 st4 t4 {200*res_scale}
 ct4 t4 0 {1.0f*wire_scale*cap_scale}
-vt6 st6 0 pulse({vl*vdd} {vh*vdd} {per + 7*ds - per*floor(7*ds/per)} 40p 40p {duty*per-40p} {per})
+vt6 st6 0 pulse({vl*vdd} {vh*vdd} {hold > 0.5 ? 0.25*per : per + 7*ds - per*floor(7*ds/per)} 40p 40p {hold > 0.5 ? 1 : duty*per-40p} {hold > 0.5 ? 2 : per})
 rt6 st6 t6 {200*res_scale}
 ct6 t6 0 {1.0f*wire_scale*cap_scale}
-vt8 st8 0 pulse({vl*vdd} {vh*vdd} {per + 9*ds - per*floor(9*ds/per)} 40p 40p {duty*per-40p} {per})
+vt8 st8 0 pulse({vl*vdd} {vh*vdd} {hold > 0.5 ? 0.25*per : per + 9*ds - per*floor(9*ds/per)} 40p 40p {hold > 0.5 ? 1 : duty*per-40p} {hold > 0.5 ? 2 : per})
 rt8 st8 t8 {200*res_scale}
 ct8 t8 0 {1.0f*wire_scale*cap_scale}
 ven ens 0 pwl(0 0 {per} 0 {per+20p} {vdd})
@@ -99,6 +100,7 @@ Xl3 0 vdd ref q3 0 vdd ln3 DFFASRHQNx1_ASAP7_75t_R
   alterparam duty = 0.5
   alterparam vl = 0
   alterparam vh = 1
+  alterparam hold = 0
   alterparam ds = $dsfval
   alterparam vcp = 0.35
   alterparam bb0 = 1
@@ -140,6 +142,7 @@ Xl3 0 vdd ref q3 0 vdd ln3 DFFASRHQNx1_ASAP7_75t_R
   alterparam duty = 0.45
   alterparam vl = 0
   alterparam vh = 1
+  alterparam hold = 0
   alterparam ds = $dsfval
   alterparam vcp = 0.35
   alterparam bb0 = 1
@@ -170,6 +173,7 @@ Xl3 0 vdd ref q3 0 vdd ln3 DFFASRHQNx1_ASAP7_75t_R
   alterparam duty = 0.55
   alterparam vl = 0
   alterparam vh = 1
+  alterparam hold = 0
   alterparam ds = $dsfval
   alterparam vcp = 0.35
   alterparam bb0 = 1
@@ -200,6 +204,7 @@ Xl3 0 vdd ref q3 0 vdd ln3 DFFASRHQNx1_ASAP7_75t_R
   alterparam duty = 0.5
   alterparam vl = 0
   alterparam vh = 1
+  alterparam hold = 0
   alterparam ds = $dsfval
   alterparam vcp = 0.35
   alterparam bb0 = 1
@@ -230,6 +235,7 @@ Xl3 0 vdd ref q3 0 vdd ln3 DFFASRHQNx1_ASAP7_75t_R
   alterparam duty = 0.5
   alterparam vl = 0
   alterparam vh = 1
+  alterparam hold = 0
   alterparam ds = $dsfval
   alterparam vcp = 0.35
   alterparam bb0 = 1
@@ -260,6 +266,7 @@ Xl3 0 vdd ref q3 0 vdd ln3 DFFASRHQNx1_ASAP7_75t_R
   alterparam duty = 0.5
   alterparam vl = 0
   alterparam vh = 1
+  alterparam hold = 0
   alterparam ds = $dsfval
   alterparam vcp = 0.35
   alterparam bb0 = 1
@@ -290,6 +297,7 @@ Xl3 0 vdd ref q3 0 vdd ln3 DFFASRHQNx1_ASAP7_75t_R
   alterparam duty = 0.5
   alterparam vl = 0
   alterparam vh = 1
+  alterparam hold = 0
   alterparam ds = $dsfval
   alterparam vcp = 0.35
   alterparam bb0 = 1
@@ -320,6 +328,7 @@ Xl3 0 vdd ref q3 0 vdd ln3 DFFASRHQNx1_ASAP7_75t_R
   alterparam duty = 0.5
   alterparam vl = 0
   alterparam vh = 1
+  alterparam hold = 0
   alterparam ds = $dsfval
   alterparam vcp = 0.35
   alterparam bb0 = 1
@@ -350,6 +359,7 @@ Xl3 0 vdd ref q3 0 vdd ln3 DFFASRHQNx1_ASAP7_75t_R
   alterparam duty = 0.5
   alterparam vl = 0
   alterparam vh = 1
+  alterparam hold = 0
   alterparam ds = $dsfval
   alterparam vcp = 0.35
   alterparam bb0 = 1
@@ -380,6 +390,7 @@ Xl3 0 vdd ref q3 0 vdd ln3 DFFASRHQNx1_ASAP7_75t_R
   alterparam duty = 0.5
   alterparam vl = 0
   alterparam vh = 1
+  alterparam hold = 0
   alterparam ds = $dssval
   alterparam vcp = 0.3
   alterparam bb0 = 1
@@ -410,6 +421,7 @@ Xl3 0 vdd ref q3 0 vdd ln3 DFFASRHQNx1_ASAP7_75t_R
   alterparam duty = 0.5
   alterparam vl = 0
   alterparam vh = 1
+  alterparam hold = 0
   alterparam ds = $dssval
   alterparam vcp = 0.3
   alterparam bb0 = 1
@@ -440,6 +452,7 @@ Xl3 0 vdd ref q3 0 vdd ln3 DFFASRHQNx1_ASAP7_75t_R
   alterparam duty = 0.5
   alterparam vl = 0
   alterparam vh = 1
+  alterparam hold = 0
   alterparam ds = $dssval
   alterparam vcp = 0.3
   alterparam bb0 = 1
@@ -470,6 +483,7 @@ Xl3 0 vdd ref q3 0 vdd ln3 DFFASRHQNx1_ASAP7_75t_R
   alterparam duty = 0.5
   alterparam vl = 0
   alterparam vh = 1
+  alterparam hold = 0
   alterparam ds = $dssval
   alterparam vcp = 0.3
   alterparam bb0 = 1
@@ -500,6 +514,7 @@ Xl3 0 vdd ref q3 0 vdd ln3 DFFASRHQNx1_ASAP7_75t_R
   alterparam duty = 0.5
   alterparam vl = 0
   alterparam vh = 0
+  alterparam hold = 0
   alterparam ds = $dsfval
   alterparam vcp = 0.35
   alterparam bb0 = 1
@@ -528,8 +543,9 @@ Xl3 0 vdd ref q3 0 vdd ln3 DFFASRHQNx1_ASAP7_75t_R
   destroy all
   alterparam x = 1.0
   alterparam duty = 0.5
-  alterparam vl = 1
+  alterparam vl = 0
   alterparam vh = 1
+  alterparam hold = 1
   alterparam ds = $dsfval
   alterparam vcp = 0.35
   alterparam bb0 = 1
