@@ -25,3 +25,19 @@ its line probes: nothing in the lock run reads the detector's code, its taps kee
 loads, and its own bench is to judge it. A line probe that stops on the time step runs
 once more at a 2 ps largest step, and a lock run once more from the start at 2.5 ps; the
 bench says so on its progress lines. The tap buffers were taken out again.
+
+**Again with the reworked detector.** With fl_detect reworked (levels from rising tap
+edges, kit flops sampling on ref through two line stages) and held in reset, the ff lock
+run stopped on the time step 10.3 ns into the run, after singular-matrix warnings on the
+thermal node of a device in one of its sampling flops (`n.xtop.xfl.xs1.nm12#t`), and ran
+again at 2.5 ps (`signoff sim signoff/tomtapline.toml loop --corner ff`, working tree
+after commit dd9f57c; schematic). In reset those flops still took their clock from ref.
+
+**Tried.** The sampling clock's stand-in for the pulse gate as a NAND with en, so that
+the kit flops get no clock while the detector is off (working tree of commit f5b0da0):
+the ff lock run then stopped 23 ns in, after singular-matrix warnings on the thermal node
+of a band-bank device in t0's own line stage (`n.xtop.xs0.ntm3#t`), and bench falselock
+at ss read one more case wrong (harm_120_17, D/T 1.68 at 1.2 GHz: samples 1001 then
+0001), because the NAND moved ck later. Taken out again (commit after f5b0da0). The
+runaway iterate is the kit model's and can start in any device at ff; the bench's retry
+at 2.5 ps stands, at about twice the lock run's CPU.
