@@ -6,8 +6,7 @@
 *              as pi_load, so the lead loads the odd taps alike (t2 is used by nothing
 *              but its inverter)
 *   vbn vbp    the line's starving biases; b0..b3 its band code
-*   en         low holds q = 0000 (the sampling flops' reset), every latch cleared and
-*              ck low, so the kit flops stay still while the detector is off
+*   en         low holds q = 0000 (the sampling flops' reset) and every latch cleared
 *   q0..q3     the code, through kit inverters; asynchronous to the logic's clock
 *
 * The law (x = D/T; an edge's index j is its delay after the ref edge that launched it,
@@ -110,10 +109,8 @@ Nk1n ckb ck2 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=
 Nk1p ckb ck2 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
 Nk2n ck3 ckb vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as tr4
 Nk2p ck3 ckb vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
-Nk3n ck4 ck3 k3x vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ a NAND as the pulse gate, its second input en: while off, the flops get no clock
-Nk3m k3x en vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nk3n ck4 ck3 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ stands for the pulse gate
 Nk3p ck4 ck3 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
-Nk3q ck4 en vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
 Nk4n ck ck4 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ stands for the latch gate; 4 fins: four flop clocks and the clear
 Nk4p ck ck4 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 
