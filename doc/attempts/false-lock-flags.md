@@ -20,7 +20,15 @@ mispaired PFD settles in (finding R8), so this state matters even though the
 specification's stuck state is 0.5 T or less.
 
 **ff.** The bench stopped on the time step ("Timestep too small" at 1.32 ns) in case
-stuck_070_200 (0.7 GHz, slow rail, band 0); the bench has no retry at a smaller step yet.
+stuck_070_200 (0.7 GHz, slow rail, band 0). With a retry at 2 ps (commit 50cf970) that
+case and harm_120_17 ran, and the bench stopped at harm_120_20: the line passed none of
+its edges to t8 at 1.2 GHz, D about 1.95 T, because a harmonic line narrows its high
+pulses stage by stage (run on commit f5b0da0, whose detector change touches neither the
+line nor the taps).
+
+| 2 | as 1, the sampling clock's stand-in for the pulse gate a NAND with en (commit f5b0da0), to keep the kit flops still while off | 2 (ss): stuck_120_500 as before, and harm_120_17 (D/T 1.68, 1.2 GHz) read 1001 then 0001 | 8 (ss) | ss, tt and ff started; ss as given, ff as above; taken out again |
+
+Attempt 2's row is out of the table's order because it came after the ff runs above.
 
 Open: e2's reset timed like the sampling clock (the extension started one gate after t8,
 equal gates in the ck path), and a retry of a case that stops on the time step.
