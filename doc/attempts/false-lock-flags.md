@@ -8,6 +8,7 @@ on a machine shared with loop runs.
 | attempt | what was tried | missed | cases | run |
 |---|---|---|---|---|
 | 1 | the detector of the sampling law (spice/fl_detect.sp): levels set and reset by rising tap edges through own pulse gates and NAND latches, the extension fed by a latch set at t8 and reset at e2 (doc/notes/fl-extension-pulse.md), kit flops sampling on ref through two line stages | 0 (tt), 1 (ss), not measured (ff) | 9 (tt), 8 (ss) | tt, ss, ff |
+| 2 | as 1, the sampling clock's stand-in for the pulse gate a NAND with en (commit f5b0da0), to keep the kit flops still while off | 2 (ss): stuck_120_500 as before, and harm_120_17 (D/T 1.68, 1.2 GHz) read 1001 then 0001 | 8 (ss) | ss, tt and ff started; ss as given, ff as above; taken out again |
 
 **Miss at ss.** Case stuck_120_500: 1.2 GHz, fast rail, band 0, the shortest line the rail
 gives at ss, D/T 0.820. The law reads 1000 (line short) below D/T 8/9, where e2 (index 11)
@@ -25,10 +26,6 @@ case and harm_120_17 ran, and the bench stopped at harm_120_20: the line passed 
 its edges to t8 at 1.2 GHz, D about 1.95 T, because a harmonic line narrows its high
 pulses stage by stage (run on commit f5b0da0, whose detector change touches neither the
 line nor the taps).
-
-| 2 | as 1, the sampling clock's stand-in for the pulse gate a NAND with en (commit f5b0da0), to keep the kit flops still while off | 2 (ss): stuck_120_500 as before, and harm_120_17 (D/T 1.68, 1.2 GHz) read 1001 then 0001 | 8 (ss) | ss, tt and ff started; ss as given, ff as above; taken out again |
-
-Attempt 2's row is out of the table's order because it came after the ff runs above.
 
 Open: e2's reset timed like the sampling clock (the extension started one gate after t8,
 equal gates in the ck path), and a retry of a case that stops on the time step.
