@@ -404,14 +404,17 @@ Review of the corners, the model and the logic
      - PI0 takes t8; t1..t7 carry the pfd's fb load (``tap_load``) and t0 a PI input
        (``pi_load``); t0 comes through a line stage so stage 1 sees a line edge
        (``doc/notes/loop-first-stage-edge.md``), and the pfd's dn drive was retimed for
-       two line-like inputs (``doc/notes/timing-pfd-line-t0.md``). fl_detect's flops
-       still load the even taps unequally (``doc/notes/loop-detector-tap-load.md``).
+       two line-like inputs (``doc/notes/timing-pfd-line-t0.md``). Then fl_detect's tap
+       input became one PI-input inverter, with its copy on t0 and the odd taps, and PI0
+       moved to t0 with a PI input's copy on t8.
      - Bench ``loop`` row ``period_err_mid`` (own, at most 2 ps), with the eight edge
        errors and the duty.
-     - Open: 2.69 / 1.66 ps at tt / ss in the clean-clone CI run of commit 9683105 and
-       2.65 ps at ff (``signoff sim`` on commit 5a24985), from
-       fl_detect's unequal flop loads on the even taps (11.3 ps at tt before); three
-       attempts in ``doc/attempts/period-err-mid.md`` (pending ``period_err_mid``).
+     - Met at tt: 1.612 ps (``signoff sim ... loop --corner tt`` on the working tree after
+       commit fca2670 with PI0 on t0, committed as dd9f57c), after fl_detect's tap load
+       became one PI-input inverter on every tap and PI0 took t0, a line edge of the same
+       launch as p1..p7 (from t8 it carried the loop's static offset into p0); 2.69 / 1.66
+       ps at tt / ss in the clean-clone CI run of commit 9683105 before. Five attempts in
+       ``doc/attempts/period-err-mid.md``; ss and ff from the closing CI run.
    * - G6
      - The PI's top thermometer carry stepped the wrong way at ss, -40 C (three series
        NMOS to B).
