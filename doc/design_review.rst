@@ -413,8 +413,9 @@ Review of the corners, the model and the logic
        commit fca2670 with PI0 on t0, committed as dd9f57c), after fl_detect's tap load
        became one PI-input inverter on every tap and PI0 took t0, a line edge of the same
        launch as p1..p7 (from t8 it carried the loop's static offset into p0); 2.69 / 1.66
-       ps at tt / ss in the clean-clone CI run of commit 9683105 before. Five attempts in
-       ``doc/attempts/period-err-mid.md``; ss and ff from the closing CI run.
+       ps at tt / ss in the clean-clone CI run of commit 9683105 before; 1.421 ps at ss
+       (``signoff sim ... loop --corner ss`` after commit dd9f57c). Five attempts in
+       ``doc/attempts/period-err-mid.md``; ff not yet run to its end on this tree.
    * - G6
      - The PI's top thermometer carry stepped the wrong way at ss, -40 C (three series
        NMOS to B).

@@ -13,7 +13,7 @@ the period step. Figures are from the schematic, `signoff sim signoff/tomtapline
 | 2 | as 1, and t0 through a line stage (stage 1 on refbuf's edge ran 2.0 / 7.4 / 1.1 ps fast at tt / ss / ff, which would leave about 6 ps at ss); the pfd's dn drive retimed; the PI of commit cb1979f | 2.781 (tt), 1.705 (ss), 2.704 (ff) | +2.07, -3.61, +4.11, -3.22, +3.13, -3.26, +4.02, -3.24 | tree of commit ac029c5 with those changes, build/me/loop3_C |
 | 3 | as 2, and fl_detect's flops behind tap buffers with the same inverter on t0 and the odd taps; Icp feed at 47 fins (taken out again: the deck then stopped on the time step at ff, doc/notes/loop-ff-timestep.md) | 2.131 (tt) | +0.24, -1.25, +1.91, -1.31, +1.19, -1.13, +1.72, -1.37 | tree of commit b9a9093 with the Icp change, build/me/loop4_tt |
 | 4 | as 2, and fl_detect reworked: its only load on a tap is one 2/2-fin inverter (a PI input's copy), with the same copy on t0 and the odd taps | 2.838 (tt) | -0.10, -1.48, +1.85, -1.28, +0.98, -1.02, +2.17, -1.13 | `signoff sim ... loop --corner tt` on the working tree after commit 6fa34fe, the detector's working copy with its tap inputs as committed in fca2670 |
-| 5 | as 4, and PI0 takes t0 (a line edge since t0 comes through a line stage) with t8 carrying a PI input's copy: p0 then leaves in the same launch as p1..p7, and the loop's static offset no longer enters the period from p0 to p2 | 1.612 (tt) | +0.58, -1.78, +1.90, -1.26, +1.09, -1.18, +1.99, -1.34 | `signoff sim ... loop --corner tt` on the working tree after commit fca2670 with that change (committed as dd9f57c) |
+| 5 | as 4, and PI0 takes t0 (a line edge since t0 comes through a line stage) with t8 carrying a PI input's copy: p0 then leaves in the same launch as p1..p7, and the loop's static offset no longer enters the period from p0 to p2 | 1.612 (tt), 1.421 (ss) | +0.58, -1.78, +1.90, -1.26, +1.09, -1.18, +1.99, -1.34 | `signoff sim ... loop --corner tt` on the working tree after commit fca2670 with that change (committed as dd9f57c); ss on the working tree after dd9f57c, the detector's working copy differing inside (its tap inputs as committed) |
 
 **Cause of what is left.** Attempt 4 took the detector's unequal load off the taps (the
 odd and even edges now sit within about 1 ps of their means), and the period error grew,
@@ -23,5 +23,6 @@ t0 + T, and PI0 carried that offset into the periods on both sides of p0. With P
 even/odd split of the combiner's rising and falling paths (duty 48.9 %), which moves
 no period, and about 1 ps of spread among the even edges.
 
-Attempt 5 is the kept tree; the row's figures at ss and ff come from the runs named in
-`signoff/pending` or, once met, from the CI run.
+Attempt 5 is the kept tree. At ff no lock run of it has ended yet: it stopped on the time
+step and ran again at 2.5 ps (doc/notes/loop-ff-timestep.md); the ff figure comes from
+the next CI run.
