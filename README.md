@@ -51,8 +51,8 @@ loop figures below come from that run. What is not met or not built yet is liste
 | model beta over the transistors' fitted beta | 0.85 to 1.15 (own row) | 1.05 (tt), 1.03 (ss), 0.93 (ff): met; 0.78, 0.68, 0.85 before dQ/de replaced the DC current (`doc/notes/model-beta.md`) | loop (model against schematic), tt ss ff |
 | bandwidth spread over corners (stretch, gates nothing) | at most 1.5 to 1 | 1.86 to 1 (29.1 MHz at ff over 15.6 MHz at ss): missed, printed and gating nothing; beta follows the starving current's gm/I, which no trim of Icp alone evens out over corners (`doc/attempts/loop-bw-ff.md`) | loop, tt ss ff |
 | output frequency from a 1 GHz reference, ten whole reference cycles | 4 GHz | 3.999 GHz (tt), 4.000 GHz (ss), 3.999 GHz (ff) | loop, tt ss ff |
-| largest output period error at mid codes, no mismatch | at most 2 ps (own row) | 2.69 ps (tt), 1.66 ps (ss), 2.65 ps (ff): missed at tt, ff, pending (fl_detect's flops load the even taps unequally, `doc/attempts/period-err-mid.md`); 11.3 ps at tt before PI0 took t8 | loop, tt ss ff |
-| clk_out edge errors p0..p7 at mid codes, and the duty | reported | +2.10, -3.63, +4.10, -3.23, +3.14, -3.26, +4.03, -3.24 ps; duty 47.3 % | loop, tt |
+| largest output period error at mid codes, no mismatch | at most 2 ps (own row) | 1.612 ps (tt), 1.421 ps (ss) in `signoff sim ... loop` on this tree (PI0 on t0, every tap loaded alike; schematic), 2.69 / 1.66 / 2.65 ps before in the CI run above; ff not yet run to its end on this tree (`doc/attempts/period-err-mid.md`) | loop, tt ss |
+| clk_out edge errors p0..p7 at mid codes, and the duty | reported | +0.58, -1.78, +1.90, -1.26, +1.09, -1.18, +1.99, -1.34 ps; duty 48.9 % (tt, the run above on this tree) | loop, tt |
 | lowest output, slowest band at the slow quarter point | at most 2.8 GHz | 2.31 GHz worst (ff, 125 C): met | bands, tt ss ff at -40 and 125 C |
 | highest output, fastest band at the fast quarter point | at least 4.8 GHz | 5.95 GHz worst (ss, 125 C): met | bands, as above |
 | least overlap of adjacent bands, quarter-point spans | at least 10 % | 56.5 % (ss, 125 C): met | bands, as above |
@@ -68,8 +68,9 @@ loop figures below come from that run. What is not met or not built yet is liste
 | PI steps the wrong way, over 256 codes | 0 (own row) | 0 at every corner and temperature end: met | pi, as above |
 | random jitter, 1 MHz to 2 GHz at 4 GHz (estimate) | at most 4 ps | 2.14, 2.69, 2.02 ps at tt, ss, ff: met | jitter (schematic sensitivities and `.noise`, estimate), tt ss ff |
 | calibration detector (replica 50 % point, per-edge flips) | own rows | not measured: the bench runs its netlist and stops at its pulse check, because the replica swallows the 125 ps output pulses (1 ck and 2 d edges for 6 clk_out edges) | cal, tt: pending |
-| logic bench: failed checks, cases, trim-range flag, unknown outputs after reset | 0, at least 8, at least 1, 0 | 0, 12, 1, 0: met | logic (RTL around the model) |
-| period error after trim, reference spur, power, false-lock flags, flow | the specification's | not built yet | pending |
+| logic bench: failed checks, cases, trim-range flag, unknown outputs after reset | 0, at least 8, at least 1, 0 | 0, 24, 1, 0 with two listed misses (`logic-lock-at-rail`): met, in `signoff sim ... logic` on this tree | logic (RTL around the model) |
+| forced false states flagged by the transistor detector, decoded by the RTL | 0 missed, at least 4 cases, 0 false alarms | tt: 0 of 9 missed, 0 of 4 alarms; ss: 1 of 8 missed (a line at the fast rail at 0.82 T read true), 0 alarms; ff: the bench stops on a harmonic case whose edges the line swallows; pending (`doc/attempts/false-lock-flags.md`) | falselock, `signoff sim` on commit fca2670 (tt, ss) and f5b0da0 (ff) |
+| period error after trim, reference spur, power, flow | the specification's | not built yet | pending |
 
 Outside CI: the start-up sweep over 0.70-1.20 GHz in 10 MHz steps, each start's first
 lock attempt in its own band from either rail, found no false lock in 1,632 starts a
