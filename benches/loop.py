@@ -48,6 +48,9 @@ TMAX = "5p"                 # largest time step: edges within 0.42 ps of a 2.5 p
 TMAX_BEHAVIOURAL = "2p"     # the behavioural PFD's edge pulses are a few ps wide
 PROBE_RETRY = "2p"          # a line probe's largest step after a time-step abort
 LOCK_RETRY = "2.5p"         # the lock run's, after one (doc/notes/loop-ff-timestep.md)
+# corners whose lock run starts at LOCK_RETRY: at 5 ps the ff lock run stopped on the time
+# step in each of its three runs of 2026-12-21, and its retry then ran from the start
+START_AT_RETRY = ("ff",)
 
 
 class BenchError(RuntimeError):
@@ -547,7 +550,11 @@ class Pipe:
 
 def lock_run(setup, band, point, tref, tag=""):
     """Release, settle, step: the figures of one lock run (all from the schematic). A run
-    that stops on the time step is run again from the start at LOCK_RETRY."""
+    that stops on the time step is run again from the start at LOCK_RETRY; at a corner
+    of START_AT_RETRY the run starts there."""
+    if setup.corner in START_AT_RETRY and not setup.behavioural:
+        say(f"at {setup.corner} the lock run starts at {LOCK_RETRY} (doc/notes/loop-ff-timestep.md)")
+        return lock_run_at(setup, band, point, tref, tag, LOCK_RETRY)
     try:
         return lock_run_at(setup, band, point, tref, tag, setup.tmax)
     except BenchError as e:

@@ -41,3 +41,8 @@ at ss read one more case wrong (harm_120_17, D/T 1.68 at 1.2 GHz: samples 1001 t
 0001), because the NAND moved ck later. Taken out again (commit after f5b0da0). The
 runaway iterate is the kit model's and can start in any device at ff; the bench's retry
 at 2.5 ps stands, at about twice the lock run's CPU.
+
+**Since.** The ff lock run stopped on the time step at 5 ps in all three ff runs of
+2026-12-21 on the reworked detector (two `signoff sim` runs and the closing CI run), each
+time wasting 10 to 25 minutes before its retry. Bench loop now starts the ff lock run at
+2.5 ps, and its time-out is 115 minutes.
