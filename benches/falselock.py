@@ -7,10 +7,12 @@ import shutil
 import subprocess
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lib.cpu import cpu_seconds  # noqa: E402
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from lib.cpu import cpu_seconds  # noqa: E402
+from model import edges  # noqa: E402
+
 DELAY_LINE = os.path.join(ROOT, "spice/delay_line.sp")
 WRAPPER = os.path.join(ROOT, "benches/falselock_dec.sv")
 RTL = [os.path.join(ROOT, "rtl/fl_decode.sv"), os.path.join(ROOT, "rtl/lock_detect.sv")]
@@ -50,21 +52,13 @@ class BenchError(Exception):
 
 # --- the sampling law, for the expected code printed beside each case ------------------
 
-LEVELS = ((5, 7), (7, 9), (9, 11), (11, 13))   # (set, reset) edge index of L0..L3
-SAMPLE = 2                                     # index of the sampling clock
-
-
 def law_code(x):
-    """q3..q0 as an int from the law: L = 1 iff age(set) < age(reset),
-    age_j = frac((SAMPLE - j) x / 8)."""
-    if not (math.isfinite(x) and x > 0):
-        raise BenchError(f"no code for D/T = {x}")
-
-    def age(j):
-        a = (SAMPLE - j) * x / 8
-        return a - math.floor(a)
-
-    return sum(int(age(s) < age(r)) << i for i, (s, r) in enumerate(LEVELS))
+    """q3..q0 as an int from the detector's sampling law (model/edges.py, fl_code) for a
+    line running at D/T = x."""
+    try:
+        return edges.fl_code(x, 1.0)
+    except (ValueError, TypeError) as e:
+        raise BenchError(f"no code for D/T = {x}") from e
 
 
 def code_text(code):
