@@ -38,6 +38,7 @@ MAXSTEP = 5e-12                  # s, largest time step while the line runs
 RETRY_STEP = 2e-12
 T_FIRST = 0.4e-9                 # s, the first reference edge: the detector settles from zero
 LAG = 60e-12                     # s, the digital side reads this long after a clock edge
+SAMPLE_GAP = 0.2e-9              # s, a sampling edge's gates and flop, and margin
 
 CELLS = ("refbuf", "dl_stage", "bias", "pi_load", "tap_load", "fl_detect",
          "DFFASRHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R")
@@ -504,22 +505,29 @@ def case_deck(bench, case):
     and the RTL through d_cosim. The logic's clock (ref / 4, from the source's timing)
     runs through its reset in a quick burst before the reference starts, so that its
     third edge, the first that the synchroniser takes, samples the code at reference
-    edge m; the second sample comes four reference edges later. The reference stops
-    after the edge the second sample reads; the logic's clock then runs on in a quick
-    burst while the detector holds its code, and the decoder is read after the edge
-    that decides from those two samples alone."""
+    edge m, which holds the detector's sample of edge m - 1. The reference stops after
+    edge m, and the second sample takes the code of edge m one period later: three
+    clock edges in between bring the divider round, so the two samples are successive
+    samples of the detector (on silicon they lie four periods apart; a held state gives
+    the same code at every edge, and three simulated periods a case are saved). The
+    logic's clock then runs on in a quick burst while the detector holds its code, and
+    the decoder is read after the edge that decides from those two samples alone."""
     vdd, period = bench.vdd, case["period"]
     # a slow line started from rest may swallow its first pulse: one edge more above 1.8 T
     x = case.get("x", 1.0)
     m = first_valid(x) + 1 + int(x > 1.8)
     t0 = T_FIRST
-    rises = [t0 + n * period for n in range(m + 5)]
+    rises = [t0 + n * period for n in range(m + 1)]
     # the logic's clock: clk_div4 rises at its 2nd, 6th, 10th ... edge after reset
     burst = 9 - m
     if burst < 0:
         raise BenchError(f"sample edge {m} too late for the reset burst")
-    clk = [0.02e-9 + i * 0.02e-9 for i in range(burst)] + rises[:m + 5]
-    t_s1, t_s2 = rises[m], rises[m] + 4 * period
+    # the second sample once edge m's code has passed the sampling flops: the clock's
+    # two stages (x T / 4) and its gates and flop, within SAMPLE_GAP
+    gap = max(period, x * period / 4 + SAMPLE_GAP)
+    t_s1, t_s2 = rises[m], rises[m] + gap
+    clk = ([0.02e-9 + i * 0.02e-9 for i in range(burst)] + rises
+           + [t_s1 + k * gap / 4 for k in (1, 2, 3)] + [t_s2])
     flush0 = t_s2 + 0.15e-9
     clk += [flush0 + i * 0.04e-9 for i in range(12)]
     t_read = clk[-1] + 0.05e-9
@@ -529,7 +537,7 @@ def case_deck(bench, case):
         clk_pts += [(c, 0.0), (c + 2e-12, vdd), (c + 10e-12, vdd), (c + 12e-12, 0.0)]
     body = line_body(case["band"], case["vctrl"], vdd, True,
                      bench.line_op(case["band"], round(case["vctrl"], 6)))
-    body += [f"Vin in_s 0 pwl({ref_points(rises[:m + 4], period, case['duty'], vdd)})",
+    body += [f"Vin in_s 0 pwl({ref_points(rises, period, case['duty'], vdd)})",
              f"Rin in_s ref_in {SOURCE}",
              level("g", "gate", "{vdd}" if case["kind"] == "noedge" else "0"),
              f"Ven en_s 0 pwl(0 0 {t0 - 0.1e-9:.4e} 0 {t0 - 0.1e-9 + EDGE:.4e} {vdd})",
@@ -572,13 +580,20 @@ def run_case(bench, case):
         if d or rising(t, v0, vdd / 2, after=T_FIRST):
             raise BenchError(f"{case['name']}: the gated line passed an edge")
         x = None
+        passed = None
+    elif case["kind"] == "harmonic" and len(d) < 3:
+        # a line this slow narrows its pulses stage by stage and may lose them before t8:
+        # the state is still a harmonic one, read at the stage table's D
+        x, passed = case["x"], len(d)
     else:
         if len(d) < 3:
             raise BenchError(f"{case['name']}: {len(d)} edges passed the line")
         # the last edge left after the reference stopped: no falling edge ahead of it
         x = sum(d[1:-1]) / (len(d) - 2) / case["period"]
+        passed = None
     return dict(case, reading=verdict(sh, lo, tr), code_a=code_a, code_b=code_b,
-                x_meas=x, d_meas=None if x is None else x * case["period"], sim_ns=t_stop * 1e9)
+                x_meas=x, d_meas=None if x is None else x * case["period"], sim_ns=t_stop * 1e9,
+                passed=passed)
 
 
 WORKERS = 2                      # ngspice runs at once (signoff's machine may have two cores)
@@ -711,6 +726,9 @@ def main():
             agree = r["code_a"] == r["code_b"]
             rows.append((r["kind"], r["reading"], agree))
             xs = "no edges" if r["x_meas"] is None else f"D/T {r['x_meas']:.4f}"
+            if r.get("passed") is not None:
+                xs += (f" from the stage table (the line passed {r['passed']} edges to t8: "
+                       "its pulses died on the way)")
             law = "" if r["x_meas"] is None else f", law {code_text(law_code(r['x_meas']))}"
             extra = (f", D - T {(r['d_meas'] - r['period']) * 1e12:+.2f} ps, duty {r['duty']:.2f}"
                      if r["kind"] == "true" else "")

@@ -83,19 +83,35 @@ Nr8n tr8 tb8 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=
 Nr8p tr8 tb8 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
 
 * --- extension: t8 through four line-like stages --------------------------------------
-* The stages take x = NAND(p8, xm), xm = NAND3(p10, en, x): high from t8's rise to e2's,
-* two stages wide at any duty. Fed t8 itself, a harmonic line's narrow high pulse died in
-* the extension (1.2 GHz, D = 1.96 T, tt: 264 ps at t8, 80 ps at e2, none at e3).
-Nxa x p8 xx1 vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ 2 fins: drives the first stage's 6+6 fins
-Nxb xx1 xm vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
-Nxc x p8 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
-Nxd x xm vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+* The stages take x, a latch set while t8 has just risen and reset by e2's pulse:
+* x = NOT(xm AND (tb8 OR w8d)), xm = NAND3(p10, en, x). The set window is tb8 low (t8 high)
+* with w8d still low (t8 rose less than five gates ago), so x rises one gate after tb8,
+* as a tap's true-polarity gate does, and e2's reset ends x whatever t8 is doing. High
+* from t8's rise to e2's: two stages wide at any duty. Fed t8 itself, a harmonic line's
+* narrow high pulse died in the extension (1.2 GHz, D = 1.96 T, tt: 264 ps at t8, 80 ps at
+* e2, none at e3); set from p8, e2 came two gates late (doc/notes/fl-harmonic-code.md).
+Nxa x xm xx1 vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ reset only: not timed
+Nxb xx1 tb8 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nxk xx1 w8d vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nxc x xm vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ holds x high
+Nxd x tb8 xx4 vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ 4 fins, two in series: the set edge into the first stage's 6+6 fins is as quick as a 2-fin inverter's
+Nxl xx4 w8d vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 Nxe xm p10 xx2 vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ en low holds x low (one state at power-up)
 Nxf xx2 en xx3 vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
 Nxg xx3 x vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
 Nxh xm p10 vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
 Nxi xm en vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
 Nxj xm x vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+* the x gate's inputs on tb8, copied onto tb2, tb4, tb6 and ckb, so every input buffer
+* carries the same load
+Nd2n dd2 tb2 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ dummy: as Nxb
+Nd2p dd2 tb2 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ dummy: as Nxd
+Nd4n dd4 tb4 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nd4p dd4 tb4 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Nd6n dd6 tb6 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nd6p dd6 tb6 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
+Ndkn ddk ckb vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Ndkp ddk ckb vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 Xe1 x   e1 vbn vbp b0 b1 b2 b3 vdd vss dl_stage
 Xe2 e1  e2 vbn vbp b0 b1 b2 b3 vdd vss dl_stage
 Xe3 e2  e3 vbn vbp b0 b1 b2 b3 vdd vss dl_stage
@@ -104,6 +120,17 @@ Xe4 e3  e4 vbn vbp b0 b1 b2 b3 vdd vss dl_stage
 * --- sampling clock: ref through two line-like stages, then four gates as a level's ---
 Xc1 ref ck1 vbn vbp b0 b1 b2 b3 vdd vss dl_stage
 Xc2 ck1 ck2 vbn vbp b0 b1 b2 b3 vdd vss dl_stage
+* ck1 and ck2 loaded as a line tap (the next stage's input, a PI's input and its copy,
+* the pfd's copy): bare, the two stages ran 25-36 ps ahead of t1 at ss, 1.2 GHz (scratch
+* runs of bench falselock's case decks), so the sample came early against the taps
+Xlc1a ck1 vdd vss pi_load
+Xlc1b ck1 vdd vss pi_load
+Xlc1t ck1 vdd vss tap_load
+Xlc2a ck2 vdd vss pi_load
+Xlc2b ck2 vdd vss pi_load
+Xlc2t ck2 vdd vss tap_load
+Nc2n cdn ck2 vss vss nmos_slvt nfin=6 l=21n asej=5508a adej=5508a psej=570n pdej=570n  $ dummy: a next stage's input switch (dl_stage Nni1)
+Nc2p cdn ck2 vdd vdd pmos_slvt nfin=6 l=21n asej=5508a adej=5508a psej=570n pdej=570n  $ dummy: as dl_stage Npi1
 * four gates, as a tap's way to its level: input buffer, true polarity, pulse, latch
 Nk1n ckb ck2 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ as a tap input buffer
 Nk1p ckb ck2 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
@@ -275,6 +302,12 @@ Cwxm xm vss {0.15f*wire_scale*cap_scale}
 Cwx1 xx1 vss {0.15f*wire_scale*cap_scale}
 Cwx2 xx2 vss {0.15f*wire_scale*cap_scale}
 Cwx3 xx3 vss {0.15f*wire_scale*cap_scale}
+Cwx4 xx4 vss {0.15f*wire_scale*cap_scale}
+Cwd2 dd2 vss {0.15f*wire_scale*cap_scale}
+Cwd4 dd4 vss {0.15f*wire_scale*cap_scale}
+Cwd6 dd6 vss {0.15f*wire_scale*cap_scale}
+Cwdk ddk vss {0.15f*wire_scale*cap_scale}
+Cwcd cdn vss {0.15f*wire_scale*cap_scale}
 Cw1 tb2 vss {0.15f*wire_scale*cap_scale}
 Cw2 tb4 vss {0.15f*wire_scale*cap_scale}
 Cw3 tb6 vss {0.15f*wire_scale*cap_scale}
