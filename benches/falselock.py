@@ -646,6 +646,7 @@ def plan(bench, table):
             cases.append(dict(name=f"true_{tag}_{'m' if err < 0 else 'p'}{int(round(abs(err) * 1e12))}",
                               kind="true", period=period, band=band, vctrl=v, duty=duty,
                               x=1.0, sign=1 if err > 0 else -1, slope=slope))
+        taken = {}
         for x in HARMONIC_X:
             got = pick_harmonic(table, period, x)
             if got is None:
@@ -653,6 +654,12 @@ def plan(bench, table):
                       f"no harmonic case at {x} T", flush=True)
                 continue
             k, v = got
+            if (k, round(v, 6)) in taken:
+                # both aims fell back to the slowest band at the slow rail: one state
+                print(f"# {f / 1e9:.1f} GHz: the harmonic case at {x} T is band {k} at {v:.4f} V, "
+                      f"the state of the case at {taken[(k, round(v, 6))]} T: run once", flush=True)
+                continue
+            taken[(k, round(v, 6))] = x
             cases.append(dict(name=f"harm_{tag}_{int(round(x * 10))}", kind="harmonic", period=period,
                               band=k, vctrl=v, duty=0.5, x=band_delay(table, k, v) / period))
         for rail in (SLOW_RAIL, FAST_RAIL):

@@ -90,27 +90,27 @@ Nr8p tr8 tb8 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=
 * from t8's rise to e2's: two stages wide at any duty. Fed t8 itself, a harmonic line's
 * narrow high pulse died in the extension (1.2 GHz, D = 1.96 T, tt: 264 ps at t8, 80 ps at
 * e2, none at e3); set from p8, e2 came two gates late (doc/notes/fl-harmonic-code.md).
-Nxa x xm xx1 vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ reset only: not timed
-Nxb xx1 tb8 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
-Nxk xx1 w8d vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nxa x xm xx1 vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ 4 fins: x must fall within e2's pulse, or xm falls again and the latch sets (2 fins at tt: x fell 27 ps after xm rose, the pulse ended at 21 ps, and x stayed high)
+Nxb xx1 tb8 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ as Nxa
+Nxk xx1 w8d vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ as Nxa
 Nxc x xm vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ holds x high
 Nxd x tb8 xx4 vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ 4 fins, two in series: the set edge into the first stage's 6+6 fins is as quick as a 2-fin inverter's
 Nxl xx4 w8d vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 Nxe xm p10 xx2 vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ en low holds x low (one state at power-up)
 Nxf xx2 en xx3 vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
 Nxg xx3 x vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
-Nxh xm p10 vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
+Nxh xm p10 vdd vdd pmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ 2 fins: xm rises early in e2's pulse
 Nxi xm en vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
 Nxj xm x vdd vdd pmos_rvt nfin=1 l=21n asej=918a adej=918a psej=95n pdej=95n
 * the x gate's inputs on tb8, copied onto tb2, tb4, tb6 and ckb, so every input buffer
 * carries the same load
-Nd2n dd2 tb2 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n  $ dummy: as Nxb
+Nd2n dd2 tb2 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ dummy: as Nxb
 Nd2p dd2 tb2 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n  $ dummy: as Nxd
-Nd4n dd4 tb4 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nd4n dd4 tb4 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 Nd4p dd4 tb4 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
-Nd6n dd6 tb6 vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Nd6n dd6 tb6 vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 Nd6p dd6 tb6 vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
-Ndkn ddk ckb vss vss nmos_rvt nfin=2 l=21n asej=1836a adej=1836a psej=190n pdej=190n
+Ndkn ddk ckb vss vss nmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 Ndkp ddk ckb vdd vdd pmos_rvt nfin=4 l=21n asej=3672a adej=3672a psej=380n pdej=380n
 Xe1 x   e1 vbn vbp b0 b1 b2 b3 vdd vss dl_stage
 Xe2 e1  e2 vbn vbp b0 b1 b2 b3 vdd vss dl_stage
