@@ -243,7 +243,8 @@ Review of the first loop
      - medium
      - Levels from rising tap edges only.
      - Bench ``falselock`` at 45 % and 55 % duty.
-     - Not built yet (pending ``bench-falselock``).
+     - Met: ``signoff sim ... falselock --corner C`` on commit 634f534 at tt, ss and ff
+       reads 0100 in every true lock at 45 % and at 55 % reference duty (schematic).
    * - F9
      - No calibration decision can be made.
      - high
@@ -317,7 +318,10 @@ Second round on the plan
      - medium
      - Every edge of a sampled level at least T/8 from the sampling instant.
      - Bench ``falselock`` at +-5 ps lock error.
-     - Not built yet (pending ``bench-falselock``).
+     - Met: the sampling law keeps every edge of a level at least 0.117 T from the
+       sampling instant at +-5 ps (``model/edges.py``); ``signoff sim ... falselock
+       --corner C`` on commit 634f534 reads 0100, both samples alike, with D - T from
+       -6.5 to -8.4 ps and +5.0 to +6.6 ps at 0.7 and 1.2 GHz, tt, ss and ff (schematic).
    * - P3
      - 5 % cp matching with 50 ps overlap breaks the 2 ps offset budget.
      - medium
@@ -377,15 +381,17 @@ Review of the corners, the model and the logic
      - Line-like delays in the detector, thresholds as fractions of T.
      - Bench ``falselock`` at 0.7 and 1.2 GHz, every corner; block deck
        ``benches/blocks/fl_detect_tb.sp``.
-     - Open. The detector is reworked to a sampling law whose delays are all line stages
-       (levels set and reset by rising tap edges, sampled two stages after ref; true lock
-       0100 for D/T 0.89 to 1.14, every edge of a level at least 0.117 T from the sampling
-       instant at +-5 ps). ``signoff sim ... falselock`` on the tree of commit fca2670:
-       tt met (9 false states flagged, 4 true locks read true); ss missed one, a line at
-       the fast rail at 0.82 T read true, because the extension's kit-speed gates make e2
-       act about 65 ps late (``doc/attempts/false-lock-flags.md``); ff stopped on the time
-       step in one case. The bench takes about 30 CPU-minutes a corner against 2 (pending
-       ``falselock-cpu``).
+     - Met. The detector follows a sampling law whose delays are all line stages (levels
+       set and reset by rising tap edges, sampled two stages after ref; true lock 0100
+       for D/T 0.89 to 1.14, every edge of a level at least 0.117 T from the sampling
+       instant at +-5 ps). ``signoff sim ... falselock --corner C`` on commit 634f534
+       (schematic): 0 of 9 (tt), 8 (ss) and 8 (ff) false states missed, 0 of 4 true locks
+       flagged at each; every code is the law's but one at ff, where the line loses a
+       harmonic case's pulses before t8 and the code 0011 still reads line long. The ss
+       miss of the first detector (e2 51 ps late, the sample 25-36 ps early) was mended
+       in attempt 3 (``doc/attempts/false-lock-flags.md``,
+       ``doc/notes/fl-extension-late.md``). The bench takes 1,011 to 1,222 CPU-s a
+       corner against 120 (pending ``falselock-cpu``, ``doc/attempts/falselock-cpu.md``).
    * - G4
      - The CPU budget had no room for the benches still to come.
      - medium

@@ -13,8 +13,8 @@
 * in line stages of D/8: tap tm has j = m + 1):
 *   sampling clock ck   ref through two dl_stage copies, j = 2
 *   extension           t8 through four dl_stage copies, e2 at j = 11, e4 at j = 13 (fed
-*                       a pulse from t8's rise to e2's, so it keeps every edge; it
-*                       starts two gates after t8's own pulse)
+*                       a latch high from t8's rise to e2's, so it keeps every edge; it
+*                       starts one gate after t8's input buffer)
 *   L0 set t4, reset t6; L1 set t6, reset t8; L2 set t8, reset e2; L3 set e2, reset e4
 * Each level is an SR latch set and reset by short pulses made from rising edges only
 * (F8) and cleared by a pulse shortly after each sampling edge (no edges: 0000);
@@ -28,24 +28,29 @@
 * Every threshold is a fraction of T at every corner and reference (G3): the delays that
 * shape the levels are dl_stage copies on the line's bias and band. The fixed delays (tap
 * input buffer, pulse and latch gates, the clock buffer, the flops) are matched between
-* the levels and ck as far as the gates allow.
+* the levels and ck as far as the gates allow; ck1 and ck2 carry a line tap's loads.
 *
 * Kit cells: DFFASRHQNx1 and INVx1 (_ASAP7_75t_R) only; the gates are own devices,
 * because each kit cell comes with its extracted network (a DFFASRHQNx1 adds about 1,080
 * nodes to the deck, a NAND2xp5 about 120).
-* Devices: 166 own, six dl_stage copies, four DFFASRHQNx1 and four INVx1.
+* Devices: 178 own, six dl_stage copies, four pi_load and two tap_load (ck1 and ck2's
+* loads), four DFFASRHQNx1 and four INVx1.
 *
-* Measured (schematic), bench falselock at tt (`signoff sim signoff/tomtapline.toml
-* falselock --corner tt`, 2026-12-21; the whole line, refbuf, bias and this block, the
-* code decoded by rtl/fl_decode.sv through d_cosim), both samples of every case equal:
-*   true lock, 0.7 GHz: D - T -8.26 ps (45 % duty), +6.61 ps (55 %): 0100
-*   true lock, 1.2 GHz: D - T -7.51 ps (45 % duty), +5.70 ps (55 %): 0100
-*   harmonic 0.7 GHz D/T 2.013: 0101, 1.704: 1001; 1.2 GHz 1.955: 0101, 1.699: 0101 (the
-*     law's 1001 ends at 1.778: e2 acts late by the extension's latch and its load)
-*   stuck 0.7 GHz: fast rail D/T 0.497: 0000; slow rail 0.720 (the shortest line there):
-*     1000; 1.2 GHz fast rail 0.596: 0000 (no band reaches 0.5 T at 1.2 GHz, nor a
-*     short line at the slow rail)
-*   no edges (gate held): 0000 at both references
+* Measured (schematic), bench falselock at tt, ss and ff (`signoff sim
+* signoff/tomtapline.toml falselock --corner C` on commit 634f534; the whole line, refbuf,
+* bias and this block, the code decoded by rtl/fl_decode.sv through d_cosim), both samples
+* of every case equal, every code the law's but the one marked:
+*   true lock, 45 % duty at -6.5 to -8.4 ps, 55 % at +5.0 to +6.6 ps, 0.7 and 1.2 GHz: 0100
+*   harmonic: tt D/T 2.017, 1.955: 0101; 1.703, 1.696: 1001. ss 1.922, 1.936: 0101; 1.675,
+*     1.678: 1001. ff 0.7 GHz 1.550 (band 15 at the slow rail, the longest line): 1010;
+*     1.2 GHz 1.694: 1001, and about 2.0 (stage table): 0011, line long, where the line
+*     loses its pulses before t8
+*   stuck: tt 0.497, 0.596, 0.719: 0000. ss 0.479: 0000; 0.820 (1.2 GHz, the fast rail's
+*     shortest line): 1000. ff 0.481, 0.496, 0.523: 0000
+*   no edges (gate held): 0000 at both references, every corner
+* The circuit before commit 084d12f (extension latch set from t8's pulse, ck1 and ck2 bare)
+* read 0100 at ss for D/T 0.820: e2 rose 51 ps after t8 plus two stages and ck2 25-36 ps
+* ahead of t1 (doc/notes/fl-extension-late.md). Its block deck figures follow.
 * Block deck benches/blocks/fl_detect_tb.sp at tt (ideal taps on the detector's own stage
 * delay, 105 ps on band 3 at 0.35 V, 297 ps on band 15 at 0.30 V): D/T 0.9 .. 1.006 read
 * 0100, 1.13 reads 0010 (the law's boundary 1.143), 0.8 1000, 0.3 and 0.5 0000, 1.3 0010,

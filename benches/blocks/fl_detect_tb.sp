@@ -39,6 +39,7 @@ vb1 b1 0 {bb1*vdd}
 vb2 b2 0 {bb2*vdd}
 vb3 b3 0 {bb3*vdd}
 Xbias vc 0 0 0 b0 b1 b2 b3 vbn vbp icp_n icp_p vdd 0 bias
+.nodeset v(xbias.pa)=0.38 v(vbn)=0.44 v(vbp)=0.31  $ the bias loop's start, as bench falselock's line decks
 vref refs 0 pulse(0 {vdd} {per} 40p 40p {duty*per-40p} {per})
 rref refs ref {200*res_scale}
 cref ref 0 {0.15f*wire_scale*cap_scale}

@@ -40,3 +40,7 @@ Whether the line reaches D/T 2.5 at either reference was not run. A swallowed lo
 leaves the extension stuck high until `en` falls. On the harmonic side the law never has
 L0 and L1 both low, so the code stays line long; but a line taken from there to D/T 0.73
 to 0.89 with `en` still high would read 0100 where the law gives 1000.
+
+**Later:** the extension's latch now sets one gate after t8's input buffer and e2's pulse
+ends it whatever t8 does (doc/notes/fl-extension-late.md); bench falselock reads the law's
+1001 at D/T 1.70 at every corner on commit 634f534. D/T 3.0 was not run again.
