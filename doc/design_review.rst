@@ -374,7 +374,15 @@ Review of the corners, the model and the logic
      - r with a coarse step covers 4 sigma_rep plus the offset; r at a rail raises
        ``trim_range``.
      - Bench ``cal`` (``rep50_pct``), bench ``trim`` with replica mismatch, a logic case.
-     - Open: comes with the calibration path and bench ``trim`` (pending ``bench-trim``).
+     - Open in the circuit, built in the logic. ``rtl/lms.sv`` carries r into a coarse
+       step rc (0 to 3, 2 at the start, 128 codes of r a step; ``model/lms.py`` the
+       same) and raises ``trim_range`` when r sits at a rail with rc at the same end for
+       16 rotations. Bench ``logic`` (``signoff sim ... logic`` on this tree, RTL around
+       the model): ``replica_beyond_range`` (replica 110 ps long at 1 GHz, past the
+       93.75 ps that r and rc reach below their start) raises it with r and rc at 0;
+       ``replica_inside_range`` (85 ps) does not, and trims to 0.288 ps with rc at 0. The
+       replica's coarse step on transistors, its mismatch run and bench ``cal`` are not
+       built yet (pending ``cal_*``, ``bench-trim``).
    * - G3
      - No fixed delay in ``fl_detect`` keeps the T/8 margin at every corner.
      - high

@@ -12,6 +12,11 @@ ONE = 1 << FRAC               # one code LSB in accumulator units
 MID = 128
 TOP = 255
 AVERAGE = 16                  # rotations in the frozen mean
+# the replica's coarse step rc (two bits): a higher rc lengthens T_rep as a higher r does,
+# by COARSE codes of r; r at a rail moves rc one step toward it and r back by COARSE
+RC_START = 2                  # T_rep is most often long (a systematic offset): two steps down
+RC_TOP = 3
+COARSE = 128
 
 
 @dataclass
@@ -74,20 +79,40 @@ def bridge(stage_error, lock_error=0.0):
 class Result:
     codes: np.ndarray
     replica: int
+    coarse: int                      # the replica's coarse step rc
     frozen_error: float              # s, largest |period error| with the frozen codes
     trim_range: bool
     decisions: int
     trace: list = field(default_factory=list)
 
 
+def replica_time(tref, offset, replica_lsb, code, coarse, coarse_lsb=None):
+    """T_rep: T/8 plus its offset, r's codes about mid and rc's steps about RC_START."""
+    coarse_lsb = COARSE * replica_lsb if coarse_lsb is None else coarse_lsb
+    return tref / TAPS + offset + replica_lsb * (code - MID) + coarse_lsb * (coarse - RC_START)
+
+
+def coarse_carry(rep, rc):
+    """r at a rail with a coarse step left: rc one step toward the rail, r back by COARSE
+    codes (the accumulator in its units); else unchanged."""
+    code = rep >> FRAC
+    if code == TOP and rc < RC_TOP:
+        return rep - COARSE * ONE, rc + 1
+    if code == 0 and rc > 0:
+        return rep + COARSE * ONE, rc - 1
+    return rep, rc
+
+
 def calibrate(tap_error, lsb, tref, noise=0.0, latency=2, schedule=SCHEDULE, seed=0,
-              replica_offset=0.0, replica_lsb=None, extra=0, trace=False):
+              replica_offset=0.0, replica_lsb=None, extra=0, trace=False, coarse_lsb=None):
     """Sign-sign LMS on the eight PI codes and the replica code.
 
     Decision n measures half-period k = n mod 8 against the replica, s_k = sign(S_k -
     T_rep + noise), with the codes of `latency` logic cycles before; then
-    d_k += mu (s_k - s_k-1) and the replica code += mu s_k. `extra` rotations of the last
-    gear run before the frozen mean (the freeze instant).
+    d_k += mu (s_k - s_k-1) and the replica code += mu s_k, r carried into its coarse
+    step rc at a rail (coarse_carry). A tap code at a rail, or r at a rail with rc at
+    that end, for AVERAGE rotations raises trim_range and every code holds. `extra`
+    rotations of the last gear run before the frozen mean (the freeze instant).
     """
     if not 0 <= latency < TAPS:
         raise ValueError("a decision must be applied before its edge is measured again")
@@ -96,9 +121,11 @@ def calibrate(tap_error, lsb, tref, noise=0.0, latency=2, schedule=SCHEDULE, see
     replica_lsb = lsb if replica_lsb is None else replica_lsb
     acc = np.full(TAPS, MID * ONE, dtype=np.int64)
     rep = MID * ONE
+    rc = RC_START
     sign = np.zeros(TAPS)
-    past = deque([(acc.copy(), rep)] * (latency + 1), maxlen=latency + 1)
+    past = deque([(acc.copy(), rep, rc)] * (latency + 1), maxlen=latency + 1)
     at_rail = np.zeros(TAPS, dtype=int)
+    rep_rail = 0
     flag = False
     gears = list(schedule)
     gears[-1] = Gear(gears[-1].mu, gears[-1].rotations + extra + AVERAGE)
@@ -113,21 +140,25 @@ def calibrate(tap_error, lsb, tref, noise=0.0, latency=2, schedule=SCHEDULE, see
             raise ValueError(f"step {gear.mu} LSB is under the accumulator's resolution")
         for _ in range(gear.rotations):
             for k in range(TAPS):
-                seen_acc, seen_rep = past[0]
+                seen_acc, seen_rep, seen_rc = past[0]
                 s = half_periods(tap, seen_acc >> FRAC, lsb, tref)
-                t_rep = tref / TAPS + replica_offset + replica_lsb * ((seen_rep >> FRAC) - MID)
+                t_rep = replica_time(tref, replica_offset, replica_lsb, seen_rep >> FRAC, seen_rc,
+                                     coarse_lsb)
                 sign[k] = 1.0 if s[k] - t_rep + noise * rng.standard_normal() > 0 else -1.0
                 if not flag:
                     acc[k] += step * int(sign[k] - sign[k - 1])
                     rep += step * int(sign[k])
                     acc[k] = min(max(acc[k], 0), TOP * ONE + ONE - 1)
                     rep = min(max(rep, 0), TOP * ONE + ONE - 1)
-                past.append((acc.copy(), rep))
+                    rep, rc = coarse_carry(rep, rc)
+                past.append((acc.copy(), rep, rc))
                 n += 1
             rotation += 1
             codes = acc >> FRAC
             at_rail = np.where((codes == 0) | (codes == TOP), at_rail + 1, 0)
-            if np.any(at_rail >= AVERAGE):
+            r = rep >> FRAC
+            rep_rail = rep_rail + 1 if (r == 0 and rc == 0) or (r == TOP and rc == RC_TOP) else 0
+            if np.any(at_rail >= AVERAGE) or rep_rail >= AVERAGE:
                 flag = True
             snapshots.append(acc.copy())
             if trace:
@@ -135,7 +166,7 @@ def calibrate(tap_error, lsb, tref, noise=0.0, latency=2, schedule=SCHEDULE, see
                 log.append((rotation, float(np.max(np.abs(err)))))
     frozen = np.rint(np.mean(snapshots, axis=0) / ONE).astype(int)
     err = period_errors(tap, frozen, lsb, tref)
-    return Result(frozen, int(rep >> FRAC), float(np.max(np.abs(err))), flag, n, log)
+    return Result(frozen, int(rep >> FRAC), rc, float(np.max(np.abs(err))), flag, n, log)
 
 
 def worst_frozen_error(seeds, stage_sigma, lsb, tref, noise, latency=2, freezes=8,

@@ -12,7 +12,10 @@ module lms #(
   parameter int Rot0       = 64,   // rotations at 2 LSB
   parameter int Rot1       = 32,   //              1 LSB
   parameter int Rot2       = 32,   //              1/2 LSB
-  parameter int Rot3       = 64    //              1/4 LSB, then Average more
+  parameter int Rot3       = 64,   //              1/4 LSB, then Average more
+  parameter int RcW        = 2,    // the replica's coarse step rc
+  parameter int RcStart    = 2,    // T_rep is most often long (a systematic offset): two steps down
+  parameter int CoarseLsb  = 128   // codes of r in one coarse step
 ) (
   input  logic                       clk_i,
   input  logic                       rst_ni,
@@ -22,9 +25,11 @@ module lms #(
   input  logic                       override_i,        // drive the manual codes
   input  logic [Taps-1:0][CodeW-1:0] code_manual_i,
   input  logic [CodeW-1:0]           replica_manual_i,
+  input  logic [RcW-1:0]             rc_manual_i,
   output logic [KW-1:0]              k_o,
   output logic [Taps-1:0][CodeW-1:0] code_o,    // from flops: the PIs' codes
   output logic [CodeW-1:0]           replica_o,
+  output logic [RcW-1:0]             rc_o,      // from flops: a higher rc lengthens T_rep as r does
   output logic                       done_o,    // level: codes frozen
   output logic                       trim_range_o
 );
@@ -37,6 +42,8 @@ module lms #(
   localparam int Mid    = 1 << (AccW - 1);
   localparam int Top    = (1 << AccW) - 1;
   localparam int CodeTop = (1 << CodeW) - 1;
+  localparam int RcTop   = (1 << RcW) - 1;
+  localparam int CoarseAcc = CoarseLsb << Frac;
 
   typedef enum logic [2:0] { Idle, Wait, Run, Drain, Done } state_e;
 
@@ -49,6 +56,7 @@ module lms #(
   logic [SyncStages-1:0][KW-1:0]  tap_q;
   logic [Taps-1:0][AccW-1:0]      acc_q;
   logic [AccW-1:0]                rep_q;
+  logic [RcW-1:0]                 rc_q;       // coarse step
   logic [1:0]                     prev_q;     // previous sign: +1, -1 or none (0)
   logic [Taps-1:0][RailW-1:0]     rail_q;
   logic [RailW-1:0]               rep_rail_q;
@@ -56,6 +64,7 @@ module lms #(
   logic [Taps-1:0][CodeW-1:0]     frozen_q;
   logic [Taps-1:0][CodeW-1:0]     code_q;     // on the PIs
   logic [CodeW-1:0]               replica_q;
+  logic [RcW-1:0]                 rc_out_q;
   logic                           flag_q;
 
   // gear: step in accumulator units, 2, 1, 1/2, 1/4 LSB
@@ -85,6 +94,22 @@ module lms #(
     if (acc_next > $signed((AccW+3)'(Top))) acc_next = (AccW+3)'(Top);
     if (rep_next < 0) rep_next = '0;
     if (rep_next > $signed((AccW+3)'(Top))) rep_next = (AccW+3)'(Top);
+  end
+
+  // the coarse step: r at a rail with a step left moves rc one step toward it and r
+  // back by CoarseLsb codes, so T_rep stays where it was
+  logic signed [AccW+2:0] rep_fine;
+  logic [RcW-1:0]         rc_next;
+  always_comb begin
+    rep_fine = rep_next;
+    rc_next  = rc_q;
+    if (rep_next[AccW-1:Frac] == CodeW'(CodeTop) && rc_q != RcW'(RcTop)) begin
+      rc_next  = rc_q + 1'b1;
+      rep_fine = rep_next - (AccW+3)'(CoarseAcc);
+    end else if (rep_next[AccW-1:Frac] == '0 && rc_q != '0) begin
+      rc_next  = rc_q - 1'b1;
+      rep_fine = rep_next + (AccW+3)'(CoarseAcc);
+    end
   end
 
   // accumulators after this cycle's update
@@ -123,11 +148,13 @@ module lms #(
     assign whole[i]    = total[i][SumW:Shift] + (SumW+1-Shift)'(round_up[i]);
     assign mean[i]     = whole[i] > (SumW+1-Shift)'(CodeTop) ? CodeW'(CodeTop) : CodeW'(whole[i]);
   end
-  // the replica code too: a railed r leaves every decision one-sided (G2)
+  // the replica code too: r at a rail with no coarse step left that way leaves every
+  // decision one-sided (G2)
   logic [CodeW-1:0] rep_code_new;
   logic [RailW-1:0] rep_rail_new;
-  assign rep_code_new = rep_next[AccW-1:Frac];
-  assign rep_rail_new = (rep_code_new == '0 || rep_code_new == CodeW'(CodeTop))
+  assign rep_code_new = rep_fine[AccW-1:Frac];
+  assign rep_rail_new = ((rep_code_new == '0 && rc_next == '0)
+                         || (rep_code_new == CodeW'(CodeTop) && rc_next == RcW'(RcTop)))
                         ? (rep_rail_q == RailW'(Average) ? rep_rail_q : rep_rail_q + 1'b1) : '0;
   assign flag_new = |at_rail || rep_rail_new >= RailW'(Average);
 
@@ -136,19 +163,23 @@ module lms #(
   localparam logic [CodeW-1:0] MidCode = CodeW'(Mid >> Frac);
   logic [Taps-1:0][CodeW-1:0] code_d;
   logic [CodeW-1:0]           replica_d;
+  logic [RcW-1:0]             rc_d;
   always_comb begin
     if (start_i) begin
       code_d    = {Taps{MidCode}};
       replica_d = MidCode;
+      rc_d      = RcW'(RcStart);
     end else if (abort_i) begin
       code_d    = code_now;
       replica_d = rep_q[AccW-1:Frac];
+      rc_d      = rc_q;
     end else begin
       if (state_q == Done) code_d = frozen_q;
       else if (rotation_end && flag_new) code_d = code_new;
       else if (rotation_end && last_rotation) code_d = mean;
       else code_d = code_new;
-      replica_d = apply ? rep_next[AccW-1:Frac] : rep_q[AccW-1:Frac];
+      replica_d = apply ? rep_fine[AccW-1:Frac] : rep_q[AccW-1:Frac];
+      rc_d      = apply ? rc_next : rc_q;
     end
   end
 
@@ -163,6 +194,7 @@ module lms #(
       tap_q     <= '0;
       acc_q     <= {Taps{AccW'(Mid)}};
       rep_q     <= AccW'(Mid);
+      rc_q      <= RcW'(RcStart);
       prev_q    <= 2'b00;
       rail_q    <= '0;
       rep_rail_q <= '0;
@@ -178,6 +210,7 @@ module lms #(
       valid_q   <= '0;
       acc_q     <= {Taps{AccW'(Mid)}};
       rep_q     <= AccW'(Mid);
+      rc_q      <= RcW'(RcStart);
       prev_q    <= 2'b00;
       rail_q    <= '0;
       rep_rail_q <= '0;
@@ -211,7 +244,8 @@ module lms #(
       // apply
       if (apply) begin
         acc_q[tap] <= acc_next[AccW-1:0];
-        rep_q      <= rep_next[AccW-1:0];
+        rep_q      <= rep_fine[AccW-1:0];
+        rc_q       <= rc_next;
         prev_q     <= sign;
       end
       if (rotation_end) begin
@@ -238,18 +272,22 @@ module lms #(
     if (!rst_ni) begin
       code_q    <= {Taps{MidCode}};
       replica_q <= MidCode;
+      rc_out_q  <= RcW'(RcStart);
     end else if (override_i) begin
       code_q    <= code_manual_i;
       replica_q <= replica_manual_i;
+      rc_out_q  <= rc_manual_i;
     end else begin
       code_q    <= code_d;
       replica_q <= replica_d;
+      rc_out_q  <= rc_d;
     end
   end
 
   assign k_o          = k_q;
   assign code_o       = code_q;
   assign replica_o    = replica_q;
+  assign rc_o         = rc_out_q;
   assign done_o       = state_q == Done;
   assign trim_range_o = flag_q;
 

@@ -23,6 +23,7 @@ module regs #(
   output logic                       restart_o,
   output logic [Taps-1:0][CodeW-1:0] code_manual_o,
   output logic [CodeW-1:0]           replica_manual_o,
+  output logic [1:0]                 rc_manual_o,
   // status
   input  logic [2:0]                 state_i,
   input  logic                       locked_i,
@@ -32,7 +33,8 @@ module regs #(
   input  logic [7:0]                 lost_count_i,
   input  logic [7:0]                 searches_i,
   input  logic [Taps-1:0][CodeW-1:0] code_i,
-  input  logic [CodeW-1:0]           replica_i
+  input  logic [CodeW-1:0]           replica_i,
+  input  logic [1:0]                 rc_i
 );
 
   localparam logic [3:0] AddrCtrl    = 4'h0;
@@ -47,6 +49,7 @@ module regs #(
   logic                       restart_q;
   logic [Taps-1:0][CodeW-1:0] code_manual_q;
   logic [CodeW-1:0]           replica_manual_q;
+  logic [1:0]                 rc_manual_q;
   logic [15:0]                rdata_q, rdata_d;
 
   logic write;
@@ -63,6 +66,7 @@ module regs #(
       restart_q        <= 1'b0;
       code_manual_q    <= {Taps{MidCode}};
       replica_manual_q <= MidCode;
+      rc_manual_q      <= 2'd2;
     end else begin
       restart_q <= write && addr_i == AddrCtrl && wdata_i[8];
       if (write) begin
@@ -72,6 +76,7 @@ module regs #(
           band_override_q <= wdata_i[2];
           code_override_q <= wdata_i[3];
           band_manual_q   <= wdata_i[4 +: BandW];
+          rc_manual_q     <= wdata_i[9 +: 2];
         end
         if (addr_i == AddrReplica) replica_manual_q <= wdata_i[8 +: CodeW];
         for (int i = 0; i < Taps; i++) begin
@@ -90,6 +95,7 @@ module regs #(
       rdata_d[2]           = band_override_q;
       rdata_d[3]           = code_override_q;
       rdata_d[4 +: BandW]  = band_manual_q;
+      rdata_d[9 +: 2]      = rc_manual_q;
     end
     if (addr_i == AddrStatus) begin
       rdata_d[2:0]         = state_i;
@@ -97,6 +103,7 @@ module regs #(
       rdata_d[4]           = trim_range_i;
       rdata_d[5]           = cal_done_i;
       rdata_d[8 +: BandW]  = band_i;
+      rdata_d[12 +: 2]     = rc_i;
     end
     if (addr_i == AddrCount) rdata_d = {searches_i, lost_count_i};
     if (addr_i == AddrReplica) rdata_d = {replica_manual_q, replica_i};
@@ -119,5 +126,6 @@ module regs #(
   assign restart_o        = restart_q;
   assign code_manual_o    = code_manual_q;
   assign replica_manual_o = replica_manual_q;
+  assign rc_manual_o      = rc_manual_q;
 
 endmodule

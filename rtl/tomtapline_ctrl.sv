@@ -35,6 +35,7 @@ module tomtapline_ctrl (
   output logic [7:0]  d6,
   output logic [7:0]  d7,
   output logic [7:0]  r,
+  output logic [1:0]  rc,
   // flags
   output logic        trim_range,
   output logic        locked
@@ -84,6 +85,7 @@ module tomtapline_ctrl (
   logic [BandW-1:0]           band_manual;
   logic [Taps-1:0][CodeW-1:0] code_manual, code;
   logic [CodeW-1:0]           replica_manual, replica;
+  logic [1:0]                 rc_manual, coarse;
   logic [2:0]                 state;
   logic [7:0]                 lost_count, searches;
   logic                       cal_done;
@@ -137,9 +139,11 @@ module tomtapline_ctrl (
     .override_i       (code_override),
     .code_manual_i    (code_manual),
     .replica_manual_i (replica_manual),
+    .rc_manual_i      (rc_manual),
     .k_o          (k),
     .code_o       (code),
     .replica_o    (replica),
+    .rc_o         (coarse),
     .done_o       (cal_done),
     .trim_range_o (trim_range)
   );
@@ -200,6 +204,7 @@ module tomtapline_ctrl (
     .restart_o        (restart),
     .code_manual_o    (code_manual),
     .replica_manual_o (replica_manual),
+    .rc_manual_o      (rc_manual),
     .state_i          (state),
     .locked_i         (locked),
     .trim_range_i     (trim_range),
@@ -208,7 +213,8 @@ module tomtapline_ctrl (
     .lost_count_i     (lost_count),
     .searches_i       (searches),
     .code_i           (code),
-    .replica_i        (replica)
+    .replica_i        (replica),
+    .rc_i             (coarse)
   );
 
   // analog controls: each straight from a flop (band, vc_sel and the rest in the
@@ -216,5 +222,6 @@ module tomtapline_ctrl (
   assign arm = search_arm;
   assign {d7, d6, d5, d4, d3, d2, d1, d0} = code;
   assign r   = replica;
+  assign rc  = coarse;
 
 endmodule

@@ -19,7 +19,7 @@ FL_SHORT = edges.FL_SHORT
 RESET_VALUES = {
     "band": 0, "vc_sel": 1, "vc_en": 1, "arm": 0, "run": 0, "pfd_en": 0, "slip_clr": 1,
     "fl_en": 0, "cal_en": 0, "k": 0, "d0": 128, "d1": 128, "d2": 128, "d3": 128, "d4": 128,
-    "d5": 128, "d6": 128, "d7": 128, "r": 128, "trim_range": 0, "locked": 0,
+    "d5": 128, "d6": 128, "d7": 128, "r": 128, "rc": lms.RC_START, "trim_range": 0, "locked": 0,
 }
 
 
@@ -86,12 +86,15 @@ def fl_kind(code):
     return "short" if code in FL_SHORT else "long"
 
 
-def bbpd_long(tap_error, codes, replica, k, lsb, tref, offset=0.0, noise=0.0):
-    """The BBPD flag for half-period k: S_k longer than the replica's T_rep (q = 1)."""
+def bbpd_long(tap_error, codes, replica, coarse, k, lsb, tref, offset=0.0, noise=0.0):
+    """The BBPD flag for half-period k: S_k longer than the replica's T_rep (q = 1), with
+    the replica code r and its coarse step rc (an ideal step of lms.COARSE codes)."""
     if not 0 <= k < lms.TAPS:
         raise BenchError(f"edge select {k} outside 0..{lms.TAPS - 1}")
+    if not 0 <= coarse <= lms.RC_TOP:
+        raise BenchError(f"coarse step {coarse} outside 0..{lms.RC_TOP}")
     s = lms.half_periods(tap_error, codes, lsb, tref)
-    t_rep = tref / lms.TAPS + offset + lsb * (replica - lms.MID)
+    t_rep = lms.replica_time(tref, offset, lsb, replica, coarse)
     return bool(s[k] - t_rep + noise > 0)
 
 
@@ -193,9 +196,9 @@ class Trim:
     noise: float
     rng: np.random.Generator = field(repr=False, default=None)
 
-    def decision(self, codes, replica, k, tref):
+    def decision(self, codes, replica, coarse, k, tref):
         n = self.noise * self.rng.standard_normal() if self.noise else 0.0
-        return bbpd_long(self.tap, codes, replica, k, self.lsb, tref, self.offset, n)
+        return bbpd_long(self.tap, codes, replica, coarse, k, self.lsb, tref, self.offset, n)
 
     def period_error(self, codes, tref):
         return float(np.max(np.abs(lms.period_errors(self.tap, codes, self.lsb, tref))))

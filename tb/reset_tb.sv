@@ -15,20 +15,21 @@ module reset_tb;
   logic        vc_en, arm, run, pfd_en, slip_clr, fl_en, cal_en, trim_range, locked;
   logic [2:0]  k;
   logic [7:0]  d0, d1, d2, d3, d4, d5, d6, d7, r;
+  logic [1:0]  rc;
 
   tomtapline_ctrl dut (.*);
 
   always #2 clk_div4 = ~clk_div4;
 
   // every output bit, and its value at reset
-  wire [114:0] outs = {reg_rdata, band, vc_sel, vc_en, arm, run, pfd_en, slip_clr, fl_en, cal_en,
-                       k, d0, d1, d2, d3, d4, d5, d6, d7, r, trim_range, locked};
-  wire [114:0] reset_values = {16'h0000, 4'd0, 2'b01, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0,
-                               3'd0, {8{8'd128}}, 8'd128, 1'b0, 1'b0};
+  wire [116:0] outs = {reg_rdata, band, vc_sel, vc_en, arm, run, pfd_en, slip_clr, fl_en, cal_en,
+                       k, d0, d1, d2, d3, d4, d5, d6, d7, r, rc, trim_range, locked};
+  wire [116:0] reset_values = {16'h0000, 4'd0, 2'b01, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0,
+                               3'd0, {8{8'd128}}, 8'd128, 2'd2, 1'b0, 1'b0};
 
-  function automatic int unknown_bits(input logic [114:0] v);
+  function automatic int unknown_bits(input logic [116:0] v);
     int n = 0;
-    for (int i = 0; i < 115; i++) if (v[i] !== 1'b0 && v[i] !== 1'b1) n++;
+    for (int i = 0; i < 117; i++) if (v[i] !== 1'b0 && v[i] !== 1'b1) n++;
     return n;
   endfunction
 

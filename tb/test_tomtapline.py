@@ -19,7 +19,7 @@ from model import edges, lms
 HALF_NS = 2
 TRACE = int(os.environ.get("LOGIC_TRACE", "0"))   # print every TRACE-th cycle
 OUTPUTS = ("band", "vc_sel", "vc_en", "arm", "run", "pfd_en", "slip_clr", "fl_en", "cal_en", "k",
-           "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "r", "trim_range", "locked",
+           "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "r", "rc", "trim_range", "locked",
            "reg_rdata")
 CTRL, STATUS, COUNT = 0x0, 0x1, 0x2
 LOCKED_STATE = 5
@@ -104,7 +104,7 @@ class Bench:
         bbpd = 0
         if out["cal_en"] and self.trim is not None:
             codes = [out[f"d{i}"] for i in range(lms.TAPS)]
-            bbpd = int(self.trim.decision(codes, out["r"], out["k"], m.loop.T))
+            bbpd = int(self.trim.decision(codes, out["r"], out["rc"], out["k"], m.loop.T))
         self.hist.append(cl.History(self.cycles, out["band"], out["arm"], out["pfd_en"],
                                  out["locked"], out["cal_en"], ins["slip"], ins["fl_q"]))
         self.drive(bbpd_q=bbpd, **ins)
@@ -568,25 +568,47 @@ async def trim_beyond(b):
                       + ("; " + ", ".join(bad) if bad else ""))
 
 
+# the replica's reach below its start at 1 GHz: r from mid to 0 and rc from RC_START to 0,
+# (MID + RC_START * COARSE) codes of T / 4096
+REPLICA_REACH_1G = (lms.MID + lms.RC_START * lms.COARSE) * 1e-9 / 4096
+
+
 async def replica_beyond(b):
-    """The replica 40 ps long, past the +-31 ps its code reaches at 1 GHz: every decision
-    reads short, the tap codes stay, r runs to 0, and r held there raises trim_range."""
+    """The replica 110 ps long, past the 93.75 ps that r and its coarse step reach below
+    their start at 1 GHz: every decision reads short, the tap codes stay, r and rc run to
+    0, and r held there with no coarse step left raises trim_range."""
     name = "replica_beyond_range"
     fref = 1.0e9
-    trim = cl.make_trim(1 / fref, 13, offset=40e-12)
+    trim = cl.make_trim(1 / fref, 13, offset=110e-12)
+    assert trim.offset > REPLICA_REACH_1G
     await b.start(fref, 15, 0.35, trim=trim)
     if await b.run(BOUND_LOCK, lambda o: o["cal_en"]) is None:
         return fail(name, "calibration never started")
     n = await b.run(BOUND_CAL, lambda o: o["trim_range"])
     if n is None:
-        return fail(name, f"no trim_range in {BOUND_CAL} cycles, r {b.last['r']}")
+        return fail(name, f"no trim_range in {BOUND_CAL} cycles, r {b.last['r']} rc {b.last['rc']}")
     await b.run(16)
     bad = []
-    if b.last["r"] not in (0, 255):
-        bad.append(f"r {b.last['r']}, not at a rail")
+    if b.last["r"] != 0 or b.last["rc"] != 0:
+        bad.append(f"r {b.last['r']} rc {b.last['rc']}, not at the bottom of the reach")
     if b.last["cal_en"]:
         bad.append("cal_en still high")
-    return cl.Outcome(name, not bad, f"trim_range after {n} calibration cycles, r {b.last['r']}"
+    return cl.Outcome(name, not bad, f"trim_range after {n} calibration cycles, r {b.last['r']} "
+                      f"rc {b.last['rc']}" + ("; " + ", ".join(bad) if bad else ""))
+
+
+async def replica_inside(b):
+    """The replica 85 ps long, inside the 93.75 ps its codes reach below their start at
+    1 GHz: r runs down through two coarse steps, trim_range stays low and the codes trim
+    the period error under 1 ps."""
+    name = "replica_inside_range"
+    fref = 1.0e9
+    trim = cl.make_trim(1 / fref, 17, offset=85e-12)
+    assert trim.offset < REPLICA_REACH_1G
+    await b.start(fref, 15, 0.35, trim=trim)
+    o = await lock_and_trim(b, fref, None, name)
+    bad = [] if b.last["rc"] == 0 else [f"rc {b.last['rc']}, where two steps down were needed"]
+    return cl.Outcome(name, o.passed and not bad, f"r {b.last['r']} rc {b.last['rc']}; " + o.detail
                       + ("; " + ", ".join(bad) if bad else ""))
 
 
@@ -599,9 +621,10 @@ async def model_match(b):
     codes = np.array([b.last[f"d{i}"] for i in range(lms.TAPS)])
     ref = lms.calibrate(trim.tap, trim.lsb, 1 / fref, 0.0, LATENCY, replica_offset=trim.offset)
     diff = int(np.max(np.abs(codes - ref.codes)))
-    ok = o.passed and diff == 0 and b.last["r"] == ref.replica
-    return cl.Outcome(o.name, ok, f"codes {codes.tolist()} replica {b.last['r']}, model "
-                                  f"{ref.codes.tolist()} replica {ref.replica} (latency {LATENCY}); "
+    ok = o.passed and diff == 0 and b.last["r"] == ref.replica and b.last["rc"] == ref.coarse
+    return cl.Outcome(o.name, ok, f"codes {codes.tolist()} replica {b.last['r']} rc {b.last['rc']}, "
+                                  f"model {ref.codes.tolist()} replica {ref.replica} rc {ref.coarse} "
+                                  f"(latency {LATENCY}); "
                                   + o.detail)
 
 
@@ -632,6 +655,7 @@ CASES = [
     ("reset_in_calibration", reset_in_calibration),
     ("trim_beyond_range", trim_beyond),
     ("replica_beyond_range", replica_beyond),
+    ("replica_inside_range", replica_inside),
     ("lms_matches_model", model_match),
 ]
 

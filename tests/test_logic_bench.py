@@ -12,7 +12,7 @@ from conftest import ROOT
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "tb"))
 import closed_loop as cl  # noqa: E402
-from model import edges  # noqa: E402
+from model import edges, lms  # noqa: E402
 
 T = 1e-9
 LSB = T / 4096
@@ -80,33 +80,49 @@ def test_fl_code_off_and_garbled():
             cl.fl_code(delay, tref)
 
 
+RC = lms.RC_START                  # the replica's coarse step at its start
+
+
 # --- the BBPD flag ---------------------------------------------------------------------------
 
 def test_bbpd_long_sign_and_edge():
     codes = np.full(8, 128)
     tap = np.zeros(8)
     tap[3] = 1e-12                     # tap 3 late: S_2 long, S_3 short
-    assert cl.bbpd_long(tap, codes, 128, 2, LSB, T) is True
-    assert cl.bbpd_long(tap, codes, 128, 3, LSB, T) is False
+    assert cl.bbpd_long(tap, codes, 128, RC, 2, LSB, T) is True
+    assert cl.bbpd_long(tap, codes, 128, RC, 3, LSB, T) is False
     tap[3], tap[2] = 0.0, 1e-12        # the other order: S_2 short, S_1 long
-    assert cl.bbpd_long(tap, codes, 128, 2, LSB, T) is False
-    assert cl.bbpd_long(tap, codes, 128, 1, LSB, T) is True
+    assert cl.bbpd_long(tap, codes, 128, RC, 2, LSB, T) is False
+    assert cl.bbpd_long(tap, codes, 128, RC, 1, LSB, T) is True
 
 
 def test_bbpd_long_replica_code_and_offset():
     codes = np.full(8, 128)
     tap = np.zeros(8)
     tap[1] = 3 * LSB                   # S_0 three LSB long
-    assert cl.bbpd_long(tap, codes, 130, 0, LSB, T)            # T_rep two LSB longer
-    assert not cl.bbpd_long(tap, codes, 132, 0, LSB, T)        # four: the flag drops
+    assert cl.bbpd_long(tap, codes, 130, RC, 0, LSB, T)            # T_rep two LSB longer
+    assert not cl.bbpd_long(tap, codes, 132, RC, 0, LSB, T)        # four: the flag drops
     # an offset of 1.5 LSB against one of 3 LSB: a factor of two either way shows
-    assert cl.bbpd_long(tap, codes, 128, 0, LSB, T, offset=1.5 * LSB)
-    assert not cl.bbpd_long(tap, codes, 128, 0, LSB, T, offset=3.5 * LSB)
+    assert cl.bbpd_long(tap, codes, 128, RC, 0, LSB, T, offset=1.5 * LSB)
+    assert not cl.bbpd_long(tap, codes, 128, RC, 0, LSB, T, offset=3.5 * LSB)
     # a higher code on tap 1 delays it further: S_0 longer still
     codes[1] = 131
-    assert cl.bbpd_long(tap, codes, 133, 0, LSB, T)
+    assert cl.bbpd_long(tap, codes, 133, RC, 0, LSB, T)
     with pytest.raises(cl.BenchError):
-        cl.bbpd_long(tap, codes, 128, 8, LSB, T)
+        cl.bbpd_long(tap, codes, 128, RC, 8, LSB, T)
+
+
+def test_bbpd_long_coarse_step():
+    codes = np.full(8, 128)
+    tap = np.zeros(8)
+    tap[1] = 3 * LSB                   # S_0 three LSB long
+    # one coarse step down shortens T_rep by COARSE codes: r may then sit COARSE higher
+    assert cl.bbpd_long(tap, codes, 128 + lms.COARSE + 2, RC - 1, 0, LSB, T)
+    assert not cl.bbpd_long(tap, codes, 128 + lms.COARSE + 4, RC - 1, 0, LSB, T)
+    # one step up lengthens it: the flag drops at mid r
+    assert not cl.bbpd_long(tap, codes, 128, RC + 1, 0, LSB, T)
+    with pytest.raises(cl.BenchError):
+        cl.bbpd_long(tap, codes, 128, lms.RC_TOP + 1, 0, LSB, T)
 
 
 # --- the band search's answer ------------------------------------------------------------------
@@ -304,9 +320,9 @@ def test_bbpd_long_noise_sign():
     codes = np.full(8, 128)
     tap = np.zeros(8)
     tap[1] = 1e-12                           # S_0 1 ps long
-    assert cl.bbpd_long(tap, codes, 128, 0, LSB, T, noise=-0.5e-12)
-    assert not cl.bbpd_long(tap, codes, 128, 0, LSB, T, noise=-1.5e-12)
-    assert not cl.bbpd_long(-tap, codes, 128, 0, LSB, T, noise=0.5e-12)
+    assert cl.bbpd_long(tap, codes, 128, RC, 0, LSB, T, noise=-0.5e-12)
+    assert not cl.bbpd_long(tap, codes, 128, RC, 0, LSB, T, noise=-1.5e-12)
+    assert not cl.bbpd_long(-tap, codes, 128, RC, 0, LSB, T, noise=0.5e-12)
 
 
 def test_make_trim_known_answers():

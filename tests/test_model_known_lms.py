@@ -167,3 +167,44 @@ def test_loop_gain_sign_and_order():
 def test_loop_gain_garbled_input_fails(K, L, z):
     with pytest.raises((ValueError, TypeError)):
         lms.loop_gain(K, L, z)
+
+
+# --- the replica's coarse step --------------------------------------------------------------
+
+def test_coarse_carry_known_answers():
+    top = lms.TOP * lms.ONE
+    # r at the top with a step left: rc up one, r back by COARSE codes
+    assert lms.coarse_carry(top, 1) == (top - lms.COARSE * lms.ONE, 2)
+    # at the bottom: rc down one, r up by COARSE codes
+    assert lms.coarse_carry(0, 2) == (lms.COARSE * lms.ONE, 1)
+    # no step left that way: unchanged (the rail that trim_range counts)
+    assert lms.coarse_carry(top, lms.RC_TOP) == (top, lms.RC_TOP)
+    assert lms.coarse_carry(0, 0) == (0, 0)
+    # inside the range: unchanged, both orders of a swapped pair differ
+    assert lms.coarse_carry(100 * lms.ONE, 1) == (100 * lms.ONE, 1)
+    assert lms.coarse_carry(1 * lms.ONE, 0) != lms.coarse_carry(0, 1)
+
+
+def test_replica_time_known_answers():
+    t, lsb = 1e-9, 1e-9 / 4096
+    assert lms.replica_time(t, 0.0, lsb, lms.MID, lms.RC_START) == pytest.approx(t / 8)
+    # a coarse step is COARSE codes of r: one step down and COARSE codes up is T/8 again
+    assert lms.replica_time(t, 0.0, lsb, lms.MID + lms.COARSE, lms.RC_START - 1) == pytest.approx(t / 8)
+    # a factor of two in the lsb doubles the code's share
+    a = lms.replica_time(t, 0.0, lsb, lms.MID + 10, lms.RC_START) - t / 8
+    b = lms.replica_time(t, 0.0, 2 * lsb, lms.MID + 10, lms.RC_START) - t / 8
+    assert b == pytest.approx(2 * a)
+    # an unequal coarse step, as the replica's own: given explicitly
+    assert lms.replica_time(t, 0.0, lsb, lms.MID, lms.RC_START + 1, coarse_lsb=30e-12) == \
+        pytest.approx(t / 8 + 30e-12)
+
+
+def test_calibrate_reaches_through_the_coarse_step():
+    t, lsb = 1e-9, 1e-9 / 4096
+    tap = np.zeros(8)
+    # 80 ps long: past r's own 31 ps, inside the 93.75 ps r and rc reach below their start
+    r = lms.calibrate(tap, lsb, t, replica_offset=80e-12)
+    assert not r.trim_range and r.coarse == 0
+    # 110 ps: past the reach, the flag rises with r and rc at the bottom
+    r = lms.calibrate(tap, lsb, t, replica_offset=110e-12)
+    assert r.trim_range and r.coarse == 0 and r.replica == 0

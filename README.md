@@ -68,7 +68,7 @@ loop figures below come from that run. What is not met or not built yet is liste
 | PI steps the wrong way, over 256 codes | 0 (own row) | 0 at every corner and temperature end: met | pi, as above |
 | random jitter, 1 MHz to 2 GHz at 4 GHz (estimate) | at most 4 ps | 2.14, 2.69, 2.02 ps at tt, ss, ff: met | jitter (schematic sensitivities and `.noise`, estimate), tt ss ff |
 | calibration detector (replica 50 % point, per-edge flips) | own rows | not measured: the bench runs its netlist and stops at its pulse check, because the replica swallows the 125 ps output pulses (1 ck and 2 d edges for 6 clk_out edges) | cal, tt: pending |
-| logic bench: failed checks, cases, trim-range flag, unknown outputs after reset | 0, at least 8, at least 1, 0 | 0, 24, 1, 0 with two listed misses (`logic-lock-at-rail`): met, in `signoff sim ... logic` on this tree | logic (RTL around the model) |
+| logic bench: failed checks, cases, trim-range flag, unknown outputs after reset | 0, at least 8, at least 1, 0 | 0, 25, 1, 0 with two listed misses (`logic-lock-at-rail`): met, in `signoff sim ... logic` on this tree | logic (RTL around the model) |
 | forced false states flagged by the transistor detector, decoded by the RTL | 0 missed, at least 4 cases, 0 false alarms | 0 of 9 (tt), 8 (ss) and 8 (ff) missed, 0 of 4 alarms at each: met; 1,011 to 1,222 CPU-s a corner against 120, pending (`doc/attempts/falselock-cpu.md`) | falselock (schematic), `signoff sim` on commit 634f534 |
 | period error after trim, reference spur, power, flow | the specification's | not built yet | pending |
 

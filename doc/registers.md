@@ -26,12 +26,15 @@ cycle on edge `k`, which rotates 0 to 7. The BBPD flag passes a two-flop synchro
 so a decision reaches its code two logic cycles after it was made (latency 2 in
 `model/lms.py`). The step is 2, 1, 1/2 and 1/4 LSB for 64, 32, 32 and 80 rotations, and
 the frozen code is the mean of the last 16 rotations, rounded half to even. Then
-`cal_en` falls and the codes hold. A code, or the replica code `r`, that stays at 0 or
-255 for 16 rotations stops the calibration: `trim_range` rises and every code holds where
-it is.
+`cal_en` falls and the codes hold. The replica code `r` has a coarse step `rc` (0 to 3,
+2 at the start; a higher `rc` lengthens the replica as a higher `r` does, by 128 codes of
+`r`): when `r` reaches 0 or 255 and `rc` can move that way, `rc` steps once and `r` moves
+back by 128, so the replica's delay stays where it was. A code at 0 or 255, or `r` there
+with `rc` at the same end, for 16 rotations stops the calibration: `trim_range` rises and
+every code holds where it is.
 
 Every output to the analog blocks (`band`, `vc_sel`, `vc_en`, `arm`, `run`, `pfd_en`,
-`fl_en`, `cal_en`, `slip_clr`, `k`, `d0` to `d7`, `r`) comes straight from a flop, so
+`fl_en`, `cal_en`, `slip_clr`, `k`, `d0` to `d7`, `r`, `rc`) comes straight from a flop, so
 none can glitch when the codes freeze or the state changes.
 
 The logic takes a code from `fl_detect` only when two successive samples agree: 0100
@@ -53,7 +56,7 @@ fields read 0.
 
 | address | name | access | reset | fields |
 |---|---|---|---|---|
-| 0x0 | CTRL | read/write | 0x0003 | control |
+| 0x0 | CTRL | read/write | 0x0403 | control |
 | 0x1 | STATUS | read only | 0x0000 | state, flags and band |
 | 0x2 | COUNT | read only | 0x0000 | loss-of-lock and search counts |
 | 0x3 | REPLICA | read/write | 0x8080 | replica code and its override value |
@@ -66,9 +69,10 @@ fields read 0.
 | 0 | enable | 1 | 0 holds the logic idle: PFD off, line gated, `vctrl` preset to the fast quarter point |
 | 1 | cal_enable | 1 | calibrate after lock |
 | 2 | band_override | 0 | skip the first band search and start the lock attempt in band_manual |
-| 3 | code_override | 0 | drive the override values of CODE0 to CODE7 and REPLICA to the PIs, one clock after they are written; no calibration runs |
+| 3 | code_override | 0 | drive the override values of CODE0 to CODE7, REPLICA and rc_manual to the PIs and the replica, one clock after they are written; no calibration runs |
 | 7:4 | band_manual | 0 | band for band_override |
 | 8 | restart | 0 | write 1 to start again from the beginning; reads 0 |
+| 10:9 | rc_manual | 2 | the replica's coarse step driven while code_override is set |
 
 A write with restart set takes the other fields of the same write. With band_override
 the first attempt is judged only by `slip` and the false-lock code, because the search
@@ -82,9 +86,10 @@ locked.
 |---|---|---|
 | 2:0 | state | 0 idle, 1 band search, 2 preset, 3 lock attempt, 4 calibration, 5 locked |
 | 3 | locked | lock declared and held (calibration or locked state) |
-| 4 | trim_range | a code or the replica code reached 0 or 255 for 16 rotations in the last calibration |
+| 4 | trim_range | a code, or the replica code with its coarse step at the same end, stayed at 0 or 255 for 16 rotations in the last calibration |
 | 5 | cal_done | the codes are frozen |
 | 11:8 | band | band code on `band` |
+| 13:12 | rc | the replica's coarse step on `rc` |
 
 ### COUNT (0x2)
 
@@ -110,5 +115,6 @@ locked.
 | slip_clr | 1 |
 | k | 0 |
 | d0 to d7, r | 128 |
+| rc | 2 |
 | trim_range, locked | 0 |
 | reg_rdata | 0 |
