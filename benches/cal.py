@@ -25,7 +25,7 @@ Each run of (a) and (b) also starts with two power-up cycles whose decisions are
 The bbpd's windows are bench sources held open, so it decides on every clk_out edge: each
 reference cycle gives the eight decisions s_k = sign(S_k - T_rep), k = 0..7, read from
 q_e after each rising ck edge (even k) and from q_o after each falling one (odd k). (The
-logic's one-edge window is an open point of the design: see spice/bbpd.sp.) For each
+logic's one-edge window is an open point of the design: see spice/bbpd_win.sp.) For each
 decision the script also measures, from the same waveforms, the margin m = d edge - ck
 edge at the bbpd's pins, which places the transistor decisions between codes.
 
@@ -53,7 +53,7 @@ The tuning run loads the taps with one PI-input inverter each, not the PIs: the 
 then showed a line delay of 991.8 ps for T = 1000 ps (open point: refine vctrl).
 
 Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR (and SIGNOFF_CORNER, _VDD);
-parent files spice/delay_line.sp and spice/replica.sp are included from the project root
+parent files spice/delay_line.sp and spice/replica_clk.sp are included from the project root
 (the working directory at start). CAL_FREQS_GHZ (default "1.0") picks the reference
 frequencies; the printed figures are the worst over them. Kit cells used by the decks:
 INVx1_ASAP7_75t_R (loads standing for flop clock and logic inputs) and those of the
@@ -298,17 +298,17 @@ def chain_deck(T, band, vc, segs_r, segs_e, segs_o, name, tstop):
     t_first = 0.1e-9
     return power_up(f"""cal chain: {name}
 {common(T, band)}
-.include {ROOT}/spice/replica.sp
+.include {ROOT}/spice/replica_clk.sp
 Vvc vctrl 0 {vc:.5f}
 {pis}
 Xcomb p0 p1 p2 p3 p4 p5 p6 p7 clk_out vdd 0 combiner
 Vcal cal_en 0 {{vdd}}
-Xrep clk_out cal_en vbn vbp b0 b1 b2 b3 r0 r1 r2 r3 r4 r5 r6 r7 ck d vdd 0 replica
+Xrep clk_out cal_en vbn vbp b0 b1 b2 b3 r0 r1 r2 r3 r4 r5 r6 r7 ck d vdd 0 replica_clk
 * bbpd: windows open on every edge (bench sources); en rises from reset at 0.2 ns
 Vwe win_e 0 {{vdd}}
 Vwo win_o 0 {{vdd}}
 Ven bben 0 pwl(0 0 0.2n 0 0.215n {{vdd}})
-Xbb d ck win_e win_o bben q_e q_o vdd 0 bbpd
+Xbb d ck win_e win_o bben q_e q_o vdd 0 bbpd_win
 * q_e, q_o drive the logic's inputs: one kit input each
 Xql1 0 vdd q_e nq1 INVx1_ASAP7_75t_R
 Xql2 0 vdd q_o nq2 INVx1_ASAP7_75t_R

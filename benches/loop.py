@@ -27,7 +27,7 @@ KIT_CELLS = ["DFFASRHQNx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t
              "INVx2_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R",
              "BUFx2_ASAP7_75t_R", "BUFx12f_ASAP7_75t_R", "AND2x2_ASAP7_75t_R"]
 BEHAVIOURAL = ["refbuf", "dl_stage", "bias", "pfd", "cp", "pi", "combiner"]
-STUBBED = ["fl_detect", "refdiv", "bbpd", "replica", "tap_load", "pi_load"]
+STUBBED = ["fl_detect", "refdiv", "bbpd_win", "replica_clk", "tap_load", "pi_load"]
 
 # bias presets: vc_sel0, vc_sel1 and the ladder tap as a share of vdd
 POINTS = {"fast_rail": (0, 0, 5 / 7), "fast_quarter": (1, 0, 8.5 / 14),
@@ -340,8 +340,8 @@ class Setup:
         with open(os.path.join(self.dir, "cells.spice"), "w") as f:
             f.write("\n".join(parts))
         self.parents = [os.path.join(ROOT, "spice/delay_line.sp")]
-        if "replica" not in beh:
-            self.parents.append(os.path.join(ROOT, "spice/replica.sp"))
+        if "replica_clk" not in beh:
+            self.parents.append(os.path.join(ROOT, "spice/replica_clk.sp"))
         self.parents.append(os.path.join(ROOT, "spice/tomtapline.sp"))
         self.tmax = TMAX_BEHAVIOURAL if beh else TMAX
         self.sim_time = 0.0

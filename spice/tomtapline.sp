@@ -69,8 +69,8 @@ Xpd7 t7 vdd vss pi_load
 * rising edges from even taps, falling from odd taps, the output buffer and clock root
 Xcomb p0 p1 p2 p3 p4 p5 p6 p7 clk_out vdd vss combiner
 * calibration: replica of one stage (ck path) against the matched path (d), and the BBPD
-Xrep clk_out cal_en vbn vbp b0 b1 b2 b3 r0 r1 r2 r3 r4 r5 r6 r7 ck d vdd vss replica
-Xbbpd d ck win_e win_o bb_en q_e q_o vdd vss bbpd
+Xrep clk_out cal_en vbn vbp b0 b1 b2 b3 r0 r1 r2 r3 r4 r5 r6 r7 ck d vdd vss replica_clk
+Xbbpd d ck win_e win_o bb_en q_e q_o vdd vss bbpd_win
 * harmonic and stuck-lock detector: levels from rising tap edges, sampled one line stage
 * after t0, its delays line stages on the line's bias and band
 Xfl ref t2 t4 t6 t8 vbn vbp b0 b1 b2 b3 fl_en q0 q1 q2 q3 vdd vss fl_detect

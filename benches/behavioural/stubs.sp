@@ -9,14 +9,14 @@ R3 q3 vss 10k
 .subckt refdiv ref rst clk_div4 vdd vss
 R0 clk_div4 vss 10k
 .ends refdiv
-.subckt bbpd d ck win_e win_o en q_e q_o vdd vss
+.subckt bbpd_win d ck win_e win_o en q_e q_o vdd vss
 R0 q_e vss 10k
 R1 q_o vss 10k
-.ends bbpd
-.subckt replica in cal_en vbn vbp b0 b1 b2 b3 r0 r1 r2 r3 r4 r5 r6 r7 ck d vdd vss
+.ends bbpd_win
+.subckt replica_clk in cal_en vbn vbp b0 b1 b2 b3 r0 r1 r2 r3 r4 r5 r6 r7 ck d vdd vss
 R0 ck vss 10k
 R1 d vss 10k
-.ends replica
+.ends replica_clk
 * no load, as the behavioural pfd's fb input has none
 .subckt tap_load in vdd vss
 R0 in vss 1e12

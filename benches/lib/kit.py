@@ -109,7 +109,7 @@ def kit_cells(names):
     return text
 
 
-PARENTS = {"delay_line", "replica", "tomtapline"}
+PARENTS = {"delay_line", "replica", "replica_clk", "tomtapline"}
 
 
 def leaf_netlist(root, kit_names=()):

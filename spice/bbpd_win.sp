@@ -1,4 +1,6 @@
-* bbpd: bang-bang phase detector of the calibration, two sense-amplifier flops.
+* bbpd_win: the first-cut bang-bang phase detector of the calibration, two sense-amplifier flops with windows.
+* The top holds this block until the calibration path of the plan (edgesel, replica,
+* bbpd: one flop) is wired in; it is the block spice/bbpd.sp was before.
 *
 * Ports: d ck win_e win_o en q_e q_o vdd vss (spice/README.md, "Blocks and ports").
 *
@@ -61,7 +63,7 @@
 *
 * Sizes: ASAP7 rvt, l=21n unless said. Figures quoted are from bbpd_tb (schematic, tt).
 
-.subckt bbpd d ck win_e win_o en q_e q_o vdd vss
+.subckt bbpd_win d ck win_e win_o en q_e q_o vdd vss
 
 * --- input and clock conditioning (shared) -----------------------------------------
 * Matched stages: d and ck each split into an inverter branch and an always-on
@@ -198,4 +200,4 @@ Cw31 nre1 vss {0.15f*wire_scale*cap_scale}
 Cw32 nre2 vss {0.15f*wire_scale*cap_scale}
 Cw33 nro1 vss {0.15f*wire_scale*cap_scale}
 Cw34 nro2 vss {0.15f*wire_scale*cap_scale}
-.ends bbpd
+.ends bbpd_win

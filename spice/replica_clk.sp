@@ -1,5 +1,7 @@
-* replica: the calibration's one-stage reference delay (parent file; .include'd by
-* benches after $SIGNOFF_NETLIST, never a cell itself).
+* replica_clk: the first-cut replica of the calibration, taking clk_out itself (parent file;
+* .include'd by benches after $SIGNOFF_NETLIST, never a cell itself). The top holds this
+* block until the calibration path of the plan (edgesel, replica on ea and eb, bbpd) is
+* wired in; it is the block spice/replica.sp was before.
 *
 * Ports: in cal_en vbn vbp b0 b1 b2 b3 r0 r1 r2 r3 r4 r5 r6 r7 ck d vdd vss
 * (spice/README.md, "Blocks and ports"). in is clk_out; ck and d go to bbpd.
@@ -48,7 +50,7 @@
 * one inverter nfin=2/2) or one bbpd input (an inverter and a transmission gate of one
 * fin each).
 
-.subckt replica in cal_en vbn vbp b0 b1 b2 b3 r0 r1 r2 r3 r4 r5 r6 r7 ck d vdd vss
+.subckt replica_clk in cal_en vbn vbp b0 b1 b2 b3 r0 r1 r2 r3 r4 r5 r6 r7 ck d vdd vss
 
 * --- input gates: a = NAND2(in, cal_en), then an inverter into the buffer stage -------
 * in (clk_out) sees two NAND2 inputs of 2 fins: about 0.3 fF on top of its 20 fF.
@@ -131,4 +133,4 @@ Cwd   d    vss {0.15f*wire_scale*cap_scale}
 Cwcb  caleb vss {0.15f*wire_scale*cap_scale}
 Cwbn  vbn_r vss {0.15f*wire_scale*cap_scale}
 Cwbp  vbp_r vss {0.15f*wire_scale*cap_scale}
-.ends replica
+.ends replica_clk

@@ -1,8 +1,8 @@
-replica block deck: ck - d delay against the replica code, and the 4 GHz pulse test
+replica_clk block deck: ck - d delay against the replica code, and the 4 GHz pulse test
 * kit: INVx1_ASAP7_75t_R
 .include header.spice
 .include cells.spice
-.include $ROOT/spice/replica.sp
+.include $ROOT/spice/replica_clk.sp
 .include $ROOT/spice/delay_line.sp
 * Line bias at the 1 GHz lock point of the cal bench's tuning run (band 4, vctrl 0.285 V,
 * schematic tt): the line delay t0 -> t8 is then about 1.0 ns, a stage T/8.
@@ -35,10 +35,10 @@ Vr4 r4 0 pwl(0 0 8.600n 0 8.615n {vdd})
 Vr5 r5 0 pwl(0 0 8.600n 0 8.615n {vdd})
 Vr6 r6 0 pwl(0 0 2.600n 0 2.615n {vdd} 4.600n {vdd} 4.615n 0 6.600n 0 6.615n {vdd})
 Vr7 r7 0 pwl(0 0 4.600n 0 4.615n {vdd})
-Xrep in cal_en vbn vbp b0 b1 b2 b3 r0 r1 r2 r3 r4 r5 r6 r7 ck d vdd 0 replica
+Xrep in cal_en vbn vbp b0 b1 b2 b3 r0 r1 r2 r3 r4 r5 r6 r7 ck d vdd 0 replica_clk
 * next stage: the bbpd (windows open, enabled)
 Vwin win 0 {vdd}
-Xbb d ck win win win q_e q_o vdd 0 bbpd
+Xbb d ck win win win q_e q_o vdd 0 bbpd_win
 Xq1 0 vdd q_e nq1 INVx1_ASAP7_75t_R
 Xq2 0 vdd q_o nq2 INVx1_ASAP7_75t_R
 .options method=trap rshunt=1e9 gminsteps=-1

@@ -1,4 +1,4 @@
-bbpd block deck: vernier sweep of the d edge across the ck edge, even and odd flops
+bbpd_win block deck: vernier sweep of the d edge across the ck edge, even and odd flops
 * kit: INVx1_ASAP7_75t_R
 .include header.spice
 .include cells.spice
@@ -15,7 +15,7 @@ Rd  dg d 200
 Vwe win_e 0 {vdd}
 Vwo win_o 0 {vdd}
 Ven en 0 dc 0 pwl(0 0 0.3n 0 0.315n {vdd} 60.2n {vdd} 60.215n 0)
-X1 d ck win_e win_o en q_e q_o vdd 0 bbpd
+X1 d ck win_e win_o en q_e q_o vdd 0 bbpd_win
 * load: one logic gate input on each output (a kit inverter)
 Xle 0 vdd q_e qne INVx1_ASAP7_75t_R
 Xlo 0 vdd q_o qno INVx1_ASAP7_75t_R

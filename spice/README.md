@@ -2,7 +2,7 @@
 
 One block a file, `spice/NAME.sp`, holding one hand-written `.subckt NAME`. Leaf blocks are
 the sign-off cells (listed as cells in `signoff/tomtapline.toml`); the parents
-`delay_line`, `replica` and `tomtapline` are files that benches `.include` after
+`delay_line`, `replica`, `replica_clk` and `tomtapline` are files that benches `.include` after
 `$SIGNOFF_NETLIST`, never cells themselves.
 
 ## Conventions every block keeps
@@ -72,8 +72,8 @@ the sign-off cells (listed as cells in `signoff/tomtapline.toml`); the parents
 | tap_load | in | the pfd's fb input load (its squarers' first inverters), on t1..t7 in the parent, so every tap carries what t8 carries |
 | pi_load | in | a PI's input inverter: on t8 in PI0's place, and on t0 and the odd taps as a copy of `fl_detect`'s tap input |
 | combiner | p0 p1 p2 p3 p4 p5 p6 p7 clk_out | `OR_m (p2m AND NOT p2m+1)`, output buffer and the clock root with its wire |
-| replica (parent) | in cal_en vbn vbp b0 b1 b2 b3 r0 r1 r2 r3 r4 r5 r6 r7 ck d | ck path: buffer, replica stage, pi(r), gate; d path: matched buffer, pi at mid code, same gate |
-| bbpd | d ck win_e win_o en q_e q_o | two flops: ck rising samples d (even), ck falling samples d inverted (odd) |
+| replica_clk (parent) | in cal_en vbn vbp b0 b1 b2 b3 r0 r1 r2 r3 r4 r5 r6 r7 ck d | the first-cut replica, on clk_out, that the top holds until the plan's calibration path is wired in: ck path: buffer, replica stage, pi(r), gate; d path: matched buffer, pi at mid code, same gate |
+| bbpd_win | d ck win_e win_o en q_e q_o | the first-cut BBPD that the top holds until the plan's calibration path is wired in: two flops, ck rising samples d (even), ck falling samples d inverted (odd) |
 | fl_detect | ref t2 t4 t6 t8 vbn vbp b0 b1 b2 b3 en q0 q1 q2 q3 | four levels set and reset by rising tap edges, sampled by kit flops on `ref` delayed by two line stages; the extension's four stages and the sampling clock's two are line stages on the line's bias and band, so every threshold is a fraction of T: true lock 0100, line short 0000 or 1000, any other code line long |
 | refdiv | ref rst clk_div4 | kit flip-flops, `ref` / 4 for the logic |
 | tomtapline (parent) | see the file | the whole IP |
