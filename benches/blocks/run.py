@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
 """Run a hand-written block deck, benches/blocks/NAME_tb.sp, at one corner.
 
-    python3 benches/blocks/run.py NAME [CORNER]
+    python3 benches/blocks/run.py NAME [CORNER [KEY=VALUE ...]]
+
+KEY=VALUE pairs (temp, vdd, res_scale, cap_scale, wire_scale) move the corner to a
+crossing of the specification's ranges, for example `ss temp=-40`; the run folder's name
+then carries them.
 
 The deck includes `header.spice` (models, temperature, vdd and the scale parameters) and
 `cells.spice` (every leaf block in spice/ and the kit cells named in the deck's
@@ -21,12 +25,22 @@ from lib import kit  # noqa: E402
 def main():
     name = sys.argv[1]
     corner = sys.argv[2] if len(sys.argv) > 2 else "tt"
+    over = {}
+    for arg in sys.argv[3:]:
+        key, eq, value = arg.partition("=")
+        if not eq or key not in ("temp", "vdd", "res_scale", "cap_scale", "wire_scale"):
+            sys.exit(f"run.py: {arg!r} is not KEY=VALUE with a corner key")
+        try:
+            over[key] = float(value)
+        except ValueError:
+            sys.exit(f"run.py: {arg!r}: {value!r} is not a number")
+    tag = corner + "".join(f"-{k}{v:g}" for k, v in sorted(over.items()))
     deck = os.path.join(ROOT, "benches/blocks", f"{name}_tb.sp")
     text = open(deck).read()
-    run = os.path.join(ROOT, "build/blocks", name, corner)
+    run = os.path.join(ROOT, "build/blocks", name, tag)
     os.makedirs(run, exist_ok=True)
     with open(os.path.join(run, "header.spice"), "w") as f:
-        f.write(kit.header(corner))
+        f.write(kit.header(corner, **over))
     m = re.search(r"(?m)^\*[ \t]*kit:[ \t]*(.*)$", text)
     names = m.group(1).split() if m else []
     with open(os.path.join(run, "cells.spice"), "w") as f:
