@@ -455,7 +455,10 @@ Review of the corners, the model and the logic
        planted 31 slips in copies of ``rtl/`` (the six above and 25 more): 30 were caught;
        a rail after 4 slip reads instead of 16 was not, because no start in the model
        slips for more than about two reads. The code counts only when two samples agree
-       (``rtl/fl_decode.sv``), and codes, band and presets leave from flops.
+       (``rtl/fl_decode.sv``), and codes, band and presets leave from flops. On commit
+       e9225b2 (the replica's coarse step in) the bench ran 25 cases with the same two
+       listed misses, and ``make slips`` planted 32 slips and caught 31, slip 15 again
+       the miss.
    * - G8
      - The model's beta was 15 to 32 % low at every corner; ``model_err_pct`` cannot see
        it.

@@ -75,8 +75,8 @@ loop figures below come from that run. What is not met or not built yet is liste
 Outside CI: the start-up sweep over 0.70-1.20 GHz in 10 MHz steps, each start's first
 lock attempt in its own band from either rail, found no false lock in 1,632 starts a
 corner at tt, ss and ff (`make r3-sweep` on commit 737808b, model on measured blocks;
-`doc/r3-sweep.md`); 31 slips planted one at a time in copies of the logic were run
-through bench logic and 30 caught (`make slips`, `doc/logic-slips.md`); bandwidth and lock error at both quarter points are in `doc/r7.md` (`make r7`,
+`doc/r3-sweep.md`); 32 slips planted one at a time in copies of the logic were run
+through bench logic and 31 caught (`make slips`, `doc/logic-slips.md`); bandwidth and lock error at both quarter points are in `doc/r7.md` (`make r7`,
 schematic, before the PI's carry rework and t0's line stage); each block's shortest bench
 at the crossings of the specification's ranges is in `doc/crossings.md` (`make
 crossings`, schematic, which names the benches and blocks not run there). How the model's

@@ -14,13 +14,16 @@ rest are slips of this logic's own kind.
 
 ## Run
 
-`make slips` on the working tree of commit 6fa34fe (RTL around the model, tt block
-figures of the logic bench), 31 slips one after another: 1,198 CPU-s in all, 19.4
-minutes. Each bench run took 24.6 to 52.4 CPU-s by its own count, inside the bench's one
-CPU-minute; the bench without a slip took 31.3 (`signoff sim signoff/tomtapline.toml
-logic` on the same tree).
+`make slips` on the working tree of commit e9225b2 (RTL around the model, tt block
+figures of the logic bench; the replica's coarse step is in), 32 slips one after
+another: 1,012 CPU-s in all, on a machine shared with simulations of other work. Each
+bench run took 21.6 to 40.9 CPU-s by its own count, inside the bench's one CPU-minute;
+the bench without a slip took 30.9 (`signoff sim signoff/tomtapline.toml logic` on the
+same tree). Slips 27 and 29 were written again on that tree's `rtl/lms.sv` (the same
+slips; their lines had moved), and slip 32 is new with the coarse step.
 
-**30 of 31 caught.** Not caught: slip 15 (a rail after 4 reads).
+**31 of 32 caught.** Not caught: slip 15 (a rail after 4 reads). The run on commit
+6fa34fe before it, with slips 1 to 31, caught the same 30.
 
 | # | slip | caught by |
 |---|---|---|
@@ -52,9 +55,10 @@ logic` on the same tree).
 | 26 | k rotates 0 to 6 | 8 calibration cases |
 | 27 | no flag for a code or r at a rail | `trim_beyond_range`, `replica_beyond_range` |
 | 28 | BBPD flag through one synchroniser flop, the LMS waiting two cycles | 6 calibration cases, and `inputs_synchronised` |
-| 29 | codes through a mux of next-state values, not from flops | `outputs_from_flops`: 64 output bits not from a flop |
+| 29 | codes through a mux of next-state values, not from flops | `outputs_from_flops` |
 | 30 | early, slip and the detector code through one synchroniser flop | `inputs_synchronised`: each reaches logic after one flop |
 | 31 | reset released straight from rst_n | `reset_synchronised`: 670 flop bits reset from rst_n |
+| 32 | r at a rail never moves the replica's coarse step | `replica_beyond_range`: no flag in 1,800 cycles, r 0 with rc still 2; `replica_inside_range`: r 0 rc 2, 5.327 ps of period error after trim |
 
 ## Not caught, and why
 
