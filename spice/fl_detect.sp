@@ -50,21 +50,17 @@
 *   no edges (gate held): 0000 at both references, every corner
 * The circuit before commit 084d12f (extension latch set from t8's pulse, ck1 and ck2 bare)
 * read 0100 at ss for D/T 0.820: e2 rose 51 ps after t8 plus two stages and ck2 25-36 ps
-* ahead of t1 (doc/notes/fl-extension-late.md). Its block deck figures follow.
-* Block deck benches/blocks/fl_detect_tb.sp at tt (ideal taps on the detector's own stage
-* delay, 105 ps on band 3 at 0.35 V, 297 ps on band 15 at 0.30 V): D/T 0.9 .. 1.006 read
-* 0100, 1.13 reads 0010 (the law's boundary 1.143), 0.8 1000, 0.3 and 0.5 0000, 1.3 0010,
-* 1.5 1010, 1.7 1001, 2.0 0101, 3.0 0101 (the law's 1110, still line long: the deck's taps
-* sit on the first edge's stage delay while these stages run at 207-230 ps at 1.26 GHz, and
-* the extension's latch, low 98 ps, stuck high), taps held low 0000, en low 0000; taps held
-* high found no operating point (now raised under en: 0000, run below); run.py also exits 1
-* on 'gmin stepping failed' at the harmonic bias, where source stepping finds the point;
-* 76.5 uW in true lock at 1.19 GHz (budget 0.2 mW).
-* The deck's circuit at tt, scratch runs, D/T 1.7 at 1.18 GHz (band 10 at 0.362 V, taps on
-* the running stage delay 180 ps): 1001, but L2 reset 1 ps before the sampling edge (e2's
-* pulse 61 ps late against a tap at index 11). Set from tb8 instead of p8 the extension's
-* latch stays high while t8 is (tt, this deck with taps high raised under en: D/T 0.8
-* 0100, 0.3 and 0.5 0100 on the second sample, 1.3 and 1.5 0110, taps high 0000): not used.
+* ahead of t1 (doc/notes/fl-extension-late.md).
+* Block deck benches/blocks/fl_detect_tb.sp at tt on commit c21a95c (`python3
+* benches/blocks/run.py fl_detect tt`; ideal taps on the detector's own stage delay, 125.6
+* ps on band 3 at 0.35 V, 327.7 ps on band 15 at 0.30 V): D/T 0.9, 0.994, 1.0, 1.006 and
+* 1.13 read 0100 (the law's boundary 1.143), 0.8 1000, 0.3 and 0.5 0000, 1.3 0010, 1.5
+* 1010, 1.7 1001, 2.0 0101, 3.0 0101 (the law's 1110, still line long: the deck's taps sit
+* on the first edge's stage delay, not the running one), taps held low or high 0000, en
+* low 0000, both reads of each case alike; 73.6 uW in true lock (budget 0.2 mW). run.py
+* exits 1 on the 'gmin stepping failed' warnings of the harmonic bias's operating point,
+* where source stepping finds the point. Before commit 084d12f the same deck read 0010 at
+* 1.13 and 76.5 uW.
 
 .subckt fl_detect ref t2 t4 t6 t8 vbn vbp b0 b1 b2 b3 en q0 q1 q2 q3 vdd vss
 
