@@ -1,6 +1,9 @@
 * bbpd_win: the first-cut bang-bang phase detector of the calibration, two sense-amplifier flops with windows.
 * The top holds this block until the calibration path of the plan (edgesel, replica,
 * bbpd: one flop) is wired in; it is the block spice/bbpd.sp was before.
+* A run of its block deck at tt on 2026-12-21 (benches/blocks/bbpd_win_tb.sp, then named
+* bbpd_tb.sp, schematic) gave +9.9 ps for the even flop's offset, where the figures below
+* say +4.0 ps; not looked into, since this block is being replaced (pending bbpd-win-offset).
 *
 * Ports: d ck win_e win_o en q_e q_o vdd vss (spice/README.md, "Blocks and ports").
 *
