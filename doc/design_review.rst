@@ -365,8 +365,12 @@ Review of the corners, the model and the logic
      - high
      - One polarity: q = 1 when S_k is longer than T_rep.
      - Bench ``cal`` row ``cal_flips``; the logic bench's detector model.
-     - Open: the detector that makes the decision comes with the calibration path
-       (pending ``window-select``, ``cal_*``).
+     - Open until bench ``cal`` runs it. ``spice/bbpd.sp`` is now the plan's single flop
+       with that polarity (q = 1 when d has not risen at ck's rise), and its block deck
+       (``python3 benches/blocks/run.py bbpd C``, schematic) puts the flip at d - ck =
+       +12.6 / +16.6 / +8.6 ps at tt / ss / ff, common to every k; the logic bench's
+       detector model reads q = 1 as long (``tb/closed_loop.py``). It is not yet wired into
+       the top (pending ``window-select``, ``cal_*``).
    * - G2
      - The replica's trim cannot cover the replica's own mismatch, and a railed r raises
        no flag.
