@@ -118,6 +118,19 @@ def kept_rows(path, benches):
     return rows
 
 
+BLOCK_HEADING = "## Block decks at the crossings"
+
+
+def block_section(path):
+    """The lines of an earlier record from the block decks' heading on, or none."""
+    if not os.path.exists(path):
+        return []
+    text = open(path).read().splitlines()
+    if BLOCK_HEADING not in text:
+        return []
+    return text[text.index(BLOCK_HEADING):]
+
+
 def main():
     args = sys.argv[1:]
     jobs = 1
@@ -160,6 +173,10 @@ def main():
              "| bench | blocks | crossing | row | verdict | figure | run on |",
              "|---|---|---|---|---|---|---|"] + rows
     lines += ["", f"Rows not met: {total}."]
+    # the block decks' section is written by hand from their own runs: kept as it stands
+    kept = block_section(path)
+    if kept:
+        lines += [""] + kept
     os.makedirs("doc", exist_ok=True)
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")

@@ -40,3 +40,14 @@ def test_not_run_sentence():
         "the blocks that only they hold: tap_load and the whole-loop deck (tomtapline).")
     assert crossings.not_run_sentence(["logic"], []) == \
         "Bench logic of the sign-off has not been run at the crossings."
+
+
+def test_block_section_is_kept_from_its_heading(tmp_path):
+    path = tmp_path / "crossings.md"
+    path.write_text("# Corner crossings\n\n| a |\n\nRows not met: 0.\n\n"
+                    f"{crossings.BLOCK_HEADING}\n\nhand lines\n| bbpd | x |\n")
+    assert crossings.block_section(str(path)) == [crossings.BLOCK_HEADING, "", "hand lines",
+                                                  "| bbpd | x |"]
+    path.write_text("# Corner crossings\n\nRows not met: 0.\n")
+    assert crossings.block_section(str(path)) == []
+    assert crossings.block_section(str(tmp_path / "none.md")) == []

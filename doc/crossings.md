@@ -78,3 +78,22 @@ Each block's shortest bench, run once by `make crossings` (`python3 benches/cros
 | jitter | combiner and its clock root (with dl_stage, pi) | fast process, passives +20 % | random_jitter | met | 2.1039 ps (at most 4) at ff cap_scale=1.2 res_scale=1.2 | a0969c4 with benches/jitter.py changed |
 
 Rows not met: 8.
+
+## Block decks at the crossings
+
+The blocks of the calibration path that no bench of the sign-off holds yet, each through
+its own block deck (`python3 benches/blocks/run.py NAME CORNER KEY=VALUE ...`, schematic,
+2026-12-21) at the same four crossings. `make crossings` keeps this section as it stands.
+
+| block | crossing | figure | run on |
+|---|---|---|---|
+| bbpd | slow process, -40 C | flip point d - ck +15.56 ps, ck to q (fall) 162.6 ps | e406074 |
+| bbpd | fast process, 125 C, 0.665 V | flip point +11.58 ps, ck to q (fall) 111.5 ps | e406074 |
+| bbpd | slow process, passives -20 % | flip point +16.56 ps, ck to q (fall) 198.9 ps | e406074 |
+| bbpd | fast process, passives +20 % | flip point +9.60 ps, ck to q (fall) 90.3 ps | e406074 |
+
+At the corners the same deck gives +12.6 (tt), +16.6 (ss) and +8.6 ps (ff): the flip
+stays positive and inside 8.6 to 16.6 ps, a common offset that the replica code takes up.
+The decks of edgesel, oneshot and the reworked replica have not been run at the
+crossings: edgesel's deck costs at least 22 CPU-minutes a corner, and the other two are
+not in the tree yet.
