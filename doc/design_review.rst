@@ -137,15 +137,26 @@ Second review of the plan
      - high
      - A tap-timed edge selector with a static k.
      - Bench ``cal`` (isi_ps, flips).
-     - Not built yet (pending ``window-select``).
+     - Open. ``spice/edgesel.sp`` is built: two kit flops on clk_out's rising and
+       falling edges, windows timed by the taps, k static; its block deck
+       (``python3 benches/blocks/run.py edgesel C``, schematic) holds the delay spread
+       within a parity under 0.01 ps and follows a +-4 ps move of edge k+1 within
+       0.08 ps at tt and ff, but within 0.50 ps at ss, 1.2 GHz, and its pulse width
+       changes with k by up to 2.3 ps (pending ``window-select``). Not yet in the top
+       (pending ``top-wiring``); bench ``cal`` not run on it.
    * - 2
      - The gated single-edge search stops its own clock.
      - high
      - ``refbuf`` gives a free-running ``ref`` and a gated ``rline``; a one-shot releases
        one edge.
      - Block deck ``refbuf_tb`` (tt, ss, ff).
-     - Fixed in part: ``ref`` runs while ``gate`` holds the line. The one-shot is not
-       built yet (pending ``start-oneshot``); the model has it (``model/edges.py``).
+     - Fixed in the block: ``ref`` runs while ``gate`` holds the line, and
+       ``spice/oneshot.sp`` releases exactly one edge a probe and latches ``early`` on a
+       sampling clock delayed as t0 is; its block deck (``python3 benches/blocks/run.py
+       oneshot C``, schematic) reads every case right at tt, ss and ff (D/T 0.9 to 2.3 at
+       0.7 and 1.2 GHz, a second probe, arm held long, run high) and flips at D - T =
+       +1.0, +1.7 and +1.2 ps at 1.2 GHz. Not yet in the top (pending ``top-wiring``);
+       the model has it (``model/edges.py``).
    * - 3
      - Enabling the PFD on an empty line pairs the wrong edges.
      - high
@@ -250,7 +261,9 @@ Review of the first loop
      - high
      - ``edgesel``, tap-timed, fixed pulse width and gap.
      - Bench ``cal`` at every corner (``isi_ps``).
-     - Not built yet (pending ``window-select``).
+     - Open: ``edgesel`` is built, its width still changes with k by up to 2.3 ps in its
+       block deck, and bench ``cal`` has not run on it (pending ``window-select``,
+       ``top-wiring``).
    * - F10
      - The lock run aborts at ff.
      - high

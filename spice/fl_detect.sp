@@ -57,10 +57,10 @@
 * 1.13 read 0100 (the law's boundary 1.143), 0.8 1000, 0.3 and 0.5 0000, 1.3 0010, 1.5
 * 1010, 1.7 1001, 2.0 0101, 3.0 0101 (the law's 1110, still line long: the deck's taps sit
 * on the first edge's stage delay, not the running one), taps held low or high 0000, en
-* low 0000, both reads of each case alike; 73.6 uW in true lock (budget 0.2 mW). run.py
-* exits 1 on the 'gmin stepping failed' warnings of the harmonic bias's operating point,
-* where source stepping finds the point. Before commit 084d12f the same deck read 0010 at
-* 1.13 and 76.5 uW.
+* low 0000, both reads of each case alike; 73.6 uW in true lock (budget 0.2 mW). The
+* harmonic bias's operating point warns 'gmin stepping failed' before source stepping finds
+* it; run.py exited 1 on those warnings in that run, and since takes them as the warnings
+* they are. Before commit 084d12f the same deck read 0010 at 1.13 and 76.5 uW.
 
 .subckt fl_detect ref t2 t4 t6 t8 vbn vbp b0 b1 b2 b3 en q0 q1 q2 q3 vdd vss
 

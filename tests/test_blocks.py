@@ -24,7 +24,7 @@ def readme_ports():
 
 PORTS = readme_ports()
 LEAVES = ["refbuf", "dl_stage", "bias", "pfd", "cp", "pi", "combiner", "bbpd_win", "fl_detect",
-          "refdiv", "bbpd", "edgesel"]
+          "refdiv", "bbpd", "edgesel", "oneshot"]
 PARENTS = ["delay_line", "replica_clk", "tomtapline"]
 
 
@@ -88,6 +88,6 @@ def test_outputs_carry_wire_load(name):
             loaded.update([m.group(1), m.group(2)])
     outputs = {"refbuf": ["ref", "rline"], "dl_stage": ["out"], "bias": ["vbn", "vbp"],
                "pfd": ["up", "upb", "dn", "dnb", "slip"], "cp": ["vctrl"], "pi": ["out"],
-               "combiner": ["clk_out"], "bbpd_win": ["q_e", "q_o"], "bbpd": ["q"], "edgesel": ["ea", "eb"],
+               "combiner": ["clk_out"], "bbpd_win": ["q_e", "q_o"], "bbpd": ["q"], "edgesel": ["ea", "eb"], "oneshot": ["gate", "early"],
                "fl_detect": ["q0", "q1", "q2", "q3"], "refdiv": ["clk_div4"]}[name]
     assert set(outputs) <= loaded, sorted(set(outputs) - loaded)

@@ -52,7 +52,10 @@ def main():
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
     log = p.stdout + p.stderr
     open(os.path.join(run, "run.log"), "w").write(log)
-    bad = [l for l in log.splitlines() if re.search(r"(?i)\berror\b|failed|aborted|singular", l)]
+    # "gmin stepping failed" is a warning: ngspice goes on to source stepping, and if that
+    # fails too it says so in a line that this test still catches
+    bad = [l for l in log.splitlines() if re.search(r"(?i)\berror\b|failed|aborted|singular", l)
+           and not re.match(r"(?i)^\s*warning: (dynamic |true )?gmin stepping failed\s*$", l)]
     for line in log.splitlines():
         if re.match(r"^\s*\w+\s*=\s*[-+0-9.eE]+", line):
             print(line.strip())

@@ -74,6 +74,7 @@ the sign-off cells (listed as cells in `signoff/tomtapline.toml`); the parents
 | combiner | p0 p1 p2 p3 p4 p5 p6 p7 clk_out | `OR_m (p2m AND NOT p2m+1)`, output buffer and the clock root with its wire |
 | replica_clk (parent) | in cal_en vbn vbp b0 b1 b2 b3 r0 r1 r2 r3 r4 r5 r6 r7 ck d | the first-cut replica, on clk_out, that the top holds until the plan's calibration path is wired in: ck path: buffer, replica stage, pi(r), gate; d path: matched buffer, pi at mid code, same gate |
 | edgesel | clk_out t0 t1 t2 t3 t4 t5 t6 t7 k0 k1 k2 cal_en ea eb | passes clk_out edge k to ea and edge k+1 to eb as rising edges of pulses about 3T/8 wide, once per reference period, through two kit flops (one on rising, one on falling clk_out edges) whose windows the taps time; not yet wired into the top |
+| oneshot | ref arm run t8 vbn vbp b0 b1 b2 b3 gate early | band-search probe: on arm, gate passes exactly one rising reference edge into the empty line; early latches whether t8 rose before the next reference edge delayed as t0 is (one dl_stage on the line's bias), so it flips at D = T; run high passes every edge. The plan lists ref arm t8 gate early: run is the logic's release, vbn..b3 the line-like sampling clock; not yet wired into the top |
 | bbpd | d ck en q | the plan's calibration detector, one sense-amplifier flop: ck rising samples d, q = 1 (long, S_k > T_rep) when d has not yet risen; not yet wired into the top |
 | bbpd_win | d ck win_e win_o en q_e q_o | the first-cut BBPD that the top holds until the plan's calibration path is wired in: two flops, ck rising samples d (even), ck falling samples d inverted (odd) |
 | fl_detect | ref t2 t4 t6 t8 vbn vbp b0 b1 b2 b3 en q0 q1 q2 q3 | four levels set and reset by rising tap edges, sampled by kit flops on `ref` delayed by two line stages; the extension's four stages and the sampling clock's two are line stages on the line's bias and band, so every threshold is a fraction of T: true lock 0100, line short 0000 or 1000, any other code line long |
