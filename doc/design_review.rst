@@ -398,8 +398,13 @@ Review of the corners, the model and the logic
        the model): ``replica_beyond_range`` (replica 110 ps long at 1 GHz, past the
        93.75 ps that r and rc reach below their start) raises it with r and rc at 0;
        ``replica_inside_range`` (85 ps) does not, and trims to 0.288 ps with rc at 0. The
-       replica's coarse step on transistors, its mismatch run and bench ``cal`` are not
-       built yet (pending ``cal_*``, ``bench-trim``).
+       reworked replica on ea and eb (``spice/replica.sp``, a switched-load coarse step;
+       block deck ``python3 benches/blocks/run.py replica C``, schematic) reaches 53.5 to
+       69.1 ps above its start and 71.3 to 106.9 ps below it at 1 GHz, while its ten-seed
+       mismatch run at tt gives sigma_rep 22.7 ps and T_rep 23.2 ps short on average
+       (``doc/replica-mismatch.md``): the 114 ps it must reach above the start is out of
+       range, so G2 is not met (pending ``replica-reach``: a third rc bit proposed). Not
+       yet in the top; bench ``cal`` not run on it (pending ``cal_*``, ``top-wiring``).
    * - G3
      - No fixed delay in ``fl_detect`` keeps the T/8 margin at every corner.
      - high

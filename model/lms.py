@@ -14,7 +14,7 @@ TOP = 255
 AVERAGE = 16                  # rotations in the frozen mean
 # the replica's coarse step rc (two bits): a higher rc lengthens T_rep as a higher r does,
 # by COARSE codes of r; r at a rail moves rc one step toward it and r back by COARSE
-RC_START = 2                  # T_rep is most often long (a systematic offset): two steps down
+RC_START = 2                  # one step up, two down (doc/replica-mismatch.md: too few up)
 RC_TOP = 3
 COARSE = 128
 

@@ -14,7 +14,7 @@ module lms #(
   parameter int Rot2       = 32,   //              1/2 LSB
   parameter int Rot3       = 64,   //              1/4 LSB, then Average more
   parameter int RcW        = 2,    // the replica's coarse step rc
-  parameter int RcStart    = 2,    // T_rep is most often long (a systematic offset): two steps down
+  parameter int RcStart    = 2,    // one step up, two down (doc/replica-mismatch.md: too few up)
   parameter int CoarseLsb  = 128   // codes of r in one coarse step
 ) (
   input  logic                       clk_i,

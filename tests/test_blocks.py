@@ -25,7 +25,7 @@ def readme_ports():
 PORTS = readme_ports()
 LEAVES = ["refbuf", "dl_stage", "bias", "pfd", "cp", "pi", "combiner", "bbpd_win", "fl_detect",
           "refdiv", "bbpd", "edgesel", "oneshot"]
-PARENTS = ["delay_line", "replica_clk", "tomtapline"]
+PARENTS = ["delay_line", "replica_clk", "replica", "tomtapline"]
 
 
 def logical_lines(path):
@@ -43,10 +43,10 @@ def subckts(path):
 
 
 def test_the_table_names_every_block():
-    assert set(LEAVES + PARENTS[:2]) <= set(PORTS)
+    assert set(LEAVES + PARENTS[:3]) <= set(PORTS)
 
 
-@pytest.mark.parametrize("name", LEAVES + PARENTS[:2])
+@pytest.mark.parametrize("name", LEAVES + PARENTS[:3])
 def test_ports_as_stated(name):
     path = os.path.join(SPICE, name + ".sp")
     assert os.path.exists(path), f"spice/{name}.sp is missing"
@@ -60,7 +60,7 @@ def test_no_ideal_element(name):
     assert not bad, bad
 
 
-@pytest.mark.parametrize("name", LEAVES + PARENTS[:2])
+@pytest.mark.parametrize("name", LEAVES + PARENTS[:3])
 def test_every_device_has_its_reason(name):
     lines = logical_lines(os.path.join(SPICE, name + ".sp"))
     missing = []

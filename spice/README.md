@@ -72,6 +72,7 @@ the sign-off cells (listed as cells in `signoff/tomtapline.toml`); the parents
 | tap_load | in | the pfd's fb input load (its squarers' first inverters), on t1..t7 in the parent, so every tap carries what t8 carries |
 | pi_load | in | a PI's input inverter: on t8 in PI0's place, and on t0 and the odd taps as a copy of `fl_detect`'s tap input |
 | combiner | p0 p1 p2 p3 p4 p5 p6 p7 clk_out | `OR_m (p2m AND NOT p2m+1)`, output buffer and the clock root with its wire |
+| replica (parent) | ea eb cal_en vbn vbp b0 b1 b2 b3 r0 r1 r2 r3 r4 r5 r6 r7 rc0 rc1 ck d | the plan's replica on edgesel's pulses: ck path ea, stretcher gate, buffer stage, replica stage with its coarse bank (rc), pi(r), gate; d path eb, the same gate, matched buffer with the bank's dummy at rc = 2, pi at mid code, the same gate; not yet wired into the top |
 | replica_clk (parent) | in cal_en vbn vbp b0 b1 b2 b3 r0 r1 r2 r3 r4 r5 r6 r7 ck d | the first-cut replica, on clk_out, that the top holds until the plan's calibration path is wired in: ck path: buffer, replica stage, pi(r), gate; d path: matched buffer, pi at mid code, same gate |
 | edgesel | clk_out t0 t1 t2 t3 t4 t5 t6 t7 k0 k1 k2 cal_en ea eb | passes clk_out edge k to ea and edge k+1 to eb as rising edges of pulses about 3T/8 wide, once per reference period, through two kit flops (one on rising, one on falling clk_out edges) whose windows the taps time; not yet wired into the top |
 | oneshot | ref arm run t8 vbn vbp b0 b1 b2 b3 gate early | band-search probe: on arm, gate passes exactly one rising reference edge into the empty line; early latches whether t8 rose before the next reference edge delayed as t0 is (one dl_stage on the line's bias), so it flips at D = T; run high passes every edge. The plan lists ref arm t8 gate early: run is the logic's release, vbn..b3 the line-like sampling clock; not yet wired into the top |
