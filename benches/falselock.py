@@ -130,11 +130,24 @@ def logic_level(v, vdd):
     raise BenchError(f"output level {v:.3f} V is neither 0 nor 1")
 
 
+def vvp_arg(path):
+    """The compiled decoder as d_cosim's argument: its file name alone, since the deck
+    runs in the vvp's folder, because ngspice lowers the case of the netlist and with it
+    of a path (a run folder /tmp/ci.XT9x/... became /tmp/ci.xt9x/..., and Icarus loaded
+    nothing: doc/notes/falselock-cosim-path-case.md)."""
+    name = os.path.basename(path)
+    if name != name.lower() or not re.fullmatch(r"[\w.-]+", name):
+        raise BenchError(f"decoder file {name!r}: ngspice would change it")
+    return name
+
+
 def check_log(log, name):
-    """ngspice can exit 0 after an abort: read the log."""
+    """ngspice can exit 0 after an abort: read the log. A decoder that d_cosim found with
+    no ports (its file not loaded) is an error too."""
     bad = [l for l in log.splitlines()
            if re.search(r"(?i)^\s*error|aborted|timestep too small|simulation\(s\) aborted"
-                        r"|failed!|no such vector|cannot open|singular matrix", l)]
+                        r"|failed!|no such vector|cannot open|singular matrix"
+                        r"|mismatched xspice/co-simulator", l)]
     if bad:
         raise BenchError(f"{name}: {bad[0].strip()}")
 
@@ -548,7 +561,7 @@ def case_deck(bench, case):
              "aadc [rst clk q3 q2 q1 q0] [drst dclk dq3 dq2 dq1 dq0] adcb",
              ".model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
              "adec [drst dclk dq3 dq2 dq1 dq0] [o7 o6 o5 o4 o3 o2 o1 o0] dec",
-             f'.model dec d_cosim simulation="ivlng" sim_args=["{bench.vvp}"] delay=1e-12',
+             f'.model dec d_cosim simulation="ivlng" sim_args=["{vvp_arg(bench.vvp)}"] delay=1e-12',
              "adac [o7 o6 o5 o4 o3 o2 o1 o0] [a7 a6 a5 a4 a3 a2 a1 a0] dacb",
              ".model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=2p t_fall=2p)",
              ".options method=trap",

@@ -171,3 +171,15 @@ def test_retry_body_cuts_every_transients_largest_step():
     assert ".meas tran x find v(a) at=1n" in out
     with pytest.raises(f.BenchError):
         f.retry_body(".op")
+
+
+def test_vvp_arg_is_the_file_name_alone():
+    assert f.vvp_arg("/tmp/ci.XT9x/main/build/x/falselock_dec.vvp") == "falselock_dec.vvp"
+    with pytest.raises(f.BenchError):
+        f.vvp_arg("/tmp/run/Falselock_Dec.vvp")
+
+
+def test_check_log_refuses_a_decoder_without_ports():
+    log = "Instance: adec   Message: Warning: mismatched XSPICE/co-simulator input counts: 6/0.\n"
+    with pytest.raises(f.BenchError):
+        f.check_log(log, "case")
