@@ -429,10 +429,15 @@ Review of the corners, the model and the logic
        measured costs.
      - ``.ci/run`` prints its CPU total against 190; bench ``loop``'s CPU in
        ``doc/attempts/loop-cpu.md``.
-     - Open: the clean-clone CI run of commit 9683105 printed 258.3 CPU-minutes against
-       190 (pending ``ci-cpu``); bench ``loop`` took 2,152 / 2,999 CPU-s at tt / ss
-       against 1,080 (pending ``loop-cpu``) and bench ``pi`` 1,410 to 1,615 a corner for
-       its two temperature runs against 480 (pending ``pi-cpu``).
+     - Open per bench, met in sum so far: the clean-clone CI run of commit 2f46e91
+       printed 159.3 CPU-minutes against 190 (36 minutes on this machine's 8 cores, one
+       other falselock run beside it for its first 15 minutes),
+       with benches trim, spur, power, cal on the new path and flow still to come (the
+       run of commit 9683105 printed 258.3 on a machine shared with other work). In that
+       run bench ``loop`` took 1,275 / 1,541 / 1,657 CPU-s at tt / ss / ff against
+       1,080 (pending ``loop-cpu``), bench ``pi`` 519 to 539 a corner against 480
+       (pending ``pi-cpu``) and bench ``falselock`` 658 to 777 against 120 (pending
+       ``falselock-cpu``).
    * - G5
      - PI0 took refbuf's sharp t0: the edges left the PIs unequal before any mismatch,
        11.3 ps of period error at mid codes (tt).

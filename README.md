@@ -27,49 +27,44 @@ multiplier).
 
 ## Results
 
-Figures of the sign-off run that `.ci/run` made on a clean clone of commit 9683105
+Figures of the sign-off run that `.ci/run` made on a clean clone of commit 2f46e91
 (2026-12-21), all from the schematic unless a row says model: transistors with their
 stated wire loads and the per-fin junction areas of `spice/README.md` (on ASAP7 no analog
-block is drawn), ngspice 45 with the kit's BSIM-CMG models. The run ended `SIGNOFF FAIL`
-for one bench alone: bench loop at ff stopped on the time step during its period step, and
-its retry at 2.5 ps could not end inside the bench's time, so the ff loop rows read no
-value (`doc/notes/loop-ff-timestep.md`). Every other failure is on the pending list, and
-the three planted faults were caught. The sign-off took 3064 s, and `.ci/run` printed
-258.3 CPU-minutes against its 190 (pending `ci-cpu`); it stops at a failed sign-off, so
-its tests did not run, and `make test` on the final tree gave 290 passed and 1 listed
-miss. The fix for ff, fl_detect held in reset during the lock run (commit 5a24985), was
-run as `signoff sim signoff/tomtapline.toml loop --corner ff` on that commit, and the ff
-loop figures below come from that run. What is not met or not built yet is listed in
-`signoff/pending`, which CI prints.
+block is drawn), ngspice 45 with the kit's BSIM-CMG models. The run ended `SIGNOFF OPEN`:
+every failure is on the pending list, and the three planted faults were caught. Its
+tests gave 434 passed and 1 listed miss, and `.ci/run` printed 159.3 CPU-minutes against
+its 190 (36 minutes on 8 cores); benches loop, pi and falselock are each still over the
+plan's share (pending `loop-cpu`, `pi-cpu`, `falselock-cpu`). What is not met or not
+built yet is listed in `signoff/pending`, which CI prints.
 
 | figure | limit | result | bench, corner |
 |---|---|---|---|
-| line error at the end of the lock run, largest of the last ten reference cycles | at most 5 ps | 1.68 ps (tt), 2.24 ps (ss), 1.23 ps (ff): met | loop, tt ss ff |
-| line error the lock run starts from | at least 100 ps | 143.0 ps (tt), 179.0 ps (ss), 163.1 ps (ff): met | loop, tt ss ff |
-| closed-loop bandwidth from a 20 ps reference period step at lock | 12 to 30 MHz | 21.4 MHz (tt), 15.6 MHz (ss), 29.1 MHz (ff): met; the ff slow quarter point gave 42.4 MHz on an earlier tree (`doc/r7.md`, pending `r7-quarter-bw`) | loop, tt ss ff |
-| model against transistors on that step response | at most 20 % of the step | 9.9 % (tt), 4.3 % (ss), 7.0 % (ff): met | loop (model against schematic), tt ss ff |
-| model beta over the transistors' fitted beta | 0.85 to 1.15 (own row) | 1.05 (tt), 1.03 (ss), 0.93 (ff): met; 0.78, 0.68, 0.85 before dQ/de replaced the DC current (`doc/notes/model-beta.md`) | loop (model against schematic), tt ss ff |
-| bandwidth spread over corners (stretch, gates nothing) | at most 1.5 to 1 | 1.86 to 1 (29.1 MHz at ff over 15.6 MHz at ss): missed, printed and gating nothing; beta follows the starving current's gm/I, which no trim of Icp alone evens out over corners (`doc/attempts/loop-bw-ff.md`) | loop, tt ss ff |
-| output frequency from a 1 GHz reference, ten whole reference cycles | 4 GHz | 3.999 GHz (tt), 4.000 GHz (ss), 3.999 GHz (ff) | loop, tt ss ff |
-| largest output period error at mid codes, no mismatch | at most 2 ps (own row) | 1.612 ps (tt), 1.421 ps (ss) in `signoff sim ... loop` on this tree (PI0 on t0, every tap loaded alike; schematic), 2.69 / 1.66 / 2.65 ps before in the CI run above; ff not yet run to its end on this tree (`doc/attempts/period-err-mid.md`) | loop, tt ss |
-| clk_out edge errors p0..p7 at mid codes, and the duty | reported | +0.58, -1.78, +1.90, -1.26, +1.09, -1.18, +1.99, -1.34 ps; duty 48.9 % (tt, the run above on this tree) | loop, tt |
+| line error at the end of the lock run, largest of the last ten reference cycles | at most 5 ps | 1.42 ps (tt), 2.46 ps (ss), 1.30 ps (ff): met | loop, tt ss ff |
+| line error the lock run starts from | at least 100 ps | 146.2 ps (tt), 184.5 ps (ss), 164.5 ps (ff): met | loop, tt ss ff |
+| closed-loop bandwidth from a 20 ps reference period step at lock | 12 to 30 MHz | 20.8 MHz (tt), 15.5 MHz (ss), 28.3 MHz (ff): met; the ff slow quarter point gave 42.4 MHz on an earlier tree (`doc/r7.md`, pending `r7-quarter-bw`) | loop, tt ss ff |
+| model against transistors on that step response | at most 20 % of the step | 8.5 % (tt), 5.4 % (ss), 4.6 % (ff): met | loop (model against schematic), tt ss ff |
+| model beta over the transistors' fitted beta | 0.85 to 1.15 (own row) | 1.09 (tt), 1.06 (ss), 0.96 (ff): met; 0.78, 0.68, 0.85 before dQ/de replaced the DC current (`doc/notes/model-beta.md`) | loop (model against schematic), tt ss ff |
+| bandwidth spread over corners (stretch, gates nothing) | at most 1.5 to 1 | 1.83 to 1 (28.3 MHz at ff over 15.5 MHz at ss): missed, printed and gating nothing; beta follows the starving current's gm/I, which no trim of Icp alone evens out over corners (`doc/attempts/loop-bw-ff.md`) | loop, tt ss ff |
+| output frequency from a 1 GHz reference, ten whole reference cycles | 4 GHz | 4.000 GHz at tt, ss and ff | loop, tt ss ff |
+| largest output period error at mid codes, no mismatch | at most 2 ps (own row) | 1.471 ps (tt), 1.248 ps (ss): met; 2.044 ps (ff): missed, pending (`doc/attempts/period-err-mid.md`) | loop, tt ss ff |
+| clk_out edge errors p0..p7 at mid codes, and the duty | reported | +0.61, -1.77, +1.85, -1.22, +1.07, -1.16, +1.90, -1.27 ps; duty 48.9 % (tt) | loop, tt |
 | lowest output, slowest band at the slow quarter point | at most 2.8 GHz | 2.31 GHz worst (ff, 125 C): met | bands, tt ss ff at -40 and 125 C |
 | highest output, fastest band at the fast quarter point | at least 4.8 GHz | 5.95 GHz worst (ss, 125 C): met | bands, as above |
 | least overlap of adjacent bands, quarter-point spans | at least 10 % | 56.5 % (ss, 125 C): met | bands, as above |
 | band codes | at least 16 | 16: met | bands, as above |
 | false locks over every band code from both control rails at 1 GHz | 0 of at least 32 starts | 0 of 32 at tt, ss, ff: met | model (model on measured blocks), tt ss ff |
-| cold start to a trimmed lock at 1 GHz | at most 40 us | 7.79 us worst (ss): met | model (model), tt ss ff |
-| static offset of PFD, cp and bias with line-like edges | within +-2 ps (own rows) | -1.19, -1.83, +0.82 ps at tt, ss, ff: met | offset, tt ss ff |
+| cold start to a trimmed lock at 1 GHz | at most 40 us | 8.11 us worst (ss): met | model (model), tt ss ff |
+| static offset of PFD, cp and bias with line-like edges | within +-2 ps (own rows) | -0.69, -1.91, -0.36 ps at tt, ss, ff: met | offset, tt ss ff |
 | cp up/dn mismatch over 0.275-0.425 V, bands 0 and 15 | at most 3 % (own row) | 0.44, 1.63, 0.27 %: met | offset, tt ss ff |
-| up/dn overlap at zero error | at most 40 ps (own row) | 24.2, 34.2, 19.0 ps: met | offset, tt ss ff |
+| up/dn overlap at zero error | at most 40 ps (own row) | 24.1, 34.0, 19.1 ps: met | offset, tt ss ff |
 | PFD start control and slip flag | own rows | met | pfd, tt ss ff |
 | PI span, codes 0 to 255, as a share of T at 0.7 and 1.2 GHz | at least 6.6 %, from the line's mismatch run (own row) | 6.92 / 6.01 % (tt), 6.95 / 6.25 % (ss), 6.84 / 6.13 % (ff) at -40 / 125 C: missed at every 125 C end, pending (`doc/attempts/pi-span.md`) | pi, tt ss ff at -40 and 125 C |
 | PI largest step between adjacent codes, 0.7 GHz | at most 0.5 ps (own row) | 0.507 / 0.435 ps (tt), 0.498 / 0.448 ps (ss), 0.502 / 0.434 ps (ff) at -40 / 125 C: missed at tt and ff, -40 C, pending (`doc/attempts/pi-step.md`); every thermometer carry now passes one switch (`doc/notes/pi-carry-cold.md`) | pi, as above |
 | PI steps the wrong way, over 256 codes | 0 (own row) | 0 at every corner and temperature end: met | pi, as above |
 | random jitter, 1 MHz to 2 GHz at 4 GHz (estimate) | at most 4 ps | 2.14, 2.69, 2.02 ps at tt, ss, ff: met | jitter (schematic sensitivities and `.noise`, estimate), tt ss ff |
 | calibration detector (replica 50 % point, per-edge flips) | own rows | not measured: the bench runs its netlist and stops at its pulse check, because the replica swallows the 125 ps output pulses (1 ck and 2 d edges for 6 clk_out edges) | cal, tt: pending |
-| logic bench: failed checks, cases, trim-range flag, unknown outputs after reset | 0, at least 8, at least 1, 0 | 0, 25, 1, 0 with two listed misses (`logic-lock-at-rail`): met, in `signoff sim ... logic` on this tree | logic (RTL around the model) |
-| forced false states flagged by the transistor detector, decoded by the RTL | 0 missed, at least 4 cases, 0 false alarms | 0 of 9 (tt), 8 (ss) and 8 (ff) missed, 0 of 4 alarms at each: met; 1,011 to 1,222 CPU-s a corner against 120, pending (`doc/attempts/falselock-cpu.md`) | falselock (schematic), `signoff sim` on commit 634f534 |
+| logic bench: failed checks, cases, trim-range flag, unknown outputs after reset | 0, at least 8, at least 1, 0 | 0, 25, 1, 0 with two listed misses (`logic-lock-at-rail`): met | logic (RTL around the model) |
+| forced false states flagged by the transistor detector, decoded by the RTL | 0 missed, at least 4 cases, 0 false alarms | 0 of 9 (tt), 8 (ss) and 8 (ff) missed, 0 of 4 alarms at each: met; 658 to 777 CPU-s a corner against 120, pending (`doc/attempts/falselock-cpu.md`) | falselock (schematic), tt ss ff |
 | period error after trim, reference spur, power, flow | the specification's | not built yet | pending |
 
 Outside CI: the start-up sweep over 0.70-1.20 GHz in 10 MHz steps, each start's first
@@ -84,16 +79,21 @@ loop gain is measured, and why it read low before, is in `doc/notes/model-beta.m
 period error at mid codes and its three attempts in `doc/attempts/period-err-mid.md`.
 The time-step collapse of the whole deck at 8-10 ps is shown at its cause, the kit's
 BSIM-CMG without Newton limiting, in `doc/notes/device-limiting.md`, with a patch that
-adds limiting (`make limited-model`; no bench loads it). The design review and where each
-finding stands are in `doc/design_review.rst`.
+adds limiting (`make limited-model`; no bench loads it). The calibration path's blocks
+`oneshot`, `edgesel`, `replica` (on ea and eb, with a coarse step) and the single-flop
+`bbpd` each have a block deck run at tt, ss and ff (`python3 benches/blocks/run.py NAME
+CORNER`, schematic; figures in each block's header and `doc/replica-mismatch.md`), and
+are not yet wired into the top, which still holds `replica_clk` and `bbpd_win`
+(pending `top-wiring`, `window-select`, `replica-reach`). The design review and where
+each finding stands are in `doc/design_review.rst`.
 
 ![lock at typical](doc/plots/lock_tt.png)
 ![tuning curves at typical, -40 C](doc/plots/tuning_tt_m40c.png)
 ![phase noise by source at typical](doc/plots/phase_noise_tt.png)
 
-Plots, all from the sign-off run above: the lock run of bench loop at tt and the tuning
-curves of bench bands at tt, -40 C (schematic), and the jitter estimate's sources at tt
-(bench jitter, schematic sensitivities and `.noise`).
+Plots, from the sign-off run of commit 9683105: the lock run of bench loop at tt and the
+tuning curves of bench bands at tt, -40 C (schematic), and the jitter estimate's sources
+at tt (bench jitter, schematic sensitivities and `.noise`).
 
 ## Set-up and the two commands
 
