@@ -91,9 +91,23 @@ its own block deck (`python3 benches/blocks/run.py NAME CORNER KEY=VALUE ...`, s
 | bbpd | fast process, 125 C, 0.665 V | flip point +11.58 ps, ck to q (fall) 111.5 ps | e406074 |
 | bbpd | slow process, passives -20 % | flip point +16.56 ps, ck to q (fall) 198.9 ps | e406074 |
 | bbpd | fast process, passives +20 % | flip point +9.60 ps, ck to q (fall) 90.3 ps | e406074 |
+| oneshot | slow process, -40 C | not run to its end: the transient found no solution from its start ('Transient solution failed'), every measure failed | 2f46e91 |
+| oneshot | fast process, 125 C, 0.665 V | every case right (wrong = 0); flip at 1.2 GHz D - T = +1.03 ps (+0.12 % of T) | 2f46e91 |
+| oneshot | slow process, passives -20 % | every case right (wrong = 0); flip at 1.2 GHz D - T = +1.65 ps (+0.20 % of T) | 2f46e91 |
+| oneshot | fast process, passives +20 % | 0.7 GHz: every case right; 1.2 GHz: no probe released an edge (0 edges on rline in every case), so no early and no flip were read | 2f46e91 |
+| replica | slow process, -40 C | reach 118.7 ps below the start and 78.3 ps above it; coarse steps 181 / 161 / 173 codes of r; start 115.3 ps against a line stage of 115.9 ps | 2f46e91 |
+| replica | fast process, 125 C, 0.665 V | reach 56.0 ps below and 37.9 ps above; coarse steps 147 / 131 / 138 codes; start 74.7 ps against 75.9 ps | 2f46e91 |
+| replica | slow process, passives -20 % | reach 81.6 ps below and 55.3 ps above; coarse steps 150 / 133 / 143 codes; start 102.2 ps against 103.9 ps | 2f46e91 |
+| replica | fast process, passives +20 % | reach 96.8 ps below and 74.0 ps above; coarse steps 70 / 60 / 64 codes; start 171.7 ps; the deck's line stage read 28.1 ps, its t1 and t8 edges taken from different launches, so no offset was read | 2f46e91 |
 
 At the corners the same deck gives +12.6 (tt), +16.6 (ss) and +8.6 ps (ff): the flip
 stays positive and inside 8.6 to 16.6 ps, a common offset that the replica code takes up.
-The decks of edgesel, oneshot and the reworked replica have not been run at the
-crossings: edgesel's deck costs at least 22 CPU-minutes a corner, and the other two are
-not in the tree yet.
+
+oneshot fails at two crossings: at slow and cold its deck does not start, and with
+passives 20 % up at fast process it releases no edge at 1.2 GHz (pending `crossings`;
+not looked into yet). The replica reaches less above its start than below at
+every crossing, as at the corners, and 37.9 ps above at fast, hot and low supply, short
+of the 114 ps that its mismatch run asks (pending `replica-reach`). Each deck ran at the
+crossing's corner with the line's bias and band of that corner's lock point, fixed in the
+deck. The deck of edgesel has not been run at the crossings in full (see below, if its
+rows are there).
