@@ -99,6 +99,10 @@ its own block deck (`python3 benches/blocks/run.py NAME CORNER KEY=VALUE ...`, s
 | replica | fast process, 125 C, 0.665 V | reach 56.0 ps below and 37.9 ps above; coarse steps 147 / 131 / 138 codes; start 74.7 ps against 75.9 ps | 2f46e91 |
 | replica | slow process, passives -20 % | reach 81.6 ps below and 55.3 ps above; coarse steps 150 / 133 / 143 codes; start 102.2 ps against 103.9 ps | 2f46e91 |
 | replica | fast process, passives +20 % | reach 96.8 ps below and 74.0 ps above; coarse steps 70 / 60 / 64 codes; start 171.7 ps; the deck's line stage read 28.1 ps, its t1 and t8 edges taken from different launches, so no offset was read | 2f46e91 |
+| edgesel | slow process, -40 C | delay spread within a parity at most 0.005 ps; eb - ea follows a +-4 ps move of edge k+1 within 0.18 ps (1.2 GHz) and 0.15 ps (0.7 GHz); width spread within a parity up to 2.0 ps at 1.2 GHz | 53db71d |
+| edgesel | fast process, 125 C, 0.665 V | delay spread at most 0.006 ps; move within 0.025 ps (1.2 GHz), 0.023 ps (0.7 GHz); width spread up to 1.6 ps | 53db71d |
+| edgesel | slow process, passives -20 % | delay spread at most 0.008 ps; move within 0.45 ps (1.2 GHz), 0.034 ps (0.7 GHz); width spread up to 2.2 ps | 53db71d |
+| edgesel | fast process, passives +20 % | delay spread at most 0.005 ps; move within 0.038 ps (1.2 GHz), 0.057 ps (0.7 GHz); width spread up to 1.5 ps | 53db71d |
 
 At the corners the same deck gives +12.6 (tt), +16.6 (ss) and +8.6 ps (ff): the flip
 stays positive and inside 8.6 to 16.6 ps, a common offset that the replica code takes up.
@@ -109,5 +113,6 @@ not looked into yet). The replica reaches less above its start than below at
 every crossing, as at the corners, and 37.9 ps above at fast, hot and low supply, short
 of the 114 ps that its mismatch run asks (pending `replica-reach`). Each deck ran at the
 crossing's corner with the line's bias and band of that corner's lock point, fixed in the
-deck. The deck of edgesel has not been run at the crossings in full (see below, if its
-rows are there).
+deck. edgesel misses its own aims of 0.1 ps for the move at both slow crossings at
+1.2 GHz (0.18 and 0.45 ps), as at ss, and its width changes with k at every crossing
+(pending `window-select`).
