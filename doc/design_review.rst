@@ -31,15 +31,21 @@ Review of the plan
      - high
      - d path mirrors the ck path less one stage; two-sided replica trim about T/8.
      - Bench ``cal``, rows ``cal_rep50_low`` and ``cal_rep50_high``.
-     - Open. The replica cannot pass clk_out's 125 ps pulses, so the bench stops before
-       the sweep; it needs ``edgesel`` (pending ``window-select``).
+     - Open. The replica the top holds (``replica_clk``) cannot pass clk_out's 125 ps
+       pulses, so bench ``cal`` stops before the sweep. The reworked replica on
+       ``edgesel``'s pulses keeps the matched d path and is two-sided about its start in
+       its block deck (reach 53.5 to 69.1 ps above and 71.3 to 106.9 ps below at tt, ss,
+       ff), short of G2's reach above (pending ``replica-reach``); not yet in the top or
+       in bench ``cal`` (pending ``top-wiring``).
    * - R2
      - A flop on ck rising measures only even half-periods; the output period is never
        trimmed.
      - high
      - Two flops, rising and falling, chosen by the parity of k.
      - Bench ``cal``, row ``cal_flips``.
-     - Open, as R1. The BBPD has both flops (block deck ``bbpd_tb``).
+     - Open, as R1. The plan now takes both polarities in ``edgesel``, whose two flops
+       pass edge k and k+1 of either polarity to one single-flop ``bbpd``; the top still
+       holds the two-flop ``bbpd_win`` (block deck ``bbpd_win_tb``).
    * - R3
      - Band search at mid control voltage wraps, strands lock points and mis-pairs the
        PFD.
