@@ -133,7 +133,7 @@ def logic_level(v, vdd):
 def vvp_arg(path):
     """The compiled decoder as d_cosim's argument: its file name alone, since the deck
     runs in the vvp's folder, because ngspice lowers the case of the netlist and with it
-    of a path (a run folder /tmp/ci.XT9x/... became /tmp/ci.xt9x/..., and Icarus loaded
+    of a path (a run folder named ci.XT9x by mktemp became ci.xt9x, and Icarus loaded
     nothing: doc/notes/falselock-cosim-path-case.md)."""
     name = os.path.basename(path)
     if name != name.lower() or not re.fullmatch(r"[\w.-]+", name):
