@@ -42,15 +42,17 @@ FIRST_CHECK = 12            # pairs before the first settling test
 MAX_CYCLES = 110            # bound on the cycles to settle
 WINDOW = 5                  # settling test: mean of the last five against the five before
 SETTLE_TOL = 0.5e-12
-STEP = 20e-12               # reference period step
-STEP_CYCLES = 10            # pairs recorded after the step
-TMAX = "5p"                 # largest time step: edges within 0.42 ps of a 2.5 ps run (10 ps: 2.67 ps); the kit's model loses Newton at 8-10 ps (doc/notes/device-limiting.md)
+STEP = 5e-12                # reference period step: small signal, the pump's charge per ps
+                            # of error rises as the error falls, so a 20 ps step read the
+                            # loop 15-20 % slower than it is at lock
+STEP_CYCLES = 14            # pairs recorded after the step
+TMAX = "5p"                 # line probes' largest time step: edges within 0.42 ps of a 2.5 ps run (10 ps: 2.67 ps); the kit's model loses Newton at 8-10 ps (doc/notes/device-limiting.md)
+LOCK_TMAX = "2.5p"          # the lock run's: a 5 ps step response is read from its edges, and
+                            # at 5 ps the ff lock run stopped on the time step in each of its
+                            # three runs of 2026-12-21 (doc/notes/loop-ff-timestep.md)
 TMAX_BEHAVIOURAL = "2p"     # the behavioural PFD's edge pulses are a few ps wide
 PROBE_RETRY = "2p"          # a line probe's largest step after a time-step abort
-LOCK_RETRY = "2.5p"         # the lock run's, after one (doc/notes/loop-ff-timestep.md)
-# corners whose lock run starts at LOCK_RETRY: at 5 ps the ff lock run stopped on the time
-# step in each of its three runs of 2026-12-21, and its retry then ran from the start
-START_AT_RETRY = ("ff",)
+LOCK_RETRY = "2p"           # the lock run's, after one
 
 
 class BenchError(RuntimeError):
@@ -155,11 +157,93 @@ def fit_beta(response, step):
     return beta, rms
 
 
-def bandwidth_mhz(beta, fref):
-    """-ln(1 - beta) f_ref / 2 pi."""
-    if not 0 < beta < 1:
-        raise BenchError(f"beta {beta}")
-    return -math.log(1 - beta) * fref / (2 * math.pi) / 1e6
+def step_shape(response, step):
+    """The step response as a share of the step: s[n] = e[n] / -step, which starts at 1
+    (the first pair sees the whole step) and falls to 0 at lock."""
+    e = np.asarray(response, dtype=float)
+    if e.ndim != 1 or len(e) < 5 or not np.all(np.isfinite(e)) or step <= 0:
+        raise BenchError("a step response needs five finite samples and a positive step")
+    s = e / -step
+    if abs(s[0] - 1) > 0.2:
+        raise BenchError(f"the response starts at {e[0] * 1e12:.2f} ps, not at "
+                         f"{-step * 1e12:.2f} ps: wrong sign or size")
+    return s
+
+
+def fit_decay(s, start):
+    """a r^(n - start) fitted to s[n] for n >= start by least squares: a, r and the rms
+    residual. For each r the best a is closed-form; r by golden section."""
+    y = np.asarray(s, dtype=float)[start:]
+    if len(y) < 3:
+        raise BenchError(f"{len(y)} samples from pair {start}: a decay needs three")
+    n = np.arange(len(y))
+    golden = (math.sqrt(5) - 1) / 2
+
+    def best(r):
+        w = r ** n
+        a = float(np.dot(y, w) / np.dot(w, w))
+        return a, float(np.sum((y - a * w) ** 2))
+
+    lo, hi = 1e-4, 0.9999
+    a_, b_ = lo, hi
+    c, d = b_ - golden * (b_ - a_), a_ + golden * (b_ - a_)
+    for _ in range(80):
+        if best(c)[1] < best(d)[1]:
+            b_ = d
+        else:
+            a_ = c
+        c, d = b_ - golden * (b_ - a_), a_ + golden * (b_ - a_)
+    r = (a_ + b_) / 2
+    if r < 2 * lo or r > hi - lo:
+        raise BenchError(f"decay {r:.4f} a cycle at the end of its range: no settling response")
+    a, cost = best(r)
+    if a <= 0:
+        raise BenchError(f"the decay from pair {start} starts at {a:.3f} of the step: "
+                         "the response has crossed zero")
+    return a, r, math.sqrt(cost / len(y))
+
+
+def closed_loop(head, a, r, f, fref):
+    """H at f of the closed loop from reference period to line delay, whose step response
+    shape (step_shape) is head[0..m-1] and then a r^(n - m):
+    H(z) = 1 - (1 - z^-1) S(z), S(z) = sum head[n] z^-n + a z^-m / (1 - r z^-1)."""
+    zi = np.exp(-2j * np.pi * np.asarray(f, dtype=float) / fref)
+    m = len(head)
+    s = sum(h * zi ** k for k, h in enumerate(head)) + a * zi ** m / (1 - r * zi)
+    return 1 - (1 - zi) * s
+
+
+def bandwidth_3db_mhz(head, a, r, fref):
+    """The lowest frequency at which |H| falls to 1/sqrt 2 (closed_loop), in MHz."""
+    f = np.geomspace(fref * 1e-5, fref / 2, 4000)
+    mag = np.abs(closed_loop(head, a, r, f, fref))
+    if abs(mag[0] - 1) > 0.01:
+        raise BenchError(f"|H| is {mag[0]:.3f} at low frequency: the response does not "
+                         "settle to the step")
+    under = np.nonzero(mag < 2 ** -0.5)[0]
+    if not len(under):
+        raise BenchError("|H| stays above -3 dB up to half the reference frequency")
+    lo, hi = f[under[0] - 1], f[under[0]]
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        if abs(closed_loop(head, a, r, mid, fref)) < 2 ** -0.5:
+            hi = mid
+        else:
+            lo = mid
+    return 0.5 * (lo + hi) / 1e6
+
+
+def small_signal_bw(response, step, fref):
+    """Closed-loop -3 dB bandwidth of a period-step response at lock, two ways: (1) the
+    first cycle as measured (pairs 0 and 1) and the decay fitted from the second pair on,
+    so the cycle of latency that the line's edge in flight adds is kept; (2) the transform
+    of the measured response itself, with the same fitted decay after its last pair."""
+    s = step_shape(response, step)
+    a, r, rms = fit_decay(s, 2)
+    bw_fit = bandwidth_3db_mhz(s[:2], a, r, fref)
+    bw_transform = bandwidth_3db_mhz(s, a * r ** (len(s) - 2), r, fref)
+    return dict(bw_mhz=bw_fit, bw_transform_mhz=bw_transform, decay=r,
+                first_cycle=float(s[1]), decay_rms_ps=rms * step * 1e12)
 
 
 def output_edges(ref, p0, rises, falls, tref):
@@ -549,14 +633,12 @@ class Pipe:
 
 
 def lock_run(setup, band, point, tref, tag=""):
-    """Release, settle, step: the figures of one lock run (all from the schematic). A run
-    that stops on the time step is run again from the start at LOCK_RETRY; at a corner
-    of START_AT_RETRY the run starts there."""
-    if setup.corner in START_AT_RETRY and not setup.behavioural:
-        say(f"at {setup.corner} the lock run starts at {LOCK_RETRY} (doc/notes/loop-ff-timestep.md)")
-        return lock_run_at(setup, band, point, tref, tag, LOCK_RETRY)
+    """Release, settle, step: the figures of one lock run (all from the schematic), at
+    LOCK_TMAX. A run that stops on the time step is run again from the start at
+    LOCK_RETRY."""
+    tmax = setup.tmax if setup.behavioural else LOCK_TMAX
     try:
-        return lock_run_at(setup, band, point, tref, tag, setup.tmax)
+        return lock_run_at(setup, band, point, tref, tag, tmax)
     except BenchError as e:
         if "timestep too small" not in str(e).lower() or setup.behavioural:
             raise
@@ -656,6 +738,13 @@ def lock_run_at(setup, band, point, tref, tag, tmax):
     e_lock = float(np.mean(before[-WINDOW:]))
     beta, rms = fit_beta(after - e_lock, STEP)
     fref = 1 / (tref + STEP)
+    bw = small_signal_bw(after - e_lock, STEP, fref)
+    say(f"bandwidth: first cycle as measured ({(after[0] - e_lock) * 1e12:.2f} to "
+        f"{(after[1] - e_lock) * 1e12:.2f} ps), decay {bw['decay']:.4f} a cycle fitted over "
+        f"pairs 2 to {len(after) - 1} ({(after[2] - e_lock) * 1e12:.2f} to "
+        f"{(after[-1] - e_lock) * 1e12:.2f} ps, {bw['decay_rms_ps']:.3f} ps rms): "
+        f"{bw['bw_mhz']:.2f} MHz; the measured response over pairs 0 to {len(after) - 1} "
+        f"with that decay after it: {bw['bw_transform_mhz']:.2f} MHz")
 
     vc = v[2]
     i_rel = np.searchsorted(t, t_rel) - 1
@@ -668,8 +757,8 @@ def lock_run_at(setup, band, point, tref, tag, tmax):
                vctrl_release_mv=vc[i_rel] * 1e3, settled_cycle=n,
                settle_ps=settle_figure(before) * 1e12, lock_err_ps=lock_error(before) * 1e12,
                lock_mean_ps=e_lock * 1e12, vctrl_lock_mv=float(np.mean(vc[lock_window])) * 1e3,
-               step_ps=step_seen * 1e12, beta=beta, fit_rms_ps=rms * 1e12,
-               bw_mhz=bandwidth_mhz(beta, fref), fout_ghz=out["fout"] / 1e9,
+               step_ps=step_seen * 1e12, beta=beta, fit_rms_ps=rms * 1e12, **bw,
+               fout_ghz=out["fout"] / 1e9,
                period_err_mid_ps=out["period_err"] * 1e12, duty_pct=out["duty_pct"],
                lock_sim_ns=sim_end * 1e9, steps=steps)
     for j, e in enumerate(out["edge_err"]):
@@ -697,7 +786,7 @@ def model_error(setup, band, fig, tref):
 
     try:
         blocks = blockfig.measure_beta(run, band, fig["vctrl_lock_mv"] / 1e3, tref + STEP,
-                                       setup.vdd)
+                                       setup.vdd, gain_e=STEP)
     except blockfig.BlockError as e:
         raise BenchError(f"block figures for the model: {e}")
     setup.sim_time += blocks.get("sim_time_s", 0.0)
@@ -739,7 +828,8 @@ def quarter_summary(runs):
 
 ORDER = ["band", "start_err_ps", "first_err_ps", "vctrl_release_mv", "settled_cycle",
          "settle_ps", "lock_err_ps", "lock_mean_ps", "vctrl_lock_mv", "step_ps", "beta",
-         "fit_rms_ps", "bw_mhz", "beta_model", "beta_ratio", "model_err_pct", "fout_ghz",
+         "fit_rms_ps", "first_cycle", "decay", "decay_rms_ps", "bw_mhz", "bw_transform_mhz",
+         "beta_model", "beta_ratio", "model_err_pct", "fout_ghz",
          "period_err_mid_ps", "duty_pct"] + [f"edge_err_{j}_ps" for j in range(8)] + [
          "lock_sim_ns", "steps", "bw_mhz_low", "bw_mhz_high",
          "lock_err_ps_worst"]

@@ -122,29 +122,95 @@ def test_lock_error_takes_the_largest_magnitude(last):
 
 # --- bandwidth ---------------------------------------------------------------------------------
 
-def test_bandwidth_from_the_step_response():
+def first_order(beta, n):
+    """Step response shape of e[n+1] = e[n] - beta e[n]: (1 - beta)^n."""
+    return (1 - beta) ** np.arange(n)
+
+
+def with_latency(beta, n):
+    """The same loop whose correction lands one cycle later: s[n+1] = s[n] - beta s[n-1]."""
+    s = [1.0, 1.0]
+    while len(s) < n:
+        s.append(s[-1] - beta * s[-2])
+    return np.array(s[:n])
+
+
+def exact_3db_mhz(num, den, fref=1e9):
+    """-3 dB of H(z) = num(z^-1) / den(z^-1), polynomial coefficients in z^-1, on a fine
+    grid: the reference for the bench's fit."""
+    f = np.linspace(1e3, fref / 2, 2_000_001)
+    zi = np.exp(-2j * np.pi * f / fref)
+    h = np.abs(np.polyval(num[::-1], zi) / np.polyval(den[::-1], zi))
+    return f[np.argmax(h < 2 ** -0.5)] / 1e6
+
+
+@pytest.mark.parametrize("beta", [0.04, 0.3])
+@pytest.mark.parametrize("step", [5e-12, 20e-12])
+def test_bandwidth_first_order(beta, step):
+    # H = beta z^-1 / (1 - (1 - beta) z^-1)
+    want = exact_3db_mhz([0, beta], [1, -(1 - beta)])
+    got = loop.small_signal_bw(-step * first_order(beta, 14), step, 1e9)
+    assert got["bw_mhz"] == pytest.approx(want, rel=0.005)
+    assert got["bw_transform_mhz"] == pytest.approx(want, rel=0.005)
+    assert got["decay"] == pytest.approx(1 - beta, abs=1e-4)
+
+
+@pytest.mark.parametrize("beta", [0.04, 0.2])
+@pytest.mark.parametrize("step", [5e-12, 20e-12])
+def test_bandwidth_with_a_cycle_of_latency(beta, step):
+    # H = beta z^-2 / (1 - z^-1 + beta z^-2): the first cycle removes nothing
+    want = exact_3db_mhz([0, 0, beta], [1, -1, beta])
+    got = loop.small_signal_bw(-step * with_latency(beta, 14), step, 1e9)
+    assert got["first_cycle"] == pytest.approx(1.0)
+    assert got["bw_mhz"] == pytest.approx(want, rel=0.03)
+    assert got["bw_transform_mhz"] == pytest.approx(want, rel=0.01)
+
+
+@pytest.mark.parametrize("beta", [0.04, 0.2])
+def test_bandwidth_catches_a_factor_of_two(beta):
+    # the same decay every second cycle is about twice the bandwidth
+    once = loop.small_signal_bw(-5e-12 * first_order(beta, 14), 5e-12, 1e9)["bw_mhz"]
+    twice = loop.small_signal_bw(-5e-12 * first_order(beta, 28)[::2], 5e-12, 1e9)["bw_mhz"]
+    assert 1.8 < twice / once < 2.2
+
+
+def test_bandwidth_noisy_tail():
+    rng = np.random.default_rng(7)
+    want = exact_3db_mhz([0, 0, 0.15], [1, -1, 0.15])
+    resp = -5e-12 * with_latency(0.15, 14) + rng.normal(0, 0.1e-12, 14)
+    got = loop.small_signal_bw(resp, 5e-12, 1e9)
+    assert got["bw_mhz"] == pytest.approx(want, rel=0.1)
+    assert got["bw_transform_mhz"] == pytest.approx(want, rel=0.1)
+    assert got["decay_rms_ps"] < 0.2
+
+
+@pytest.mark.parametrize("resp", [5e-12 * first_order(0.2, 14),         # wrong sign
+                                  -2.5e-12 * first_order(0.2, 14),      # half the step
+                                  -5e-12 * first_order(0.2, 4),         # too short
+                                  -5e-12 * (0.9 ** np.arange(14)) * np.cos(1.2 * np.arange(14))])
+def test_bandwidth_bad_responses_fail(resp):
+    with pytest.raises(loop.BenchError):
+        loop.small_signal_bw(resp, 5e-12, 1e9)
+
+
+def test_first_order_beta_from_the_step_response():
     resp = -20e-12 * (1 - 0.11) ** np.arange(12)
     beta, rms = loop.fit_beta(resp, 20e-12)
-    bw = loop.bandwidth_mhz(beta, 1e9)
-    assert bw == pytest.approx(18.55, rel=0.01)
+    assert beta == pytest.approx(0.11, rel=1e-3)
     assert rms < 1e-15
 
 
-def test_bandwidth_with_a_lock_offset_and_noise():
+def test_first_order_beta_with_a_lock_offset_and_noise():
     rng = np.random.default_rng(1)
     resp = -20e-12 * (1 - 0.2) ** np.arange(12) + rng.normal(0, 0.1e-12, 12)
     beta, _ = loop.fit_beta(resp, 20e-12)
     assert beta == pytest.approx(0.2, rel=0.05)
 
 
-def test_bandwidth_catches_a_factor_of_two():
-    # the same decay seen every second cycle is twice the bandwidth
-    resp = -20e-12 * (1 - 0.11) ** (2 * np.arange(12))
-    beta, _ = loop.fit_beta(resp, 20e-12)
-    assert loop.bandwidth_mhz(beta, 1e9) == pytest.approx(2 * 18.55, rel=0.01)
-    # and a half-size step does not fit as a full one
+def test_first_order_beta_half_step_fails():
+    resp = -10e-12 * (1 - 0.11) ** np.arange(12)
     with pytest.raises(loop.BenchError):
-        loop.fit_beta(resp / 2, 20e-12)
+        loop.fit_beta(resp, 20e-12)
 
 
 def test_bandwidth_swapped_sign_fails():

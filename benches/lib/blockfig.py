@@ -351,12 +351,12 @@ def loop_gain(kdl, dqde, cloop):
     return kdl * dqde / cloop
 
 
-def measure_beta(run, band, vctrl, tref, vdd):
+def measure_beta(run, band, vctrl, tref, vdd, gain_e=GAIN_E):
     """beta = K_DL (dQ/de) / Cloop at a lock point, from block simulations.
 
     K_DL from the whole line on bias with the whole deck's tap loads, vctrl held at
     vctrl -+ 10 mV; dQ/de, the charge per cycle per second of phase error, from pfd into
-    cp with vctrl held, GAIN_E either side of zero error (in lock the pulses overlap and
+    cp with vctrl held, gain_e either side of zero error (in lock the pulses overlap and
     the lagging one narrows as the error grows, so dQ/de is above the pump's DC current);
     Cloop from the charge that a 20 mV step of the held vctrl draws (Cloop, wire and
     devices). Icp up and dn are the pump's DC currents (the start-up model's)."""
@@ -364,7 +364,7 @@ def measure_beta(run, band, vctrl, tref, vdd):
     line = line_figures(measures(attempt(run, f"kdl_b{band}", body)), tref, t_step)
     body, tstop2 = cp_deck(band, vctrl)
     cp = charge_figures(measures(attempt(run, f"icp_b{band}", body)))
-    pfd = measure_pfd(run, band, vctrl, tref, vdd)
+    pfd = measure_pfd(run, band, vctrl, tref, vdd, gain_e)
     icp = 0.5 * (cp["icp_up_a"] + cp["icp_dn_a"])
     out = dict(band=band, vctrl=vctrl, tref=tref, icp_a=icp, pfd=pfd, dqde_a=pfd["dqde_a"],
                **line, **cp)
@@ -376,18 +376,18 @@ def measure_beta(run, band, vctrl, tref, vdd):
 
 # --- PFD into the charge pump at zero phase error ------------------------------------------
 
-def pfd_deck(band, vctrl, tref):
+def pfd_deck(band, vctrl, tref, gain_e=GAIN_E):
     """pfd driving cp on bias, vctrl held; t0 and t8 from the bench. After en, edge 0 is
     masked, edges 1-3 meet their t8 edge exactly (zero phase error), edges 4-5 have it
-    GAIN_E early and edges 6-7 GAIN_E late (the charge per cycle either side of zero,
+    gain_e early and edges 6-7 gain_e late (the charge per cycle either side of zero,
     each read in the second of its two cycles: a single cycle after the other phase
     read 8 % less charge at ss), edge 8 has it 0.3 T late (an up pulse past the slip
     threshold). Powered up from zero, as the flops' operating point is slow
     to find (doc/notes/loop-operating-point.md)."""
     t_en = 0.6e-9
     rises = [0.8e-9 + n * tref for n in range(9)]
-    fb = (rises[1:4] + [rises[4] - GAIN_E, rises[5] - GAIN_E, rises[6] + GAIN_E,
-                        rises[7] + GAIN_E, rises[8] + 0.3 * tref])
+    fb = (rises[1:4] + [rises[4] - gain_e, rises[5] - gain_e, rises[6] + gain_e,
+                        rises[7] + gain_e, rises[8] + 0.3 * tref])
     tstop = rises[8] + 0.6 * tref
 
     def train(times):
@@ -456,13 +456,13 @@ def pfd_figures(m, window, vdd_half, late_from):
                 sense=1 if t_up < t_dn else -1)
 
 
-def charge_gain(m):
+def charge_gain(m, gain_e=GAIN_E):
     """dQ/de of pfd and cp in lock: the change of the charge per cycle from the cycle
-    GAIN_E early to the cycle GAIN_E late, over the change of phase error (A; negative
+    gain_e early to the cycle gain_e late, over the change of phase error (A; negative
     when a late line edge gives the long dn pulse). In lock the up and dn pulses overlap,
     so this is not the pump's DC current (doc/notes/model-beta.md)."""
     e_lo, q_lo, e_hi, q_hi = need(m, ["e_lo", "q_lo", "e_hi", "q_hi"], "pfd deck")
-    if not e_hi - e_lo > GAIN_E:
+    if not e_hi - e_lo > gain_e:
         raise BlockError(f"pfd: phase errors {e_lo * 1e12:.2f} and {e_hi * 1e12:.2f} ps "
                          "do not span the gain step")
     gain = (q_hi - q_lo) / (e_hi - e_lo)
@@ -471,13 +471,13 @@ def charge_gain(m):
     return gain
 
 
-def measure_pfd(run, band, vctrl, tref, vdd):
+def measure_pfd(run, band, vctrl, tref, vdd, gain_e=GAIN_E):
     """PFD into cp at a lock point: overlap, charge per pair at zero error, charge per
-    cycle per phase error, slip width."""
-    body, tstop, window, late_from = pfd_deck(band, vctrl, tref)
+    cycle per phase error (gain_e either side of zero), slip width."""
+    body, tstop, window, late_from = pfd_deck(band, vctrl, tref, gain_e)
     m = measures(attempt(run, f"pfd_b{band}", body, routes=(".options method=trap klu",
                                                               ".options method=trap")))
     out = pfd_figures(m, window, vdd / 2, late_from)
-    out["dqde_a"] = charge_gain(m)
+    out["dqde_a"] = charge_gain(m, gain_e)
     out["sim_time_s"] = tstop
     return out
