@@ -500,17 +500,21 @@ def release_time(tref, hold=CYCLES_BEFORE):
     return T_FIRST + (hold - 1) * tref + 0.7 * tref
 
 
-def settled_at_release(t, v8, t_rel, e0_first, tref, vdd, biases=(), single=False):
+def settled_at_release(t, v8, t_rel, e0_first, tref, vdd, biases=(), single=False,
+                       quiet_until=None):
     """The power-up transient is over: the line end does not rise between the release and
     0.2 T after the released edge enters the line (no line is that fast), nor, with
     `single`, more than once after the release; and each bias voltage given moved under
-    3 mV over the 0.1 T before that edge. A power-up pulse that rose before the release
-    is harmless: the PFD's flops take rising edges only."""
+    3 mV over the 0.1 T before quiet_until (default: that edge; the released reference
+    edge keeps out the kick of the edge's own first stage, 3.5 mV on vbp at ff, 125 C). A
+    power-up pulse that rose before the release is harmless: the PFD's flops take rising
+    edges only."""
     rises = crossings(t, v8, vdd / 2)
     rises = rises[rises > t_rel]
     if np.any(rises < e0_first + 0.2 * tref) or (single and len(rises) > 1):
         return False
-    k, j = np.searchsorted(t, e0_first), np.searchsorted(t, e0_first - 0.1 * tref)
+    end = e0_first if quiet_until is None else quiet_until
+    k, j = np.searchsorted(t, end), np.searchsorted(t, end - 0.1 * tref)
     return k < len(t) and all(abs(b[k] - b[j]) < 3e-3 for b in biases)
 
 
@@ -572,7 +576,8 @@ def line_probe(setup, band, point, tref, hold=CYCLES_BEFORE):
     e0 = e0[e0 > t_rel]
     if len(e0) != 1:
         raise BenchError(f"{name}: {len(e0)} released line edges, expected one")
-    if not settled_at_release(t, v8, t_rel, e0[0], tref, vdd, (vbn, vbp), single=True):
+    if not settled_at_release(t, v8, t_rel, e0[0], tref, vdd, (vbn, vbp), single=True,
+                              quiet_until=rises[hold]):
         if hold > CYCLES_BEFORE:
             raise BenchError(f"{name}: the line or its bias still moves at the release")
         say(f"line probe: band {band} at the {point.replace('_', ' ')} point has not settled "

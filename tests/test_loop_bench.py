@@ -404,6 +404,11 @@ def test_settled_at_release():
     still = np.full_like(t, 0.34)
     assert not loop.settled_at_release(t, v8, 0.9e-9, e0, T, 0.7, (still, moving))
     assert loop.settled_at_release(t, v8, 0.9e-9, e0, T, 0.7, (still, still))
+    # the released edge's own kick on a bias, after its reference edge, is no power-up
+    kicked = np.where((t > 1.13e-9) & (t < 1.3e-9), 0.345, 0.34)
+    assert not loop.settled_at_release(t, v8, 0.9e-9, e0, T, 0.7, (still, kicked))
+    assert loop.settled_at_release(t, v8, 0.9e-9, e0, T, 0.7, (still, kicked),
+                                   quiet_until=1.1e-9)
 
 
 @pytest.mark.parametrize("order", [1, -1])
