@@ -25,6 +25,7 @@
 *   1000  line short         x 0.7275 .. 0.89
 *   0010 1010 1001 0101 1101 1011 0110 1110 1101 1011 0111 1111
 *         line long          x 1.145 .. 3.8 (harmonic side)
+* A line that passes no edge reads 0000 (line short), whatever its delay.
 * Every threshold is a fraction of T at every corner and reference (G3): the delays that
 * shape the levels are dl_stage copies on the line's bias and band. The fixed delays (tap
 * input buffer, pulse and latch gates, the clock buffer, the flops) are matched between

@@ -52,8 +52,8 @@ built yet is listed in `signoff/pending`, which CI prints.
 | highest output, fastest band at the fast quarter point | at least 4.8 GHz | 5.95 GHz worst (ss, 125 C): met | bands, as above |
 | least overlap of adjacent bands, quarter-point spans | at least 10 % | 56.5 % (ss, 125 C): met | bands, as above |
 | band codes | at least 16 | 16: met | bands, as above |
-| false locks over every band code from both control rails at 1 GHz | 0 of at least 32 starts | 0 of 32 at tt, ss, ff: met | model (model on measured blocks), tt ss ff |
-| cold start to a trimmed lock at 1 GHz | at most 40 us | 8.11 us worst (ss): met | model (model), tt ss ff |
+| false locks over every band code from both control rails at 1 GHz | 0 of at least 32 starts | 0 of 32 at tt, ss, ff: met by the model's sequencer, whose lock test the logic lacks; with the shipped logic, starts at a rail can lock there: not met (pending `logic-lock-at-rail`) | model (model on measured blocks), tt ss ff |
+| cold start to a trimmed lock at 1 GHz | at most 40 us | 8.11 us worst (ss): met by the model of the planned blocks; the shipped top cannot cold start to a trimmed lock until they are wired in (pending `top-wiring`) | model (model), tt ss ff |
 | static offset of PFD, cp and bias with line-like edges | within +-2 ps (own rows) | -0.69, -1.91, -0.36 ps at tt, ss, ff: met | offset, tt ss ff |
 | cp up/dn mismatch over 0.275-0.425 V, bands 0 and 15 | at most 3 % (own row) | 0.44, 1.63, 0.27 %: met | offset, tt ss ff |
 | up/dn overlap at zero error | at most 40 ps (own row) | 24.1, 34.0, 19.1 ps: met | offset, tt ss ff |
@@ -70,7 +70,9 @@ built yet is listed in `signoff/pending`, which CI prints.
 Outside CI: the start-up sweep over 0.70-1.20 GHz in 10 MHz steps, each start's first
 lock attempt in its own band from either rail, found no false lock in 1,632 starts a
 corner at tt, ss and ff (`make r3-sweep` on commit 737808b, model on measured blocks;
-`doc/r3-sweep.md`); 32 slips planted one at a time in copies of the logic were run
+`doc/r3-sweep.md`): met by the model's sequencer, whose lock test the logic lacks; with
+the shipped logic, starts at a rail can lock there: not met (pending
+`logic-lock-at-rail`); 32 slips planted one at a time in copies of the logic were run
 through bench logic and 31 caught (`make slips`, `doc/logic-slips.md`); bandwidth and lock error at both quarter points are in `doc/r7.md` (`make r7`,
 schematic, before the PI's carry rework and t0's line stage); each block's shortest bench
 at the crossings of the specification's ranges is in `doc/crossings.md` (`make

@@ -78,6 +78,6 @@ the sign-off cells (listed as cells in `signoff/tomtapline.toml`); the parents
 | oneshot | ref arm run t8 vbn vbp b0 b1 b2 b3 gate early | band-search probe: on arm, gate passes exactly one rising reference edge into the empty line; early latches whether t8 rose before the next reference edge delayed as t0 is (one dl_stage on the line's bias), so it flips at D = T; run high passes every edge. The plan lists ref arm t8 gate early: run is the logic's release, vbn..b3 the line-like sampling clock; not yet wired into the top |
 | bbpd | d ck en q | the plan's calibration detector, one sense-amplifier flop: ck rising samples d, q = 1 (long, S_k > T_rep) when d has not yet risen; not yet wired into the top |
 | bbpd_win | d ck win_e win_o en q_e q_o | the first-cut BBPD that the top holds until the plan's calibration path is wired in: two flops, ck rising samples d (even), ck falling samples d inverted (odd) |
-| fl_detect | ref t2 t4 t6 t8 vbn vbp b0 b1 b2 b3 en q0 q1 q2 q3 | four levels set and reset by rising tap edges, sampled by kit flops on `ref` delayed by two line stages; the extension's four stages and the sampling clock's two are line stages on the line's bias and band, so every threshold is a fraction of T: true lock 0100, line short 0000 or 1000, any other code line long |
+| fl_detect | ref t2 t4 t6 t8 vbn vbp b0 b1 b2 b3 en q0 q1 q2 q3 | four levels set and reset by rising tap edges, sampled by kit flops on `ref` delayed by two line stages; the extension's four stages and the sampling clock's two are line stages on the line's bias and band, so every threshold is a fraction of T: true lock 0100, line short 0000 or 1000, any other code line long; a line that passes no edge reads 0000 (line short), whatever its delay |
 | refdiv | ref rst clk_div4 | kit flip-flops, `ref` / 4 for the logic |
 | tomtapline (parent) | see the file | the whole IP |
