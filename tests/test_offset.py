@@ -190,9 +190,10 @@ def test_cycles_fail_on_a_missing_edge():
 
 def test_device_capacitance():
     sc = {"cap_scale": 1.2, "wire_scale": 1.0}
-    assert o.device_capacitance(603.5e-15, sc) == pytest.approx(603.5e-15 - 601.2e-15)
+    passive = 650e-15 * 1.2 + 1.0e-15 * 1.2
+    assert o.device_capacitance(passive + 2.3e-15, sc) == pytest.approx(2.3e-15)
     with pytest.raises(o.BenchError):
-        o.device_capacitance(500e-15, sc)
+        o.device_capacitance(passive - 1e-15, sc)
     with pytest.raises(o.BenchError):
         o.device_capacitance(-600e-15, sc)
 

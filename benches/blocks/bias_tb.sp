@@ -4,7 +4,7 @@ bias: vctrl presets (vc_en high, each vc_sel code) into Cloop, then released; bi
 .include cells.spice
 Vdd vdd 0 {vdd}
 * vctrl is Cloop (500 fF, as in cp) and its 1.0 fF wire: no source on it
-Cloop vctrl 0 {500f*cap_scale}
+Cloop vctrl 0 {650f*cap_scale}
 Cwv vctrl 0 {1.0f*wire_scale*cap_scale}
 .ic v(vctrl)=0
 * vc_en high 0..1.2 us, codes 00 01 10 11 for 300 ns each (the preset settles with tau ~20 ns

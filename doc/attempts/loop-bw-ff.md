@@ -1,6 +1,10 @@
 # Loop bandwidth at ff
 
-The row `loop_bw` asks 12 to 30 MHz at every corner from the 20 ps reference period step.
+The row `loop_bw` asks 12 to 30 MHz at every corner. Attempts 1 to 4 read it from a 20 ps
+reference period step with a first-order fit forced through the step; from attempt 5 on it
+is the small-signal bandwidth at lock (a 5 ps step read at a 2.5 ps largest step, the
+closed loop's -3 dB frequency with the first cycle as measured and the decay fitted from
+the second pair).
 
 | attempt | blocks | ff figure | run |
 |---|---|---|---|
@@ -87,3 +91,54 @@ With them bench loop gave 21.41 MHz (tt) and 15.64 MHz (ss) in the clean-clone C
 commit 9683105, and 29.05 MHz at ff (beta 0.1699, band 11, 433.1 mV) in `signoff sim`
 on commit 5a24985: met at every corner, ff with 0.95 MHz to spare. Bench offset still meets its rows: zero-charge phases
 -1.19 to -0.35 ps (tt), -1.83 to -0.88 ps (ss), -0.18 to +0.82 ps (ff) (build/me/offset4_C).
+
+## The 20 ps step read the loop slow
+
+The pump's charge per ps of error rises as the error falls, and the first cycle after a
+step removes only 7 to 10 % of it (the edge in flight sees part of the correction), so a
+20 ps step fitted with e_n = -dT (1 - beta)^n from the first cycle read the loop slower
+than it is at lock. Bench loop now reads `bw_mhz` from a 5 ps step (commit b67d642). On the
+circuit of attempt 4 (feeds 47/16, Cloop 500 fF) it gave, schematic, `signoff sim
+signoff/tomtapline.toml loop --corner C` (ff at 125 C with `--at temp=125`):
+
+| corner | band | decay a cycle | `bw_mhz` | transform of the response | 20 ps step, CI run of commit 2f46e91 |
+|---|---|---|---|---|---|
+| tt | 5 | 0.8022 | 33.55 | 34.45 | 20.8 |
+| ss | 1 | - | not read: the run was stopped for memory at 69 ns (every node kept, 4.2 GB, eight runs on the machine) | - | 15.5 |
+| ff | 11 | 0.7332 | 45.72 | 47.41 | 28.3 |
+| ff, 125 C | 10 | 0.7901 | 35.63 | 36.55 | - |
+
+`loop_bw` fails at tt and ff. The lock deck now keeps only the five vectors it reads.
+
+## Attempt 5: the Icp feeds at 35 fins
+
+`Npc` and `Npx` from 47 to 35 fins (0.745). Icp fell to 0.76 of itself in band 15 and to
+0.81 (ff), 0.83 (tt) and 0.86 (ss) in band 0 (bench offset, `icp_b0_ua`, `icp_b15_ua`):
+`Npc`'s small drain voltage in the low bands gives some of it back, so the slow corner,
+which locks in band 1, loses less than the fast one (band 11).
+
+| corner | `bw_mhz` | transform | lock error (ps) | static offset (ps) | cp mismatch (%) |
+|---|---|---|---|---|---|
+| tt | 26.76 | 27.25 | 1.735 | -0.666 | 0.511 |
+| ss | 20.27 | 20.41 | 2.627 | -1.971 | 1.994 |
+| ff | 34.01 | 35.39 | 1.254 | -0.545 | 0.295 |
+| ff, 125 C | 27.95 | 28.49 | 1.221 | - | - |
+
+ff still misses. The ss static offset moved from -1.905 to -1.971 ps against its -2 ps
+limit (the worst point, 0.275 V at 0.7 GHz), so the feeds go no lower.
+
+## Attempt 6: Cloop 650 fF with the feeds at 35 fins
+
+Cloop in `spice/cp.sp` from 500 to 650 fF lowers beta by the same 0.77 at every corner
+without moving the zero-charge phase. Schematic, `signoff sim signoff/tomtapline.toml
+BENCH --corner C`:
+
+| corner | band | decay a cycle | `bw_mhz` | transform | lock error (ps) | settled after | static offset (ps) | cp mismatch (%) | overlap (ps) | rj (ps) | CPU of bench loop (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 0.8758 | 20.53 | 20.68 | 1.853 | 69 pairs | -0.666 | 0.511 | 24.12 | 2.133 | 2649 |
+| ss | 1 | 0.9003 | 16.25 | 16.30 | 2.953 | 92 pairs | -1.971 | 1.994 | 33.99 | 2.685 | 3154 |
+| ff | 11 | 0.8448 | 25.81 | 26.44 | 1.387 | 61 pairs | -0.545 | 0.295 | 19.08 | 1.998 | 2371 |
+| ff, 125 C | 10 | 0.8687 | 21.74 | 21.94 | 1.375 | 66 pairs | - | - | - | - | 2507 |
+
+`loop_bw` is met at tt, ss, ff and ff at 125 C; bench pfd's rows hold at every corner.
+The CPU figures are from eleven runs sharing the machine's eight cores.
