@@ -28,7 +28,9 @@ multiplier).
 ## Results
 
 Figures of the sign-off run that `.ci/run` made on a clean clone of commit 2f46e91
-(2026-12-21), all from the schematic unless a row says model: transistors with their
+(2026-12-21), except the rows of benches loop, offset, jitter and model, which come from
+`signoff sim signoff/tomtapline.toml BENCH --corner C` on the circuit of commit 96a3c22
+(2026-12-22; Icp feeds at 35/16, Cloop 650 fF), all from the schematic unless a row says model: transistors with their
 stated wire loads and the per-fin junction areas of `spice/README.md` (on ASAP7 no analog
 block is drawn), ngspice 45 with the kit's BSIM-CMG models. The run ended `SIGNOFF OPEN`:
 every failure is on the pending list, and the three planted faults were caught. Its
@@ -39,29 +41,29 @@ built yet is listed in `signoff/pending`, which CI prints.
 
 | figure | limit | result | bench, corner |
 |---|---|---|---|
-| line error at the end of the lock run, largest of the last ten reference cycles | at most 5 ps | 1.42 ps (tt), 2.46 ps (ss), 1.30 ps (ff): met | loop, tt ss ff |
-| line error the lock run starts from | at least 100 ps | 146.2 ps (tt), 184.5 ps (ss), 164.5 ps (ff): met | loop, tt ss ff |
-| closed-loop bandwidth from a 20 ps reference period step at lock | 12 to 30 MHz | 20.8 MHz (tt), 15.5 MHz (ss), 28.3 MHz (ff): met; the ff slow quarter point gave 42.4 MHz on an earlier tree (`doc/r7.md`, pending `r7-quarter-bw`) | loop, tt ss ff |
-| model against transistors on that step response | at most 20 % of the step | 8.5 % (tt), 5.4 % (ss), 4.6 % (ff): met | loop (model against schematic), tt ss ff |
-| model beta over the transistors' fitted beta | 0.85 to 1.15 (own row) | 1.09 (tt), 1.06 (ss), 0.96 (ff): met; 0.78, 0.68, 0.85 before dQ/de replaced the DC current (`doc/notes/model-beta.md`) | loop (model against schematic), tt ss ff |
-| bandwidth spread over corners (stretch, gates nothing) | at most 1.5 to 1 | 1.83 to 1 (28.3 MHz at ff over 15.5 MHz at ss): missed, printed and gating nothing; beta follows the starving current's gm/I, which no trim of Icp alone evens out over corners (`doc/attempts/loop-bw-ff.md`) | loop, tt ss ff |
+| line error at the end of the lock run, largest of the last ten reference cycles | at most 5 ps | 1.85 ps (tt), 2.95 ps (ss), 1.39 ps (ff): met | loop, tt ss ff |
+| line error the lock run starts from | at least 100 ps | 145.2 ps (tt), 185.6 ps (ss), 165.6 ps (ff): met | loop, tt ss ff |
+| closed-loop bandwidth at small signal: a 5 ps reference period step at lock read at a 2.5 ps largest step, the closed loop's -3 dB with the first cycle as measured and the decay fitted from the second | 12 to 30 MHz | 20.53 MHz (tt), 16.25 MHz (ss), 25.81 MHz (ff), 21.74 MHz (ff, 125 C): met; the ff slow quarter point gave 42.4 MHz from a 20 ps step on an earlier tree (`doc/r7.md`, pending `r7-quarter-bw`) | loop, tt ss ff, and ff at 125 C |
+| model against transistors on that step response | at most 20 % of the step | 12.7 % (tt), 15.6 % (ss), 17.2 % (ff): met | loop (model against schematic), tt ss ff |
+| model beta over the transistors' fitted beta, both at that step | 0.85 to 1.15 (own row) | 0.786 (tt), 0.718 (ss), 0.705 (ff): missed, pending: in the loop the charge per ps of error under 3 ps is 1.2 to 1.6 times what the pfd and cp block decks read (`doc/attempts/beta-ratio.md`) | loop (model against schematic), tt ss ff |
+| bandwidth spread over corners (stretch, gates nothing) | at most 1.5 to 1 | 1.59 to 1 (25.81 MHz at ff over 16.25 MHz at ss): missed, printed and gating nothing; beta follows the starving current's gm/I, which no trim of Icp alone evens out over corners (`doc/attempts/loop-bw-ff.md`) | loop, tt ss ff |
 | output frequency from a 1 GHz reference, ten whole reference cycles | 4 GHz | 4.000 GHz at tt, ss and ff | loop, tt ss ff |
 | largest output period error at mid codes, no mismatch | at most 2 ps (own row) | 1.471 ps (tt), 1.248 ps (ss): met; 2.044 ps (ff): missed, pending (`doc/attempts/period-err-mid.md`) | loop, tt ss ff |
-| clk_out edge errors p0..p7 at mid codes, and the duty | reported | +0.61, -1.77, +1.85, -1.22, +1.07, -1.16, +1.90, -1.27 ps; duty 48.9 % (tt) | loop, tt |
+| clk_out edge errors p0..p7 at mid codes, and the duty | reported | +0.71, -1.81, +2.15, -1.09, +1.03, -1.29, +1.96, -1.66 ps; duty 48.8 % (tt) | loop, tt |
 | lowest output, slowest band at the slow quarter point | at most 2.8 GHz | 2.31 GHz worst (ff, 125 C): met | bands, tt ss ff at -40 and 125 C |
 | highest output, fastest band at the fast quarter point | at least 4.8 GHz | 5.95 GHz worst (ss, 125 C): met | bands, as above |
 | least overlap of adjacent bands, quarter-point spans | at least 10 % | 56.5 % (ss, 125 C): met | bands, as above |
 | band codes | at least 16 | 16: met | bands, as above |
 | false locks over every band code from both control rails at 1 GHz | 0 of at least 32 starts | 0 of 32 at tt, ss, ff: met by the model's sequencer, whose lock test the logic lacks; with the shipped logic, starts at a rail can lock there: not met (pending `logic-lock-at-rail`) | model (model on measured blocks), tt ss ff |
-| cold start to a trimmed lock at 1 GHz | at most 40 us | 8.11 us worst (ss): met by the model of the planned blocks; the shipped top cannot cold start to a trimmed lock until they are wired in (pending `top-wiring`) | model (model), tt ss ff |
-| static offset of PFD, cp and bias with line-like edges | within +-2 ps (own rows) | -0.69, -1.91, -0.36 ps at tt, ss, ff: met | offset, tt ss ff |
-| cp up/dn mismatch over 0.275-0.425 V, bands 0 and 15 | at most 3 % (own row) | 0.44, 1.63, 0.27 %: met | offset, tt ss ff |
+| cold start to a trimmed lock at 1 GHz | at most 40 us | 8.74 us worst (ss): met by the model of the planned blocks; the shipped top cannot cold start to a trimmed lock until they are wired in (pending `top-wiring`) | model (model), tt ss ff |
+| static offset of PFD, cp and bias with line-like edges | within +-2 ps (own rows) | -0.67, -1.97, -0.55 ps at tt, ss, ff: met | offset, tt ss ff |
+| cp up/dn mismatch over 0.275-0.425 V, bands 0 and 15 | at most 3 % (own row) | 0.51, 1.99, 0.30 %: met | offset, tt ss ff |
 | up/dn overlap at zero error | at most 40 ps (own row) | 24.1, 34.0, 19.1 ps: met | offset, tt ss ff |
 | PFD start control and slip flag | own rows | met | pfd, tt ss ff |
 | PI span, codes 0 to 255, as a share of T at 0.7 and 1.2 GHz | at least 6.6 %, from the line's mismatch run (own row) | 6.92 / 6.01 % (tt), 6.95 / 6.25 % (ss), 6.84 / 6.13 % (ff) at -40 / 125 C: missed at every 125 C end, pending (`doc/attempts/pi-span.md`) | pi, tt ss ff at -40 and 125 C |
 | PI largest step between adjacent codes, 0.7 GHz | at most 0.5 ps (own row) | 0.507 / 0.435 ps (tt), 0.498 / 0.448 ps (ss), 0.502 / 0.434 ps (ff) at -40 / 125 C: missed at tt and ff, -40 C, pending (`doc/attempts/pi-step.md`); every thermometer carry now passes one switch (`doc/notes/pi-carry-cold.md`) | pi, as above |
 | PI steps the wrong way, over 256 codes | 0 (own row) | 0 at every corner and temperature end: met | pi, as above |
-| random jitter, 1 MHz to 2 GHz at 4 GHz (estimate) | at most 4 ps | 2.14, 2.69, 2.02 ps at tt, ss, ff: met | jitter (schematic sensitivities and `.noise`, estimate), tt ss ff |
+| random jitter, 1 MHz to 2 GHz at 4 GHz (estimate) | at most 4 ps | 2.13, 2.69, 2.00 ps at tt, ss, ff: met | jitter (schematic sensitivities and `.noise`, estimate), tt ss ff |
 | calibration detector (replica 50 % point, per-edge flips) | own rows | not measured: the bench runs its netlist and stops at its pulse check, because the replica swallows the 125 ps output pulses (1 ck and 2 d edges for 6 clk_out edges) | cal, tt: pending |
 | logic bench: failed checks, cases, trim-range flag, unknown outputs after reset | 0, at least 8, at least 1, 0 | 0, 25, 1, 0 with two listed misses (`logic-lock-at-rail`): met | logic (RTL around the model) |
 | forced false states flagged by the transistor detector, decoded by the RTL | 0 missed, at least 4 cases, 0 false alarms | 0 of 9 (tt), 8 (ss) and 8 (ff) missed, 0 of 4 alarms at each: met; 658 to 777 CPU-s a corner against 120, pending (`doc/attempts/falselock-cpu.md`) | falselock (schematic), tt ss ff |
@@ -74,7 +76,8 @@ corner at tt, ss and ff (`make r3-sweep` on commit 737808b, model on measured bl
 the shipped logic, starts at a rail can lock there: not met (pending
 `logic-lock-at-rail`); 32 slips planted one at a time in copies of the logic were run
 through bench logic and 31 caught (`make slips`, `doc/logic-slips.md`); bandwidth and lock error at both quarter points are in `doc/r7.md` (`make r7`,
-schematic, before the PI's carry rework and t0's line stage); each block's shortest bench
+schematic, from a 20 ps step, before the PI's carry rework, t0's line stage and the loop
+gain of commit 96a3c22); each block's shortest bench
 at the crossings of the specification's ranges is in `doc/crossings.md` (`make
 crossings`, schematic, which names the benches and blocks not run there). How the model's
 loop gain is measured, and why it read low before, is in `doc/notes/model-beta.md`; the
@@ -116,8 +119,8 @@ The two commands use these tools, which a machine of this project's kind provide
     make test     # the tests (pytest)
 
 Both install the Python packages they import first (`requirements.txt`). `make lock`
-takes one core for about 36 minutes (2,152 CPU-s in the CI run above, on a machine shared
-with the other benches) and writes a few MB to `build/lock`.
+takes one core for about 45 minutes (2,649 CPU-s in the `signoff sim` run of commit 96a3c22,
+on a machine shared with ten other runs) and writes a few MB to `build/lock`.
 
 The project needs the sign-off command `signoff` on the machine: it runs the benches at
 the corners and holds each figure to the specification's limits
