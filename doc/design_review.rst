@@ -532,3 +532,30 @@ Review of the corners, the model and the logic
      - ``make lock``; a read of every file for ``/tmp``, ``/opt`` and ``/root``.
      - Met: ``make lock`` follows the bench's progress lines; the README's tools table;
        no machine path is left in the tree.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 22 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - H3
+     - A 20 ps step read the loop slow; at small signal ff gave 45.7 MHz.
+     - high
+     - 5 ps step, closed-loop -3 dB; Icp feeds 35/16, Cloop 650 fF.
+     - Bench ``loop`` row ``loop_bw``; ``tests/test_loop_bench.py``.
+     - Met: 20.5 / 16.3 / 25.8 MHz, ff 125 C 21.7 (``signoff sim``, commit 96a3c22).
+   * - Claims
+     - Four results claimed more than the shipped IP holds.
+     - medium
+     - False lock and cold start credited to the model; period error withdrawn; no-edge
+       code stated.
+     - A read of the README, ``signoff/pending`` and ``spice/fl_detect.sp``.
+     - Done.

@@ -48,7 +48,7 @@ built yet is listed in `signoff/pending`, which CI prints.
 | model beta over the transistors' fitted beta, both at that step | 0.85 to 1.15 (own row) | 0.786 (tt), 0.718 (ss), 0.705 (ff): missed, pending: in the loop the charge per ps of error under 3 ps is 1.2 to 1.6 times what the pfd and cp block decks read (`doc/attempts/beta-ratio.md`) | loop (model against schematic), tt ss ff |
 | bandwidth spread over corners (stretch, gates nothing) | at most 1.5 to 1 | 1.59 to 1 (25.81 MHz at ff over 16.25 MHz at ss): missed, printed and gating nothing; beta follows the starving current's gm/I, which no trim of Icp alone evens out over corners (`doc/attempts/loop-bw-ff.md`) | loop, tt ss ff |
 | output frequency from a 1 GHz reference, ten whole reference cycles | 4 GHz | 4.000 GHz at tt, ss and ff | loop, tt ss ff |
-| largest output period error at mid codes, no mismatch | at most 2 ps (own row) | 1.471 ps (tt), 1.248 ps (ss): met; 2.044 ps (ff): missed, pending (`doc/attempts/period-err-mid.md`) | loop, tt ss ff |
+| largest output period error at mid codes, no mismatch | at most 2 ps (own row) | not met at tt, ss and ff (own 2 ps row): at a 2.5 ps step, 1.54 (tt), 1.33 (ss), 1.92 ps (ff) with fl_detect held in reset as bench loop runs it; 1.49 (tt), 2.57 (ss), 1.81 ps (ff) with it enabled as the logic holds it in lock (bench loop with fl_en high, `signoff sim` on commit 96a3c22); no convergence run yet shows 2.5 ps good to 0.1 ps (pending `period_err_mid`, `doc/attempts/period-err-mid.md`) | loop, tt ss ff |
 | clk_out edge errors p0..p7 at mid codes, and the duty | reported | +0.71, -1.81, +2.15, -1.09, +1.03, -1.29, +1.96, -1.66 ps; duty 48.8 % (tt) | loop, tt |
 | lowest output, slowest band at the slow quarter point | at most 2.8 GHz | 2.31 GHz worst (ff, 125 C): met | bands, tt ss ff at -40 and 125 C |
 | highest output, fastest band at the fast quarter point | at least 4.8 GHz | 5.95 GHz worst (ss, 125 C): met | bands, as above |

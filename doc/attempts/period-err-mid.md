@@ -26,3 +26,14 @@ no period, and about 1 ps of spread among the even edges.
 Attempt 5 is the kept tree. At ff no lock run of it has ended yet: it stopped on the time
 step and ran again at 2.5 ps (doc/notes/loop-ff-timestep.md); the ff figure comes from
 the next CI run.
+
+## At a 2.5 ps step, and with the detector enabled
+
+From commit b67d642 bench loop runs its lock run at 2.5 ps at every corner. On the loop
+gain of commit 96a3c22 (Icp feeds 35/16, Cloop 650 fF), `signoff sim
+signoff/tomtapline.toml loop --corner C` (schematic) read 1.542 (tt), 1.328 (ss) and
+1.916 ps (ff) with fl_detect held in reset, as the bench runs it. The same bench with
+fl_en high, as the logic holds the detector in lock, read 1.486 (tt), 2.568 (ss) and
+1.805 ps (ff): the detector's switching in each cycle moves the ss edges by over half a
+picosecond. Neither set is signed: no convergence run yet shows that 2.5 ps gives edges
+good to 0.1 ps (pending `period_err_mid`).
