@@ -96,9 +96,10 @@ each finding stands are in `doc/design_review.rst`.
 ![tuning curves at typical, -40 C](doc/plots/tuning_tt_m40c.png)
 ![phase noise by source at typical](doc/plots/phase_noise_tt.png)
 
-Plots, from the sign-off run of commit 9683105: the lock run of bench loop at tt and the
-tuning curves of bench bands at tt, -40 C (schematic), and the jitter estimate's sources
-at tt (bench jitter, schematic sensitivities and `.noise`).
+Plots: the lock run of bench loop at tt with its 5 ps period step (`signoff sim` on commit
+96a3c22, schematic); from the sign-off run of commit 9683105, the tuning curves of bench
+bands at tt, -40 C (schematic), and the jitter estimate's sources at tt (bench jitter,
+schematic sensitivities and `.noise`, before the loop gain of commit 96a3c22).
 
 ## Set-up and the two commands
 
