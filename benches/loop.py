@@ -124,6 +124,23 @@ def lock_error(err, count=10):
     return float(np.max(np.abs(e[-count:])))
 
 
+LO, HI = 1e-4, 0.9999       # range of a per-cycle share (beta, or a decay) in the fits
+
+
+def golden_min(cost, lo=LO, hi=HI, rounds=80):
+    """The x in [lo, hi] that minimises cost(x), by golden section."""
+    golden = (math.sqrt(5) - 1) / 2
+    a, b = lo, hi
+    c, d = b - golden * (b - a), a + golden * (b - a)
+    for _ in range(rounds):
+        if cost(c) < cost(d):
+            b = d
+        else:
+            a = c
+        c, d = b - golden * (b - a), a + golden * (b - a)
+    return (a + b) / 2
+
+
 def fit_beta(response, step):
     """beta of e[n] = -step (1 - beta)^n, by least squares on the response itself (the
     lock error before the step taken off); the first sample must be -step within 20 %."""
@@ -134,22 +151,12 @@ def fit_beta(response, step):
         raise BenchError(f"the response starts at {e[0] * 1e12:.2f} ps, not at "
                          f"{-step * 1e12:.2f} ps: wrong sign or size")
     n = np.arange(len(e))
-    lo, hi = 1e-4, 0.9999
-    golden = (math.sqrt(5) - 1) / 2
 
     def cost(b):
         return float(np.sum((e + step * (1 - b) ** n) ** 2))
 
-    a, b = lo, hi
-    c, d = b - golden * (b - a), a + golden * (b - a)
-    for _ in range(80):
-        if cost(c) < cost(d):
-            b = d
-        else:
-            a = c
-        c, d = b - golden * (b - a), a + golden * (b - a)
-    beta = (a + b) / 2
-    if beta < 2 * lo or beta > hi - lo:
+    beta = golden_min(cost)
+    if beta < 2 * LO or beta > HI - LO:
         raise BenchError(f"beta {beta:.4f} at the end of its range: no first-order response")
     rms = math.sqrt(cost(beta) / len(e))
     if rms > 0.15 * step:
@@ -177,24 +184,14 @@ def fit_decay(s, start):
     if len(y) < 3:
         raise BenchError(f"{len(y)} samples from pair {start}: a decay needs three")
     n = np.arange(len(y))
-    golden = (math.sqrt(5) - 1) / 2
 
     def best(r):
         w = r ** n
         a = float(np.dot(y, w) / np.dot(w, w))
         return a, float(np.sum((y - a * w) ** 2))
 
-    lo, hi = 1e-4, 0.9999
-    a_, b_ = lo, hi
-    c, d = b_ - golden * (b_ - a_), a_ + golden * (b_ - a_)
-    for _ in range(80):
-        if best(c)[1] < best(d)[1]:
-            b_ = d
-        else:
-            a_ = c
-        c, d = b_ - golden * (b_ - a_), a_ + golden * (b_ - a_)
-    r = (a_ + b_) / 2
-    if r < 2 * lo or r > hi - lo:
+    r = golden_min(lambda r: best(r)[1])
+    if r < 2 * LO or r > HI - LO:
         raise BenchError(f"decay {r:.4f} a cycle at the end of its range: no settling response")
     a, cost = best(r)
     if a <= 0:
