@@ -30,13 +30,15 @@ multiplier).
 Figures of the sign-off run that `.ci/run` made on a clean clone of commit 2f46e91
 (2026-12-21), except the rows of benches loop, offset, jitter and model, which come from
 `signoff sim signoff/tomtapline.toml BENCH --corner C` on the circuit of commit 96a3c22
-(2026-12-22; Icp feeds at 35/16, Cloop 650 fF), all from the schematic unless a row says model: transistors with their
+(2026-12-22; Icp feeds at 35/16, Cloop 650 fF) and read the same in the clean-clone CI run
+of commit 52cefdc, all from the schematic unless a row says model: transistors with their
 stated wire loads and the per-fin junction areas of `spice/README.md` (on ASAP7 no analog
 block is drawn), ngspice 45 with the kit's BSIM-CMG models. The run ended `SIGNOFF OPEN`:
-every failure is on the pending list, and the three planted faults were caught. Its
-tests gave 434 passed and 1 listed miss, and `.ci/run` printed 159.3 CPU-minutes against
-its 190 (36 minutes on 8 cores); benches loop, pi and falselock are each still over the
-plan's share (pending `loop-cpu`, `pi-cpu`, `falselock-cpu`). What is not met or not
+every failure is on the pending list, and the three planted faults were caught. The CI
+run of commit 52cefdc ended the same way; its tests gave 449 passed and 1 listed miss, and
+`.ci/run` printed 229.9 CPU-minutes against its 190 (62 minutes on 8 cores; pending
+`ci-cpu`): benches loop, pi and falselock are each over the plan's share (pending
+`loop-cpu`, `pi-cpu`, `falselock-cpu`). What is not met or not
 built yet is listed in `signoff/pending`, which CI prints.
 
 | figure | limit | result | bench, corner |
