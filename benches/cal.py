@@ -48,7 +48,7 @@ tuning run, 9 ns, 40-60 s; the chain deck (about 1,500 BSIM-CMG devices) about 3
 simulated ns at a 2 ps step. The chain decks start from zero (uic, 50 ps supply ramp):
 with the current blocks no operating point converges (doc/notes/loop-operating-point.md).
 The whole run to the pulse check's failure takes 3.2 minutes. (a) and (b) as written add
-24 ns, about 13 minutes, over the 5 minutes the plan gives this bench (open point).
+24 ns, about 13 minutes, over this bench's 5-minute share of the CI budget (open point).
 The tuning run loads the taps with one PI-input inverter each, not the PIs: the chain
 then showed a line delay of 991.8 ps for T = 1000 ps (open point: refine vctrl).
 

@@ -22,7 +22,7 @@ PENDING = os.path.join(ROOT, "signoff/pending")
 # cases that fail for a known reason, each excused only while its key stands in the
 # pending list
 LISTED = {"past_reach": "logic-lock-at-rail", "slow_rail_lock": "logic-lock-at-rail"}
-# every output of the logic leaves it from a flop (the plan's Calibration)
+# every output of the logic leaves it from a flop
 # inputs from the analog blocks, asynchronous to clk_div4
 ASYNC_INPUTS = ("early", "slip", "fl_q", "bbpd_q")
 FLOP_CELLS = {"$dff", "$dffe", "$adff", "$adffe", "$sdff", "$sdffe", "$sdffce", "$aldff",

@@ -39,7 +39,7 @@ CYCLES_BEFORE = 1           # reference cycles with the line held empty
 MORE_BEFORE = 3             # held cycles added when the line has not settled from power-up
 START_MIN = 105e-12         # least start error asked of a probe: 100 ps and a margin
 FIRST_CHECK = 12            # pairs before the first settling test
-MAX_CYCLES = 150            # bound on the cycles to settle (ss settled after 74 at 500 fF and 35/16)
+MAX_CYCLES = 150            # bound on the cycles to settle (ss settles after 92)
 WINDOW = 5                  # settling test: mean of the last five against the five before
 SETTLE_TOL = 0.5e-12
 STEP = 5e-12                # reference period step: small signal, the pump's charge per ps
@@ -549,7 +549,7 @@ def line_probe(setup, band, point, tref, hold=CYCLES_BEFORE):
             body.append(f"Xtl{k} t{k} vdd vss tap_load")
         if k % 2:
             body.append(f"Xpd{k} t{k} vdd vss pi_load")
-    body.append("Cvc vctrl vss {650f*cap_scale+1.0f*wire_scale*cap_scale}")
+    body.append(f"Cvc vctrl vss {{{kit.cloop() * 1e15:g}f*cap_scale+1.0f*wire_scale*cap_scale}}")
     body.append(f".ic v(vctrl)={share * vdd:.4f}")
     body.append(".options method=trap klu")
     body.append(".control\nrun\nwrdata probe.dat v(t0) v(t8) v(vbn) v(vbp)\nquit\n.endc")

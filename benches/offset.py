@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from lib import kit  # noqa: E402
 from lib.cpu import cpu_seconds  # noqa: E402
 from lib.waves import crossings, time_nonneg  # noqa: E402,F401
 
@@ -23,7 +24,7 @@ PHASES = (-8e-12, 8e-12)         # aimed phase error of each pair
 MAXSTEP = 4e-12                  # largest time step: zeros within 0.2 ps of a 3 ps run (5 ps: 0.9 ps off)
 SOURCE = "{200*res_scale}"
 AC_F = 100e6                     # vctrl capacitance measured at this frequency
-CLOOP = 650e-15                  # cp's loop capacitor before cap_scale (spice/cp.sp)
+CLOOP = kit.cloop()              # cp's loop capacitor before cap_scale
 CWIRE = 1.0e-15                  # vctrl's wire load before wire_scale and cap_scale
 
 

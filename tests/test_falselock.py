@@ -176,7 +176,7 @@ def test_retry_body_cuts_every_transients_largest_step():
 def test_vvp_arg_is_the_file_name_alone():
     assert f.vvp_arg("runs/ci.XT9x/build/x/falselock_dec.vvp") == "falselock_dec.vvp"
     with pytest.raises(f.BenchError):
-        f.vvp_arg("/tmp/run/Falselock_Dec.vvp")
+        f.vvp_arg("runs/Falselock_Dec.vvp")
 
 
 def test_check_log_refuses_a_decoder_without_ports():

@@ -190,7 +190,7 @@ def test_cycles_fail_on_a_missing_edge():
 
 def test_device_capacitance():
     sc = {"cap_scale": 1.2, "wire_scale": 1.0}
-    passive = 650e-15 * 1.2 + 1.0e-15 * 1.2
+    passive = o.CLOOP * 1.2 + 1.0e-15 * 1.2
     assert o.device_capacitance(passive + 2.3e-15, sc) == pytest.approx(2.3e-15)
     with pytest.raises(o.BenchError):
         o.device_capacitance(passive - 1e-15, sc)

@@ -3,7 +3,7 @@ bias: vctrl presets (vc_en high, each vc_sel code) into Cloop, then released; bi
 .include header.spice
 .include cells.spice
 Vdd vdd 0 {vdd}
-* vctrl is Cloop (500 fF, as in cp) and its 1.0 fF wire: no source on it
+* vctrl is Cloop (650 fF, as in cp) and its 1.0 fF wire: no source on it
 Cloop vctrl 0 {650f*cap_scale}
 Cwv vctrl 0 {1.0f*wire_scale*cap_scale}
 .ic v(vctrl)=0

@@ -128,3 +128,14 @@ def leaf_netlist(root, kit_names=()):
 def drop_subckt(netlist, name):
     """The netlist without the subcircuit `name` (for swapping in a behavioural block)."""
     return re.sub(r"(?ims)^\.subckt\s+%s\s.*?^\.ends\b[^\n]*\n?" % re.escape(name), "", netlist)
+
+
+def cloop(root=ROOT):
+    """The loop capacitor of spice/cp.sp before cap_scale, in F: the one value that the
+    line probe's copy of Cloop and bench offset's passive share read."""
+    text = open(os.path.join(root, "spice/cp.sp")).read()
+    m = re.search(r"(?im)^Cloop\s+vctrl\s+vss\s+\{([0-9.]+)f\*cap_scale\}", text)
+    if not m:
+        raise KitError("spice/cp.sp has no line 'Cloop vctrl vss {Nf*cap_scale}'")
+    return float(m.group(1)) * 1e-15
+

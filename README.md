@@ -37,7 +37,7 @@ block is drawn), ngspice 45 with the kit's BSIM-CMG models. The run ended `SIGNO
 every failure is on the pending list, and the three planted faults were caught. The CI
 run of commit 52cefdc ended the same way; its tests gave 449 passed and 1 listed miss, and
 `.ci/run` printed 229.9 CPU-minutes against its 190 (62 minutes on 8 cores; pending
-`ci-cpu`): benches loop, pi and falselock are each over the plan's share (pending
+`ci-cpu`): benches loop, pi and falselock are each over their shares of that budget (pending
 `loop-cpu`, `pi-cpu`, `falselock-cpu`). What is not met or not
 built yet is listed in `signoff/pending`, which CI prints.
 

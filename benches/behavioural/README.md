@@ -8,5 +8,5 @@ They hold ideal sources (B, XSPICE A) by design; they never stand in the IP's de
 Figures chosen for them (not measured on transistors): a starved inverter modelled as a
 current I(vctrl) = 380 uA x (vctrl - 0.1 V) / (1 + 0.1 k) into 10 fF, so the line (16
 inverters) is 1.0 ns at vctrl = 0.35 V in band k = 7, with K_DL = 4 ns/V there; the
-charge pump's Icp = 13.75 uA into 500 fF gives beta = K_DL Icp / Cloop = 0.11, the plan's
+charge pump's Icp = 13.75 uA into 500 fF gives beta = K_DL Icp / Cloop = 0.11,
 18 MHz at 1 GHz.

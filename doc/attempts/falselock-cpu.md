@@ -1,6 +1,6 @@
 # Bench falselock over its CPU budget
 
-The plan gives bench falselock 2 CPU-minutes (120 CPU-s) a corner. Figures are the bench's
+Bench falselock's share of the CI budget is 2 CPU-minutes (120 CPU-s) a corner. Figures are the bench's
 own `cpu_s` (schematic, one thread a run, two runs at once), from `signoff sim
 signoff/tomtapline.toml falselock --corner C`.
 

@@ -1,0 +1,17 @@
+# Loop: over 30 MHz at small signal
+
+**Failure.** Read from a 5 ps reference period step at lock (bench loop since commit
+b67d642), the loop's bandwidth was 33.55 MHz at tt, 45.72 MHz at ff and 35.63 MHz at ff,
+125 C, over `loop_bw`'s 30 MHz (schematic, `signoff sim signoff/tomtapline.toml loop
+--corner C`). The 20 ps step had read 20.8 and 28.3 MHz.
+
+**Cause.** The pump's charge per ps of error rises as the error falls, so the loop is
+fastest at lock; a 20 ps step with a first-order fit forced through its first cycle, which
+removes only 7 to 10 % of the step, read it slow. The gain is highest at ff, where the
+starving current's gm/I and Icp are largest and Cloop is 20 % low.
+
+**Fix.** The Icp feeds `Npc` and `Npx` in `spice/bias.sp` went from 47 to 35 fins
+(fewer pushed the ss static offset toward its -2 ps limit), and Cloop in `spice/cp.sp`
+from 500 to 650 fF: 20.53 (tt), 16.25 (ss), 25.81 (ff) and 21.74 MHz (ff, 125 C), in the
+clean-clone CI runs of commits 52cefdc and 50b1afd (ff at 125 C by `signoff sim` on commit
+96a3c22). The attempts are in `doc/attempts/loop-bw-ff.md`.
