@@ -45,7 +45,8 @@ SETTLE_TOL = 0.5e-12
 STEP = 5e-12                # reference period step: small signal, the pump's charge per ps
                             # of error rises as the error falls, so a 20 ps step read the
                             # loop 15-20 % slower than it is at lock
-STEP_CYCLES = 14            # pairs recorded after the step
+STEP_CYCLES = 40            # pairs recorded after the step: settled_fit reads the decay
+                            # over them, and at ss (0.93 a cycle) 40 pairs take it to 5 %
 TMAX = "5p"                 # line probes' largest time step: edges within 0.42 ps of a 2.5 ps run (10 ps: 2.67 ps); the kit's model loses Newton at 8-10 ps (doc/notes/device-limiting.md)
 LOCK_TMAX = "2.5p"          # the lock run's: a 5 ps step response is read from its edges, and
                             # at 5 ps the ff lock run stopped on the time step in each of its
@@ -230,17 +231,78 @@ def bandwidth_3db_mhz(head, a, r, fref):
     return 0.5 * (lo + hi) / 1e6
 
 
+def bandwidths(s, a, r, fref):
+    """The -3 dB of a step response shape s whose decay from pair 2 is a r^(n - 2), two
+    ways: (1) the first cycle as measured (pairs 0 and 1) and the decay after it, so the
+    cycle of latency that the line's edge in flight adds is kept; (2) the transform of the
+    whole of s, with the same decay after its last pair."""
+    return dict(bw_mhz=bandwidth_3db_mhz(s[:2], a, r, fref),
+                bw_transform_mhz=bandwidth_3db_mhz(s, a * r ** (len(s) - 2), r, fref))
+
+
 def small_signal_bw(response, step, fref):
-    """Closed-loop -3 dB bandwidth of a period-step response at lock, two ways: (1) the
-    first cycle as measured (pairs 0 and 1) and the decay fitted from the second pair on,
-    so the cycle of latency that the line's edge in flight adds is kept; (2) the transform
-    of the measured response itself, with the same fitted decay after its last pair."""
+    """Closed-loop -3 dB bandwidth (bandwidths) of a period-step response from a settled
+    loop, the decay fitted from the second pair on."""
     s = step_shape(response, step)
     a, r, rms = fit_decay(s, 2)
-    bw_fit = bandwidth_3db_mhz(s[:2], a, r, fref)
-    bw_transform = bandwidth_3db_mhz(s, a * r ** (len(s) - 2), r, fref)
-    return dict(bw_mhz=bw_fit, bw_transform_mhz=bw_transform, decay=r,
-                first_cycle=float(s[1]), decay_rms_ps=rms * step * 1e12)
+    return dict(**bandwidths(s, a, r, fref), decay=r, first_cycle=float(s[1]),
+                decay_rms_ps=rms * step * 1e12)
+
+
+PRE_PAIRS = 2 * WINDOW      # pairs before the step that the settled fit reads
+
+
+def settled_fit(before, after, step, pre=PRE_PAIRS):
+    """The step response of a loop that is not yet wholly settled when the step comes.
+    With k counted from the step, e[k] = c + p r^k + response[k]: c the settled error and
+    p r^k what is left of the start, which decays as the response does (r). The response's
+    pairs 0 and 1 are free; from pair 2 it is q r^(k - 2). For each r, c, p and q by least
+    squares over the last `pre` pairs before the step and pairs 2 on after it; r by a grid
+    and golden section. Returns the response less c + p r^k, c, p, q, r and the rms
+    residual."""
+    b = np.asarray(before, dtype=float)[-pre:]
+    e = np.asarray(after, dtype=float)
+    if len(b) < pre or len(e) < STEP_CYCLES or not (np.all(np.isfinite(b))
+                                                   and np.all(np.isfinite(e))):
+        raise BenchError(f"the settled fit needs {pre} finite pairs before the step and "
+                         f"{STEP_CYCLES} after it: {len(b)} and {len(e)}")
+    k = np.concatenate([np.arange(-len(b), 0), np.arange(2, len(e))]).astype(float)
+    y = np.concatenate([b, e[2:]])
+    late = (k >= 2).astype(float)
+
+    def solve(r):
+        m = np.column_stack([np.ones_like(k), r ** k, late * r ** (k - 2)])
+        x, *_ = np.linalg.lstsq(m, y, rcond=None)
+        return x, float(np.sum((y - m @ x) ** 2))
+
+    grid = np.linspace(0.3, HI, 300)
+    costs = [solve(r)[1] for r in grid]
+    i = int(np.argmin(costs))
+    r = golden_min(lambda r: solve(r)[1], grid[max(i - 1, 0)], grid[min(i + 1, len(grid) - 1)])
+    if r < grid[1] or r > HI - LO:
+        raise BenchError(f"decay {r:.4f} a cycle at the end of its range: no settling response")
+    (c, p, q), cost = solve(r)
+    response = e - c - p * r ** np.arange(len(e))
+    return dict(response=response, settled=float(c), left=float(p), q=float(q), decay=r,
+                rms=math.sqrt(cost / len(y)))
+
+
+def settled_bw(before, after, step, fref):
+    """Closed-loop -3 dB bandwidth (bandwidths) of a period step response read with
+    settled_fit, and the fit's figures."""
+    fit = settled_fit(before, after, step)
+    s = step_shape(fit["response"], step)
+    a = fit["q"] / -step
+    if a <= 0:
+        raise BenchError(f"the decay from pair 2 starts at {a:.3f} of the step: the "
+                         "response has crossed zero")
+    if fit["rms"] > 0.05 * step:
+        raise BenchError(f"residual {fit['rms'] * 1e12:.3f} ps rms: the response is not "
+                         "a settling one")
+    return dict(**bandwidths(s, a, fit["decay"], fref), decay=fit["decay"],
+                first_cycle=float(s[1]), decay_rms_ps=fit["rms"] * 1e12,
+                settled_ps=fit["settled"] * 1e12, left_at_step_ps=fit["left"] * 1e12,
+                response=fit["response"])
 
 
 def output_edges(ref, p0, rises, falls, tref):
@@ -460,7 +522,22 @@ def supply(header):
 
 def failures(log):
     return [line for line in log.splitlines()
-            if re.search(r"(?i)^\s*error|fatal|aborted|timestep too small", line)]
+            if re.search(r"(?i)^\s*error|fatal|aborted|timestep too small|too many args", line)]
+
+
+def debug_number(status, t_stop, saves):
+    """The number ngspice's `status` gives the stop at t_stop; the deck's `saves` .save
+    entries must still be listed."""
+    kept = re.findall(r"(?m)^\s*\d+\s+save\s+\S+", status)
+    if len(kept) != saves:
+        raise BenchError(f"status lists {len(kept)} saved vectors where the deck saves {saves}")
+    stops = [(int(m.group(1)), float(m.group(2))) for m in
+             re.finditer(r"(?m)^\s*(\d+)\s+stop when time > (\S+)\s*$", status)]
+    hits = [n for n, t in stops if abs(t - t_stop) <= 1e-4 * t_stop]  # status: six digits
+    if len(stops) != 1 or len(hits) != 1:
+        raise BenchError(f"status lists {len(stops)} stops, {len(hits)} at "
+                         f"{t_stop * 1e9:.3f} ns, where one was set")
+    return hits[0]
 
 
 def controls(vdd, band, point, t_rel):
@@ -678,9 +755,15 @@ def lock_run_at(setup, band, point, tref, tag, tmax):
     data = os.path.join(setup.dir, name + ".dat")
     pipe = Pipe(setup.dir, name + ".sp", name + ".log")
 
+    stop_id = []
+
     def advance(t_stop, resume=True):
-        pipe.command("delete all")
+        # the last stop by its number: `delete all` would drop the deck's .save entries
+        # too, and the run would keep every node
+        if stop_id:
+            pipe.command(f"delete {stop_id.pop()}")
         pipe.command(f"stop when time > {t_stop:.7e}")
+        stop_id.append(debug_number(pipe.command("status"), t_stop, len(vectors.split())))
         pipe.command("resume" if resume else "run")
         pipe.command(f"wrdata {name}.dat {vectors}")
         t, v = read_data(data, 5)
@@ -722,7 +805,10 @@ def lock_run_at(setup, band, point, tref, tag, tmax):
         step_at = first + n
         rises = reference_rises(n_src, tref, step_at, STEP)
         now = rises[first + n] + 0.75 * tref
-        pipe.command(f"alter @vref[pwl] = [ {pwl_text(clock_points(rises, vdd, now))} ]")
+        # only the edges the run still reaches: alter refuses a vector of over about a
+        # thousand values ("too many args") and leaves the source unstepped
+        ahead = rises[:first + n + STEP_CYCLES + 2]
+        pipe.command(f"alter @vref[pwl] = [ {pwl_text(clock_points(ahead, vdd, now))} ]")
         t, v = advance(rises[first + n + STEP_CYCLES] + 0.75 * (tref + STEP))
         steps = len(t)
     finally:
@@ -741,15 +827,17 @@ def lock_run_at(setup, band, point, tref, tag, tmax):
     if abs(step_seen - STEP) > 1e-12:
         raise BenchError(f"the line input's period stepped by {step_seen * 1e12:.2f} ps")
     e_lock = float(np.mean(before[-WINDOW:]))
-    beta, rms = fit_beta(after - e_lock, STEP)
     fref = 1 / (tref + STEP)
-    bw = small_signal_bw(after - e_lock, STEP, fref)
-    say(f"bandwidth: first cycle as measured ({(after[0] - e_lock) * 1e12:.2f} to "
-        f"{(after[1] - e_lock) * 1e12:.2f} ps), decay {bw['decay']:.4f} a cycle fitted over "
-        f"pairs 2 to {len(after) - 1} ({(after[2] - e_lock) * 1e12:.2f} to "
-        f"{(after[-1] - e_lock) * 1e12:.2f} ps, {bw['decay_rms_ps']:.3f} ps rms): "
-        f"{bw['bw_mhz']:.2f} MHz; the measured response over pairs 0 to {len(after) - 1} "
-        f"with that decay after it: {bw['bw_transform_mhz']:.2f} MHz")
+    bw = settled_bw(before, after, STEP, fref)
+    response = bw.pop("response")
+    beta, rms = fit_beta(response, STEP)
+    say(f"bandwidth: settled error {bw['settled_ps']:.2f} ps, {bw['left_at_step_ps']:.2f} ps "
+        f"of the start left at the step; first cycle as measured ({response[0] * 1e12:.2f} "
+        f"to {response[1] * 1e12:.2f} ps), decay {bw['decay']:.4f} a cycle fitted over the "
+        f"{PRE_PAIRS} pairs before the step and pairs 2 to {len(after) - 1} after it "
+        f"({bw['decay_rms_ps']:.3f} ps rms): {bw['bw_mhz']:.2f} MHz; the response over "
+        f"pairs 0 to {len(after) - 1} with that decay after it: "
+        f"{bw['bw_transform_mhz']:.2f} MHz")
 
     vc = v[2]
     i_rel = np.searchsorted(t, t_rel) - 1
@@ -769,7 +857,7 @@ def lock_run_at(setup, band, point, tref, tag, tmax):
     for j, e in enumerate(out["edge_err"]):
         fig[f"edge_err_{j}_ps"] = e * 1e12
     fig["_err"], fig["_response"], fig["_t"], fig["_vctrl"], fig["_t_rel"] = (
-        err, after - e_lock, t, vc, t_rel)
+        err, response, t, vc, t_rel)
     return fig
 
 
@@ -833,7 +921,8 @@ def quarter_summary(runs):
 
 ORDER = ["band", "start_err_ps", "first_err_ps", "vctrl_release_mv", "settled_cycle",
          "settle_ps", "lock_err_ps", "lock_mean_ps", "vctrl_lock_mv", "step_ps", "beta",
-         "fit_rms_ps", "first_cycle", "decay", "decay_rms_ps", "bw_mhz", "bw_transform_mhz",
+         "fit_rms_ps", "settled_ps", "left_at_step_ps", "first_cycle", "decay",
+         "decay_rms_ps", "bw_mhz", "bw_transform_mhz",
          "beta_model", "beta_ratio", "model_err_pct", "fout_ghz",
          "period_err_mid_ps", "duty_pct"] + [f"edge_err_{j}_ps" for j in range(8)] + [
          "lock_sim_ns", "steps", "bw_mhz_low", "bw_mhz_high",

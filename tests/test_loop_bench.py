@@ -193,6 +193,73 @@ def test_bandwidth_bad_responses_fail(resp):
         loop.small_signal_bw(resp, 5e-12, 1e9)
 
 
+def around_a_step(shape, left, settled=0.3e-12, step=5e-12, decay=None, pre=20):
+    """Errors before and after a period step: the settled error, what is left of the start
+    (`left` of the step at the step, decaying as the response does) and the response."""
+    r = decay if decay is not None else shape[3] / shape[2]
+    k = np.arange(-pre, len(shape)).astype(float)
+    e = settled + left * step * -(r ** k)
+    e[pre:] += -step * np.asarray(shape)
+    return e[:pre], e[pre:]
+
+
+def test_settled_fit_reads_through_what_is_left_of_the_start():
+    # ss's first-order decay, with a fifth of the step left of the start on the step's side
+    want = exact_3db_mhz([0, 0.072], [1, -0.928])
+    before, after = around_a_step(first_order(0.072, 40), 0.2)
+    got = loop.settled_bw(before, after, 5e-12, 1e9)
+    assert got["bw_mhz"] == pytest.approx(want, rel=0.005)
+    assert got["bw_transform_mhz"] == pytest.approx(want, rel=0.005)
+    assert got["settled_ps"] == pytest.approx(0.3, abs=1e-3)
+    assert got["left_at_step_ps"] == pytest.approx(-1.0, abs=1e-3)
+    assert np.allclose(got["response"], -5e-12 * first_order(0.072, 40), atol=1e-16)
+    # the same errors read against the mean of the last five before the step, over 14 pairs
+    old = loop.small_signal_bw(after[:14] - before[-5:].mean(), 5e-12, 1e9)["bw_mhz"]
+    assert old > 1.25 * want
+
+
+@pytest.mark.parametrize("left", [-0.2, 0.0, 0.2])
+def test_settled_fit_with_a_cycle_of_latency(left):
+    want = exact_3db_mhz([0, 0, 0.072], [1, -1, 0.072])
+    shape = with_latency(0.072, 40)
+    before, after = around_a_step(shape, left, decay=shape[-1] / shape[-2])
+    got = loop.settled_bw(before, after, 5e-12, 1e9)
+    assert got["bw_mhz"] == pytest.approx(want, rel=0.04)
+    assert got["bw_transform_mhz"] == pytest.approx(want, rel=0.04)
+
+
+def test_settled_fit_noisy():
+    rng = np.random.default_rng(11)
+    want = exact_3db_mhz([0, 0.1], [1, -0.9])
+    before, after = around_a_step(first_order(0.1, 40), 0.2)
+    got = loop.settled_bw(before + rng.normal(0, 0.1e-12, len(before)),
+                          after + rng.normal(0, 0.1e-12, len(after)), 5e-12, 1e9)
+    assert got["bw_mhz"] == pytest.approx(want, rel=0.05)
+    assert got["decay_rms_ps"] < 0.15
+
+
+@pytest.mark.parametrize("cut", ["short_after", "short_before", "nan"])
+def test_settled_fit_needs_its_pairs(cut):
+    before, after = around_a_step(first_order(0.1, 40), 0.2)
+    if cut == "short_after":
+        after = after[:39]
+    elif cut == "short_before":
+        before = before[-9:]
+    else:
+        after = after.copy()
+        after[7] = np.nan
+    with pytest.raises(loop.BenchError):
+        loop.settled_bw(before, after, 5e-12, 1e9)
+
+
+def test_settled_fit_ringing_fails():
+    k = np.arange(40)
+    before, after = around_a_step(first_order(0.1, 40), 0.0)
+    after = after + 5e-12 * first_order(0.1, 40) - 5e-12 * 0.9 ** k * np.cos(1.2 * k)
+    with pytest.raises(loop.BenchError):
+        loop.settled_bw(before, after, 5e-12, 1e9)
+
+
 def test_first_order_beta_from_the_step_response():
     resp = -20e-12 * (1 - 0.11) ** np.arange(12)
     beta, rms = loop.fit_beta(resp, 20e-12)
@@ -418,3 +485,32 @@ def test_quarter_summary_picks_both_ends(order):
     assert (s["bw_mhz_low"], s["bw_mhz_high"], s["lock_err_ps_worst"]) == (14.0, 26.0, 4.0)
     with pytest.raises(loop.BenchError):
         loop.quarter_summary([])
+
+
+# --- the lock run's stops ----------------------------------------------------------------------
+
+STATUS = """ngspice 1357 -> status
+1    save xtop.t0
+2    save xtop.t8
+3    save xtop.vctrl
+4    save clk_out
+5    save xtop.p0
+9    stop when time > 1.3950000e-08
+"""
+
+
+def test_debug_number_of_the_stop():
+    assert loop.debug_number(STATUS, 1.395e-8, 5) == 9
+    # status prints six digits: a stop set at 1.0015375e-07 reads 1.00154e-07
+    assert loop.debug_number(STATUS.replace("1.3950000e-08", "1.00154e-07"), 1.0015375e-7, 5) == 9
+
+
+@pytest.mark.parametrize("status, t_stop", [
+    (STATUS.replace("2    save xtop.t8\n", ""), 1.395e-8),     # a .save entry gone
+    (STATUS, 2.395e-8),                                          # not the stop just set
+    (STATUS + "10    stop when time > 2.3950000e-08\n", 2.395e-8),  # an old stop left
+    (STATUS.replace("9    stop", "9    trace"), 1.395e-8),      # no stop
+])
+def test_debug_number_wrong_status_fails(status, t_stop):
+    with pytest.raises(loop.BenchError):
+        loop.debug_number(status, t_stop, 5)
