@@ -549,9 +549,15 @@ Review of the revised plan
    * - H3
      - A 20 ps step read the loop slow; at small signal ff gave 45.7 MHz.
      - high
-     - 5 ps step, closed-loop -3 dB; Icp feeds 35/16, Cloop 650 fF.
+     - 5 ps step, closed-loop -3 dB; Icp feeds 35/16, Cloop 550 fF.
      - Bench ``loop`` row ``loop_bw``; ``tests/test_loop_bench.py``.
-     - Met: 20.5 / 16.3 / 25.8 MHz, ff 125 C 21.7 (``signoff sim``, commit 96a3c22).
+     - Met at tt and ff: 18.9 / 25.8 MHz (``signoff sim``, Cloop 550 fF); ss and ff 125 C open.
+   * - Settled step
+     - The step came with 1 ps of the start left; ss read 16.3 MHz, settled 11.7.
+     - high
+     - Settled error and start fitted; Cloop 550 fF.
+     - ``tests/test_loop_bench.py``; bench ``loop`` at ss.
+     - Open: ss at 550 fF not read yet (650 fF: 11.71 MHz).
    * - Claims
      - Four results claimed more than the shipped IP holds.
      - medium

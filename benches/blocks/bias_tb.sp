@@ -3,11 +3,11 @@ bias: vctrl presets (vc_en high, each vc_sel code) into Cloop, then released; bi
 .include header.spice
 .include cells.spice
 Vdd vdd 0 {vdd}
-* vctrl is Cloop (650 fF, as in cp) and its 1.0 fF wire: no source on it
-Cloop vctrl 0 {650f*cap_scale}
+* vctrl is Cloop (550 fF, as in cp) and its 1.0 fF wire: no source on it
+Cloop vctrl 0 {550f*cap_scale}
 Cwv vctrl 0 {1.0f*wire_scale*cap_scale}
 .ic v(vctrl)=0
-* vc_en high 0..1.2 us, codes 00 01 10 11 for 300 ns each (the preset settles with tau ~20 ns
+* vc_en high 0..1.2 us, codes 00 01 10 11 for 300 ns each (the preset settles with tau ~18 ns
 * on Cloop); then vc_en low (presets off) for 0.3 us
 Ven en 0 PWL(0 {vdd} 1.2u {vdd} 1.2001u 0)
 Vs0 s0 0 PWL(0 0 0.3u 0 0.3001u {vdd} 0.6u {vdd} 0.6001u 0 0.9u 0 0.9001u {vdd})

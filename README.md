@@ -28,30 +28,32 @@ multiplier).
 ## Results
 
 Figures of the sign-off run that `.ci/run` made on a clean clone of commit 2f46e91
-(2026-12-21), except the rows of benches loop, offset, jitter and model, which come from
-`signoff sim signoff/tomtapline.toml BENCH --corner C` on the circuit of commit 96a3c22
-(2026-12-22; Icp feeds at 35/16, Cloop 650 fF) and read the same in the clean-clone CI run
-of commit 52cefdc, all from the schematic unless a row says model: transistors with their
-stated wire loads and the per-fin junction areas of `spice/README.md` (on ASAP7 no analog
-block is drawn), ngspice 45 with the kit's BSIM-CMG models. The run ended `SIGNOFF OPEN`:
-every failure is on the pending list, and the three planted faults were caught. The CI
-run of commit 52cefdc ended the same way; its tests gave 449 passed and 1 listed miss, and
-`.ci/run` printed 229.9 CPU-minutes against its 190 (62 minutes on 8 cores; pending
-`ci-cpu`): benches loop, pi and falselock are each over their shares of that budget (pending
-`loop-cpu`, `pi-cpu`, `falselock-cpu`). What is not met or not
+(2026-12-21), except the rows of benches loop, offset, jitter, pfd and model, which come
+from `signoff sim signoff/tomtapline.toml BENCH --corner C` on commit 0862959 with the
+settled fit and Cloop 550 fF (2026-12-23; Icp feeds at 35/16), all from the schematic
+unless a row says model: transistors with their stated wire loads and the per-fin junction
+areas of `spice/README.md` (on ASAP7 no analog block is drawn), ngspice 45 with the kit's
+BSIM-CMG models. The loop runs at ss and at ff, 125 C on that circuit had not ended when
+this was committed, so their figures are not given. The run of commit 2f46e91 ended
+`SIGNOFF OPEN`: every failure is on the pending list, and the three planted faults were
+caught. The CI run of commit 52cefdc ended the same way; its tests gave 449 passed and 1
+listed miss, and `.ci/run` printed 229.9 CPU-minutes against its 190 (62 minutes on 8
+cores; pending `ci-cpu`): benches loop, pi and falselock are each over their shares of
+that budget (pending `loop-cpu`, `pi-cpu`, `falselock-cpu`). No clean-clone CI run of the
+circuit with Cloop 550 fF has been made. What is not met or not
 built yet is listed in `signoff/pending`, which CI prints.
 
 | figure | limit | result | bench, corner |
 |---|---|---|---|
-| line error at the end of the lock run, largest of the last ten reference cycles | at most 5 ps | 1.85 ps (tt), 2.95 ps (ss), 1.39 ps (ff): met | loop, tt ss ff |
-| line error the lock run starts from | at least 100 ps | 145.2 ps (tt), 185.6 ps (ss), 165.6 ps (ff): met | loop, tt ss ff |
-| closed-loop bandwidth at small signal: a 5 ps reference period step at lock read at a 2.5 ps largest step, the closed loop's -3 dB with the first cycle as measured and the decay fitted from the second | 12 to 30 MHz | 20.53 MHz (tt), 16.25 MHz (ss), 25.81 MHz (ff), 21.74 MHz (ff, 125 C): met; the ff slow quarter point gave 42.4 MHz from a 20 ps step on an earlier tree (`doc/r7.md`, pending `r7-quarter-bw`) | loop, tt ss ff, and ff at 125 C |
-| model against transistors on that step response | at most 20 % of the step | 12.7 % (tt), 15.6 % (ss), 17.2 % (ff): met | loop (model against schematic), tt ss ff |
-| model beta over the transistors' fitted beta, both at that step | 0.85 to 1.15 (own row) | 0.786 (tt), 0.718 (ss), 0.705 (ff): missed, pending: in the loop the charge per ps of error under 3 ps is 1.2 to 1.6 times what the pfd and cp block decks read (`doc/attempts/beta-ratio.md`) | loop (model against schematic), tt ss ff |
-| bandwidth spread over corners (stretch, gates nothing) | at most 1.5 to 1 | 1.59 to 1 (25.81 MHz at ff over 16.25 MHz at ss): missed, printed and gating nothing; beta follows the starving current's gm/I, which no trim of Icp alone evens out over corners (`doc/attempts/loop-bw-ff.md`) | loop, tt ss ff |
+| line error at the end of the lock run, largest of the last ten reference cycles | at most 5 ps | 1.74 ps (tt), 1.31 ps (ff): met; ss not read yet | loop, tt ss ff |
+| line error the lock run starts from | at least 100 ps | 144.7 ps (tt), 164.9 ps (ff): met; ss not read yet | loop, tt ss ff |
+| closed-loop bandwidth at small signal: a 5 ps reference period step at lock read at a 2.5 ps largest step; the settled error, what is left of the start and the response's decay fitted over the ten pairs before the step and 40 after it; the closed loop's -3 dB with the first cycle as measured | 12 to 30 MHz | 18.93 MHz (tt), 25.80 MHz (ff): met; ss and ff at 125 C not read yet (at 650 fF, ss read 11.71 MHz, `doc/attempts/loop-bw-ss.md`); the ff slow quarter point gave 42.4 MHz from a 20 ps step on an earlier tree (`doc/r7.md`, pending `r7-quarter-bw`) | loop, tt ss ff, and ff at 125 C |
+| model against transistors on that step response | at most 20 % of the step | 7.5 % (tt), 9.0 % (ff): met; ss not read yet | loop (model against schematic), tt ss ff |
+| model beta over the transistors' fitted beta, both at that step | 0.85 to 1.15 (own row) | 0.999 (tt): met; 0.839 (ff): missed, pending; ss not read yet (`doc/attempts/beta-ratio.md`) | loop (model against schematic), tt ss ff |
+| bandwidth spread over corners (stretch, gates nothing) | at most 1.5 to 1 | not read yet at 550 fF, since ss is not (1.59 to 1 at 650 fF by the former reading); printed and gating nothing; beta follows the starving current's gm/I, which no trim of Icp alone evens out over corners (`doc/attempts/loop-bw-ff.md`) | loop, tt ss ff |
 | output frequency from a 1 GHz reference, ten whole reference cycles | 4 GHz | 4.000 GHz at tt, ss and ff | loop, tt ss ff |
-| largest output period error at mid codes, no mismatch | at most 2 ps (own row) | not met at tt, ss and ff (own 2 ps row): at a 2.5 ps step, 1.54 (tt), 1.33 (ss), 1.92 ps (ff) with fl_detect held in reset as bench loop runs it; 1.49 (tt), 2.57 (ss), 1.81 ps (ff) with it enabled as the logic holds it in lock (bench loop with fl_en high, `signoff sim` on commit 96a3c22); no convergence run yet shows 2.5 ps good to 0.1 ps (pending `period_err_mid`, `doc/attempts/period-err-mid.md`) | loop, tt ss ff |
-| clk_out edge errors p0..p7 at mid codes, and the duty | reported | +0.71, -1.81, +2.15, -1.09, +1.03, -1.29, +1.96, -1.66 ps; duty 48.8 % (tt) | loop, tt |
+| largest output period error at mid codes, no mismatch | at most 2 ps (own row) | not met at tt, ss and ff (own 2 ps row): at a 2.5 ps step, 1.60 (tt) and 1.99 ps (ff) with fl_detect held in reset (ss not read yet) as bench loop runs it; with it enabled as the logic holds it in lock, 1.49 (tt), 2.57 (ss), 1.81 ps (ff) on the circuit of commit 96a3c22 (Cloop 650 fF; bench loop with fl_en high, not run again at 550 fF); no convergence run yet shows 2.5 ps good to 0.1 ps (pending `period_err_mid`, `doc/attempts/period-err-mid.md`) | loop, tt ss ff |
+| clk_out edge errors p0..p7 at mid codes, and the duty | reported | +0.65, -1.85, +2.13, -1.11, +1.04, -1.27, +2.00, -1.60 ps; duty 48.8 % (tt) | loop, tt |
 | lowest output, slowest band at the slow quarter point | at most 2.8 GHz | 2.31 GHz worst (ff, 125 C): met | bands, tt ss ff at -40 and 125 C |
 | highest output, fastest band at the fast quarter point | at least 4.8 GHz | 5.95 GHz worst (ss, 125 C): met | bands, as above |
 | least overlap of adjacent bands, quarter-point spans | at least 10 % | 56.5 % (ss, 125 C): met | bands, as above |
@@ -79,7 +81,7 @@ the shipped logic, starts at a rail can lock there: not met (pending
 `logic-lock-at-rail`); 32 slips planted one at a time in copies of the logic were run
 through bench logic and 31 caught (`make slips`, `doc/logic-slips.md`); bandwidth and lock error at both quarter points are in `doc/r7.md` (`make r7`,
 schematic, from a 20 ps step, before the PI's carry rework, t0's line stage and the loop
-gain of commit 96a3c22); each block's shortest bench
+gain of Cloop 550 fF); each block's shortest bench
 at the crossings of the specification's ranges is in `doc/crossings.md` (`make
 crossings`, schematic, which names the benches and blocks not run there). How the model's
 loop gain is measured, and why it read low before, is in `doc/notes/model-beta.md`; the
@@ -98,10 +100,10 @@ each finding stands are in `doc/design_review.rst`.
 ![tuning curves at typical, -40 C](doc/plots/tuning_tt_m40c.png)
 ![phase noise by source at typical](doc/plots/phase_noise_tt.png)
 
-Plots: the lock run of bench loop at tt with its 5 ps period step (`signoff sim` on commit
-96a3c22, schematic); from the sign-off run of commit 9683105, the tuning curves of bench
+Plots: the lock run of bench loop at tt with its 5 ps period step (`signoff sim` on the
+circuit of commit 0862959 with the settled fit and Cloop 550 fF, schematic); from the sign-off run of commit 9683105, the tuning curves of bench
 bands at tt, -40 C (schematic), and the jitter estimate's sources at tt (bench jitter,
-schematic sensitivities and `.noise`, before the loop gain of commit 96a3c22).
+schematic sensitivities and `.noise`, before the present loop gain).
 
 ## Set-up and the two commands
 
@@ -122,8 +124,8 @@ The two commands use these tools, which a machine of this project's kind provide
     make test     # the tests (pytest)
 
 Both install the Python packages they import first (`requirements.txt`). `make lock`
-takes one core for about 45 minutes (2,649 CPU-s in the `signoff sim` run of commit 96a3c22,
-on a machine shared with ten other runs) and writes a few MB to `build/lock`.
+takes one core for about 90 minutes (5,556 CPU-s in the `signoff sim` run at tt on the
+circuit of commit 0862959 with the settled fit and Cloop 550 fF, on a machine shared with four other runs) and writes a few MB to `build/lock`.
 
 The project needs the sign-off command `signoff` on the machine: it runs the benches at
 the corners and holds each figure to the specification's limits

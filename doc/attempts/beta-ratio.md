@@ -23,3 +23,14 @@ block decks' own spread between 1, 2 and 3 ps time steps at those errors is as l
 the gap. Not found yet: whether the loop's line-like edges into the PFD, the line's taps
 pulling the bias as the pump acts, or the time step itself makes the difference. The row
 stays pending with these figures.
+
+## Read from a settled loop
+
+Most of the gap came from the transistors' side. Bench loop stepped with about 1 ps of
+the start still left on the step's side and fitted its first-order beta against the mean
+of the five errors before the step, which read the transistors' beta fast. Since it fits
+the settled error and what is left of the start (`doc/attempts/loop-bw-ss.md`),
+`beta_ratio` reads 0.999 at tt and 0.839 at ff (`signoff sim
+signoff/tomtapline.toml loop --corner C` on commit 0862959 with the settled fit and Cloop 550 fF;
+model against schematic); the ss run had not ended. ff stays pending: there the model's block decks still
+read less charge per ps of error than the loop shows under 3 ps, as above.
