@@ -551,7 +551,7 @@ Review of the revised plan
      - high
      - 5 ps step, closed-loop -3 dB; Icp feeds 35/16, Cloop 550 fF.
      - Bench ``loop`` row ``loop_bw``; ``tests/test_loop_bench.py``.
-     - Met at tt and ff: 18.9 / 25.8 MHz (``signoff sim``, Cloop 550 fF); ss and ff 125 C open.
+     - Met at tt, ff, ff 125 C: 18.9 / 25.8 / 21.0 MHz (``signoff sim``, 550 fF); ss open.
    * - Settled step
      - The step came with 1 ps of the start left; ss read 16.3 MHz, settled 11.7.
      - high

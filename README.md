@@ -33,8 +33,8 @@ from `signoff sim signoff/tomtapline.toml BENCH --corner C` on commit 0862959 wi
 settled fit and Cloop 550 fF (2026-12-23; Icp feeds at 35/16), all from the schematic
 unless a row says model: transistors with their stated wire loads and the per-fin junction
 areas of `spice/README.md` (on ASAP7 no analog block is drawn), ngspice 45 with the kit's
-BSIM-CMG models. The loop runs at ss and at ff, 125 C on that circuit had not ended when
-this was committed, so their figures are not given. The run of commit 2f46e91 ended
+BSIM-CMG models. The loop run at ss on that circuit had not ended when this was committed, so its
+figures are not given. The run of commit 2f46e91 ended
 `SIGNOFF OPEN`: every failure is on the pending list, and the three planted faults were
 caught. The CI run of commit 52cefdc ended the same way; its tests gave 449 passed and 1
 listed miss, and `.ci/run` printed 229.9 CPU-minutes against its 190 (62 minutes on 8
@@ -47,7 +47,7 @@ built yet is listed in `signoff/pending`, which CI prints.
 |---|---|---|---|
 | line error at the end of the lock run, largest of the last ten reference cycles | at most 5 ps | 1.74 ps (tt), 1.31 ps (ff): met; ss not read yet | loop, tt ss ff |
 | line error the lock run starts from | at least 100 ps | 144.7 ps (tt), 164.9 ps (ff): met; ss not read yet | loop, tt ss ff |
-| closed-loop bandwidth at small signal: a 5 ps reference period step at lock read at a 2.5 ps largest step; the settled error, what is left of the start and the response's decay fitted over the ten pairs before the step and 40 after it; the closed loop's -3 dB with the first cycle as measured | 12 to 30 MHz | 18.93 MHz (tt), 25.80 MHz (ff): met; ss and ff at 125 C not read yet (at 650 fF, ss read 11.71 MHz, `doc/attempts/loop-bw-ss.md`); the ff slow quarter point gave 42.4 MHz from a 20 ps step on an earlier tree (`doc/r7.md`, pending `r7-quarter-bw`) | loop, tt ss ff, and ff at 125 C |
+| closed-loop bandwidth at small signal: a 5 ps reference period step at lock read at a 2.5 ps largest step; the settled error, what is left of the start and the response's decay fitted over the ten pairs before the step and 40 after it; the closed loop's -3 dB with the first cycle as measured | 12 to 30 MHz | 18.93 MHz (tt), 25.80 MHz (ff), 20.97 MHz (ff, 125 C): met; ss not read yet (at 650 fF, ss read 11.71 MHz, `doc/attempts/loop-bw-ss.md`); the ff slow quarter point gave 42.4 MHz from a 20 ps step on an earlier tree (`doc/r7.md`, pending `r7-quarter-bw`) | loop, tt ss ff, and ff at 125 C |
 | model against transistors on that step response | at most 20 % of the step | 7.5 % (tt), 9.0 % (ff): met; ss not read yet | loop (model against schematic), tt ss ff |
 | model beta over the transistors' fitted beta, both at that step | 0.85 to 1.15 (own row) | 0.999 (tt): met; 0.839 (ff): missed, pending; ss not read yet (`doc/attempts/beta-ratio.md`) | loop (model against schematic), tt ss ff |
 | bandwidth spread over corners (stretch, gates nothing) | at most 1.5 to 1 | not read yet at 550 fF, since ss is not (1.59 to 1 at 650 fF by the former reading); printed and gating nothing; beta follows the starving current's gm/I, which no trim of Icp alone evens out over corners (`doc/attempts/loop-bw-ff.md`) | loop, tt ss ff |
