@@ -54,7 +54,7 @@ Nbn4 dump ap1  vss vss nmos_slvt nfin=2 l=42n asej=1836a adej=1836a psej=190n pd
 Cdump dump vss {100f*cap_scale}
 
 * loop capacitor
-Cloop vctrl vss {550f*cap_scale}   $ with bias's Icp feeds at 35/16: small-signal bandwidth 18.9 (tt), 25.8 (ff) and 21.0 (ff 125 C) MHz at 1 GHz, inside 12-30 (bench loop, 5 ps step read from a settled loop; 650 fF left ss at 11.7, doc/attempts/loop-bw-ss.md)
+Cloop vctrl vss {550f*cap_scale}   $ with bias's Icp feeds at 35/16: small-signal bandwidth 18.9 (tt), 14.1 (ss), 25.8 (ff) and 21.0 (ff 125 C) MHz at 1 GHz, inside 12-30 (bench loop, 5 ps step read from a settled loop; 650 fF left ss at 11.7, doc/attempts/loop-bw-ss.md)
 
 * wire loads
 Cwvc vctrl vss {1.0f*wire_scale*cap_scale}

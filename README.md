@@ -33,8 +33,7 @@ from `signoff sim signoff/tomtapline.toml BENCH --corner C` on commit 0862959 wi
 settled fit and Cloop 550 fF (2026-12-23; Icp feeds at 35/16), all from the schematic
 unless a row says model: transistors with their stated wire loads and the per-fin junction
 areas of `spice/README.md` (on ASAP7 no analog block is drawn), ngspice 45 with the kit's
-BSIM-CMG models. The loop run at ss on that circuit had not ended when this was committed, so its
-figures are not given. The run of commit 2f46e91 ended
+BSIM-CMG models. The ss loop figures come from the same run set. The run of commit 2f46e91 ended
 `SIGNOFF OPEN`: every failure is on the pending list, and the three planted faults were
 caught. The CI run of commit 52cefdc ended the same way; its tests gave 449 passed and 1
 listed miss, and `.ci/run` printed 229.9 CPU-minutes against its 190 (62 minutes on 8
@@ -45,14 +44,14 @@ built yet is listed in `signoff/pending`, which CI prints.
 
 | figure | limit | result | bench, corner |
 |---|---|---|---|
-| line error at the end of the lock run, largest of the last ten reference cycles | at most 5 ps | 1.74 ps (tt), 1.31 ps (ff): met; ss not read yet | loop, tt ss ff |
-| line error the lock run starts from | at least 100 ps | 144.7 ps (tt), 164.9 ps (ff): met; ss not read yet | loop, tt ss ff |
-| closed-loop bandwidth at small signal: a 5 ps reference period step at lock read at a 2.5 ps largest step; the settled error, what is left of the start and the response's decay fitted over the ten pairs before the step and 40 after it; the closed loop's -3 dB with the first cycle as measured | 12 to 30 MHz | 18.93 MHz (tt), 25.80 MHz (ff), 20.97 MHz (ff, 125 C): met; ss not read yet (at 650 fF, ss read 11.71 MHz, `doc/attempts/loop-bw-ss.md`); the ff slow quarter point gave 42.4 MHz from a 20 ps step on an earlier tree (`doc/r7.md`, pending `r7-quarter-bw`) | loop, tt ss ff, and ff at 125 C |
-| model against transistors on that step response | at most 20 % of the step | 7.5 % (tt), 9.0 % (ff): met; ss not read yet | loop (model against schematic), tt ss ff |
-| model beta over the transistors' fitted beta, both at that step | 0.85 to 1.15 (own row) | 0.999 (tt): met; 0.839 (ff): missed, pending; ss not read yet (`doc/attempts/beta-ratio.md`) | loop (model against schematic), tt ss ff |
-| bandwidth spread over corners (stretch, gates nothing) | at most 1.5 to 1 | not read yet at 550 fF, since ss is not (1.59 to 1 at 650 fF by the former reading); printed and gating nothing; beta follows the starving current's gm/I, which no trim of Icp alone evens out over corners (`doc/attempts/loop-bw-ff.md`) | loop, tt ss ff |
+| line error at the end of the lock run, largest of the last ten reference cycles | at most 5 ps | 1.74 ps (tt), 2.75 ps (ss), 1.31 ps (ff): met | loop, tt ss ff |
+| line error the lock run starts from | at least 100 ps | 144.7 ps (tt), 185.1 ps (ss), 164.9 ps (ff): met | loop, tt ss ff |
+| closed-loop bandwidth at small signal: a 5 ps reference period step at lock read at a 2.5 ps largest step; the settled error, what is left of the start and the response's decay fitted over the ten pairs before the step and 40 after it; the closed loop's -3 dB with the first cycle as measured | 12 to 30 MHz | 18.93 MHz (tt), 14.05 MHz (ss), 25.80 MHz (ff), 20.97 MHz (ff, 125 C): met (at 650 fF, ss read 11.71 MHz, `doc/attempts/loop-bw-ss.md`); the ff slow quarter point gave 42.4 MHz from a 20 ps step on an earlier tree (`doc/r7.md`, pending `r7-quarter-bw`) | loop, tt ss ff, and ff at 125 C |
+| model against transistors on that step response | at most 20 % of the step | 7.5 % (tt), 4.3 % (ss), 9.0 % (ff): met | loop (model against schematic), tt ss ff |
+| model beta over the transistors' fitted beta, both at that step | 0.85 to 1.15 (own row) | 0.999 (tt), 0.981 (ss): met; 0.839 (ff): missed, pending (`doc/attempts/beta-ratio.md`) | loop (model against schematic), tt ss ff |
+| bandwidth spread over corners (stretch, gates nothing) | at most 1.5 to 1 | 1.84 to 1 (25.80 MHz at ff over 14.05 MHz at ss): missed, printed and gating nothing; beta follows the starving current's gm/I, which no trim of Icp alone evens out over corners (`doc/attempts/loop-bw-ff.md`) | loop, tt ss ff |
 | output frequency from a 1 GHz reference, ten whole reference cycles | 4 GHz | 4.000 GHz at tt, ss and ff | loop, tt ss ff |
-| largest output period error at mid codes, no mismatch | at most 2 ps (own row) | not met at tt, ss and ff (own 2 ps row): at a 2.5 ps step, 1.60 (tt) and 1.99 ps (ff) with fl_detect held in reset (ss not read yet) as bench loop runs it; with it enabled as the logic holds it in lock, 1.49 (tt), 2.57 (ss), 1.81 ps (ff) on the circuit of commit 96a3c22 (Cloop 650 fF; bench loop with fl_en high, not run again at 550 fF); no convergence run yet shows 2.5 ps good to 0.1 ps (pending `period_err_mid`, `doc/attempts/period-err-mid.md`) | loop, tt ss ff |
+| largest output period error at mid codes, no mismatch | at most 2 ps (own row) | not met at tt, ss and ff (own 2 ps row): at a 2.5 ps step, 1.60 (tt), 1.28 (ss), 1.99 ps (ff) with fl_detect held in reset as bench loop runs it; with it enabled as the logic holds it in lock, 1.49 (tt), 2.57 (ss), 1.81 ps (ff) on the circuit of commit 96a3c22 (Cloop 650 fF; bench loop with fl_en high, not run again at 550 fF); no convergence run yet shows 2.5 ps good to 0.1 ps (pending `period_err_mid`, `doc/attempts/period-err-mid.md`) | loop, tt ss ff |
 | clk_out edge errors p0..p7 at mid codes, and the duty | reported | +0.65, -1.85, +2.13, -1.11, +1.04, -1.27, +2.00, -1.60 ps; duty 48.8 % (tt) | loop, tt |
 | lowest output, slowest band at the slow quarter point | at most 2.8 GHz | 2.31 GHz worst (ff, 125 C): met | bands, tt ss ff at -40 and 125 C |
 | highest output, fastest band at the fast quarter point | at least 4.8 GHz | 5.95 GHz worst (ss, 125 C): met | bands, as above |

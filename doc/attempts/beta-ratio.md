@@ -30,7 +30,7 @@ Most of the gap came from the transistors' side. Bench loop stepped with about 1
 the start still left on the step's side and fitted its first-order beta against the mean
 of the five errors before the step, which read the transistors' beta fast. Since it fits
 the settled error and what is left of the start (`doc/attempts/loop-bw-ss.md`),
-`beta_ratio` reads 0.999 at tt and 0.839 at ff (`signoff sim
+`beta_ratio` reads 0.999 at tt, 0.981 at ss and 0.839 at ff (`signoff sim
 signoff/tomtapline.toml loop --corner C` on commit 0862959 with the settled fit and Cloop 550 fF;
-model against schematic); the ss run had not ended. ff stays pending: there the model's block decks still
+model against schematic). ff stays pending: there the model's block decks still
 read less charge per ps of error than the loop shows under 3 ps, as above.

@@ -35,14 +35,14 @@ on the same circuit (clean-clone CI run of commit 52cefdc).
 
 | attempt | what | figures | run |
 |---|---|---|---|
-| 1 | Cloop 650 -> 550 fF in `spice/cp.sp`, 18 % more loop gain; the Icp feeds stay at 35/16, so the ss static offset stays where it is | 18.93 MHz (tt), 25.80 MHz (ff), 20.97 MHz (ff 125 C); ss not read yet | `signoff sim signoff/tomtapline.toml loop --corner C` (ff 125 C with `--at temp=125`) on commit 0862959 with this change and the settled fit (schematic) |
+| 1 | Cloop 650 -> 550 fF in `spice/cp.sp`, 18 % more loop gain; the Icp feeds stay at 35/16, so the ss static offset stays where it is | 18.93 MHz (tt), 25.80 MHz (ff), 20.97 MHz (ff 125 C), 14.05 MHz (ss) | `signoff sim signoff/tomtapline.toml loop --corner C` (ff 125 C with `--at temp=125`) on commit 0862959 with this change and the settled fit (schematic) |
 
 Attempt 1 at each corner:
 
 | corner | band | settled after | bw_mhz | bw_transform_mhz | decay | settled error (ps) | left at the step (ps) | beta | beta_model | beta_ratio | model_err_pct | lock_err_ps | period_err_mid_ps | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 5 | 60 pairs | 18.93 | 18.76 | 0.8871 | -0.40 | -0.40 | 0.1043 | 0.1042 | 0.999 | 7.50 | 1.735 | 1.602 | 5,556 |
-| ss | - | not read yet: the run had not ended when this was written | | | | | | | | | | | | |
+| ss | 1 | 80 pairs | 14.05 | 14.05 | 0.9144 | -1.14 | -0.66 | 0.0804 | 0.0788 | 0.981 | 4.34 | 2.751 | 1.279 | 5,291 |
 | ff | 11 | 53 pairs | 25.80 | 25.66 | 0.8479 | -0.12 | -0.22 | 0.1375 | 0.1154 | 0.839 | 8.98 | 1.306 | 1.990 | 5,156 |
 | ff, 125 C | 10 | 58 pairs | 20.97 | 20.88 | 0.8750 | -0.04 | -0.29 | 0.1163 | 0.1070 | 0.920 | 4.90 | 1.173 | 2.241 (over the own 2 ps row; not run at 125 C before) | 4,342 |
 

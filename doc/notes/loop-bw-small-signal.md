@@ -13,7 +13,7 @@ starving current's gm/I and Icp are largest and Cloop is 20 % low.
 **Fix.** The Icp feeds `Npc` and `Npx` in `spice/bias.sp` went from 47 to 35 fins
 (fewer pushed the ss static offset toward its -2 ps limit), and Cloop in `spice/cp.sp`
 from 500 to 650 fF (commit 96a3c22), then to 550 fF once bench loop read the step from a
-settled loop (`doc/attempts/loop-bw-ss.md`): 18.93 (tt), 25.80 (ff) and 20.97 MHz (ff, 125 C),
+settled loop (`doc/attempts/loop-bw-ss.md`): 18.93 (tt), 14.05 (ss), 25.80 (ff) and 20.97 MHz (ff, 125 C),
 `signoff sim signoff/tomtapline.toml loop --corner C` on commit 0862959 with the settled fit and Cloop 550 fF
-(schematic); ss not read yet, since its run had not ended. The attempts at ff are in
+(schematic);  The attempts at ff are in
 `doc/attempts/loop-bw-ff.md`.
