@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first circuit, the first loop was reviewed once it
+The architecture was reviewed before the first circuit, the first loop was reviewed once it
 locked at typical, and the revised plan was read once more. Each finding below gives its
 failing case, its severity, the fix (or the reason for none) and the test or run that
 covers it, with where it stands. "Met" means that run was made in full and its figure
@@ -12,7 +12,7 @@ clean clone; ``signoff sim BENCH CORNER`` is a single-bench run made while worki
 Severity: *high* stops the loop, the calibration or a binding row; *medium* biases a
 figure or hides a fault; *low* costs time or clarity.
 
-Review of the plan
+Review of the architecture
 ------------------
 
 .. list-table::
@@ -43,7 +43,7 @@ Review of the plan
      - high
      - Two flops, rising and falling, chosen by the parity of k.
      - Bench ``cal``, row ``cal_flips``.
-     - Open, as R1. The plan now takes both polarities in ``edgesel``, whose two flops
+     - Open, as R1. The design now takes both polarities in ``edgesel``, whose two flops
        pass edge k and k+1 of either polarity to one single-flop ``bbpd``; the top still
        holds the two-flop ``bbpd_win`` (block deck ``bbpd_win_tb``).
    * - R3

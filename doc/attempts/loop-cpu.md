@@ -1,6 +1,6 @@
 # Bench loop over its CPU budget
 
-The plan gives bench loop 18 CPU-minutes (1,080 CPU-s) a corner (12 before the plan's budgets were set on measured costs). Figures are the bench's own
+The CI budget gives bench loop 18 CPU-minutes (1,080 CPU-s) a corner (12 before the shares were set on measured costs). Figures are the bench's own
 `cpu_s` (schematic, whole transistor deck, one thread).
 
 | attempt | what was tried | figure | run |

@@ -1,6 +1,6 @@
 # Bench pi over its CPU budget
 
-The plan gives bench pi 3 CPU-minutes (180 CPU-s) a corner. Figures are the bench's own
+The CI budget gives bench pi 3 CPU-minutes (180 CPU-s) a corner. Figures are the bench's own
 `cpu_s` (schematic, one thread): all 256 codes at 0.7 and 1.2 GHz with a line stage, the
 bias, the next stage's input pair and the combiner's input as loads.
 
@@ -20,7 +20,7 @@ a real tap, bias and load.
 
 ## Both temperature ends (2026-12-21)
 
-The plan's table now gives bench pi 8 CPU-minutes (480 CPU-s) a corner for both
+The CI budget now gives bench pi 8 CPU-minutes (480 CPU-s) a corner for both
 temperature runs together. Figures are the bench's `cpu_s` through `signoff sim` on the
 working tree after commit ac029c5 with the PI of `doc/notes/pi-carry-cold.md` (136
 devices), schematic, runs in build/h_pi. The machine was shared (load average 5 to 8
