@@ -13,7 +13,7 @@ Severity: *high* stops the loop, the calibration or a binding row; *medium* bias
 figure or hides a fault; *low* costs time or clarity.
 
 Review of the architecture
-------------------
+--------------------------
 
 .. list-table::
    :header-rows: 1
